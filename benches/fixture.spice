@@ -1,0 +1,42 @@
+* Bench fixture
+* The including deck sets vdd and the pin levels b0 b1 b2 b3 en test_en test_sel
+* (0 or 1), the forcing resistance rforce of the TEST pin, and tramp, the supply
+* ramp of a transient. Its RF source drives rfin and its load sits on rfout.
+
+* supplies through 1 nH and 0.1 ohm
+vsupply vsupply 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+lvdd vsupply vdd_pkg 1n
+rvdd vdd_pkg vdd 0.1
+vsupplya vsupplya 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+lvdda vsupplya vdda_pkg 1n
+rvdda vdda_pkg vdda 0.1
+
+* reference current drawn out of IREF
+iref iref 0 10u
+rref iref 0 10meg
+cref iref 0 2p
+
+* logic pins, 0 or vdd through 1 kohm with 1 ns edges after the supply ramp
+vtrim0 trim0_s 0 dc {vdd*b0} pwl(0 0 {tramp} 0 {tramp+1n} {vdd*b0})
+vtrim1 trim1_s 0 dc {vdd*b1} pwl(0 0 {tramp} 0 {tramp+1n} {vdd*b1})
+vtrim2 trim2_s 0 dc {vdd*b2} pwl(0 0 {tramp} 0 {tramp+1n} {vdd*b2})
+vtrim3 trim3_s 0 dc {vdd*b3} pwl(0 0 {tramp} 0 {tramp+1n} {vdd*b3})
+ven en_s 0 dc {vdd*en} pwl(0 0 {tramp} 0 {tramp+1n} {vdd*en})
+vtest_en test_en_s 0 dc {vdd*test_en} pwl(0 0 {tramp} 0 {tramp+1n} {vdd*test_en})
+vtest_sel test_sel_s 0 dc {vdd*test_sel} pwl(0 0 {tramp} 0 {tramp+1n} {vdd*test_sel})
+rtrim0 trim0_s trim0 1k
+rtrim1 trim1_s trim1 1k
+rtrim2 trim2_s trim2 1k
+rtrim3 trim3_s trim3 1k
+ren en_s en 1k
+rtest_en test_en_s test_en 1k
+rtest_sel test_sel_s test_sel 1k
+
+* tester on TEST: voltmeter, and 0.9 V forced through rforce in slice mode
+rmeter test 0 10meg
+cmeter test 0 20p
+rforce test force {rforce}
+vforce force 0 0.9
+
+* amplifier
+xlna rfin rfout vdd vdda 0 iref trim0 trim1 trim2 trim3 en test_en test_sel test lna_top

@@ -1,0 +1,63 @@
+* LNA top level
+.subckt lna_top RFIN RFOUT VDD VDDA VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 EN TEST_EN TEST_SEL TEST
+
+* input match: Ls from wT*Ls = 50 ohm - R_Lg, Lg tunes M1's gate to 2.44 GHz
+* (7.07 nH from the gm/ID tables, 7.4 nH centres S11 in simulation); Cin 5.5 pF
+xcin1 RFIN rf_ac sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcin2 RFIN rf_ac sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcin3 RFIN rf_ac sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xlg rf_ac g1 ind_q10 l=7.4n
+xls s1 VSS ind_q10 l=0.84n
+
+* gate feed from the replica: 6.5 kohm, 0.04 of noise factor, 40 ns with Cin behind Lg
+xrfeed g1 vb VSS sky130_fd_pr__res_high_po w=0.69 l=13
+
+* middle inductor: with the drain and cascode-source capacitance it gives M1
+* a resistive drain load of about 31 ohm, so Cgd1 adds no negative Re{Zin}
+xlm d1 s2 ind_q10 l=0.375n
+
+* cascode gate ground, 9 pF
+xccas1 vcas VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccas2 vcas VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccas3 vcas VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccas4 vcas VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xccas5 vcas VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* load and tapped-capacitor match of 50 ohm to Ld's 930 ohm at 2.44 GHz
+xld VDD d2 ind_q10 l=6n
+xc1 d2 RFOUT sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
+xc2a RFOUT VSS sky130_fd_pr__cap_mim_m3_1 w=23.7 l=23.7
+xc2b RFOUT VSS sky130_fd_pr__cap_mim_m3_1 w=23.7 l=23.7
+
+* RFOUT DC path, 24 kohm, 0.2% of the 50 ohm load
+xrbleed RFOUT VSS VSS sky130_fd_pr__res_high_po w=0.69 l=50
+
+* supply decoupling, 36 pF: the 1 nH supply lead resonates with it near 0.84 GHz,
+* well below the band (with 5.4 pF it sits at 2.2 GHz and the gain collapses)
+xcdec1 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdec2 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdec3 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdec4 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdec5 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdec6 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdec7 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdec8 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdec9 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdec10 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdec11 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdec12 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdec13 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdec14 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdec15 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdec16 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdec17 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdec18 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdec19 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdec20 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* core, bias, detector and test multiplexer
+xcore g1 s1 d1 s2 d2 vcas vb slice VSS lna_core
+xdac VDDA VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 EN TEST_EN vb vcas detb bias_dac
+xdet RFOUT det VDDA VSS detb detector
+xmux det slice TEST VDDA VSS EN TEST_EN TEST_SEL test_mux
+.ends lna_top

@@ -1,0 +1,1 @@
+"""Command benches run by the sign-off command."""

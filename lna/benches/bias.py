@@ -1,0 +1,86 @@
+"""Bias bench: trim, core current and slice headroom."""
+
+import sys
+
+from .. import bench, ngspice
+
+NOMINAL_SLICE_A = bench.TRIM_TARGET_A
+SAME_SAMPLE_TOLERANCE = 1e-3
+RATIO = 25
+MID_CODE = 8
+MARGIN_CODE = 15
+MSC = "@m.xlna.xcore.xmsc.msky130_fd_pr__nfet_01v8"
+
+
+def operating_deck(ctx, code):
+    """Amplifier mode at the trimmed and mid codes, then slice mode at the trimmed code and 15."""
+    lines = ["* amplifier mode, then slice mode, RF ports terminated",
+             bench.pins(code, en=1, test_en=0, test_sel=0),
+             "rsource rfin 0 50", "rload rfout 0 50", ".control", "set num_threads=1"]
+
+    # read the core at the trimmed code
+    lines += ["op", "let icore = -i(vsupply)", "echo core_trim = $&icore"]
+
+    # read the core, VDDA and the steered slice at mid-scale
+    lines += [bench.alter_code(MID_CODE), "op",
+              "let icore = -i(vsupply)", "echo core_mid = $&icore",
+              "let ianalog = -i(vsupplya)", "echo vdda_mid = $&ianalog",
+              f"let islice = {MSC}[id]", "echo slice_amp_mid = $&islice"]
+
+    # switch to slice mode with TEST forced to 0.9 V, as the tester does
+    lines += ["alterparam test_en=1", "alterparam test_sel=1",
+              f"alterparam rforce={bench.SLICE_FORCE_OHM:g}",
+              bench.alter_code(code), "op",
+              "let islice = -i(vforce)", "echo slice_trim = $&islice"]
+
+    # read the slice cascode headroom at full scale
+    lines += [bench.alter_code(MARGIN_CODE), "op",
+              f"let vds = {MSC}[vds]", f"let vdsat = {MSC}[vdsat]",
+              "echo msc_vds = $&vds", "echo msc_vdsat = $&vdsat"]
+    lines.append(".endc")
+    return ngspice.deck(ctx, "bias operating points", "\n".join(lines))
+
+
+def measure(ctx):
+    """Trim one sample and print its figures."""
+    print(f"bias: trimming at {ctx.corner}, seed {ctx.seed}", file=sys.stderr)
+    code, readings = bench.trimmed_code(ctx)
+    print(f"bias: code {code}, slice {readings[code] * 1e6:.2f} uA; operating points",
+          file=sys.stderr)
+    run = ngspice.run(ctx, "bias", operating_deck(ctx, code))
+
+    core = run.figure("core_trim")
+    core_mid = run.figure("core_mid")
+    slice_trim = run.figure("slice_trim")
+    if slice_trim <= 0:
+        raise ngspice.SimulationError(f"slice current {slice_trim:g} A is not positive")
+    ratio_error = abs(core / (RATIO * slice_trim) - 1) * 100
+    margin = (run.figure("msc_vds") - run.figure("msc_vdsat")) * 1e3
+    vdda = run.figure("vdda_mid")
+    steps = [(readings[c + 1] - readings[c]) / NOMINAL_SLICE_A * 100 for c in range(15)]
+
+    # check that both runs drew the same mismatch sample
+    print(f"bias: slice {slice_trim * 1e6:.3f} uA in the operating run against "
+          f"{readings[code] * 1e6:.3f} uA in the trim run", file=sys.stderr)
+    if abs(slice_trim / readings[code] - 1) > SAME_SAMPLE_TOLERANCE:
+        raise ngspice.SimulationError("the trim and operating runs disagree on the slice "
+                                      "current, so they did not simulate the same sample")
+
+    print(f"core_ma = {core * 1e3:.5f}")
+    print(f"untrimmed_ma = {core_mid * 1e3:.5f}")
+    print(f"code = {code}")
+    print(f"slice_ua = {slice_trim * 1e6:.4f}")
+    print(f"ratio_error_pct = {ratio_error:.4f}")
+    print(f"msc_margin_mv = {margin:.2f}")
+    print(f"vdda_ma = {vdda * 1e3:.5f}")
+    print(f"vdda_bias_ma = {(vdda - abs(run.figure('slice_amp_mid'))) * 1e3:.5f}")
+    print(f"step_min_pct = {min(steps):.4f}")
+    print(f"step_max_pct = {max(steps):.4f}")
+
+
+def main():
+    measure(ngspice.context())
+
+
+if __name__ == "__main__":
+    main()

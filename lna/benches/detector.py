@@ -1,0 +1,113 @@
+"""Detector bench: gain from the detector's on-off difference"""
+
+import sys
+
+from .. import bench, detect, ngspice, rf, transient
+
+FREQUENCY = rf.F0
+P_IN_DBM = detect.P_IN_DBM
+SP_POINTS = 496
+STOP_S = 400e-9
+WINDOW_S = 10e-9
+
+# Trapezoidal steps warp the output match's resonance; at 25 ps the transient
+# gain was 0.5 dB off S21 at ss_hot, at 5 ps under 0.1 dB.
+MAX_STEP_S = 5e-12
+
+def sp_deck(ctx, code):
+    """S-parameters in amplifier mode; 20 MHz steps put a point on 2.44 GHz."""
+    body = "\n".join([
+        "* 50 ohm ports on RFIN and RFOUT", bench.pins(code, en=1, test_en=0, test_sel=0),
+        "vrfin rfin 0 dc 0 ac 1 portnum 1 z0 50",
+        "vrfout rfout 0 dc 0 ac 1 portnum 2 z0 50",
+        ".control", "set num_threads=1",
+        f"sp lin {SP_POINTS} {rf.SWEEP[0]:g} {rf.SWEEP[1]:g}",
+        "let Rbase = 50",
+        "wrs2p detector_sp.s2p",
+        ".endc",
+    ])
+    return ngspice.deck(ctx, "detector bench S-parameters", body)
+
+
+def settled_start(ctx, code, en, test_en, test_sel):
+    """Control lines that hold the fixture's supplies and pins at their final levels from t = 0.
+
+    The fixture ramps them up from zero, so a transient would otherwise begin
+    with the power-up of the bias, which the whole bench covers and which can
+    take longer than the detector itself to settle.
+    """
+    levels = dict(zip(("vtrim0", "vtrim1", "vtrim2", "vtrim3"), bench.bits(code)))
+    levels.update(vsupply=1, vsupplya=1, ven=en, vtest_en=test_en, vtest_sel=test_sel)
+    return "\n".join(f"alter @{name}[pwl] = [ 0 {ctx.vdd * level:g} 1 {ctx.vdd * level:g} ]"
+                     for name, level in levels.items())
+
+
+def detector_deck(ctx, code):
+    """TEST with RF off (operating point), then with the CW tone on (transient)."""
+    emf = transient.emf_amplitude(P_IN_DBM)
+    body = f"""* detector test mode, TEST on the voltmeter
+{bench.pins(code, en=1, test_en=1, test_sel=0)}
+vrf rf_emf 0 dc 0 sin(0 {emf:.6g} {FREQUENCY:g})
+rsource rf_emf rfin 50
+rload rfout 0 50 noisy=0
+
+.control
+set num_threads=1
+set filetype=ascii
+save v(test) v(rfout)
+op
+let test_off = v(test)
+echo test_off_v = $&test_off
+{settled_start(ctx, code, 1, 1, 0)}
+tran {MAX_STEP_S:g} {STOP_S:g} {STOP_S - WINDOW_S:g} {MAX_STEP_S:g}
+write detector.raw v(test) v(rfout)
+.endc
+"""
+    return ngspice.deck(ctx, "detector bench, RF off and on", body)
+
+
+def measure(ctx, code=None):
+    """Trim (unless a code is given), S21 at 2.44 GHz and the detector's on-off difference."""
+    figures = {}
+    if code is None:
+        print(f"detector: trim at {ctx.corner}", file=sys.stderr)
+        code, _ = bench.trimmed_code(ctx, name="detector_trim")
+    figures["code"] = code
+
+    # S21 at the trimmed code, amplifier mode
+    print(f"detector: S-parameters at code {code}", file=sys.stderr)
+    ngspice.run(ctx, "detector_sp", sp_deck(ctx, code))
+    network = rf.read_touchstone(ctx.workdir / "detector_sp.s2p")
+    figures["s21_db"] = rf.figures(network)["s21_db"]
+
+    # TEST with RF off and with -25 dBm on
+    print(f"detector: TEST off and on, transient to {STOP_S * 1e9:.0f} ns", file=sys.stderr)
+    run = ngspice.run(ctx, "detector_tran", detector_deck(ctx, code))
+    test_off = run.figure("test_off_v")
+    vectors = ngspice.read_raw(ctx.workdir / "detector.raw")[0]["vectors"]
+    test_on = transient.cycle_average(vectors["time"], vectors["v(test)"], FREQUENCY)
+    rfout = transient.sine_amplitude(vectors["time"], vectors["v(rfout)"], FREQUENCY)
+    figures.update(test_off_v=test_off, test_on_v=test_on, delta_v=test_on - test_off,
+                   rfout_amplitude_v=rfout,
+                   transient_gain_db=transient.gain_db(rfout, transient.emf_amplitude(P_IN_DBM)))
+    return figures
+
+
+def main():
+    ctx = ngspice.context()
+    figures = measure(ctx)
+    c = detect.load_calibration()
+    estimate = detect.gain_estimate_db(figures["delta_v"], c)
+    print(f"gain_error_db = {abs(estimate - figures['s21_db']):.4f}")
+    print(f"delta_mv = {figures['delta_v'] * 1e3:.4f}")
+    print(f"s21_db = {figures['s21_db']:.4f}")
+    print(f"gain_estimate_db = {estimate:.4f}")
+    print(f"code = {figures['code']}")
+    print(f"test_off_mv = {figures['test_off_v'] * 1e3:.4f}")
+    print(f"rfout_amplitude_mv = {figures['rfout_amplitude_v'] * 1e3:.4f}")
+    print(f"transient_gain_db = {figures['transient_gain_db']:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,100 @@
+"""RF bench: S-parameters, stability and noise figure"""
+
+import sys
+
+import numpy as np
+
+from .. import bench, ngspice, rf
+
+CODES = (("c0", 0), ("c15", 15))
+SP_POINTS = 991
+NOISE_POINTS = 9
+PER_CODE = ("s21_db", "s11_max_db", "s22_max_db", "s12_max_db", "k_min", "mu_min",
+            "re_zin_min_ohm", "re_zin_f0_ohm")
+
+
+def sp_deck(ctx, codes, top=None):
+    """S-parameters from 0.1 to 10 GHz, one Touchstone file for each code."""
+    lines = ["* 50 ohm ports on RFIN and RFOUT", bench.pins(codes[0][1]),
+             "vrfin rfin 0 dc 0 ac 1 portnum 1 z0 50",
+             "vrfout rfout 0 dc 0 ac 1 portnum 2 z0 50",
+             ".control", "set num_threads=1"]
+    for suffix, code in codes:
+        lines.append(bench.alter_code(code))
+        lines.append(f"sp lin {SP_POINTS} {rf.SWEEP[0]:g} {rf.SWEEP[1]:g}")
+        lines.append("let Rbase = 50")
+        lines.append(f"wrs2p sp_{suffix}.s2p")
+        lines.append("destroy all")
+    lines.append(".endc")
+    return ngspice.deck(ctx, "rf S-parameters", "\n".join(lines), top=top)
+
+
+def noise_deck(ctx, code, top=None):
+    """Input-referred noise in band, source at 290 K and a noiseless load."""
+    dtemp = rf.source_dtemp(ctx.temp)
+    body = "\n".join([
+        "* 50 ohm source at 290 K, noiseless 50 ohm load", bench.pins(code),
+        "vsrc src 0 dc 0 ac 1",
+        f"rsrc src rfin 50 dtemp={dtemp:.4f}",
+        "rload rfout 0 50 noisy=0",
+        ".control", "set num_threads=1", "set filetype=ascii",
+        f"noise v(rfout) vsrc lin {NOISE_POINTS} {rf.BAND[0]:g} {rf.BAND[1]:g}",
+        "setplot noise1",
+        "write noise.raw inoise_spectrum",
+        ".endc",
+    ])
+    return ngspice.deck(ctx, "rf noise", body, top=top)
+
+
+def measure(ctx, trimmed, top=None):
+    """Every figure of the bench at the trimmed code; top replaces lna_top in studies."""
+    codes = list(CODES) + [("trim", trimmed)]
+    figures = {"code": trimmed}
+
+    # remove outputs of an earlier run, so that a file ngspice did not write is missed
+    for name in [f"sp_{suffix}.s2p" for suffix, _ in codes] + ["noise.raw"]:
+        (ctx.workdir / name).unlink(missing_ok=True)
+
+    # S-parameters at codes 0, 15 and trimmed
+    print(f"rf: S-parameters at codes 0, 15 and {trimmed}", file=sys.stderr)
+    ngspice.run(ctx, "rf_sp", sp_deck(ctx, codes, top))
+    for suffix, _ in codes:
+        network = rf.read_touchstone(ctx.workdir / f"sp_{suffix}.s2p")
+        values = rf.figures(network)
+        for name in PER_CODE:
+            figures[f"{name}_{suffix}"] = values[name]
+
+    # noise figure in band at the trimmed code
+    print(f"rf: noise at code {trimmed}", file=sys.stderr)
+    ngspice.run(ctx, "rf_noise", noise_deck(ctx, trimmed, top))
+    plot = next((p for p in ngspice.read_raw(ctx.workdir / "noise.raw")
+                 if "inoise_spectrum" in p["vectors"]), None)
+    if plot is None:
+        raise ngspice.SimulationError("no inoise_spectrum in noise.raw")
+    spectrum = np.real(plot["vectors"]["inoise_spectrum"])
+    if spectrum.size != NOISE_POINTS:
+        raise ngspice.SimulationError(f"{spectrum.size} noise points, not {NOISE_POINTS}")
+    nf = rf.noise_figure_db(spectrum)
+
+    figures["s21_db"] = figures["s21_db_trim"]
+    figures["s11_max_db"] = figures["s11_max_db_trim"]
+    figures["nf_max_db"] = float(np.max(nf))
+    figures["k_min"] = min(figures[f"k_min_{suffix}"] for suffix, _ in codes)
+    return figures
+
+
+def main():
+    ctx = ngspice.context()
+    print(f"rf: trim at {ctx.corner}", file=sys.stderr)
+    code, _ = bench.trimmed_code(ctx)
+    figures = measure(ctx, code)
+    for name in ("s21_db", "s11_max_db", "nf_max_db", "k_min", "code"):
+        print(f"{name} = {figures[name]:.6g}")
+    for suffix in ("c0", "c15", "trim"):
+        for name in PER_CODE:
+            print(f"{name}_{suffix} = {figures[f'{name}_{suffix}']:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,50 @@
+"""Whole-circuit bench: trim, power-up and a CW tone through the amplifier."""
+
+import sys
+
+from .. import bench, ngspice, transient
+
+FREQUENCY = 2.44e9
+P_IN_DBM = -25.0
+RAMP_S = 50e-9
+RF_START_S = 350e-9
+STOP_S = 450e-9
+WINDOW_S = 40e-9
+
+
+def deck(ctx, code):
+    emf = transient.emf_amplitude(P_IN_DBM)
+    body = f"""* power-up at code {code}, then a CW tone
+{bench.pins(code, en=1, test_en=0, test_sel=0, tramp=RAMP_S)}
+vrf rf_emf 0 dc 0 sin(0 {emf:.6g} {FREQUENCY:g} {RF_START_S:g})
+rsource rf_emf rfin 50
+rload rfout 0 50 noisy=0
+
+.control
+set num_threads=1
+set filetype=ascii
+save v(rfout) v(rfin)
+tran 4p {STOP_S:g} {STOP_S - WINDOW_S:g} 4p
+write whole.raw v(rfout) v(rfin)
+.endc
+"""
+    return ngspice.deck(ctx, "whole circuit from power-up", body)
+
+
+def main():
+    ctx = ngspice.context()
+    print(f"whole: trimming at {ctx.corner}", file=sys.stderr)
+    code, _ = bench.trimmed_code(ctx)
+    print(f"whole: code {code}, transient to {STOP_S * 1e9:.0f} ns", file=sys.stderr)
+    ngspice.run(ctx, "whole", deck(ctx, code))
+    vectors = ngspice.read_raw(ctx.workdir / "whole.raw")[0]["vectors"]
+    time = vectors["time"]
+    amplitude = transient.sine_amplitude(time, vectors["v(rfout)"], FREQUENCY)
+    gain = transient.gain_db(amplitude, transient.emf_amplitude(P_IN_DBM))
+    print(f"code = {code}")
+    print(f"out_amplitude_mv = {amplitude * 1e3:.4f}")
+    print(f"gain_db = {gain:.4f}")
+
+
+if __name__ == "__main__":
+    main()

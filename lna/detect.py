@@ -1,0 +1,45 @@
+"""Gain estimate from the detector's on-off difference."""
+
+import json
+import math
+from pathlib import Path
+
+from .rf import MeasurementError
+
+CALIBRATION = Path(__file__).resolve().parent / "calibration.json"
+P_IN_DBM = -25.0
+
+
+def gain_estimate_db(delta_v, c, p_in_dbm=P_IN_DBM):
+    """G = 10 log10(dV / c) - P_in, with c in volts per milliwatt of output power."""
+    for name, value in (("delta_v", delta_v), ("c", c), ("p_in_dbm", p_in_dbm)):
+        if value is None or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasurementError(f"{name} is {value!r}, not a number")
+    if delta_v <= 0:
+        raise MeasurementError(f"detector difference {delta_v:g} V is not positive")
+    if c <= 0:
+        raise MeasurementError(f"calibration constant {c:g} is not positive")
+    return 10 * math.log10(delta_v / c) - p_in_dbm
+
+
+def calibration_constant(delta_v, s21_db, p_in_dbm=P_IN_DBM):
+    """c such that the estimate equals S21 at the calibration run."""
+    if delta_v is None or not math.isfinite(delta_v) or delta_v <= 0:
+        raise MeasurementError(f"detector difference {delta_v!r} is not positive")
+    if s21_db is None or not math.isfinite(s21_db):
+        raise MeasurementError(f"S21 {s21_db!r} is not a number")
+    return delta_v / 10 ** ((s21_db + p_in_dbm) / 10)
+
+
+def load_calibration(path=CALIBRATION):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"no calibration file {path}: run make calibrate")
+    try:
+        data = json.loads(path.read_text())
+        c = float(data["c_v_per_mw"])
+    except (ValueError, KeyError, TypeError) as error:
+        raise MeasurementError(f"{path}: garbled calibration ({error})") from None
+    if not math.isfinite(c) or c <= 0:
+        raise MeasurementError(f"{path}: calibration constant {c} is not positive")
+    return c

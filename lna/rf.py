@@ -1,0 +1,144 @@
+"""Small-signal figures: S-parameters, stability, input impedance and noise figure."""
+
+from pathlib import Path
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+T0 = 290.0
+F0 = 2.44e9
+BAND = (2.40e9, 2.48e9)
+SWEEP = (0.1e9, 10e9)
+
+
+class MeasurementError(ValueError):
+    """A figure that cannot be measured from the data given."""
+
+
+def read_touchstone(path):
+    """Read a two-port Touchstone file written by ngspice."""
+    import skrf
+
+    path = Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise MeasurementError(f"no Touchstone file {path}")
+    try:
+        network = skrf.Network(str(path))
+    except Exception as error:
+        raise MeasurementError(f"{path}: unreadable Touchstone ({error})") from None
+    if network.nports != 2:
+        raise MeasurementError(f"{path}: {network.nports} ports, not 2")
+    check_finite(network.s, str(path))
+    return network
+
+
+def check_finite(values, what):
+    values = np.asarray(values)
+    if values.size == 0:
+        raise MeasurementError(f"{what}: no data")
+    if not np.all(np.isfinite(values)):
+        raise MeasurementError(f"{what}: data that is not a number")
+
+
+def network(frequency, s, z0=50.0):
+    """A scikit-rf network from frequencies in Hz and an (N, 2, 2) S array."""
+    import skrf
+
+    frequency = np.asarray(frequency, dtype=float)
+    s = np.asarray(s, dtype=complex)
+    if s.ndim != 3 or s.shape[1:] != (2, 2) or s.shape[0] != frequency.size:
+        raise MeasurementError(f"S array of shape {s.shape} for {frequency.size} points")
+    check_finite(frequency, "frequency")
+    check_finite(s, "S-parameters")
+    return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=s, z0=z0)
+
+
+def in_range(frequency, low, high):
+    mask = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    if not np.any(mask):
+        raise MeasurementError(f"no point between {low:g} and {high:g} Hz")
+    return mask
+
+
+def at_frequency(frequency, values, f):
+    """Value at f, interpolated linearly; f must lie inside the sweep."""
+    if not frequency[0] <= f <= frequency[-1]:
+        raise MeasurementError(f"{f:g} Hz lies outside the sweep")
+    return np.interp(f, frequency, values)
+
+
+def rollett(s):
+    """Rollett K and mu of an (N, 2, 2) S array."""
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    delta = s11 * s22 - s12 * s21
+    with np.errstate(divide="ignore", invalid="ignore"):
+        k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
+        mu = (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
+    return k, mu
+
+
+def input_impedance(s, z0=50.0):
+    """Input impedance of the two-port with the output in z0."""
+    s11 = s[:, 0, 0]
+    return z0 * (1 + s11) / (1 - s11)
+
+
+def figures(net, f0=F0, band=BAND, sweep=SWEEP):
+    """The amplifier's small-signal figures from a two-port network."""
+    f = net.f
+    s = net.s
+    check_finite(s, "S-parameters")
+    db = lambda x: 20 * np.log10(np.abs(x))
+    in_band = in_range(f, *band)
+    in_sweep = in_range(f, *sweep)
+    if f[0] > sweep[0] * (1 + 1e-9) or f[-1] < sweep[1] * (1 - 1e-9):
+        raise MeasurementError(f"sweep {f[0]:g} to {f[-1]:g} Hz does not cover "
+                               f"{sweep[0]:g} to {sweep[1]:g} Hz")
+    k, mu = rollett(s)
+    check_finite(k[in_sweep], "Rollett K")
+    check_finite(mu[in_sweep], "mu")
+    zin = input_impedance(s, float(np.real(net.z0[0, 0])))
+    return {
+        "s21_db": float(at_frequency(f, db(s[:, 1, 0]), f0)),
+        "s11_max_db": float(np.max(db(s[in_band, 0, 0]))),
+        "s22_max_db": float(np.max(db(s[in_band, 1, 1]))),
+        "s12_max_db": float(np.max(db(s[in_sweep, 0, 1]))),
+        "s21_min_band_db": float(np.min(db(s[in_band, 1, 0]))),
+        "k_min": float(np.min(k[in_sweep])),
+        "mu_min": float(np.min(mu[in_sweep])),
+        "re_zin_min_ohm": float(np.min(np.real(zin[in_sweep]))),
+        "re_zin_f0_ohm": float(at_frequency(f, np.real(zin), f0)),
+    }
+
+
+def noise_figure_db(inoise_spectrum, rs=50.0, source_temp=T0):
+    """IEEE noise figure from ngspice's inoise_spectrum (V per root Hz).
+
+    ngspice refers the output noise to the source's EMF, so the noise factor
+    is that density squared over the source resistor's own, 4kTR, with the
+    source at the standard 290 K.
+    """
+    density = np.asarray(inoise_spectrum, dtype=float)
+    check_finite(density, "input noise")
+    if np.any(density <= 0):
+        raise MeasurementError("input noise density is not positive")
+    if rs <= 0 or source_temp <= 0:
+        raise MeasurementError("source resistance and temperature must be positive")
+    factor = density ** 2 / (4 * BOLTZMANN * source_temp * rs)
+    return 10 * np.log10(factor)
+
+
+def source_dtemp(circuit_temp_c, source_temp_k=T0):
+    """The dtemp that puts a source resistor at source_temp_k in a circuit at circuit_temp_c."""
+    return source_temp_k - 273.15 - circuit_temp_c
+
+
+def worst(values, kind):
+    """Worst of a sweep: 'max' or 'min'; every value must be a number."""
+    values = np.asarray(values, dtype=float)
+    check_finite(values, "sweep")
+    if kind == "max":
+        return float(np.max(values))
+    if kind == "min":
+        return float(np.min(values))
+    raise MeasurementError(f"unknown kind {kind!r}")

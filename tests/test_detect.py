@@ -1,0 +1,49 @@
+import json
+import math
+
+import pytest
+
+from lna import detect
+from lna.rf import MeasurementError
+
+
+def test_estimate_with_known_difference_and_constant():
+    # 12 mV for c = 0.1 V/mW: 10 log10(0.12) = -9.21 dBm out, -25 dBm in
+    assert detect.gain_estimate_db(0.012, 0.1) == pytest.approx(
+        10 * math.log10(0.12) + 25, abs=1e-9)
+    assert detect.gain_estimate_db(0.012, 0.1) == pytest.approx(15.792, abs=1e-3)
+
+
+def test_calibration_inverts_the_estimate():
+    c = detect.calibration_constant(0.008, 13.0)
+    assert detect.gain_estimate_db(0.008, c) == pytest.approx(13.0, abs=1e-9)
+    # twice the difference is 3 dB more gain, not 6
+    assert detect.gain_estimate_db(0.016, c) == pytest.approx(13.0 + 3.0103, abs=1e-3)
+
+
+@pytest.mark.parametrize("delta_v, c", [(float("nan"), 0.1), (0.01, None), (0.0, 0.1),
+                                        (-0.01, 0.1), (0.01, 0.0), (0.01, "0.1")])
+def test_bad_inputs_fail(delta_v, c):
+    with pytest.raises(MeasurementError):
+        detect.gain_estimate_db(delta_v, c)
+
+
+def test_missing_calibration_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="make calibrate"):
+        detect.load_calibration(tmp_path / "absent.json")
+
+
+@pytest.mark.parametrize("text", ["{not json", json.dumps({"c": 1.0}),
+                                  json.dumps({"c_v_per_mw": "nan"}),
+                                  json.dumps({"c_v_per_mw": -1.0})])
+def test_garbled_calibration_fails(tmp_path, text):
+    path = tmp_path / "calibration.json"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        detect.load_calibration(path)
+
+
+def test_calibration_file_reads(tmp_path):
+    path = tmp_path / "calibration.json"
+    path.write_text(json.dumps({"c_v_per_mw": 0.25}))
+    assert detect.load_calibration(path) == 0.25

@@ -1,0 +1,91 @@
+import math
+
+import numpy as np
+import pytest
+
+from lna import rf
+from lna.rf import MeasurementError
+
+F = np.array([0.1e9, 1e9, 2.40e9, 2.42e9, 2.44e9, 2.46e9, 2.48e9, 5e9, 10e9])
+
+
+def two_port(s11=0.2, s21=5.0, s12=0.02, s22=0.3, n=F.size):
+    s = np.zeros((n, 2, 2), dtype=complex)
+    s[:, 0, 0], s[:, 1, 0], s[:, 0, 1], s[:, 1, 1] = s11, s21, s12, s22
+    return s
+
+
+def test_known_two_port_from_touchstone(cases):
+    figures = rf.figures(rf.read_touchstone(cases / "amplifier.s2p"))
+    assert figures["s21_db"] == pytest.approx(20 * math.log10(5), abs=1e-6)
+    assert figures["s11_max_db"] == pytest.approx(20 * math.log10(0.2), abs=1e-6)
+    assert figures["s22_max_db"] == pytest.approx(20 * math.log10(0.3), abs=1e-6)
+    assert figures["s12_max_db"] == pytest.approx(20 * math.log10(0.02), abs=1e-6)
+    assert figures["k_min"] == pytest.approx(4.358, abs=1e-6)
+    assert figures["mu_min"] == pytest.approx(0.96 / 0.408, abs=1e-6)
+    assert figures["re_zin_f0_ohm"] == pytest.approx(50 * 1.2 / 0.8, abs=1e-6)
+
+
+def test_swapped_ports_read_as_reverse_gain():
+    forward = rf.figures(rf.network(F, two_port()))
+    swapped = rf.figures(rf.network(F, two_port(s21=0.02, s12=5.0, s11=0.3, s22=0.2)))
+    assert forward["s21_db"] == pytest.approx(13.979, abs=1e-3)
+    assert swapped["s21_db"] == pytest.approx(-33.979, abs=1e-3)
+    assert swapped["s11_max_db"] == pytest.approx(20 * math.log10(0.3), abs=1e-6)
+    # K is symmetric in the ports, so it alone would not show the swap
+    assert swapped["k_min"] == pytest.approx(forward["k_min"])
+
+
+@pytest.mark.parametrize("index", [0, F.size - 1])
+def test_worst_k_first_and_last(index):
+    s = two_port()
+    s[index, 0, 1] = 0.05
+    figures = rf.figures(rf.network(F, s))
+    delta = abs(0.2 * 0.3 - 5 * 0.05)
+    expected = (1 - 0.04 - 0.09 + delta ** 2) / (2 * 5 * 0.05)
+    assert figures["k_min"] == pytest.approx(expected, rel=1e-9)
+    assert figures["s12_max_db"] == pytest.approx(20 * math.log10(0.05), abs=1e-9)
+
+
+@pytest.mark.parametrize("index", [2, 6])
+def test_worst_s11_at_band_edges(index):
+    s = two_port()
+    s[index, 0, 0] = 0.5
+    figures = rf.figures(rf.network(F, s))
+    assert figures["s11_max_db"] == pytest.approx(20 * math.log10(0.5), abs=1e-9)
+
+
+@pytest.mark.parametrize("index", [0, F.size - 1])
+def test_negative_input_resistance_first_and_last(index):
+    s = two_port()
+    s[index, 0, 0] = 1.2
+    figures = rf.figures(rf.network(F, s))
+    assert figures["re_zin_min_ohm"] == pytest.approx(50 * 2.2 / -0.2, rel=1e-9)
+
+
+@pytest.mark.parametrize("keep", [slice(1, None), slice(None, -1)])
+def test_sweep_missing_an_end_fails(keep):
+    with pytest.raises(MeasurementError, match="does not cover"):
+        rf.figures(rf.network(F[keep], two_port(n=F[keep].size)))
+
+
+def test_missing_touchstone_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no Touchstone"):
+        rf.read_touchstone(tmp_path / "absent.s2p")
+
+
+def test_garbled_touchstone_fails(cases):
+    with pytest.raises(MeasurementError):
+        rf.read_touchstone(cases / "garbled.s2p")
+
+
+def test_nan_touchstone_fails(cases):
+    with pytest.raises(MeasurementError, match="not a number"):
+        rf.read_touchstone(cases / "nan.s2p")
+
+
+def test_nan_in_network_fails():
+    s = two_port()
+    s[4, 1, 0] = np.nan
+    with pytest.raises(MeasurementError):
+        rf.figures(rf.network(F, s))
