@@ -1,6 +1,6 @@
 """Pin settings, slice readings and trim shared by the command benches."""
 
-from . import ngspice, trim as trimming
+from . import ngspice, transient, trim as trimming
 
 TRIM_TARGET_A = 100e-6
 SLICE_FORCE_OHM = 10.0
@@ -21,6 +21,14 @@ def pins(code, en=1, test_en=0, test_sel=0, rforce=None, tramp=1e-9):
     return (f".param b0={b[0]} b1={b[1]} b2={b[2]} b3={b[3]}\n"
             f".param en={en} test_en={test_en} test_sel={test_sel}\n"
             f".param rforce={rforce:g} tramp={tramp:g}\n")
+
+
+def cw_ports(p_dbm, frequency, start=0.0):
+    """A CW tone from a 50 ohm source on rfin, and a noiseless 50 ohm load on rfout."""
+    emf = transient.emf_amplitude(p_dbm)
+    return (f"vrf rf_emf 0 dc 0 sin(0 {emf:.6g} {frequency:g} {start:g})\n"
+            "rsource rf_emf rfin 50\n"
+            "rload rfout 0 50 noisy=0\n")
 
 
 def alter_code(code):

@@ -3,31 +3,16 @@
 import sys
 
 from .. import bench, detect, ngspice, rf, transient
+from . import rf as rf_bench
 
 FREQUENCY = rf.F0
 P_IN_DBM = detect.P_IN_DBM
-SP_POINTS = 496
 STOP_S = 400e-9
 WINDOW_S = 10e-9
 
 # Trapezoidal steps warp the output match's resonance; at 25 ps the transient
 # gain was 0.5 dB off S21 at ss_hot, at 5 ps under 0.1 dB.
 MAX_STEP_S = 5e-12
-
-def sp_deck(ctx, code):
-    """S-parameters in amplifier mode; 20 MHz steps put a point on 2.44 GHz."""
-    body = "\n".join([
-        "* 50 ohm ports on RFIN and RFOUT", bench.pins(code, en=1, test_en=0, test_sel=0),
-        "vrfin rfin 0 dc 0 ac 1 portnum 1 z0 50",
-        "vrfout rfout 0 dc 0 ac 1 portnum 2 z0 50",
-        ".control", "set num_threads=1",
-        f"sp lin {SP_POINTS} {rf.SWEEP[0]:g} {rf.SWEEP[1]:g}",
-        "let Rbase = 50",
-        "wrs2p detector_sp.s2p",
-        ".endc",
-    ])
-    return ngspice.deck(ctx, "detector bench S-parameters", body)
-
 
 def settled_start(ctx, code, en, test_en, test_sel):
     """Control lines that hold the fixture's supplies and pins at their final levels from t = 0.
@@ -44,13 +29,9 @@ def settled_start(ctx, code, en, test_en, test_sel):
 
 def detector_deck(ctx, code):
     """TEST with RF off (operating point), then with the CW tone on (transient)."""
-    emf = transient.emf_amplitude(P_IN_DBM)
     body = f"""* detector test mode, TEST on the voltmeter
 {bench.pins(code, en=1, test_en=1, test_sel=0)}
-vrf rf_emf 0 dc 0 sin(0 {emf:.6g} {FREQUENCY:g})
-rsource rf_emf rfin 50
-rload rfout 0 50 noisy=0
-
+{bench.cw_ports(P_IN_DBM, FREQUENCY)}
 .control
 set num_threads=1
 set filetype=ascii
@@ -76,8 +57,8 @@ def measure(ctx, code=None):
 
     # S21 at the trimmed code, amplifier mode
     print(f"detector: S-parameters at code {code}", file=sys.stderr)
-    ngspice.run(ctx, "detector_sp", sp_deck(ctx, code))
-    network = rf.read_touchstone(ctx.workdir / "detector_sp.s2p")
+    ngspice.run(ctx, "detector_sp", rf_bench.sp_deck(ctx, [("detector", code)]))
+    network = rf.read_touchstone(ctx.workdir / "sp_detector.s2p")
     figures["s21_db"] = rf.figures(network)["s21_db"]
 
     # TEST with RF off and with -25 dBm on

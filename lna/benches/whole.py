@@ -13,13 +13,9 @@ WINDOW_S = 40e-9
 
 
 def deck(ctx, code):
-    emf = transient.emf_amplitude(P_IN_DBM)
     body = f"""* power-up at code {code}, then a CW tone
 {bench.pins(code, en=1, test_en=0, test_sel=0, tramp=RAMP_S)}
-vrf rf_emf 0 dc 0 sin(0 {emf:.6g} {FREQUENCY:g} {RF_START_S:g})
-rsource rf_emf rfin 50
-rload rfout 0 50 noisy=0
-
+{bench.cw_ports(P_IN_DBM, FREQUENCY, RF_START_S)}
 .control
 set num_threads=1
 set filetype=ascii

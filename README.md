@@ -95,7 +95,7 @@ LM is sized together with the cascode node capacitance and Cgd1 so that the drai
 
 ## Open items
 
-`signoff/pending` lists what is not built or not met, and CI prints it with every run. In short: the Verilog-A model and its rows, the drawn core and bias DAC, the model and layout faults, the runs at the crossings of the ranges, and the datasheet.
+`signoff/pending` lists what is not built or not met, and CI prints it with every run. In short: the Verilog-A model and its rows, the drawn core and bias DAC, the model and layout faults, the runs at the crossings of the ranges, and the datasheet. The planted circuit fault (C1 and C2 of the output match exchanged) costs 2.8 to 4.2 dB of S21 but leaves 10.11 dB at worst, so the S21 row does not catch it. It is listed as open, and `doc/notes/fault-tapped-cap-swap.md` gives the figures.
 
 ## Layout of the repository
 
