@@ -16,12 +16,12 @@ The plan of the amplifier was reviewed before design work by reviewers who had n
      - A middle inductor sized only to resonate the cascode node makes the drain load of M1 inductive, so Cgd1 reflects a negative resistance into the gate and Re{Zin} falls below zero between 0.4 and 2.9 GHz.
      - high
      - LM, the cascode node capacitance and Cgd1 are sized together so that the drain load of M1 is close to resistive.
-     - rf bench prints ``re_zin_min_ohm`` and ``k_min`` at codes 0, 15 and the trimmed code at every corner. ``make middle-inductor`` sweeps LM with the input matched again.
+     - rf bench prints ``re_zin_min_ohm`` and ``k_min`` at codes 0, 15 and the trimmed code at every corner (least Re{Zin} 36 ohm, least K 6.5 on the schematic). ``make middle-inductor`` sweeps LM from a short to 8 nH with the input matched again, and shows Re{Zin} falling from 37 to 20 ohm as LM grows.
    * - 2
      - A 1:25 slice at L = 0.15 um has a slice-to-core ratio sigma of 3 to 5 %, so one of 30 samples can take the core current below 2.2 mA.
      - high
      - One channel length for M1, MS and MR, chosen from the gm/ID tables so that the slice sigma is at most 3 %.
-     - bias bench, 30 fixed-seed samples at every corner, printing ``ratio_error_pct`` per sample.
+     - bias bench, 30 fixed-seed samples at every corner, printing ``ratio_error_pct`` per sample. M1, MS and MR are at L = 0.35 um, and ``python3 -m lna.sizing --mismatch`` gives a slice sigma of 1.4 % at tt.
    * - 3
      - The series resistance of Ls and LM shifts M1 against the slice by 3 to 6 %, beyond the systematic allowance of 2 %.
      - high

@@ -21,7 +21,7 @@ Every circuit is hand-written SPICE on the SKY130 PDK: one block a file in `cell
 
 ## Results
 
-Every figure below comes from the schematic (transistors with junction areas, no layout yet), from `signoff run signoff/lna.toml` on this revision, and is the worst over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless the row says otherwise. The bias rows include 30 fixed-seed mismatch samples at each corner.
+Every figure below comes from the schematic (transistors with junction areas, no layout yet), from the sign-off run `signoff run signoff/lna.toml` of `make check` on this revision (the figures are in `build/signoff/lna/spec/values.csv` after the run), and is the worst over the five corners of the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot) unless the row says otherwise. The bias rows include 30 fixed-seed mismatch samples at each corner.
 
 | Row | Limit | Worst (schematic) | Corner | Typical (tt) |
 |---|---|---|---|---|

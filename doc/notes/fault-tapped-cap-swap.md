@@ -18,6 +18,8 @@ C1 and C2 are in series across Ld, so their exchange keeps the tank's total capa
 
 ## What was tried
 
+A second reading of the same slip was run: the instances keep their places and exchange their sizes, so C1 becomes one 23.7 um square MIM and C2 two 19.5 um squares. That costs less, 1.7 to 2.1 dB: S21 reads 13.56 dB at tt, 11.80 dB at ss_hot and 13.87 dB at ff_hot (local rf measurement at each corner on a patched copy of the top level, trimmed codes 7, 7 and 7).
+
 The sizing was run for Ld of 7, 8 and 10 nH (`python3 -m lna.sizing --ld 8e-9`). C2 over C1 rises only from 2.96 to 3.37, because Ld's own loss sets the tank resistance, so a larger Ld would not make the exchange cost much more. The design is kept as it is, because a design is never made weaker so that a fault gets caught.
 
 ## Status
