@@ -6,7 +6,7 @@ from lna.ngspice import SimulationError
 
 
 def test_complete_raw(cases):
-    plots = ngspice.read_raw(cases / "complete.raw")
+    plots = ngspice.read_raw(cases / "complete_raw.txt")
     vectors = plots[0]["vectors"]
     assert plots[0]["plotname"] == "SP Analysis"
     assert np.allclose(vectors["frequency"].real, [1e9, 2e9])
@@ -14,7 +14,7 @@ def test_complete_raw(cases):
 
 
 def test_truncated_raw_fails(cases, tmp_path):
-    lines = (cases / "complete.raw").read_text().splitlines()
+    lines = (cases / "complete_raw.txt").read_text().splitlines()
     cut = tmp_path / "truncated.raw"
     cut.write_text("\n".join(lines[:-2]) + "\n")
     with pytest.raises(SimulationError, match="truncated"):
@@ -22,7 +22,7 @@ def test_truncated_raw_fails(cases, tmp_path):
 
 
 def test_garbled_raw_fails(cases, tmp_path):
-    text = (cases / "complete.raw").read_text().replace("5.757575757575759e-01,-1", "x.75,-1")
+    text = (cases / "complete_raw.txt").read_text().replace("5.757575757575759e-01,-1", "x.75,-1")
     garbled = tmp_path / "garbled.raw"
     garbled.write_text(text)
     with pytest.raises(SimulationError, match="unreadable"):
