@@ -21,7 +21,7 @@ The plan of the amplifier was reviewed before design work by reviewers who had n
      - A 1:25 slice at L = 0.15 um has a slice-to-core ratio sigma of 3 to 5 %, so one of 30 samples can take the core current below 2.2 mA.
      - high
      - One channel length for M1, MS and MR, chosen from the gm/ID tables so that the slice sigma is at most 3 %.
-     - bias bench, 30 fixed-seed samples at every corner, printing ``ratio_error_pct`` per sample. M1, MS and MR are at L = 0.35 um, and ``python3 -m lna.sizing --mismatch`` gives a slice sigma of 1.4 % at tt.
+     - bias bench, 30 fixed-seed samples at every corner, printing ``ratio_error_pct`` per sample. M1, MS and MR are at L = 0.35 um, and ``python3 -m lna.sizing --mismatch`` gives a slice-to-core ratio sigma of 2.6 % at tt (30 samples, worst 7.0 %), within the 3 % aim.
    * - 3
      - The series resistance of Ls and LM shifts M1 against the slice by 3 to 6 %, beyond the systematic allowance of 2 %.
      - high
