@@ -24,7 +24,7 @@ def main():
                 if "inoise_spectrum" in p["vectors"])
     noise_f = np.real(plot["vectors"]["frequency"])
     nf = rf.noise_figure_db(np.real(plot["vectors"]["inoise_spectrum"]))
-    k, _ = rf.rollett(network.s)
+    k, _ = rf.rollett(network)
 
     # draw S-parameters, K and NF
     f = network.f / 1e9

@@ -9,6 +9,7 @@ T0 = 290.0
 F0 = 2.44e9
 BAND = (2.40e9, 2.48e9)
 SWEEP = (0.1e9, 10e9)
+BELOW_BAND = 1.5e9
 
 
 class MeasurementError(ValueError):
@@ -67,12 +68,13 @@ def at_frequency(frequency, values, f):
     return np.interp(f, frequency, values)
 
 
-def rollett(s):
-    """Rollett K and mu of an (N, 2, 2) S array."""
+def rollett(net):
+    """Rollett K from scikit-rf's stability factor, and the mu factor, of a network."""
+    s = net.s
     s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
     delta = s11 * s22 - s12 * s21
     with np.errstate(divide="ignore", invalid="ignore"):
-        k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * abs(s12 * s21))
+        k = np.asarray(net.stability, dtype=float)
         mu = (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
     return k, mu
 
@@ -83,7 +85,7 @@ def input_impedance(s, z0=50.0):
     return z0 * (1 + s11) / (1 - s11)
 
 
-def figures(net, f0=F0, band=BAND, sweep=SWEEP):
+def figures(net, f0=F0, band=BAND, sweep=SWEEP, below=BELOW_BAND):
     """The amplifier's small-signal figures from a two-port network."""
     f = net.f
     s = net.s
@@ -94,7 +96,8 @@ def figures(net, f0=F0, band=BAND, sweep=SWEEP):
     if f[0] > sweep[0] * (1 + 1e-9) or f[-1] < sweep[1] * (1 - 1e-9):
         raise MeasurementError(f"sweep {f[0]:g} to {f[-1]:g} Hz does not cover "
                                f"{sweep[0]:g} to {sweep[1]:g} Hz")
-    k, mu = rollett(s)
+    below_band = in_range(f, sweep[0], below)
+    k, mu = rollett(net)
     check_finite(k[in_sweep], "Rollett K")
     check_finite(mu[in_sweep], "mu")
     zin = input_impedance(s, float(np.real(net.z0[0, 0])))
@@ -104,6 +107,7 @@ def figures(net, f0=F0, band=BAND, sweep=SWEEP):
         "s22_max_db": float(np.max(db(s[in_band, 1, 1]))),
         "s12_max_db": float(np.max(db(s[in_sweep, 0, 1]))),
         "s21_min_band_db": float(np.min(db(s[in_band, 1, 0]))),
+        "s21_low_max_db": float(np.max(db(s[below_band, 1, 0]))),
         "k_min": float(np.min(k[in_sweep])),
         "mu_min": float(np.min(mu[in_sweep])),
         "re_zin_min_ohm": float(np.min(np.real(zin[in_sweep]))),
@@ -142,3 +146,27 @@ def worst(values, kind):
     if kind == "min":
         return float(np.min(values))
     raise MeasurementError(f"unknown kind {kind!r}")
+
+
+def cascode_node(z, f0=F0):
+    """Middle inductor, the shunt capacitance at each of its ends, and their resonance.
+
+    z is the 2 x 2 impedance matrix at f0 between M1's drain and M2's source.
+    The middle inductor is the only branch between the two nodes, so it is
+    -1/Y12, and each node's own shunt admittance is its row sum of Y.
+    """
+    z = np.asarray(z, dtype=complex)
+    if z.shape != (2, 2):
+        raise MeasurementError(f"node impedance matrix of shape {z.shape}")
+    check_finite(z, "node impedance")
+    y = np.linalg.inv(z)
+    w = 2 * np.pi * f0
+    branch = -1 / y[0, 1]
+    inductance = branch.imag / w
+    c_first = (y[0, 0] + y[0, 1]).imag / w
+    c_second = (y[1, 1] + y[1, 0]).imag / w
+    if inductance <= 0 or c_first + c_second <= 0:
+        raise MeasurementError(f"no resonance: L {inductance:g} H, C {c_first + c_second:g} F")
+    resonance = 1 / (2 * np.pi * np.sqrt(inductance * (c_first + c_second)))
+    return {"lm_nh": inductance * 1e9, "c_d1_ff": c_first * 1e15, "c_s2_ff": c_second * 1e15,
+            "lm_resonance_ghz": resonance / 1e9}

@@ -10,7 +10,9 @@ CODES = (("c0", 0), ("c15", 15))
 SP_POINTS = 991
 NOISE_POINTS = 9
 PER_CODE = ("s21_db", "s11_max_db", "s22_max_db", "s12_max_db", "k_min", "mu_min",
-            "re_zin_min_ohm", "re_zin_f0_ohm")
+            "re_zin_min_ohm", "re_zin_f0_ohm", "s21_low_max_db")
+CASCODE_NODE = ("xlna.d1", "xlna.s2")
+NODE_NEIGHBOURS = ("xlna.g1", "xlna.s1", "xlna.d2")
 
 
 def sp_deck(ctx, codes, top=None):
@@ -46,6 +48,38 @@ def noise_deck(ctx, code, top=None):
     return ngspice.deck(ctx, "rf noise", body, top=top)
 
 
+def node_deck(ctx, code, top=None):
+    """Impedance matrix of the cascode node pair (M1's drain, M2's source) at 2.44 GHz.
+
+    M1's gate and source and M2's drain are held at AC ground by 1 F, so that
+    each node's capacitance is that of its devices and wires alone, without
+    the Miller and feedback terms that the input and output networks add.
+    """
+    first, second = CASCODE_NODE
+    lines = ["* 1 A probes into M1's drain and M2's source, RF ports terminated", bench.pins(code),
+             "rsource rfin 0 50", "rload rfout 0 50",
+             f"iprobe1 0 {first} dc 0 ac 1", f"iprobe2 0 {second} dc 0 ac 0"]
+    lines += [f"cground{index} {node} 0 1" for index, node in enumerate(NODE_NEIGHBOURS)]
+    lines += [".control", "set num_threads=1", "set numdgt=12"]
+    for column, (on, off) in enumerate((("iprobe1", "iprobe2"), ("iprobe2", "iprobe1")), 1):
+        lines += [f"alter {on} acmag=1", f"alter {off} acmag=0",
+                  f"ac lin 1 {rf.F0:g} {rf.F0:g}"]
+        for row, node in enumerate(CASCODE_NODE, 1):
+            lines += [f"let z{row}{column}_re = real(v({node}))",
+                      f"let z{row}{column}_im = imag(v({node}))",
+                      f"print z{row}{column}_re z{row}{column}_im"]
+    lines.append(".endc")
+    return ngspice.deck(ctx, "rf cascode node", "\n".join(lines), top=top)
+
+
+def cascode_node(ctx, code, top=None):
+    """Middle inductor, node capacitances and their resonance, from the operating point."""
+    run = ngspice.run(ctx, "rf_node", node_deck(ctx, code, top))
+    z = np.array([[complex(run.figure(f"z{i}{j}_re"), run.figure(f"z{i}{j}_im"))
+                   for j in (1, 2)] for i in (1, 2)])
+    return rf.cascode_node(z, rf.F0)
+
+
 def measure(ctx, trimmed, top=None):
     """Every figure of the bench at the trimmed code; top replaces lna_top in studies."""
     codes = list(CODES) + [("trim", trimmed)]
@@ -76,10 +110,15 @@ def measure(ctx, trimmed, top=None):
         raise ngspice.SimulationError(f"{spectrum.size} noise points, not {NOISE_POINTS}")
     nf = rf.noise_figure_db(spectrum)
 
+    # middle inductor against the cascode node at the trimmed code
+    print(f"rf: cascode node at code {trimmed}", file=sys.stderr)
+    figures.update(cascode_node(ctx, trimmed, top))
+
     figures["s21_db"] = figures["s21_db_trim"]
     figures["s11_max_db"] = figures["s11_max_db_trim"]
     figures["nf_max_db"] = float(np.max(nf))
     figures["k_min"] = min(figures[f"k_min_{suffix}"] for suffix, _ in codes)
+    figures["s21_low_max_db"] = max(figures[f"s21_low_max_db_{suffix}"] for suffix, _ in codes)
     return figures
 
 
@@ -88,7 +127,8 @@ def main():
     print(f"rf: trim at {ctx.corner}", file=sys.stderr)
     code, _ = bench.trimmed_code(ctx)
     figures = measure(ctx, code)
-    for name in ("s21_db", "s11_max_db", "nf_max_db", "k_min", "code"):
+    for name in ("s21_db", "s11_max_db", "nf_max_db", "k_min", "code", "lm_nh", "c_d1_ff",
+                 "c_s2_ff", "lm_resonance_ghz", "s22_max_db_trim", "s21_low_max_db"):
         print(f"{name} = {figures[name]:.6g}")
     for suffix in ("c0", "c15", "trim"):
         for name in PER_CODE:
