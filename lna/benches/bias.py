@@ -10,6 +10,17 @@ RATIO = 25
 MID_CODE = 8
 MARGIN_CODE = 15
 MSC = "@m.xlna.xcore.xmsc.msky130_fd_pr__nfet_01v8"
+HEADROOM = {name: f"@m.xlna.xcore.x{name}.msky130_fd_pr__nfet_01v8"
+            for name in ("m1", "ms", "mr", "msc")}
+
+
+def margins(mode):
+    """Control lines that print Vds - Vdsat of M1, MS, MR and MSC, in mV."""
+    lines = []
+    for name, device in HEADROOM.items():
+        lines += [f"let margin = 1000 * ({device}[vds] - {device}[vdsat])",
+                  f"echo {name}_margin_{mode}_mv = $&margin"]
+    return lines
 
 
 def operating_deck(ctx, code):
@@ -20,6 +31,9 @@ def operating_deck(ctx, code):
 
     # read the core at the trimmed code
     lines += ["op", "let icore = -i(vsupply)", "echo core_trim = $&icore"]
+
+    # read the headroom at full scale in amplifier mode
+    lines += [bench.alter_code(MARGIN_CODE), "op", *margins("amp")]
 
     # read the core, VDDA and the steered slice at mid-scale
     lines += [bench.alter_code(MID_CODE), "op",
@@ -33,10 +47,8 @@ def operating_deck(ctx, code):
               bench.alter_code(code), "op",
               "let islice = -i(vforce)", "echo slice_trim = $&islice"]
 
-    # read the slice cascode headroom at full scale
-    lines += [bench.alter_code(MARGIN_CODE), "op",
-              f"let vds = {MSC}[vds]", f"let vdsat = {MSC}[vdsat]",
-              "echo msc_vds = $&vds", "echo msc_vdsat = $&vdsat"]
+    # read the headroom at full scale in slice mode
+    lines += [bench.alter_code(MARGIN_CODE), "op", *margins("slice")]
     lines.append(".endc")
     return ngspice.deck(ctx, "bias operating points", "\n".join(lines))
 
@@ -55,7 +67,8 @@ def measure(ctx):
     if slice_trim <= 0:
         raise ngspice.SimulationError(f"slice current {slice_trim:g} A is not positive")
     ratio_error = abs(core / (RATIO * slice_trim) - 1) * 100
-    margin = (run.figure("msc_vds") - run.figure("msc_vdsat")) * 1e3
+    headroom = {f"{name}_margin_{mode}_mv": run.figure(f"{name}_margin_{mode}_mv")
+                for name in HEADROOM for mode in ("amp", "slice")}
     vdda = run.figure("vdda_mid")
     steps = [(readings[c + 1] - readings[c]) / NOMINAL_SLICE_A * 100 for c in range(15)]
 
@@ -71,7 +84,10 @@ def measure(ctx):
     print(f"code = {code}")
     print(f"slice_ua = {slice_trim * 1e6:.4f}")
     print(f"ratio_error_pct = {ratio_error:.4f}")
-    print(f"msc_margin_mv = {margin:.2f}")
+    print(f"msc_margin_mv = {headroom['msc_margin_slice_mv']:.2f}")
+    for name, value in headroom.items():
+        print(f"{name} = {value:.2f}")
+    print(f"margin_min_mv = {min(headroom.values()):.2f}")
     print(f"vdda_ma = {vdda * 1e3:.5f}")
     print(f"vdda_bias_ma = {(vdda - abs(run.figure('slice_amp_mid'))) * 1e3:.5f}")
     print(f"step_min_pct = {min(steps):.4f}")
