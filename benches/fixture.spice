@@ -38,5 +38,9 @@ cmeter test 0 20p
 rforce test force {rforce}
 vforce force 0 0.9
 
+* RF pads with their ESD diodes, 250 fF each
+cpad_in rfin 0 250f
+cpad_out rfout 0 250f
+
 * amplifier
 xlna rfin rfout vdd vdda 0 iref trim0 trim1 trim2 trim3 en test_en test_sel test lna_top

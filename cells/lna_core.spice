@@ -11,29 +11,21 @@ xm2 D2 VCAS S2 VSS sky130_fd_pr__nfet_01v8 w=200 l=0.2 nf=50 ad=29 as=30.16 pd=2
 xms ms_d VB ms_s VSS sky130_fd_pr__nfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xmsc SLICE VCAS msc_s VSS sky130_fd_pr__nfet_01v8 w=8 l=0.2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
-* slice copy of 25 R_Ls, 32.2 ohm
-xrs_ms1 ms_s VSS VSS sky130_fd_pr__res_high_po w=10 l=0.686
-xrs_ms2 ms_s VSS VSS sky130_fd_pr__res_high_po w=10 l=0.686
+* slice copy of 25 R_Ls, 84.3 ohm
+xrs_ms1 ms_s VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.69
+xrs_ms2 ms_s VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.69
 
-* slice copy of 25 R_LM, 14.4 ohm
-xrm_ms1 ms_d msc_s VSS sky130_fd_pr__res_high_po w=10 l=0.916
-xrm_ms2 ms_d msc_s VSS sky130_fd_pr__res_high_po w=10 l=0.916
-xrm_ms3 ms_d msc_s VSS sky130_fd_pr__res_high_po w=10 l=0.916
-xrm_ms4 ms_d msc_s VSS sky130_fd_pr__res_high_po w=10 l=0.916
-xrm_ms5 ms_d msc_s VSS sky130_fd_pr__res_high_po w=10 l=0.916
+* slice copy of 25 R_LM, 368 ohm
+xrm_ms ms_d msc_s VSS sky130_fd_pr__res_high_po w=2.85 l=1.97
 
 * replica: the slice again, diode-connected through its cascode
 xmr mr_d VB mr_s VSS sky130_fd_pr__nfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xmrc VB VCAS mrc_s VSS sky130_fd_pr__nfet_01v8 w=8 l=0.2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * replica copy of 25 R_Ls
-xrs_mr1 mr_s VSS VSS sky130_fd_pr__res_high_po w=10 l=0.686
-xrs_mr2 mr_s VSS VSS sky130_fd_pr__res_high_po w=10 l=0.686
+xrs_mr1 mr_s VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.69
+xrs_mr2 mr_s VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.69
 
 * replica copy of 25 R_LM
-xrm_mr1 mr_d mrc_s VSS sky130_fd_pr__res_high_po w=10 l=0.916
-xrm_mr2 mr_d mrc_s VSS sky130_fd_pr__res_high_po w=10 l=0.916
-xrm_mr3 mr_d mrc_s VSS sky130_fd_pr__res_high_po w=10 l=0.916
-xrm_mr4 mr_d mrc_s VSS sky130_fd_pr__res_high_po w=10 l=0.916
-xrm_mr5 mr_d mrc_s VSS sky130_fd_pr__res_high_po w=10 l=0.916
+xrm_mr mr_d mrc_s VSS sky130_fd_pr__res_high_po w=2.85 l=1.97
 .ends lna_core

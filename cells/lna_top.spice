@@ -6,15 +6,15 @@
 xcin1 RFIN rf_ac sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcin2 RFIN rf_ac sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcin3 RFIN rf_ac sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xlg rf_ac g1 ind_q10 l=7.4n
-xls s1 VSS ind_q10 l=0.84n
+xlg rf_ac g1 ind_q10 l=7n
+xls s1 VSS ind_q10 l=2.2n
 
 * gate feed from the replica: 6.5 kohm, 0.04 of noise factor, 40 ns with Cin behind Lg
 xrfeed g1 vb VSS sky130_fd_pr__res_high_po w=0.69 l=13
 
 * middle inductor: with the drain and cascode-source capacitance it gives M1
 * a resistive drain load of about 31 ohm, so Cgd1 adds no negative Re{Zin}
-xlm d1 s2 ind_q10 l=0.375n
+xlm d1 s2 ind_q10 l=9.6n
 
 * cascode gate ground, 9 pF
 xccas1 vcas VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -24,10 +24,10 @@ xccas4 vcas VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xccas5 vcas VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * load and tapped-capacitor match of 50 ohm to Ld's 930 ohm at 2.44 GHz
-xld VDD d2 ind_q10 l=6n
-xc1 d2 RFOUT sky130_fd_pr__cap_mim_m3_1 w=19.5 l=19.5
-xc2a RFOUT VSS sky130_fd_pr__cap_mim_m3_1 w=23.7 l=23.7
-xc2b RFOUT VSS sky130_fd_pr__cap_mim_m3_1 w=23.7 l=23.7
+xld VDD d2 ind_q10 l=10n
+xc1 d2 RFOUT sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+xc2a RFOUT VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xc2b RFOUT VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * RFOUT DC path, 24 kohm, 0.2% of the 50 ohm load
 xrbleed RFOUT VSS VSS sky130_fd_pr__res_high_po w=0.69 l=50
@@ -54,6 +54,43 @@ xcdec17 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdec18 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdec19 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdec20 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* damping branch: about the bank's 5 ohm characteristic impedance with the lead
+xrdamp VDD damp sky130_fd_pr__res_generic_po w=10 l=1
+xcdamp1 damp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdamp2 damp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdamp3 damp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdamp4 damp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdamp5 damp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdamp6 damp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdamp7 damp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdamp8 damp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdamp9 damp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdamp10 damp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdamp11 damp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdamp12 damp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdamp13 damp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdamp14 damp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdamp15 damp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdamp16 damp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdamp17 damp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdamp18 damp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdamp19 damp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcdamp20 damp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* wire estimates: 300 um of 5 um met4 from the core to each off-core part,
+* 8.4 aF/um2 and 37 aF/um of edge (the kit's Magic extraction rules), 35 fF
+cw_rf_ac rf_ac VSS 35f
+cw_g1 g1 VSS 35f
+cw_s1 s1 VSS 35f
+cw_d1 d1 VSS 35f
+cw_s2 s2 VSS 35f
+cw_d2 d2 VSS 35f
+cw_rfout RFOUT VSS 35f
+* bias routing from the DAC, 200 um of 1 um met2 (17.5 aF/um2, 38 aF/um), 11 fF
+cw_vb vb VSS 11f
+cw_vcas vcas VSS 11f
+cw_slice slice VSS 11f
 
 * core, bias, detector and test multiplexer
 xcore g1 s1 d1 s2 d2 vcas vb slice VSS lna_core

@@ -1,6 +1,7 @@
 """Device-model headers for runs outside the sign-off command."""
 
 import os
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,6 +23,12 @@ def kit_dir():
     if not path.is_dir():
         raise RuntimeError(f"no sky130A combined models under {path}")
     return path
+
+
+def spice_options():
+    """The ngspice options of the sign-off configuration, so local runs use the same."""
+    config = tomllib.loads((ROOT / "signoff" / "lna.toml").read_text())
+    return config.get("spice", {}).get("options", "")
 
 
 def write_header(path, corner="tt", seed=None):
@@ -49,6 +56,7 @@ def write_header(path, corner="tt", seed=None):
         f".include {models}/rescap/res_{rescap[res]}__cap_{rescap[cap]}__lin.spice",
         f".include {ROOT}/models/ind_q10.spice",
         f".option seed={seed if seed is not None else 1}",
+        f".option {spice_options()}",
         f".temp {temp}",
         f".param vdd={vdd}",
     ]
