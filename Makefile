@@ -1,10 +1,15 @@
-# 2.44 GHz LNA: sizing, simulation, calibration and sign-off
+# 2.44 GHz LNA: sizing, simulation, layout, calibration and sign-off
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/lna.toml
+CONFIGS := signoff/lna_core.toml signoff/bias_dac.toml signoff/lna.toml
 BENCHES := rf bias detector power whole
+LAYOUT_CELLS := lna_core bias_dac
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sizing sim calibrate middle-inductor plots test signoff check clean
+.PHONY: all sizing sim calibrate middle-inductor plots layout layout-plots test signoff check clean
 
 all: check
 
@@ -28,13 +33,33 @@ middle-inductor:
 plots:
 	$(PYTHON) -m lna.plots
 
+# Draw each block with Magic into build/; Magic exits 0 even when its script fails,
+# so the log is searched and the GDS must exist
+layout: $(addprefix layout-,$(LAYOUT_CELLS))
+
+layout-%: layout/%.tcl
+	@echo "layout: drawing $*"
+	@rm -rf build/mag/$* build/gds/$*.gds
+	@mkdir -p build/mag/$* build/gds
+	@$(MAGIC) layout/$*.tcl </dev/null >build/mag/$*.log 2>&1 || { tail -20 build/mag/$*.log; exit 1; }
+	@if grep -q 'Error parsing' build/mag/$*.log || [ ! -s build/gds/$*.gds ]; then \
+		echo "layout: $* failed, see build/mag/$*.log"; tail -20 build/mag/$*.log; exit 1; \
+	fi
+	@echo "layout: wrote build/gds/$*.gds"
+
+layout-plots: layout
+	$(KLAYOUT_PYTHON) layout/plot.py $(LAYOUT_CELLS)
+
 test:
 	$(PYTHON) -m pytest -v tests
 
 signoff:
-	signoff run $(CONFIG)
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
 
-check: signoff test
+check: layout signoff test
 
 clean:
 	rm -rf build .pytest_cache

@@ -1,0 +1,65 @@
+bias DAC output current at codes 0, 8 and 15
+
+.param b0=0 b1=0 b2=0 b3=0
+
+* VDDA through 1 nH and 0.1 ohm
+vsupplya vsupplya 0 dc {vdd}
+lvdda vsupplya vdda_pkg 1n
+rvdda vdda_pkg vdda 0.1
+
+* tester reference, 10 uA drawn out of IREF
+iref iref 0 10u
+rref iref 0 10meg
+cref iref 0 2p
+
+* trim, enable and test-enable pins through 1 kohm
+vtrim0 trim0_s 0 dc {vdd*b0}
+vtrim1 trim1_s 0 dc {vdd*b1}
+vtrim2 trim2_s 0 dc {vdd*b2}
+vtrim3 trim3_s 0 dc {vdd*b3}
+ven en_s 0 dc {vdd}
+vtest_en test_en_s 0 dc {vdd}
+rtrim0 trim0_s trim0 1k
+rtrim1 trim1_s trim1 1k
+rtrim2 trim2_s trim2 1k
+rtrim3 trim3_s trim3 1k
+ren en_s en 1k
+rtest_en test_en_s test_en 1k
+
+* VB held by a 0.6 V source in place of the replica, which sits near 0.6 V;
+* enough for a block bench, since the legs only need their drain near that level
+vvb vb 0 0.6
+
+* VCAS loaded by the cascode gate capacitor of the top level, DETB by the detector's level
+ccas vcas 0 9p
+vdetb detb 0 0.45
+
+xdac vdda 0 iref trim0 trim1 trim2 trim3 en test_en vb vcas detb bias_dac
+
+.control
+set num_threads=1
+
+* code 0
+op
+let ib_code0_ua = 1e6 * i(vvb)
+print ib_code0_ua
+
+* code 8
+alterparam b3=1
+reset
+op
+let ib_code8_ua = 1e6 * i(vvb)
+let vcas_v = v(vcas)
+print ib_code8_ua
+print vcas_v
+
+* code 15
+alterparam b0=1
+alterparam b1=1
+alterparam b2=1
+reset
+op
+let ib_code15_ua = 1e6 * i(vvb)
+print ib_code15_ua
+.endc
+.end
