@@ -9,7 +9,7 @@ BENCHES := rf bias detector power whole
 LAYOUT_CELLS := lna_core bias_dac
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sizing sim calibrate middle-inductor plots layout layout-plots test signoff check clean
+.PHONY: all sizing sim calibrate middle-inductor crossings plots layout layout-plots test signoff check clean
 
 all: check
 
@@ -29,6 +29,10 @@ calibrate:
 
 middle-inductor:
 	$(PYTHON) -m lna.middle_inductor
+
+# Each block's shortest bench at the crossings of the ranges; writes doc/crossings.md
+crossings: layout
+	$(PYTHON) -m lna.crossings
 
 plots:
 	$(PYTHON) -m lna.plots

@@ -15,8 +15,8 @@ xmsc SLICE VCAS msc_s VSS sky130_fd_pr__nfet_01v8 w=8 l=0.2 nf=2 ad=1.16 as=2.32
 xrs_ms1 ms_s VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.69
 xrs_ms2 ms_s VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.69
 
-* slice copy of 25 R_LM, 368 ohm
-xrm_ms ms_d msc_s VSS sky130_fd_pr__res_high_po w=2.85 l=1.97
+* slice copy of 25 R_LM, 268 ohm
+xrm_ms ms_d msc_s VSS sky130_fd_pr__res_high_po w=2.85 l=1.1
 
 * replica: the slice again, diode-connected through its cascode
 xmr mr_d VB mr_s VSS sky130_fd_pr__nfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
@@ -27,5 +27,5 @@ xrs_mr1 mr_s VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.69
 xrs_mr2 mr_s VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.69
 
 * replica copy of 25 R_LM
-xrm_mr mr_d mrc_s VSS sky130_fd_pr__res_high_po w=2.85 l=1.97
+xrm_mr mr_d mrc_s VSS sky130_fd_pr__res_high_po w=2.85 l=1.1
 .ends lna_core

@@ -14,7 +14,7 @@ xrfeed g1 vb VSS sky130_fd_pr__res_high_po w=0.69 l=13
 
 * middle inductor: with the drain and cascode-source capacitance it gives M1
 * a resistive drain load of about 31 ohm, so Cgd1 adds no negative Re{Zin}
-xlm d1 s2 ind_q10 l=9.6n
+xlm d1 s2 ind_q10 l=7n
 
 * cascode gate ground, 9 pF
 xccas1 vcas VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -24,10 +24,16 @@ xccas4 vcas VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xccas5 vcas VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * load and tapped-capacitor match of 50 ohm to Ld's 930 ohm at 2.44 GHz
-xld VDD d2 ind_q10 l=10n
-xc1 d2 RFOUT sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
-xc2a RFOUT VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xc2b RFOUT VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xld VDD d2 ind_q10 l=8n
+xc1 d2 RFOUT sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xc2a RFOUT VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xc2b RFOUT VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
+* cascode drain snubber: above 5 GHz the drain-source capacitance of M2 with its
+* capacitive source gives the drain a negative conductance of about 1 mS, which
+* this branch outweighs while costing about 0.35 mS at 2.44 GHz
+xrsnub d2 snub VSS sky130_fd_pr__res_high_po w=1.41 l=1.83
+xcsnub snub VSS sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 
 * RFOUT DC path, 24 kohm, 0.2% of the 50 ohm load
 xrbleed RFOUT VSS VSS sky130_fd_pr__res_high_po w=0.69 l=50

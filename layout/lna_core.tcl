@@ -12,7 +12,7 @@ set rls_w 5.73
 set rls_l 1.69
 set rlm_count 1
 set rlm_w 2.85
-set rlm_l 1.97
+set rlm_l 1.1
 
 # Spacing between device cells, rows and the ring
 set cell_gap 2.0

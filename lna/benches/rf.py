@@ -80,8 +80,12 @@ def cascode_node(ctx, code, top=None):
     return rf.cascode_node(z, rf.F0)
 
 
-def measure(ctx, trimmed, top=None):
-    """Every figure of the bench at the trimmed code; top replaces lna_top in studies."""
+def measure(ctx, trimmed, top=None, node=True):
+    """Every figure of the bench at the trimmed code.
+
+    In studies, top replaces lna_top, and node=False leaves out the cascode
+    node's figures for a copy in which the middle inductor is shorted.
+    """
     codes = list(CODES) + [("trim", trimmed)]
     figures = {"code": trimmed}
 
@@ -111,8 +115,9 @@ def measure(ctx, trimmed, top=None):
     nf = rf.noise_figure_db(spectrum)
 
     # middle inductor against the cascode node at the trimmed code
-    print(f"rf: cascode node at code {trimmed}", file=sys.stderr)
-    figures.update(cascode_node(ctx, trimmed, top))
+    if node:
+        print(f"rf: cascode node at code {trimmed}", file=sys.stderr)
+        figures.update(cascode_node(ctx, trimmed, top))
 
     figures["s21_db"] = figures["s21_db_trim"]
     figures["s11_max_db"] = figures["s11_max_db_trim"]
