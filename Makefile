@@ -24,17 +24,17 @@ sim:
 	$(PYTHON) -m lna.table build/signoff; \
 	exit $${status:-0}
 
-calibrate:
+calibrate: layout
 	$(PYTHON) -m lna.calibrate
 
-middle-inductor:
+middle-inductor: layout
 	$(PYTHON) -m lna.middle_inductor
 
 # Each block's shortest bench at the crossings of the ranges; writes doc/crossings.md
 crossings: layout
 	$(PYTHON) -m lna.crossings
 
-plots:
+plots: layout
 	$(PYTHON) -m lna.plots
 
 # Draw each block with Magic into build/; Magic exits 0 even when its script fails,

@@ -19,4 +19,10 @@ xmn OUT nb VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=
 
 * RF filter, about 1 pF
 xcf OUT VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* wire estimates: 50 um of 0.5 um met1 on each inner net (25.8 aF/um2 and
+* 40.6 aF/um of edge in the kit's Magic extraction rules), 5 fF
+cw_gate gate VSS 5f
+cw_nb nb VSS 5f
+cw_out OUT VSS 5f
 .ends detector

@@ -1,8 +1,8 @@
 * LNA top level
 .subckt lna_top RFIN RFOUT VDD VDDA VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 EN TEST_EN TEST_SEL TEST
 
-* input match: Ls from wT*Ls = 50 ohm - R_Lg, Lg tunes M1's gate to 2.44 GHz
-* (7.07 nH from the gm/ID tables, 7.4 nH centres S11 in simulation); Cin 5.5 pF
+* input match: Ls sets Re{Zin} with the resonant middle inductor's drain load, Lg
+* tunes M1's gate with the pad and the extracted core to 2.44 GHz; Cin 5.5 pF
 xcin1 RFIN rf_ac sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcin2 RFIN rf_ac sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcin3 RFIN rf_ac sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -12,8 +12,8 @@ xls s1 VSS ind_q10 l=2.2n
 * gate feed from the replica: 6.5 kohm, 0.04 of noise factor, 40 ns with Cin behind Lg
 xrfeed g1 vb VSS sky130_fd_pr__res_high_po w=0.69 l=13
 
-* middle inductor: with the drain and cascode-source capacitance it gives M1
-* a resistive drain load of about 31 ohm, so Cgd1 adds no negative Re{Zin}
+* middle inductor: resonates at 2.44 GHz with the cascode node, 0.61 pF of M1's
+* drain, M2's source and their wires in the extracted core at tt
 xlm d1 s2 ind_q10 l=7n
 
 * cascode gate ground, 9 pF
@@ -23,7 +23,8 @@ xccas3 vcas VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xccas4 vcas VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xccas5 vcas VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* load and tapped-capacitor match of 50 ohm to Ld's 930 ohm at 2.44 GHz
+* load and tapped-capacitor match: Ld's 1.2 kohm with the snubber and the
+* 250 fF pad brought to 50 ohm, tuned at 2.44 GHz on the extracted core
 xld VDD d2 ind_q10 l=8n
 xc1 d2 RFOUT sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xc2a RFOUT VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
@@ -31,7 +32,7 @@ xc2b RFOUT VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * cascode drain snubber: above 5 GHz the drain-source capacitance of M2 with its
 * capacitive source gives the drain a negative conductance of about 1 mS, which
-* this branch outweighs while costing about 0.35 mS at 2.44 GHz
+* this branch outweighs (0.95 mS at 8 GHz) while costing 0.22 mS at 2.44 GHz
 xrsnub d2 snub VSS sky130_fd_pr__res_high_po w=1.41 l=1.83
 xcsnub snub VSS sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 
@@ -39,7 +40,7 @@ xcsnub snub VSS sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 xrbleed RFOUT VSS VSS sky130_fd_pr__res_high_po w=0.69 l=50
 
 * supply decoupling, 36 pF: the 1 nH supply lead resonates with it near 0.84 GHz,
-* well below the band (with 5.4 pF it sits at 2.2 GHz and the gain collapses)
+* well below the band, and the damping branch below takes the Q out of it
 xcdec1 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdec2 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdec3 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30

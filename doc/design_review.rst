@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the amplifier was reviewed before design work by reviewers who had no part in it. Each row below is one fault that they showed with a failing case, the fix that the design carries, and the test or run that covers it. A row that no run covers yet says so and why.
+The plan of the amplifier was reviewed before design work by reviewers who had no part in it (rows 1 to 8), again when the schematic first met every row (rows 9 to 13), and once more with those fixes in the plan (rows 14 to 18). Each row below is one fault that was shown with a failing case, the fix that the design carries, and the test or run that covers it. A row that no run covers yet says so and why.
 
 .. list-table::
    :header-rows: 1
@@ -52,3 +52,53 @@ The plan of the amplifier was reviewed before design work by reviewers who had n
      - medium
      - Known-answer cases for each, with worst values placed first and last, and a failing case for each missing, garbled or NaN input.
      - ``make test``: test_transient, test_rf, test_noise, test_raw, test_trim and test_detect.
+   * - 9
+     - The middle inductor of 0.375 nH resonates with the cascode node near 13 GHz, not at 2.44 GHz, so the specification's technique is not in the circuit.
+     - high
+     - LM resonates with the cascode node, read from the operating point with M1's gate and source and M2's drain held at AC ground: 7 nH on the extracted core. The input is matched again around it (Lg 7 nH, Ls 2.2 nH), and the slice and replica copies of 25 R_LM follow LM's series resistance.
+     - The rf bench prints ``lm_resonance_ghz`` (2.44 GHz at tt, 2.39 to 2.49 GHz at the other corners, extracted core), with ``re_zin_min_ohm`` and ``k_min`` at codes 0, 15 and trimmed. ``make middle-inductor`` compares LM resonant and shorted, each matched again, in ``doc/middle_inductor.md``.
+   * - 10
+     - No cell or bench carries wire loads or pad capacitance, so the margin of S21 at the worst corner is overstated by about 2 dB.
+     - high
+     - 35 fF of estimated wire on each RF net between the core and the off-core parts and 11 fF on the bias nets in lna_top, 5 fF on the inner nets of the detector and the multiplexer and 22 fF on TEST, 250 fF pads on RFIN and RFOUT in the fixture, each with its basis beside it. The drawn core and DAC carry their extracted capacitance instead. Both matches were centred again with the loads in place.
+     - Every bench at every corner simulates these loads and the extracted core and DAC.
+   * - 11
+     - The output match is centred at tt only, so S22 is near -5 dB at the other corners.
+     - medium
+     - The output network (Ld 8 nH, C1 a 14 um MIM, C2 two 8 um MIMs, the pad and the drain snubber) is centred on the extracted core and keeps S22 at -8.2 dB or lower at every corner.
+     - The rf bench prints ``s22_max_db_trim`` at every corner.
+   * - 12
+     - The planted fault of C1 and C2 exchanged is not caught by any row.
+     - medium
+     - The fault of Lg and Ls exchanged is planted as well. C1 and C2 exchanged stays in and is now caught at ff_hot only.
+     - Sign-off faults check; ``doc/notes/fault-tapped-cap-swap.md`` gives the figures.
+   * - 13
+     - The decoupling resonates with the 1 nH supply lead at 0.82 GHz, where S21 peaks at +6.5 dB.
+     - medium
+     - A damping branch of a 4.8 ohm res_generic_po and 36 pF of MIM beside the decoupling bank.
+     - The rf bench prints ``s21_low_max_db`` and ``s21_low_peaks``, the number of local S21 maxima above 0 dB below 1.5 GHz (none at every corner). The highest S21 below 1.5 GHz is the skirt of the pass band at 1.5 GHz.
+   * - 14
+     - The planned circuit fault of VB and VCAS exchanged stops the trim, which the sign-off counts as no catch.
+     - high
+     - The circuit fault is Lg and Ls exchanged in lna_top. Its rf bench was run at every corner before it was planted: the trim lands on code 7 or 8 and S21 falls to 3.5 to 5.0 dB.
+     - Sign-off faults check of ``input_inductors_swapped``.
+   * - 15
+     - The model fault of TRIM0 and TRIM3 exchanged moves the model's error by only 0.01 to 0.35 dB.
+     - high
+     - The model fault is to be chosen by running the model bench on the patched copy at every corner.
+     - Not covered yet: the model and its bench are not built, and the fault is listed as pending.
+   * - 16
+     - The resonant LM's drop cuts the headroom of M1, MS and MR at ff_hot and code 15 below 100 mV.
+     - high
+     - The cascode-bias resistor goes from 58 to 68 um, drawn and written as four bars, and the kick's copy follows, which raises VCAS by about 70 mV.
+     - The bias bench prints the margins of M1, MS, MR and MSC at code 15 in both modes at every corner (least 115 mV over 30 samples on the schematic; 159 mV on the extracted core at ff_hot without mismatch).
+   * - 17
+     - Wire loads written into the schematics of drawn cells would fail LVS and vanish from simulation.
+     - medium
+     - The schematics of lna_core and bias_dac hold no wire loads. The routing between the core and the off-core parts is estimated in lna_top.
+     - LVS of lna_core and bias_dac in their own configurations.
+   * - 18
+     - An aim of S22 at -8 dB at every corner would cost about 2 dB of S21.
+     - medium
+     - S22 is an aim at tt and a reported figure at the other corners. The centred output network meets -8 dB at every corner with S21 of 14.2 dB or more.
+     - The rf bench prints ``s22_max_db_trim`` at every corner.

@@ -1,23 +1,26 @@
-"""Middle-inductor study: LM swept against LM shorted, input matched again each time."""
+"""Middle-inductor study: LM resonant against LM shorted, input matched again each time."""
 
+import itertools
 import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from . import bench, ngspice, rf
+from .benches import bias as bias_bench
 from .benches import rf as rf_bench
 
 ROOT = ngspice.ROOT
 TOP = ROOT / "cells" / "lna_top.spice"
 WORK = ROOT / "build" / "middle_inductor"
 REPORT = ROOT / "doc" / "middle_inductor.md"
-LM_NH = (0.0, 0.375, 1.0, 2.0, 3.0, 4.5, 6.0, 8.0)
+SWEEP_NH = (0.0, 2.0, 4.0, 9.0)
 S11_MATCHED_DB = -15.0
-LG_MAX_NH = 8.0
-LG_SCALES = np.linspace(0.7, 1.3, 7)
-LS_SCALES = np.linspace(0.6, 1.4, 5)
+LG_NH = (5.0, 5.5, 6.0, 6.5, 7.0, 7.5, 8.0)
+LS_NH = (0.5, 1.0, 1.5, 2.0, 2.5, 3.0)
 MATCH_POINTS = 5
+WORKERS = 4
 
 
 def inductor(text, name):
@@ -50,10 +53,11 @@ def match(ctx, top, code, name):
         ".control", "set num_threads=1",
         f"sp lin {MATCH_POINTS} {rf.BAND[0]:g} {rf.BAND[1]:g}",
         "let Rbase = 50", f"wrs2p {name}.s2p", ".endc"])
+    (ctx.workdir / f"{name}.s2p").unlink(missing_ok=True)
     ngspice.run(ctx, name, ngspice.deck(ctx, "input match", body, top=top))
     network = rf.read_touchstone(ctx.workdir / f"{name}.s2p")
     s11 = float(np.max(20 * np.log10(np.abs(network.s[:, 0, 0]))))
-    s21 = float(20 * np.log10(np.abs(np.interp(rf.F0, network.f, np.abs(network.s[:, 1, 0])))))
+    s21 = float(20 * np.log10(np.interp(rf.F0, network.f, np.abs(network.s[:, 1, 0]))))
     return s11, s21
 
 
@@ -70,9 +74,43 @@ def better(candidate, best):
     return s11 < best_s11
 
 
+def rematch(text, cells, lm, code):
+    """Lg and Ls on the grid that give the most S21 with the input matched."""
+    def one(point):
+        lg, ls = point
+        folder = WORK / f"match_lm{lm:g}_lg{lg:g}_ls{ls:g}"
+        ctx = ngspice.local_context(folder, "tt", cells=cells)
+        top = folder / "lna_top.spice"
+        top.write_text(variant(text, lm, lg, ls))
+        return match(ctx, top, code, "match") + (lg, ls)
+
+    best = None
+    with ThreadPoolExecutor(WORKERS) as pool:
+        for candidate in pool.map(one, itertools.product(LG_NH, LS_NH)):
+            if better(candidate, best):
+                best = candidate
+    return best
+
+
+def operating_point(ctx, top, code):
+    """Core current at the trimmed code, and M1's headroom there and at code 15."""
+    lines = ["* amplifier mode, RF ports terminated", bench.pins(code),
+             "rsource rfin 0 50", "rload rfout 0 50", ".control", "set num_threads=1", "op",
+             "let icore = -i(vsupply)", "echo core_trim = $&icore",
+             *bias_bench.margins(ctx, "trim"),
+             bench.alter_code(ctx, bias_bench.MARGIN_CODE), "op", *bias_bench.margins(ctx, "full"),
+             ".endc"]
+    run = ngspice.run(ctx, "operating", ngspice.deck(ctx, "operating point", "\n".join(lines),
+                                                      top=top))
+    return {"core_ma": run.figure("core_trim") * 1e3,
+            "m1_margin_mv": run.figure("m1_margin_trim_mv"),
+            "m1_margin_full_mv": run.figure("m1_margin_full_mv")}
+
+
 def study():
     WORK.mkdir(parents=True, exist_ok=True)
-    ctx = ngspice.local_context(WORK, "tt")
+    cells = ngspice.extracted_cells()
+    ctx = ngspice.local_context(WORK / "design", "tt", cells=cells)
     text = TOP.read_text()
     _, lm0 = inductor(text, "xlm")
     _, lg0 = inductor(text, "xlg")
@@ -80,51 +118,95 @@ def study():
     code, _ = bench.trimmed_code(ctx)
     print(f"middle-inductor: design LM {lm0} nH, Lg {lg0} nH, Ls {ls0} nH, code {code}",
           file=sys.stderr)
+
     rows = []
-    for lm in LM_NH:
-        best = None
-        for lg_scale in LG_SCALES:
-            if lg0 * lg_scale > LG_MAX_NH:
-                continue
-            for ls_scale in LS_SCALES:
-                top = WORK / "lna_top_variant.spice"
-                top.write_text(variant(text, lm, lg0 * lg_scale, ls0 * ls_scale))
-                candidate = match(ctx, top, code, "match") + (lg0 * lg_scale, ls0 * ls_scale)
-                if better(candidate, best):
-                    best = candidate
-        lg, ls = best[2:]
-        top = WORK / f"lna_top_lm{lm:g}.spice"
+    for lm in sorted({0.0, lm0, *SWEEP_NH}):
+        print(f"middle-inductor: LM {lm:g} nH, matching the input again", file=sys.stderr)
+        s11, s21, lg, ls = rematch(text, cells, lm, code)
+        folder = WORK / f"lm{lm:g}"
+        run_ctx = ngspice.local_context(folder, "tt", cells=cells)
+        top = folder / "lna_top.spice"
         top.write_text(variant(text, lm, lg, ls))
-        figures = rf_bench.measure(ctx, code, top=top)
+        figures = rf_bench.measure(run_ctx, code, top=top, node=lm > 0)
+        figures.update(operating_point(run_ctx, top, code))
         rows.append((lm, lg, ls, figures))
-        print(f"middle-inductor: LM {lm:.3f} nH, Lg {lg:.3f} nH, Ls {ls:.3f} nH: "
+        print(f"middle-inductor: LM {lm:.2f} nH, Lg {lg:.2f} nH, Ls {ls:.2f} nH: "
               f"S21 {figures['s21_db']:.2f} dB, NF {figures['nf_max_db']:.2f} dB, "
-              f"S11 {figures['s11_max_db']:.2f} dB", file=sys.stderr)
+              f"S11 {figures['s11_max_db']:.2f} dB, K {figures['k_min']:.2f}", file=sys.stderr)
     return code, lm0, rows
 
 
+COMPARED = (
+    ("S21 at 2.44 GHz (dB)", "s21_db", "{:.2f}"),
+    ("NF, worst in band (dB)", "nf_max_db", "{:.2f}"),
+    ("S11, worst in band (dB)", "s11_max_db", "{:.2f}"),
+    ("S22, worst in band (dB)", "s22_max_db_trim", "{:.2f}"),
+    ("K, least from 0.1 to 10 GHz, codes 0, 15 and trimmed", "k_min", "{:.2f}"),
+    ("Re{Zin} at 2.44 GHz (ohm)", "re_zin_f0_ohm_trim", "{:.1f}"),
+    ("Core current (mA)", "core_ma", "{:.3f}"),
+    ("M1 Vds over Vdsat, trimmed code (mV)", "m1_margin_mv", "{:.0f}"),
+    ("M1 Vds over Vdsat, code 15 (mV)", "m1_margin_full_mv", "{:.0f}"),
+)
+
+
 def write_report(code, lm0, rows):
+    by_lm = {lm: (lg, ls, f) for lm, lg, ls, f in rows}
+    short, resonant = by_lm[0.0], by_lm[lm0]
     lines = [
         "# Middle-inductor study",
         "",
         "This file is generated by `make middle-inductor` (`python3 -m lna.middle_inductor`)",
-        "and is committed with its generator. Every figure comes from the schematic at tt",
-        f"(tt, 1.8 V, 27 C), trim code {code}, with the bias from the bias DAC.",
+        "and is committed with its generator. Every figure comes from the extracted core and",
+        f"bias DAC at tt (1.8 V, 27 C) at trim code {code}, with the top level, pads and wire",
+        "estimates as in the sign-off runs.",
         "",
-        f"The design value is LM = {lm0:g} nH. The middle inductor LM is swept in copies of the top level, and LM = 0 replaces it",
-        "with a short. For each LM, Lg and Ls are chosen again on a fixed grid "
-        f"({len(LG_SCALES)} by {len(LS_SCALES)} points, 0.7 to 1.3 times Lg up to {LG_MAX_NH:g} nH "
-        "and 0.6 to 1.4 times Ls)",
-        f"for the most S21 among the points whose worst S11 in band is {S11_MATCHED_DB:g} dB or less,",
-        "and then the rf bench's measurement runs at codes 0, 15 and the trimmed code.",
+        "For each value of the middle inductor LM, Lg and Ls are chosen again on a grid of",
+        f"{len(LG_NH)} by {len(LS_NH)} points (Lg {LG_NH[0]:g} to {LG_NH[-1]:g} nH, "
+        f"Ls {LS_NH[0]:g} to {LS_NH[-1]:g} nH) for the most S21 among the points whose",
+        f"worst S11 in band is {S11_MATCHED_DB:g} dB or less, and then the rf bench's "
+        "measurement runs at codes 0, 15 and the trimmed code. LM = 0 replaces the inductor",
+        "with a short. The bias, and so the trim code, is the same in every case.",
         "",
-        "| LM (nH) | Lg (nH) | Ls (nH) | S21 (dB) | NF max (dB) | S11 max (dB) | K min | Re{Zin} min (ohm) |",
-        "|---|---|---|---|---|---|---|---|",
+        "## Resonant against shorted",
+        "",
+        f"| Figure | LM shorted | LM = {lm0:g} nH (resonant) | Difference |",
+        "|---|---|---|---|",
+        f"| Lg, Ls after matching (nH) | {short[0]:g}, {short[1]:g} | "
+        f"{resonant[0]:g}, {resonant[1]:g} | |",
+    ]
+    for label, key, form in COMPARED:
+        a, b = short[2][key], resonant[2][key]
+        lines.append(f"| {label} | {form.format(a)} | {form.format(b)} | "
+                     f"{form.format(b - a)} |")
+    if "lm_resonance_ghz" in resonant[2]:
+        lines.append(f"| LM resonance with the cascode node (GHz) | | "
+                     f"{resonant[2]['lm_resonance_ghz']:.3f} | |")
+    gain = resonant[2]["s21_db"] - short[2]["s21_db"]
+    noise = short[2]["nf_max_db"] - resonant[2]["nf_max_db"]
+    headroom = short[2]["m1_margin_full_mv"] - resonant[2]["m1_margin_full_mv"]
+    lines += [
+        "",
+        f"Here the resonant LM {'adds' if gain >= 0 else 'costs'} {abs(gain):.2f} dB of S21 "
+        f"and {'lowers' if noise >= 0 else 'raises'} the worst in-band noise figure by "
+        f"{abs(noise):.2f} dB against a short, each case matched again. It costs "
+        f"{headroom:.0f} mV of M1's headroom at code 15 (the DC drop of LM's series "
+        f"resistance), K goes from {short[2]['k_min']:.2f} to {resonant[2]['k_min']:.2f}, and "
+        f"the worst in-band S11 from {short[2]['s11_max_db']:.1f} to "
+        f"{resonant[2]['s11_max_db']:.1f} dB, because Ls must grow from {short[1]:g} to "
+        f"{resonant[1]:g} nH to hold the input resistance against the inductive drain load.",
+    ]
+    lines += [
+        "",
+        "## Sweep",
+        "",
+        "| LM (nH) | Lg (nH) | Ls (nH) | S21 (dB) | NF max (dB) | S11 max (dB) | K min | "
+        "Re{Zin} min (ohm) | M1 margin, code 15 (mV) |",
+        "|---|---|---|---|---|---|---|---|---|",
     ]
     for lm, lg, ls, f in rows:
-        lines.append(f"| {lm:.3f} | {lg:.3f} | {ls:.3f} | {f['s21_db']:.2f} | "
-                     f"{f['nf_max_db']:.2f} | {f['s11_max_db']:.2f} | {f['k_min']:.2f} | "
-                     f"{f['re_zin_min_ohm_trim']:.1f} |")
+        lines.append(f"| {lm:g} | {lg:g} | {ls:g} | {f['s21_db']:.2f} | {f['nf_max_db']:.2f} | "
+                     f"{f['s11_max_db']:.2f} | {f['k_min']:.2f} | "
+                     f"{f['re_zin_min_ohm_trim']:.2f} | {f['m1_margin_full_mv']:.0f} |")
     REPORT.write_text("\n".join(lines) + "\n")
     print(f"middle-inductor: wrote {REPORT}", file=sys.stderr)
 

@@ -4,6 +4,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -13,6 +14,7 @@ from . import kit
 
 ROOT = kit.ROOT
 LEAF_CELLS = ("lna_core", "bias_dac", "detector", "test_mux")
+DRAWN_CELLS = ("lna_core", "bias_dac")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.\[\]()]*)\s*=\s*(\S+)\s*$")
 FAILURES = (
     re.compile(r"^\s*error", re.IGNORECASE),
@@ -77,11 +79,35 @@ def signoff_context():
                    seed=int(seed) if seed else None)
 
 
+def extracted_cells():
+    """Cell files as the sign-off runs simulate them: the drawn blocks extracted.
+
+    Each drawn block is extracted from its layout by the sign-off command's
+    own extraction (build/extracted/CELL.spice), so studies and calibration
+    see the netlists that every bench of the sign-off sees.
+    """
+    files = []
+    for name in LEAF_CELLS:
+        if name not in DRAWN_CELLS:
+            files.append(ROOT / "cells" / f"{name}.spice")
+            continue
+        print(f"extracting {name}", file=sys.stderr)
+        result = subprocess.run(["signoff", "extract", f"signoff/{name}.toml", name], cwd=ROOT,
+                                capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        path = ROOT / "build" / "extracted" / f"{name}.spice"
+        if result.returncode != 0 or not path.is_file():
+            tail = "\n".join((result.stdout + result.stderr).splitlines()[-5:])
+            raise SimulationError(f"signoff extract of {name} failed (run make layout first):\n{tail}")
+        files.append(path)
+    return files
+
+
 def local_context(workdir, corner="tt", seed=None, cells=None):
     """A context for studies run outside the sign-off command.
 
     Its runs read the kit's own ngspice start-up lines, so that a device's
-    model bin follows its finger width as in the sign-off runs.
+    model bin follows its finger width as in the sign-off runs. Without a
+    list of cell files it simulates the drawn blocks as extracted.
     """
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -94,7 +120,7 @@ def local_context(workdir, corner="tt", seed=None, cells=None):
     header = workdir / "header.spice"
     info = kit.write_header(header, corner, seed)
     netlist = workdir / "cells.spice"
-    files = cells or [ROOT / "cells" / f"{name}.spice" for name in LEAF_CELLS]
+    files = cells or extracted_cells()
     netlist.write_text("".join(f".include {Path(f).resolve()}\n" for f in files))
     return Context(header=header, netlist=netlist, workdir=workdir, corner=corner,
                    vdd=info["vdd"], temp=info["temp"], seed=seed, init_dir=init_dir)

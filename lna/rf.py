@@ -85,6 +85,15 @@ def input_impedance(s, z0=50.0):
     return z0 * (1 + s11) / (1 - s11)
 
 
+def peaks_above(values, floor):
+    """How many local maxima of a sweep, inside it, lie above floor."""
+    values = np.asarray(values, dtype=float)
+    check_finite(values, "sweep")
+    inner = values[1:-1]
+    peaks = (inner > values[:-2]) & (inner >= values[2:]) & (inner > floor)
+    return int(np.count_nonzero(peaks))
+
+
 def figures(net, f0=F0, band=BAND, sweep=SWEEP, below=BELOW_BAND):
     """The amplifier's small-signal figures from a two-port network."""
     f = net.f
@@ -108,6 +117,7 @@ def figures(net, f0=F0, band=BAND, sweep=SWEEP, below=BELOW_BAND):
         "s12_max_db": float(np.max(db(s[in_sweep, 0, 1]))),
         "s21_min_band_db": float(np.min(db(s[in_band, 1, 0]))),
         "s21_low_max_db": float(np.max(db(s[below_band, 1, 0]))),
+        "s21_low_peaks": peaks_above(db(s[below_band, 1, 0]), 0.0),
         "k_min": float(np.min(k[in_sweep])),
         "mu_min": float(np.min(mu[in_sweep])),
         "re_zin_min_ohm": float(np.min(np.real(zin[in_sweep]))),
@@ -159,7 +169,10 @@ def cascode_node(z, f0=F0):
     if z.shape != (2, 2):
         raise MeasurementError(f"node impedance matrix of shape {z.shape}")
     check_finite(z, "node impedance")
-    y = np.linalg.inv(z)
+    try:
+        y = np.linalg.inv(z)
+    except np.linalg.LinAlgError:
+        raise MeasurementError("node impedance matrix is singular") from None
     w = 2 * np.pi * f0
     branch = -1 / y[0, 1]
     inductance = branch.imag / w

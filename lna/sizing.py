@@ -203,15 +203,15 @@ def mim(c, largest=30.0):
 
 def slice_spread(samples=30, code=8):
     """Slice-to-core ratio error in slice mode at tt: without mismatch, then fixed seeds."""
-    probe = "@m.xlna.xcore.xm1.msky130_fd_pr__nfet_01v8[id]"
     body = "\n".join([
         "* slice mode, RF ports in 50 ohm", bench.pins(code, en=1, test_en=1, test_sel=1),
         "rsrc rfin 0 50", "rload rfout 0 50", ".control", "set num_threads=1", "op",
-        f"let ratio = {probe} / (-i(vforce))", "echo ratio = $&ratio", ".endc"])
+        "let ratio = i(vsupply) / i(vforce)", "echo ratio = $&ratio", ".endc"])
     errors = []
+    cells = ngspice.extracted_cells()
     for seed in [None, *range(1, samples + 1)]:
         print(f"slice ratio, seed {seed}", file=sys.stderr)
-        ctx = ngspice.local_context(OUT / "mismatch", "tt", seed)
+        ctx = ngspice.local_context(OUT / "mismatch", "tt", seed, cells=cells)
         run = ngspice.run(ctx, "ratio", ngspice.deck(ctx, "slice ratio", body))
         errors.append(run.figure("ratio") / RATIO - 1)
     return errors[0], np.array(errors[1:])

@@ -89,3 +89,57 @@ def test_nan_in_network_fails():
     s[4, 1, 0] = np.nan
     with pytest.raises(MeasurementError):
         rf.figures(rf.network(F, s))
+
+
+@pytest.mark.parametrize("index", [0, 1])
+def test_highest_s21_below_band_first_and_last(index):
+    s = two_port(s21=0.1)
+    s[index, 1, 0] = 2.0
+    figures = rf.figures(rf.network(F, s))
+    assert figures["s21_low_max_db"] == pytest.approx(20 * math.log10(2.0), abs=1e-9)
+
+
+def test_peaks_above_floor_counts_inner_maxima_only():
+    # a rising edge at the end is no peak; one inner maximum above 0 dB and one below
+    values = [-10.0, 3.0, -5.0, -2.0, -6.0, 1.0, 4.0]
+    assert rf.peaks_above(values, 0.0) == 1
+    assert rf.peaks_above(values[::-1], 0.0) == 1
+    assert rf.peaks_above([-3.0, -1.0, -4.0], 0.0) == 0
+
+
+def pi_network_z(c1, c2, inductance, resistance, conductance, f):
+    w = 2 * math.pi * f
+    branch = 1 / (1j * w * inductance + resistance)
+    y = np.array([[1j * w * c1 + branch, -branch],
+                  [-branch, 1j * w * c2 + conductance + branch]])
+    return np.linalg.inv(y)
+
+
+def test_cascode_node_of_a_known_pi_network():
+    z = pi_network_z(190e-15, 250e-15, 7e-9, 10.7, 0.03, rf.F0)
+    node = rf.cascode_node(z, rf.F0)
+    assert node["lm_nh"] == pytest.approx(7.0, rel=1e-9)
+    assert node["c_d1_ff"] == pytest.approx(190.0, rel=1e-9)
+    assert node["c_s2_ff"] == pytest.approx(250.0, rel=1e-9)
+    expected = 1 / (2 * math.pi * math.sqrt(7e-9 * 440e-15)) / 1e9
+    assert node["lm_resonance_ghz"] == pytest.approx(expected, rel=1e-9)
+
+
+def test_cascode_node_with_nodes_exchanged():
+    z = pi_network_z(250e-15, 190e-15, 7e-9, 10.7, 0.0, rf.F0)
+    node = rf.cascode_node(z, rf.F0)
+    assert node["c_d1_ff"] == pytest.approx(250.0, rel=1e-9)
+    assert node["c_s2_ff"] == pytest.approx(190.0, rel=1e-9)
+
+
+def test_cascode_node_without_inductor_fails():
+    # a shorted middle inductor leaves no resonance to report
+    z = np.full((2, 2), 30.0 + 0j)
+    with pytest.raises(MeasurementError, match="singular"):
+        rf.cascode_node(z, rf.F0)
+
+
+@pytest.mark.parametrize("z", [np.full((2, 2), np.nan, dtype=complex), np.ones((3, 3))])
+def test_cascode_node_garbled_fails(z):
+    with pytest.raises(MeasurementError):
+        rf.cascode_node(z, rf.F0)

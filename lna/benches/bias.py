@@ -9,15 +9,13 @@ SAME_SAMPLE_TOLERANCE = 1e-3
 RATIO = 25
 MID_CODE = 8
 MARGIN_CODE = 15
-MSC = "@m.xlna.xcore.xmsc.msky130_fd_pr__nfet_01v8"
-HEADROOM = {name: f"@m.xlna.xcore.x{name}.msky130_fd_pr__nfet_01v8"
-            for name in ("m1", "ms", "mr", "msc")}
+STEER = "@m.xlna.xmux.xsteer.msky130_fd_pr__pfet_01v8"
 
 
-def margins(mode):
+def margins(ctx, mode):
     """Control lines that print Vds - Vdsat of M1, MS, MR and MSC, in mV."""
     lines = []
-    for name, device in HEADROOM.items():
+    for name, device in bench.core_devices(ctx).items():
         lines += [f"let margin = 1000 * ({device}[vds] - {device}[vdsat])",
                   f"echo {name}_margin_{mode}_mv = $&margin"]
     return lines
@@ -33,22 +31,21 @@ def operating_deck(ctx, code):
     lines += ["op", "let icore = -i(vsupply)", "echo core_trim = $&icore"]
 
     # read the headroom at full scale in amplifier mode
-    lines += [bench.alter_code(MARGIN_CODE), "op", *margins("amp")]
+    lines += [bench.alter_code(ctx, MARGIN_CODE), "op", *margins(ctx, "amp")]
 
     # read the core, VDDA and the steered slice at mid-scale
-    lines += [bench.alter_code(MID_CODE), "op",
+    lines += [bench.alter_code(ctx, MID_CODE), "op",
               "let icore = -i(vsupply)", "echo core_mid = $&icore",
               "let ianalog = -i(vsupplya)", "echo vdda_mid = $&ianalog",
-              f"let islice = {MSC}[id]", "echo slice_amp_mid = $&islice"]
+              f"let islice = {STEER}[id]", "echo slice_amp_mid = $&islice"]
 
     # switch to slice mode with TEST forced to 0.9 V, as the tester does
-    lines += ["alterparam test_en=1", "alterparam test_sel=1",
-              f"alterparam rforce={bench.SLICE_FORCE_OHM:g}",
-              bench.alter_code(code), "op",
+    lines += [bench.alter_pins(ctx, test_en=1, test_sel=1, rforce=bench.SLICE_FORCE_OHM),
+              bench.alter_code(ctx, code), "op",
               "let islice = -i(vforce)", "echo slice_trim = $&islice"]
 
     # read the headroom at full scale in slice mode
-    lines += [bench.alter_code(MARGIN_CODE), "op", *margins("slice")]
+    lines += [bench.alter_code(ctx, MARGIN_CODE), "op", *margins(ctx, "slice")]
     lines.append(".endc")
     return ngspice.deck(ctx, "bias operating points", "\n".join(lines))
 
@@ -68,7 +65,7 @@ def measure(ctx):
         raise ngspice.SimulationError(f"slice current {slice_trim:g} A is not positive")
     ratio_error = abs(core / (RATIO * slice_trim) - 1) * 100
     headroom = {f"{name}_margin_{mode}_mv": run.figure(f"{name}_margin_{mode}_mv")
-                for name in HEADROOM for mode in ("amp", "slice")}
+                for name in bench.CORE_DEVICES for mode in ("amp", "slice")}
     vdda = run.figure("vdda_mid")
     steps = [(readings[c + 1] - readings[c]) / NOMINAL_SLICE_A * 100 for c in range(15)]
 

@@ -7,12 +7,14 @@ from . import rf as rf_bench
 
 FREQUENCY = rf.F0
 P_IN_DBM = detect.P_IN_DBM
-STOP_S = 400e-9
+# TEST settles with about 50 ns behind the tester's 20 pF; at 250 ns it lies
+# within 0.5% of its final step, which the calibration at tt carries to the corners
+STOP_S = 250e-9
 WINDOW_S = 10e-9
 
 # Trapezoidal steps warp the output match's resonance; at 25 ps the transient
-# gain was 0.5 dB off S21 at ss_hot, at 5 ps under 0.1 dB.
-MAX_STEP_S = 5e-12
+# gain was 0.5 dB off S21 at ss_hot, at 10 ps and 5 ps under 0.1 dB.
+MAX_STEP_S = 10e-12
 
 def settled_start(ctx, code, en, test_en, test_sel):
     """Control lines that hold the fixture's supplies and pins at their final levels from t = 0.

@@ -10,7 +10,7 @@ CODES = (("c0", 0), ("c15", 15))
 SP_POINTS = 991
 NOISE_POINTS = 9
 PER_CODE = ("s21_db", "s11_max_db", "s22_max_db", "s12_max_db", "k_min", "mu_min",
-            "re_zin_min_ohm", "re_zin_f0_ohm", "s21_low_max_db")
+            "re_zin_min_ohm", "re_zin_f0_ohm", "s21_low_max_db", "s21_low_peaks")
 CASCODE_NODE = ("xlna.d1", "xlna.s2")
 NODE_NEIGHBOURS = ("xlna.g1", "xlna.s1", "xlna.d2")
 
@@ -22,7 +22,7 @@ def sp_deck(ctx, codes, top=None):
              "vrfout rfout 0 dc 0 ac 1 portnum 2 z0 50",
              ".control", "set num_threads=1"]
     for suffix, code in codes:
-        lines.append(bench.alter_code(code))
+        lines.append(bench.alter_code(ctx, code))
         lines.append(f"sp lin {SP_POINTS} {rf.SWEEP[0]:g} {rf.SWEEP[1]:g}")
         lines.append("let Rbase = 50")
         lines.append(f"wrs2p sp_{suffix}.s2p")
@@ -124,6 +124,7 @@ def measure(ctx, trimmed, top=None, node=True):
     figures["nf_max_db"] = float(np.max(nf))
     figures["k_min"] = min(figures[f"k_min_{suffix}"] for suffix, _ in codes)
     figures["s21_low_max_db"] = max(figures[f"s21_low_max_db_{suffix}"] for suffix, _ in codes)
+    figures["s21_low_peaks"] = sum(figures[f"s21_low_peaks_{suffix}"] for suffix, _ in codes)
     return figures
 
 
@@ -133,7 +134,7 @@ def main():
     code, _ = bench.trimmed_code(ctx)
     figures = measure(ctx, code)
     for name in ("s21_db", "s11_max_db", "nf_max_db", "k_min", "code", "lm_nh", "c_d1_ff",
-                 "c_s2_ff", "lm_resonance_ghz", "s22_max_db_trim", "s21_low_max_db"):
+                 "c_s2_ff", "lm_resonance_ghz", "s22_max_db_trim", "s21_low_max_db", "s21_low_peaks"):
         print(f"{name} = {figures[name]:.6g}")
     for suffix in ("c0", "c15", "trim"):
         for name in PER_CODE:

@@ -11,6 +11,11 @@ RF_START_S = 350e-9
 STOP_S = 450e-9
 WINDOW_S = 40e-9
 
+# Trapezoidal steps warp the output match's resonance: against 4 ps, a 10 ps
+# step moved the gain by 0.01 to 0.04 dB at ss_hot and ff_cold, and steps of
+# about 50 ps under error control by -0.5 and +0.7 dB.
+MAX_STEP_S = 10e-12
+
 
 def deck(ctx, code):
     body = f"""* power-up at code {code}, then a CW tone
@@ -20,7 +25,7 @@ def deck(ctx, code):
 set num_threads=1
 set filetype=ascii
 save v(rfout) v(rfin)
-tran 4p {STOP_S:g} {STOP_S - WINDOW_S:g} 4p
+tran {MAX_STEP_S:g} {STOP_S:g} {STOP_S - WINDOW_S:g} {MAX_STEP_S:g}
 write whole.raw v(rfout) v(rfin)
 .endc
 """

@@ -18,3 +18,7 @@ Set `xlm` to `l=6n` in a copy of the top level and run the rf bench on it. On th
 
     python3 -m lna.sizing
     signoff sim signoff/lna.toml rf --corner tt --samples 0
+
+## Later
+
+The resonance was restored once the input was matched again around it: see "Core: middle inductor resonant with the cascode node".

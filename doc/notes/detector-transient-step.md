@@ -16,7 +16,7 @@ The trapezoidal rule shifts the resonance of the output match by about (ωh)²/1
 
 ## Fix
 
-The bench uses a 5 ps maximum step. A run takes about 65 s of CPU at one corner, most of it the 400 ns transient.
+The bench used a 5 ps maximum step, and a run took about 65 s of CPU at one corner on the schematic. On the extracted core it uses 10 ps and a 250 ns transient; see "Benches: run time on the extracted core and DAC".
 
 ## Command
 
