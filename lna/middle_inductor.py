@@ -21,6 +21,9 @@ LG_NH = (5.0, 5.5, 6.0, 6.5, 7.0, 7.5, 8.0)
 LS_NH = (0.5, 1.0, 1.5, 2.0, 2.5, 3.0)
 MATCH_POINTS = 5
 WORKERS = 4
+REFERENCE_A = 10e-6
+SAME_CURRENT_STEPS = 4
+SAME_CURRENT_TOLERANCE = 1e-3
 
 
 def inductor(text, name):
@@ -30,8 +33,12 @@ def inductor(text, name):
     return match, float(match.group(3))
 
 
-def variant(text, lm_nh, lg_nh, ls_nh):
-    """A copy of the top level with LM, Lg and Ls set; LM = 0 shorts the inductor."""
+def variant(text, lm_nh, lg_nh, ls_nh, iref_extra=0.0):
+    """A copy of the top level with LM, Lg and Ls set; LM = 0 shorts the inductor.
+
+    iref_extra adds a current to the reference drawn out of IREF, so that a
+    copy can be brought to another copy's core current.
+    """
     for name, value in (("xlg", lg_nh), ("xls", ls_nh)):
         match, _ = inductor(text, name)
         text = (text[:match.start()] + f"{name} {match.group(1)} {match.group(2)} "
@@ -41,7 +48,11 @@ def variant(text, lm_nh, lg_nh, ls_nh):
         line = f"vlm_short {match.group(1)} {match.group(2)} 0"
     else:
         line = f"xlm {match.group(1)} {match.group(2)} ind_q10 l={lm_nh:.4f}n"
-    return text[:match.start()] + line + text[match.end():]
+    text = text[:match.start()] + line + text[match.end():]
+    if iref_extra:
+        text += f"\n* study: reference current trimmed to the resonant case's core current\n"
+        text += f"iref_study iref 0 dc {iref_extra:.6g}\n"
+    return text
 
 
 def match(ctx, top, code, name):
@@ -74,14 +85,14 @@ def better(candidate, best):
     return s11 < best_s11
 
 
-def rematch(text, cells, lm, code):
+def rematch(text, cells, lm, code, iref_extra=0.0):
     """Lg and Ls on the grid that give the most S21 with the input matched."""
     def one(point):
         lg, ls = point
         folder = WORK / f"match_lm{lm:g}_lg{lg:g}_ls{ls:g}"
         ctx = ngspice.local_context(folder, "tt", cells=cells)
         top = folder / "lna_top.spice"
-        top.write_text(variant(text, lm, lg, ls))
+        top.write_text(variant(text, lm, lg, ls, iref_extra))
         return match(ctx, top, code, "match") + (lg, ls)
 
     best = None
@@ -107,6 +118,20 @@ def operating_point(ctx, top, code):
             "m1_margin_full_mv": run.figure("m1_margin_full_mv")}
 
 
+def same_current(text, cells, lm, lg, ls, code, target_ma, extra=0.0):
+    """The extra reference current that brings a copy's core current to target_ma."""
+    for step in range(SAME_CURRENT_STEPS):
+        folder = WORK / f"current_lm{lm:g}_{step}"
+        ctx = ngspice.local_context(folder, "tt", cells=cells)
+        top = folder / "lna_top.spice"
+        top.write_text(variant(text, lm, lg, ls, extra))
+        core = operating_point(ctx, top, code)["core_ma"]
+        if abs(core / target_ma - 1) < SAME_CURRENT_TOLERANCE:
+            return extra, core
+        extra = (REFERENCE_A + extra) * target_ma / core - REFERENCE_A
+    raise ngspice.SimulationError(f"LM {lm:g} nH: core current {core:.4f} mA, not {target_ma:.4f}")
+
+
 def study():
     WORK.mkdir(parents=True, exist_ok=True)
     cells = ngspice.extracted_cells()
@@ -119,16 +144,25 @@ def study():
     print(f"middle-inductor: design LM {lm0} nH, Lg {lg0} nH, Ls {ls0} nH, code {code}",
           file=sys.stderr)
 
+    target = operating_point(ctx, TOP, code)["core_ma"]
+    print(f"middle-inductor: design core current {target:.4f} mA", file=sys.stderr)
     rows = []
     for lm in sorted({0.0, lm0, *SWEEP_NH}):
+        # match at the design's Lg and Ls, then at the chosen ones, since Ls's
+        # series resistance moves the core current too
+        extra, _ = same_current(text, cells, lm, lg0, ls0, code, target)
         print(f"middle-inductor: LM {lm:g} nH, matching the input again", file=sys.stderr)
-        s11, s21, lg, ls = rematch(text, cells, lm, code)
+        s11, s21, lg, ls = rematch(text, cells, lm, code, extra)
+        extra, core = same_current(text, cells, lm, lg, ls, code, target, extra)
+        print(f"middle-inductor: IREF {(REFERENCE_A + extra) * 1e6:.3f} uA for {core:.4f} mA",
+              file=sys.stderr)
         folder = WORK / f"lm{lm:g}"
         run_ctx = ngspice.local_context(folder, "tt", cells=cells)
         top = folder / "lna_top.spice"
-        top.write_text(variant(text, lm, lg, ls))
+        top.write_text(variant(text, lm, lg, ls, extra))
         figures = rf_bench.measure(run_ctx, code, top=top, node=lm > 0)
         figures.update(operating_point(run_ctx, top, code))
+        figures["iref_ua"] = (REFERENCE_A + extra) * 1e6
         rows.append((lm, lg, ls, figures))
         print(f"middle-inductor: LM {lm:.2f} nH, Lg {lg:.2f} nH, Ls {ls:.2f} nH: "
               f"S21 {figures['s21_db']:.2f} dB, NF {figures['nf_max_db']:.2f} dB, "
@@ -144,6 +178,7 @@ COMPARED = (
     ("K, least from 0.1 to 10 GHz, codes 0, 15 and trimmed", "k_min", "{:.2f}"),
     ("Re{Zin} at 2.44 GHz (ohm)", "re_zin_f0_ohm_trim", "{:.1f}"),
     ("Core current (mA)", "core_ma", "{:.3f}"),
+    ("Reference current for that core current (uA)", "iref_ua", "{:.2f}"),
     ("M1 Vds over Vdsat, trimmed code (mV)", "m1_margin_mv", "{:.0f}"),
     ("M1 Vds over Vdsat, code 15 (mV)", "m1_margin_full_mv", "{:.0f}"),
 )
@@ -165,7 +200,10 @@ def write_report(code, lm0, rows):
         f"Ls {LS_NH[0]:g} to {LS_NH[-1]:g} nH) for the most S21 among the points whose",
         f"worst S11 in band is {S11_MATCHED_DB:g} dB or less, and then the rf bench's "
         "measurement runs at codes 0, 15 and the trimmed code. LM = 0 replaces the inductor",
-        "with a short. The bias, and so the trim code, is the same in every case.",
+        "with a short. The trim code is the same in every case, and the reference current",
+        "drawn out of IREF is set in each copy so that the core draws the design's current at",
+        "that code (the replica keeps its copy of LM's series resistance, so without this a",
+        "shorted LM would run the core about 5% high).",
         "",
         "## Resonant against shorted",
         "",
