@@ -15,8 +15,8 @@ The plan of the amplifier was reviewed before design work by reviewers who had n
    * - 1
      - A middle inductor sized only to resonate the cascode node makes the drain load of M1 inductive, so Cgd1 reflects a negative resistance into the gate and Re{Zin} falls below zero between 0.4 and 2.9 GHz.
      - high
-     - LM, the cascode node capacitance and Cgd1 are sized together so that the drain load of M1 is close to resistive.
-     - rf bench prints ``re_zin_min_ohm`` and ``k_min`` at codes 0, 15 and the trimmed code at every corner (least Re{Zin} 36 ohm, least K 6.5 on the schematic). ``make middle-inductor`` sweeps LM from a short to 8 nH with the input matched again, and shows Re{Zin} falling from 37 to 20 ohm as LM grows.
+     - The first core sized LM for a resistive drain load (0.375 nH), which left out the resonance (row 9). The present core matches the input again around the resonant LM's inductive drain load (Ls 2.2 nH, Lg 7 nH).
+     - rf bench prints ``re_zin_min_ohm`` and ``k_min`` at codes 0, 15 and the trimmed code at every corner: on the extracted core the least Re{Zin} is 0.27 ohm, at 10 GHz where the RFIN pad dominates, and the least K is 2.30. ``make middle-inductor`` compares LM resonant and shorted, each matched again.
    * - 2
      - A 1:25 slice at L = 0.15 um has a slice-to-core ratio sigma of 3 to 5 %, so one of 30 samples can take the core current below 2.2 mA.
      - high
@@ -26,7 +26,7 @@ The plan of the amplifier was reviewed before design work by reviewers who had n
      - The series resistance of Ls and LM shifts M1 against the slice by 3 to 6 %, beyond the systematic allowance of 2 %.
      - high
      - res_high_po copies of 25 R_Ls and 25 R_LM in the slice and replica paths inside the core.
-     - bias bench prints ``ratio_error_pct`` at every corner. The crossings of the supply and temperature ranges are not run yet.
+     - bias bench prints ``ratio_error_pct`` at every corner, and the core's own configuration holds its systematic error to 2% (1.93% at worst, ss_hot). ``make crossings`` runs it at the crossings of the ranges, where one case reads 2.13% and is listed as pending (``doc/notes/crossing-slice-ratio.md``).
    * - 4
      - A diode replica at a Vds of 0.6 V against M1 at 0.4 V makes the core run 15 to 20 % low at ss_cold, and trim runs out of span.
      - medium

@@ -1,6 +1,7 @@
 """Runs at the crossings of the ranges"""
 
 import csv
+import hashlib
 import json
 import math
 import re
@@ -18,6 +19,11 @@ BUILD = Path("build/crossings")
 DOC = Path("doc/crossings.md")
 PARALLEL_RUNS = 2
 RUN_TIMEOUT_S = 3600
+
+# Files that the benches read, besides the lna modules that lna/benches imports;
+# a change during the runs is printed in the table
+INPUTS = ("cells", "benches", "models", "signoff", "lna/benches", "build/gds")
+RELATIVE_IMPORT = re.compile(r"^from (\.+)(\w*) import ([\w, ]+)", re.MULTILINE)
 
 # signoff refuses a configuration of these kinds without a typical corner
 TYPICAL_REQUIRED = ("analog",)
@@ -370,6 +376,48 @@ def _reason(text):
     return lines[-1] if lines else "no output"
 
 
+def bench_modules(root=ROOT):
+    """The lna modules that lna/benches imports, directly or through each other, and lna's data."""
+    package = root / "lna"
+    found = set(package.glob("*.json"))
+    todo = list((package / "benches").glob("*.py"))
+    seen = set()
+    while todo:
+        source = todo.pop()
+        if source in seen:
+            continue
+        seen.add(source)
+        for dots, module, names in RELATIVE_IMPORT.findall(source.read_text()):
+            base = source.parent
+            for _ in range(len(dots) - 1):
+                base = base.parent
+            candidates = [base / f"{module}.py"] if module else []
+            if not module:
+                candidates = [base / f"{name.split(' as ')[0].strip()}.py"
+                              for name in names.split(",")]
+            for candidate in candidates:
+                if candidate.is_file() and candidate.parent == package:
+                    found.add(candidate)
+                if candidate.is_file():
+                    todo.append(candidate)
+    return sorted(found)
+
+
+def input_state(root=ROOT, folders=INPUTS, files=None):
+    """A hash of every file that the benches read, by path."""
+    paths = [path for folder in folders for path in sorted((root / folder).rglob("*"))]
+    paths += bench_modules(root) if files is None else [root / name for name in files]
+    state = {}
+    for path in paths:
+        if path.is_file() and "__pycache__" not in path.parts:
+            state[str(path.relative_to(root))] = hashlib.sha256(path.read_bytes()).hexdigest()
+    return state
+
+
+def changed_inputs(before, after):
+    return sorted(path for path in set(before) | set(after) if before.get(path) != after.get(path))
+
+
 def validate(copy):
     done = subprocess.run(["signoff", "validate", str(copy)], cwd=ROOT,
                           capture_output=True, text=True)
@@ -440,7 +488,7 @@ def _cell(text):
     return text.replace("|", "\\|").replace("\n", " ")
 
 
-def write_doc(results, copies, validations, configs, minutes):
+def write_doc(results, copies, validations, configs, minutes, changed=()):
     lines = [
         "# Runs at the crossings of the ranges",
         "",
@@ -508,6 +556,10 @@ def write_doc(results, copies, validations, configs, minutes):
         kept = ", ".join(extra) + " (signoff requires a typical corner)" if extra else "none"
         lines.append(f"| {source} | {copy} | {_cell(state)} | {kept} | {_cell(dropped)} |")
 
+    if changed:
+        lines += ["", "These inputs of the benches changed while the runs were going, so the "
+                  "table can mix two states of the design, and `make crossings` must be run "
+                  "again: " + ", ".join(f"`{path}`" for path in changed) + "."]
     lines += ["", f"The {len(results)} runs took {minutes:.1f} minutes, two at a time. The "
               "logs are in `build/crossings/out/`."]
     (ROOT / DOC).write_text("\n".join(lines) + "\n")
@@ -540,20 +592,25 @@ def main(argv):
             results.append(collect(entry, case["name"], copies[entry["config"]][0],
                                    run["exit"], run["seconds"], log))
         minutes = sum(r["minutes"] for r in record.values()) / len(record)
+        changed = sorted({path for r in record.values() for path in r.get("changed", [])})
     else:
         # run every bench at every crossing, two at a time
+        before = input_state()
         with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
             futures = [pool.submit(run_case, entry, case, copies[entry["config"]][0])
                        for entry, case in jobs]
             results = [future.result() for future in futures]
         minutes = (time.monotonic() - start) / 60
+        changed = changed_inputs(before, input_state())
         record_path.write_text(json.dumps(
             [{"config": r["entry"]["config"], "bench": r["entry"]["bench"], "case": r["case"],
-              "exit": r["exit"], "seconds": r["seconds"], "minutes": minutes}
-             for r in results], indent=1))
+              "exit": r["exit"], "seconds": r["seconds"], "minutes": minutes,
+              "changed": changed} for r in results], indent=1))
+        for path in changed:
+            print(f"crossings: {path} changed during the runs", flush=True)
 
     # write the table
-    write_doc(results, copies, validations, configs, minutes)
+    write_doc(results, copies, validations, configs, minutes, changed)
     failed = sum(1 for r in results
                  if not describe(r, configs[r["entry"]["config"]])[3].startswith("pass"))
     print(f"crossings: wrote {DOC}, {len(results) - failed} of {len(results)} runs passed",
