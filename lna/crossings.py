@@ -12,7 +12,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import kit
+from . import kit, ngspice
 
 ROOT = kit.ROOT
 BUILD = Path("build/crossings")
@@ -53,7 +53,6 @@ BENCHES = [
      "bench": "detector", "figures": ["code", "gain_error_db", "delta_mv", "s21_db"]},
 ]
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)\s*$")
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 
@@ -263,20 +262,6 @@ def _cells(line):
     return [cell.strip() for cell in line.strip().strip("|").split("|")]
 
 
-def printed_figures(text):
-    """Figures printed as 'name = number' lines."""
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        try:
-            figures[match.group(1)] = float(match.group(2))
-        except ValueError:
-            continue
-    return figures
-
-
 def summary_figures(text, bench, case):
     """Figures of signoff's summary line, 'BENCH CASE: name=number, ...'."""
     figures = {}
@@ -298,7 +283,7 @@ def bench_figures(out, bench, case, output=""):
     folder = Path(out) / "spec" / bench / case
     for log in ("command.log", "run.log"):
         if (folder / log).is_file():
-            figures.update(printed_figures((folder / log).read_text(errors="replace")))
+            figures.update(ngspice.parse_figures((folder / log).read_text(errors="replace")))
     for name, value in summary_figures(output, bench, case).items():
         figures.setdefault(name, value)
     return figures
