@@ -25,10 +25,18 @@ def kit_dir():
     return path
 
 
+def signoff_config():
+    return tomllib.loads((ROOT / "signoff" / "lna.toml").read_text())
+
+
 def spice_options():
     """The ngspice options of the sign-off configuration, so local runs use the same."""
-    config = tomllib.loads((ROOT / "signoff" / "lna.toml").read_text())
-    return config.get("spice", {}).get("options", "")
+    return signoff_config().get("spice", {}).get("options", "")
+
+
+def drawn_cells():
+    """The blocks that the sign-off configuration simulates from their layouts."""
+    return tuple(cell["name"] for cell in signoff_config().get("cell", []) if cell.get("layout"))
 
 
 def write_header(path, corner="tt", seed=None):

@@ -14,7 +14,6 @@ from . import kit
 
 ROOT = kit.ROOT
 LEAF_CELLS = ("lna_core", "bias_dac", "detector", "test_mux")
-DRAWN_CELLS = ("lna_core", "bias_dac")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.\[\]()]*)\s*=\s*(\S+)\s*$")
 FAILURES = (
     re.compile(r"^\s*error", re.IGNORECASE),
@@ -87,8 +86,9 @@ def extracted_cells():
     see the netlists that every bench of the sign-off sees.
     """
     files = []
+    drawn = kit.drawn_cells()
     for name in LEAF_CELLS:
-        if name not in DRAWN_CELLS:
+        if name not in drawn:
             files.append(ROOT / "cells" / f"{name}.spice")
             continue
         print(f"extracting {name}", file=sys.stderr)

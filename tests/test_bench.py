@@ -1,0 +1,84 @@
+from dataclasses import dataclass
+
+import pytest
+
+from lna import bench, ngspice
+
+EXTRACTED = """* lna_core, extracted by Magic
+.subckt lna_core G1 S1 D1 S2 D2 VCAS VB SLICE VSS
+X0 S1 G1 D1 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.35
+X7 D1 G1 S1 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.35
+X9 ms_d VB ms_s VSS sky130_fd_pr__nfet_01v8 w=5 l=0.35
+X11 mr_d VB mr_s VSS sky130_fd_pr__nfet_01v8 w=5 l=0.35
+X12 SLICE VCAS msc_s VSS sky130_fd_pr__nfet_01v8 w=4 l=0.2
+X13 msc_s ms_d VSS sky130_fd_pr__res_high_po_2p85 l=1.1
+.ends lna_core
+.subckt other A B
+X1 D1 G1 S1 VSS sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends other
+"""
+
+
+@dataclass
+class Context:
+    netlist: object
+    vdd: float = 1.8
+
+
+def write_cells(tmp_path, text):
+    core = tmp_path / "lna_core.spice"
+    core.write_text(text)
+    cells = tmp_path / "cells.spice"
+    cells.write_text(f'.include "{core}"\n')
+    return Context(netlist=cells)
+
+
+def test_core_devices_found_by_nets_through_includes(tmp_path):
+    found = bench.core_devices(write_cells(tmp_path, EXTRACTED))
+    # the reversed finger X0 is skipped for X7, whose drain is D1
+    assert found == {
+        "m1": "@m.xlna.xcore.x7.msky130_fd_pr__nfet_01v8",
+        "ms": "@m.xlna.xcore.x9.msky130_fd_pr__nfet_01v8",
+        "mr": "@m.xlna.xcore.x11.msky130_fd_pr__nfet_01v8",
+        "msc": "@m.xlna.xcore.x12.msky130_fd_pr__nfet_01v8",
+    }
+
+
+def test_core_device_missing_fails(tmp_path):
+    text = EXTRACTED.replace("X11 mr_d VB mr_s", "X11 mr_s VB mr_d")
+    with pytest.raises(ngspice.SimulationError, match="mr"):
+        bench.core_devices(write_cells(tmp_path, text))
+
+
+def test_core_subcircuit_missing_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="no lna_core"):
+        bench.core_devices(write_cells(tmp_path, EXTRACTED.replace("lna_core", "core")))
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="no netlist"):
+        bench.core_devices(Context(netlist=tmp_path / "absent.spice"))
+
+
+@pytest.mark.parametrize("code, levels", [(5, (1, 0, 1, 0)), (10, (0, 1, 0, 1))])
+def test_alter_code_sets_each_trim_pin(code, levels):
+    lines = bench.alter_code(Context(netlist=None, vdd=1.62), code).splitlines()
+    assert lines == [f"alter vtrim{bit} dc = {1.62 * level:g}" for bit, level in enumerate(levels)]
+
+
+def test_alter_pins_with_forcing_resistor():
+    lines = bench.alter_pins(Context(netlist=None, vdd=1.98), test_en=1, test_sel=0, rforce=10)
+    assert lines.splitlines() == ["alter vtest_en dc = 1.98", "alter vtest_sel dc = 0",
+                                  "alter rforce = 10"]
+
+
+@pytest.mark.parametrize("level", [2, -1, 0.5])
+def test_alter_pins_rejects_a_level_that_is_not_a_bit(level):
+    with pytest.raises(ValueError):
+        bench.alter_pins(Context(netlist=None), en=level)
+
+
+@pytest.mark.parametrize("code", [-1, 16, 3.5])
+def test_alter_code_rejects_a_code_outside_four_bits(code):
+    with pytest.raises(ValueError):
+        bench.alter_code(Context(netlist=None), code)
