@@ -62,7 +62,7 @@ xcdec18 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdec19 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdec20 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* damping branch: about the bank's 5 ohm characteristic impedance with the lead
+* damping branch: about the 5 ohm characteristic impedance of the bank with the 1 nH supply inductance
 xrdamp VDD damp sky130_fd_pr__res_generic_po w=10 l=1
 xcdamp1 damp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdamp2 damp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
