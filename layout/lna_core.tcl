@@ -205,6 +205,34 @@ proc escape {track_box head x_lo x_hi} {
     via via1 $vx0 [expr {$hy0 + 0.2}] $vx1 [expr {$hy1 - 0.2}]
 }
 
+# Draw a row of two device halves around the copies, with its tracks, end
+# dummies and the m3 join of the halves; devices are {name fingers source drain side}
+proc draw_row {devices w l y pitch pad gate_sides} {
+    global stripe track
+    build_row $devices $w $l $y $pitch $gate_sides
+    set low [list [expr {$y - $w / 2 + 0.1}] [expr {$y - 0.2}]]
+    set high [list [expr {$y + 0.2}] [expr {$y + $w / 2 - 0.2}]]
+    foreach device $devices {
+        lassign $device name - source drain
+        draw_track $name $source {*}$low
+        draw_track $name $drain {*}$high
+    }
+    set first [lindex $devices 0 0]
+    set last [lindex $devices end 0]
+    tie_dummy $first 0 0 $y $w $pad
+    tie_dummy $last [expr {$stripe($last,count) - 1}] $stripe($last,count) $y $w $pad
+
+    lassign [lindex $devices 0] - - source drain
+    foreach {net span} [list $source $low $drain $high] {
+        lassign $span y0 y1
+        foreach name [list $first $last] {
+            lassign $track($name,$net) x0 - x1
+            via via2 [expr {$x0 + 0.05}] [expr {$y0 + 0.1}] [expr {$x1 - 0.05}] [expr {$y1 - 0.1}]
+        }
+        rect m3 [lindex $track($first,$net) 0] $y0 [lindex $track($last,$net) 2] $y1
+    }
+}
+
 set pitch_a [expr {max($m1_l, 0.185) + 0.29}]
 set pitch_b [expr {max($m2_l, 0.185) + 0.29}]
 set pad_a [expr {$m1_l >= 0.33 ? $m1_l - 0.04 : 0.29}]
@@ -215,30 +243,12 @@ set half_b [expr {$m2_fingers / 2}]
 # Draw the input row: M1 halves around the slice and the replica
 puts "lna_core: input row"
 set y_a 0.0
-build_row [list \
+draw_row [list \
     [list XM1A [expr {$half_a + 1}] S1 D1 left] \
     [list XMS $slice_fingers ms_s ms_d none] \
     [list XMR $slice_fingers mr_s mr_d none] \
     [list XM1B [expr {$m1_fingers - $half_a + 1}] S1 D1 right]] \
-    $m1_w $m1_l $y_a $pitch_a top
-set low_a [list [expr {$y_a - $m1_w / 2 + 0.1}] [expr {$y_a - 0.2}]]
-set high_a [list [expr {$y_a + 0.2}] [expr {$y_a + $m1_w / 2 - 0.2}]]
-foreach {name source drain} {XM1A S1 D1 XMS ms_s ms_d XMR mr_s mr_d XM1B S1 D1} {
-    draw_track $name $source {*}$low_a
-    draw_track $name $drain {*}$high_a
-}
-tie_dummy XM1A 0 0 $y_a $m1_w $pad_a
-tie_dummy XM1B [expr {$stripe(XM1B,count) - 1}] $stripe(XM1B,count) $y_a $m1_w $pad_a
-
-# Join the M1 halves on m3
-foreach {net span} [list S1 $low_a D1 $high_a] {
-    lassign $span y0 y1
-    foreach name {XM1A XM1B} {
-        lassign $track($name,$net) x0 - x1
-        via via2 [expr {$x0 + 0.05}] [expr {$y0 + 0.1}] [expr {$x1 - 0.05}] [expr {$y1 - 0.1}]
-    }
-    rect m3 [lindex $track(XM1A,$net) 0] $y0 [lindex $track(XM1B,$net) 2] $y1
-}
+    $m1_w $m1_l $y_a $pitch_a $pad_a top
 
 # Strap the input row gates
 set pad_low_a [expr {$y_a + $m1_w / 2 + 0.16}]
@@ -293,30 +303,12 @@ escape $track(XMR,mr_d) [lrange $rlm_replica 2 3] {*}[lrange $rlm_replica 0 1]
 # Draw the cascode row: M2 halves around the slice and replica cascodes
 puts "lna_core: cascode row"
 set y_b [expr {$top_rlm + 0.06 + $res_clear + $m2_w / 2 + 0.44}]
-build_row [list \
+draw_row [list \
     [list XM2A [expr {$half_b + 1}] S2 D2 left] \
     [list XMSC $cascode_fingers msc_s SLICE none] \
     [list XMRC $cascode_fingers mrc_s VB none] \
     [list XM2B [expr {$m2_fingers - $half_b + 1}] S2 D2 right]] \
-    $m2_w $m2_l $y_b $pitch_b both
-set low_b [list [expr {$y_b - $m2_w / 2 + 0.1}] [expr {$y_b - 0.2}]]
-set high_b [list [expr {$y_b + 0.2}] [expr {$y_b + $m2_w / 2 - 0.2}]]
-foreach {name source drain} {XM2A S2 D2 XMSC msc_s SLICE XMRC mrc_s VB XM2B S2 D2} {
-    draw_track $name $source {*}$low_b
-    draw_track $name $drain {*}$high_b
-}
-tie_dummy XM2A 0 0 $y_b $m2_w $pad_b
-tie_dummy XM2B [expr {$stripe(XM2B,count) - 1}] $stripe(XM2B,count) $y_b $m2_w $pad_b
-
-# Join the M2 halves on m3
-foreach {net span} [list S2 $low_b D2 $high_b] {
-    lassign $span y0 y1
-    foreach name {XM2A XM2B} {
-        lassign $track($name,$net) x0 - x1
-        via via2 [expr {$x0 + 0.05}] [expr {$y0 + 0.1}] [expr {$x1 - 0.05}] [expr {$y1 - 0.1}]
-    }
-    rect m3 [lindex $track(XM2A,$net) 0] $y0 [lindex $track(XM2B,$net) 2] $y1
-}
+    $m2_w $m2_l $y_b $pitch_b $pad_b both
 
 # Strap VCAS above and below the cascode row, joined by m2 at both ends
 set cascodes {XM2A XMSC XMRC XM2B}
