@@ -134,7 +134,7 @@ def main():
     code, _ = bench.trimmed_code(ctx)
     figures = measure(ctx, code)
     for name in ("s21_db", "s11_max_db", "nf_max_db", "k_min", "code", "lm_nh", "c_d1_ff",
-                 "c_s2_ff", "lm_resonance_ghz", "s22_max_db_trim", "s21_low_max_db", "s21_low_peaks"):
+                 "c_s2_ff", "lm_resonance_ghz", "s21_low_max_db", "s21_low_peaks"):
         print(f"{name} = {figures[name]:.6g}")
     for suffix in ("c0", "c15", "trim"):
         for name in PER_CODE:
