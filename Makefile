@@ -9,7 +9,7 @@ BENCHES := rf bias detector power whole
 LAYOUT_CELLS := lna_core bias_dac
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sizing sim calibrate middle-inductor crossings plots layout layout-plots test signoff check clean
+.PHONY: all sizing sim calibrate middle-inductor crossings plots layout layout-plots model mismatch linearity touchstone results test signoff check clean
 
 all: check
 
@@ -51,6 +51,28 @@ layout-%: layout/%.tcl
 	fi
 	@echo "layout: wrote build/gds/$*.gds"
 
+# Verilog-A model; the compiled file is built, never committed
+model: build/lna.osdi
+
+build/lna.osdi: models/lna.va
+	@mkdir -p build
+	openvaf --target_cpu generic models/lna.va -o $@
+
+# Records too long for CI: generated tables and plots under doc/
+mismatch: layout
+	$(PYTHON) -m lna.mismatch
+
+linearity: layout model
+	$(PYTHON) -m lna.linearity
+
+# One Touchstone file per corner at the trimmed code, into build/touchstone/
+touchstone: layout
+	$(PYTHON) -m lna.touchstone
+
+# Results table of the README and the datasheet, from the last signoff run of lna.toml
+results:
+	$(PYTHON) -m lna.results
+
 layout-plots: layout
 	$(KLAYOUT_PYTHON) layout/plot.py $(LAYOUT_CELLS)
 
@@ -63,7 +85,7 @@ signoff:
 		signoff run $$config || exit 1; \
 	done
 
-check: layout signoff test
+check: layout model signoff test
 
 clean:
 	rm -rf build .pytest_cache
