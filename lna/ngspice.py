@@ -144,6 +144,53 @@ def deck(ctx, title, body, top=None, fixture=True):
     return "\n".join(lines) + "\n"
 
 
+def load_deck(ctx, name, top=None, **params):
+    """A bench deck from benches/, set up for this context and these parameter values.
+
+    The deck file is a plain ngspice deck: a title line, then includes relative
+    to the project's root and .param lines with default values. The header and
+    the cell netlist of the context go in after the title, as the sign-off
+    command does for a deck bench, relative includes become absolute, top
+    replaces cells/lna_top.spice in studies, and each keyword sets the value of
+    a .param of that name, which must exist in the deck.
+    """
+    path = ROOT / "benches" / f"{name}.spice"
+    if not path.is_file():
+        raise SimulationError(f"no bench deck {path}")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].lstrip().startswith((".", "*")):
+        raise SimulationError(f"{path} has no title line")
+    out = [lines[0], f".include {ctx.header}", f".include {ctx.netlist}"]
+    found = set()
+    for line in lines[1:]:
+        include = re.match(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", line, re.IGNORECASE)
+        if include:
+            target = Path(include.group(1))
+            if top is not None and target.as_posix() == "cells/lna_top.spice":
+                target = Path(top)
+            elif not target.is_absolute():
+                target = ROOT / target
+            out.append(f".include {target}")
+            continue
+        if re.match(r"^\s*\.param\b", line, re.IGNORECASE):
+            for key, value in params.items():
+                pattern = re.compile(rf"(\b{re.escape(key)}\s*=\s*)(\{{[^}}]*\}}|\S+)", re.IGNORECASE)
+                if pattern.search(line):
+                    line = pattern.sub(lambda match: match.group(1) + format_value(value), line)
+                    found.add(key)
+        out.append(line)
+    missing = sorted(set(params) - found)
+    if missing:
+        raise SimulationError(f"{path} has no .param {', '.join(missing)}")
+    return "\n".join(out) + "\n"
+
+
+def format_value(value):
+    if isinstance(value, float):
+        return f"{value:.9g}"
+    return str(value)
+
+
 def parse_figures(text):
     figures = {}
     for line in text.splitlines():
