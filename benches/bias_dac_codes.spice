@@ -26,11 +26,12 @@ rtrim3 trim3_s trim3 1k
 ren en_s en 1k
 rtest_en test_en_s test_en 1k
 
-* VB held by a 0.6 V source in place of the replica, which sits near 0.6 V;
-* enough for a block bench, since the legs only need their drain near that level
+* replica in place
+* 0.6 V, near the replica's own level; the legs only need their drain there
 vvb vb 0 0.6
 
-* VCAS loaded by the cascode gate capacitor of the top level, DETB by the detector's level
+* loads of the top level
+* cascode gate capacitor on VCAS, the detector's level on DETB
 ccas vcas 0 9p
 vdetb detb 0 0.45
 

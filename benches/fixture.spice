@@ -1,7 +1,13 @@
 * Bench fixture
-* The including deck sets vdd and the pin levels b0 b1 b2 b3 en test_en test_sel
-* (0 or 1), the forcing resistance rforce of the TEST pin, and tramp, the supply
-* ramp of a transient. Its RF source drives rfin and its load sits on rfout.
+
+* trim code to pin levels; the including deck sets code, en, test_en, test_sel and tramp
+.param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)}
+
+* pin and forcing levels for alter lines in .control
+* A vector named vdd would be shadowed by the node vdd once an analysis has run,
+* so the logic level goes to the control block as logic_high.
+.param slice_force=10
+.csparam logic_high={vdd} slice_force={slice_force}
 
 * supplies through 1 nH and 0.1 ohm
 vsupply vsupply 0 dc {vdd} pwl(0 0 {tramp} {vdd})
@@ -32,7 +38,8 @@ ren en_s en 1k
 rtest_en test_en_s test_en 1k
 rtest_sel test_sel_s test_sel 1k
 
-* tester on TEST: voltmeter, and 0.9 V forced through rforce in slice mode
+* tester on TEST: voltmeter, and 0.9 V forced through 10 ohm in slice mode
+.param rforce={en*test_en*test_sel > 0.5 ? slice_force : 1e12}
 rmeter test 0 10meg
 cmeter test 0 20p
 rforce test force {rforce}

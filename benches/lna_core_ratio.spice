@@ -5,10 +5,12 @@ LNA core slice-to-core current ratio
 vsupply vdd 0 {vdd}
 vsupplya vdda 0 {vdd}
 
-* 100 uA into the replica stands in for the bias DAC at nominal code, so the core is judged alone
+* bias DAC at its nominal code
+* 100 uA into the replica, so that the core is judged alone
 ibias vdda vb 100u
 
-* gate feed, inductors and cascode bias at the values of the amplifier's top level at tt
+* top level at tt
+* gate feed, inductors and cascode bias at the amplifier's values
 xrfeed g1 vb 0 sky130_fd_pr__res_high_po w=0.69 l=13
 xls s1 0 ind_q10 l={ls}
 xlm d1 s2 ind_q10 l={lm}

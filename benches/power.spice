@@ -1,20 +1,27 @@
 supply power at code 15 in detector test mode
 .include cells/lna_top.spice
 .include benches/fixture.spice
+.include benches/rf_plan.spice
 
 * code 15, detector test mode, no RF
-.param b0=1 b1=1 b2=1 b3=1 en=1 test_en=1 test_sel=0 rforce=1e12 tramp=20n
+.param code=15 en=1 test_en=1 test_sel=0 tramp=20n
+
+* RF ports terminated
 rsource rfin 0 50
 rload rfout 0 50
 
 .control
 set num_threads=1
 save i(vsupply) i(vsupplya) vsupply vsupplya
+
+* average over the last 100 ns, well after power-up
 tran 0.5n 400n
 meas tran idd avg i(vsupply) from=300n to=400n
 meas tran idda avg i(vsupplya) from=300n to=400n
 meas tran vdd_v avg v(vsupply) from=300n to=400n
 meas tran vdda_v avg v(vsupplya) from=300n to=400n
+
+* both supplies, sources counted positive
 let supply_mw = -1000 * (vdd_v * idd + vdda_v * idda)
 let core_ma = -1000 * idd
 let vdda_ma = -1000 * idda

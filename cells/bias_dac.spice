@@ -1,19 +1,20 @@
 * LNA bias DAC
 
-* Unit current source, 2 uA: a switch in the source over the mirror device.
-* Every unit has the switch, held on where nothing is switched, so that every
-* unit sees the same source drop.
+* unit current source, 2 uA
+* The switch sits in the source over the mirror device, and every unit has one,
+* held on where nothing is switched, so that every unit sees the same source drop.
 .subckt bias_dac_unit VDDA PG ON D
-* switch: full VDDA of gate drive, about 3 mV drop at 2 uA
+* switch, about 3 mV drop at 2 uA with full VDDA of gate drive
 xsw s ON VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
-* mirror: W/L = 3 for a low Vsd,sat (0.12 V at ss_cold), which the cascode bias leg
-* needs under VCAS; short to keep the gate line fast (about 4.5% sigma per unit)
+* mirror, W/L = 3 for 0.12 V of Vsd,sat at ss_cold under the cascode bias leg,
+* short for a fast gate line (about 4.5% sigma a unit)
 xm D PG s VDDA sky130_fd_pr__pfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0
 .ends bias_dac_unit
 
 .subckt bias_dac VDDA VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 EN TEST_EN VB VCAS DETB
 
-* reference diode, 5 units for the 10 uA drawn out of IREF
+* reference diode
+* 5 units for the 10 uA drawn out of IREF
 xref0 VDDA IREF VSS IREF bias_dac_unit
 xref1 VDDA IREF VSS IREF bias_dac_unit
 xref2 VDDA IREF VSS IREF bias_dac_unit
@@ -24,8 +25,9 @@ xref4 VDDA IREF VSS IREF bias_dac_unit
 xeninv_p enb EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
 xeninv_n enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0
 
-* gate line: passed from IREF while enabled, else held at VDDA so every unit is off.
-* The line carries no current, so the pass gate costs no accuracy.
+* gate line
+* passed from IREF while enabled, else held at VDDA with every unit off;
+* the line carries no current, so the pass gate costs no accuracy
 xpass_n IREF EN pg VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
 xpass_p IREF enb pg VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
 xpgoff pg EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
@@ -35,7 +37,8 @@ xvboff VB enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 xvcasoff VCAS enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
 xkickoff kick enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
 
-* trim bit inverters; a low output turns its leg on
+* trim bit inverters
+* a low output turns its leg on
 xinv0_p trimb0 TRIM0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
 xinv0_n trimb0 TRIM0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0
 xinv1_p trimb1 TRIM1 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
@@ -120,9 +123,10 @@ xb3_13 VDDA pg trimb3 VB bias_dac_unit
 xb3_14 VDDA pg trimb3 VB bias_dac_unit
 xb3_15 VDDA pg trimb3 VB bias_dac_unit
 
-* cascode bias: 20 uA into a diode at the cascode's current density (12.5 uA/um,
-* l = 0.2) over 23 kohm, which puts the input device drain near 0.47 V at tt and
-* keeps M1, MS and MR 100 mV over Vdsat at ff_hot with the middle inductor's drop
+* cascode bias
+* 20 uA into a diode at the cascode's current density (12.5 uA/um, l = 0.2) over
+* 23 kohm puts M1's drain near 0.47 V at tt and keeps M1, MS and MR 100 mV over
+* Vdsat at ff_hot with the middle inductor's drop
 xcas0 VDDA pg VSS VCAS bias_dac_unit
 xcas1 VDDA pg VSS VCAS bias_dac_unit
 xcas2 VDDA pg VSS VCAS bias_dac_unit
@@ -134,7 +138,7 @@ xcas7 VDDA pg VSS VCAS bias_dac_unit
 xcas8 VDDA pg VSS VCAS bias_dac_unit
 xcas9 VDDA pg VSS VCAS bias_dac_unit
 xmcas VCAS VCAS vcas_r VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0
-* the resistor is written as the four bars that the layout draws, heads included
+* 23 kohm as the four bars that the layout draws, heads included
 xrcas1 vcas_r rcas1 VSS sky130_fd_pr__res_high_po w=1 l=17
 xrcas2 rcas1 rcas2 VSS sky130_fd_pr__res_high_po w=1 l=17
 xrcas3 rcas2 rcas3 VSS sky130_fd_pr__res_high_po w=1 l=17
@@ -142,10 +146,11 @@ xrcas4 rcas3 VSS VSS sky130_fd_pr__res_high_po w=1 l=17
 * local decoupling, 0.2 pF; the cascode gate capacitor in the top level is the RF ground
 xccas VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* start-up kick: a half-size copy of the cascode diode and resistor against 8 uA.
-* Until VCAS is within 0.1 to 0.2 V of its final value the copy cannot sink the
-* 8 uA, so kick stays high and the PMOS charges the cascode gate capacitance.
-* Without it, 20 uA takes about 1 us to charge 9 pF, and VB runs to VDDA meanwhile.
+* start-up kick
+* A half-size copy of the cascode diode and resistor runs against 8 uA. Until VCAS
+* is within 0.1 to 0.2 V of its final value the copy cannot sink the 8 uA, so kick
+* stays high and the PMOS charges the cascode gate capacitance. Without it, 20 uA
+* takes about 1 us to charge 9 pF, and VB runs to VDDA meanwhile.
 xkick0 VDDA pg VSS kick bias_dac_unit
 xkick1 VDDA pg VSS kick bias_dac_unit
 xkick2 VDDA pg VSS kick bias_dac_unit
@@ -160,7 +165,8 @@ xkickinv_n kickb kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145
 * 0.1 to 0.2 mA into VCAS at mid-swing while on
 xmkick VCAS kickb VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
 
-* detector bias, 10 uA only with EN and TEST_EN both high
+* detector bias
+* 10 uA only with EN and TEST_EN both high
 xnand_pa det_off EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
 xnand_pb det_off TEST_EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
 xnand_na det_off EN nand_m VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0

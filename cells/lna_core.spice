@@ -1,31 +1,35 @@
 * LNA core
 .subckt lna_core G1 S1 D1 S2 D2 VCAS VB SLICE VSS
 
-* input device: Cgs tunes with Lg under 8 nH, L = 0.35 um for slice matching
+* input device
+* Cgs tunes with Lg under 8 nH, L = 0.35 um for slice matching
 xm1 D1 G1 S1 VSS sky130_fd_pr__nfet_01v8 w=250 l=0.35 nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.1
 
-* cascode: M1's finger count, L = 0.2 um so that its copies hold the drain voltage
+* cascode
+* M1's finger count, L = 0.2 um so that its copies hold the drain voltage
 xm2 D2 VCAS S2 VSS sky130_fd_pr__nfet_01v8 w=200 l=0.2 nf=50 ad=29 as=30.16 pd=214.5 ps=223.1
 
-* slice: 2 of M1's 50 fingers, cascoded by 2 of M2's
+* slice
+* 2 of M1's 50 fingers, cascoded by 2 of M2's
 xms ms_d VB ms_s VSS sky130_fd_pr__nfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xmsc SLICE VCAS msc_s VSS sky130_fd_pr__nfet_01v8 w=8 l=0.2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
-* slice copy of 25 R_Ls, 84.3 ohm
+* slice copies of the inductor resistance
+* 25 R_Ls, 84.3 ohm
 xrs_ms1 ms_s VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.69
 xrs_ms2 ms_s VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.69
-
-* slice copy of 25 R_LM, 268 ohm
+* 25 R_LM, 268 ohm
 xrm_ms ms_d msc_s VSS sky130_fd_pr__res_high_po w=2.85 l=1.1
 
-* replica: the slice again, diode-connected through its cascode
+* replica
+* the slice again, diode-connected through its cascode
 xmr mr_d VB mr_s VSS sky130_fd_pr__nfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xmrc VB VCAS mrc_s VSS sky130_fd_pr__nfet_01v8 w=8 l=0.2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
-* replica copy of 25 R_Ls
+* replica copies of the inductor resistance
+* 25 R_Ls
 xrs_mr1 mr_s VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.69
 xrs_mr2 mr_s VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.69
-
-* replica copy of 25 R_LM
+* 25 R_LM
 xrm_mr mr_d mrc_s VSS sky130_fd_pr__res_high_po w=2.85 l=1.1
 .ends lna_core

@@ -1,19 +1,22 @@
 * LNA top level
 .subckt lna_top RFIN RFOUT VDD VDDA VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 EN TEST_EN TEST_SEL TEST
 
-* input match: Ls sets Re{Zin} with the resonant middle inductor's drain load, Lg
-* tunes M1's gate with the pad and the extracted core to 2.44 GHz; Cin 5.5 pF
+* input match
+* Cin, 5.5 pF
 xcin1 RFIN rf_ac sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcin2 RFIN rf_ac sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcin3 RFIN rf_ac sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* Lg tunes M1's gate, with the pad and the extracted core, to the carrier
 xlg rf_ac g1 ind_q10 l=7n
+* Ls sets Re{Zin} with the resonant middle inductor's drain load
 xls s1 VSS ind_q10 l=2.2n
 
-* gate feed from the replica: 6.5 kohm, 0.04 of noise factor, 40 ns with Cin behind Lg
+* gate feed from the replica
+* 6.5 kohm: 0.04 of noise factor, 40 ns with Cin behind Lg
 xrfeed g1 vb VSS sky130_fd_pr__res_high_po w=0.69 l=13
 
-* middle inductor: resonates at 2.44 GHz with the cascode node, 0.61 pF of M1's
-* drain, M2's source and their wires in the extracted core at tt
+* middle inductor
+* resonant with the cascode node, 0.61 pF of M1's drain, M2's source and wires (extracted, tt)
 xlm d1 s2 ind_q10 l=7n
 
 * cascode gate ground, 9 pF
@@ -23,24 +26,27 @@ xccas3 vcas VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xccas4 vcas VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xccas5 vcas VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* load and tapped-capacitor match: Ld's 1.2 kohm with the snubber and the
-* 250 fF pad brought to 50 ohm, tuned at 2.44 GHz on the extracted core
+* load and tapped-capacitor match
+* Ld's 1.2 kohm with the snubber and the 250 fF pad to 50 ohm, tuned on the extracted core
 xld VDD d2 ind_q10 l=8n
 xc1 d2 RFOUT sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 xc2a RFOUT VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 xc2b RFOUT VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
-* cascode drain snubber: above 5 GHz the drain-source capacitance of M2 with its
-* capacitive source gives the drain a negative conductance of about 1 mS, which
-* this branch outweighs (0.95 mS at 8 GHz) while costing 0.22 mS at 2.44 GHz
+* cascode drain snubber
+* Above 5 GHz the drain-source capacitance of M2, with its capacitive source, gives
+* the drain a negative conductance of about 1 mS. This branch outweighs it (0.95 mS
+* at 8 GHz) and costs 0.22 mS at the carrier.
 xrsnub d2 snub VSS sky130_fd_pr__res_high_po w=1.41 l=1.83
 xcsnub snub VSS sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 
-* RFOUT DC path, 24 kohm, 0.2% of the 50 ohm load
+* RFOUT DC path
+* 24 kohm, 0.2% of the 50 ohm load
 xrbleed RFOUT VSS VSS sky130_fd_pr__res_high_po w=0.69 l=50
 
-* supply decoupling, 36 pF: the 1 nH supply lead resonates with it near 0.84 GHz,
-* well below the band, and the damping branch below takes the Q out of it
+* supply decoupling, 36 pF
+* The 1 nH supply lead resonates with the bank near 0.84 GHz, well below the band,
+* and the damping branch takes the Q out of that resonance.
 xcdec1 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdec2 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdec3 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -62,7 +68,8 @@ xcdec18 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdec19 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdec20 VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* damping branch: about the 5 ohm characteristic impedance of the bank with the 1 nH supply inductance
+* damping branch
+* about the 5 ohm characteristic impedance of the bank with the 1 nH lead
 xrdamp VDD damp sky130_fd_pr__res_generic_po w=10 l=1
 xcdamp1 damp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdamp2 damp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -85,8 +92,8 @@ xcdamp18 damp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdamp19 damp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcdamp20 damp VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* wire estimates: 300 um of 5 um met4 from the core to each off-core part,
-* 8.4 aF/um2 and 37 aF/um of edge (the kit's Magic extraction rules), 35 fF
+* wire estimates, core to off-core parts
+* 300 um of 5 um met4, 35 fF (8.4 aF/um2 and 37 aF/um of edge, the kit's Magic rules)
 cw_rf_ac rf_ac VSS 35f
 cw_g1 g1 VSS 35f
 cw_s1 s1 VSS 35f
@@ -94,7 +101,9 @@ cw_d1 d1 VSS 35f
 cw_s2 s2 VSS 35f
 cw_d2 d2 VSS 35f
 cw_rfout RFOUT VSS 35f
-* bias routing from the DAC, 200 um of 1 um met2 (17.5 aF/um2, 38 aF/um), 11 fF
+
+* wire estimates, bias routing from the DAC
+* 200 um of 1 um met2, 11 fF (17.5 aF/um2, 38 aF/um)
 cw_vb vb VSS 11f
 cw_vcas vcas VSS 11f
 cw_slice slice VSS 11f

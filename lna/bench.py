@@ -1,13 +1,18 @@
-"""Pin settings, slice readings and trim shared by the command benches."""
+"""Slice readings, trim and core probes shared by the command benches."""
 
 import re
 from pathlib import Path
 
-from . import ngspice, transient, trim as trimming
+from . import ngspice, trim as trimming
 
 TRIM_TARGET_A = 100e-6
-SLICE_FORCE_OHM = 10.0
-OPEN_OHM = 1e12
+CODES = range(16)
+CORE_DEVICES = {
+    "m1": ("D1", "G1", "S1"),
+    "ms": ("ms_d", "VB", "ms_s"),
+    "mr": ("mr_d", "VB", "mr_s"),
+    "msc": ("SLICE", "VCAS", "msc_s"),
+}
 
 
 def bits(code):
@@ -16,67 +21,21 @@ def bits(code):
     return [(int(code) >> bit) & 1 for bit in range(4)]
 
 
-def pins(code, en=1, test_en=0, test_sel=0, rforce=None, tramp=1e-9):
-    """Parameter lines for the fixture: trim code, enables, TEST forcing and ramp."""
-    if rforce is None:
-        rforce = SLICE_FORCE_OHM if (en and test_en and test_sel) else OPEN_OHM
-    b = bits(code)
-    return (f".param b0={b[0]} b1={b[1]} b2={b[2]} b3={b[3]}\n"
-            f".param en={en} test_en={test_en} test_sel={test_sel}\n"
-            f".param rforce={rforce:g} tramp={tramp:g}\n")
-
-
-def cw_ports(p_dbm, frequency, start=0.0):
-    """A CW tone from a 50 ohm source on rfin, and a noiseless 50 ohm load on rfout."""
-    emf = transient.emf_amplitude(p_dbm)
-    return (f"vrf rf_emf 0 dc 0 sin(0 {emf:.6g} {frequency:g} {start:g})\n"
-            "rsource rf_emf rfin 50\n"
-            "rload rfout 0 50 noisy=0\n")
-
-
-def alter_code(ctx, code):
-    """Control lines that change the trim code for the next operating point or sweep.
-
-    They set the DC levels of the fixture's pin sources, which an operating
-    point and a small-signal sweep use; a transient would still follow the
-    ramps that the deck's parameters gave. Unlike alterparam, alter needs no
-    reset, which expands the whole netlist again (about 1 s on the extracted
-    core) and would do so for every code.
-    """
-    return alter_pins(ctx, **{f"trim{bit}": level for bit, level in enumerate(bits(code))})
-
-
-def alter_pins(ctx, rforce=None, **levels):
-    """Control lines that set pins (trim0 to trim3, en, test_en, test_sel) to 0 or 1."""
-    lines = []
-    for pin, level in levels.items():
-        if level not in (0, 1):
-            raise ValueError(f"pin {pin} level {level} is not 0 or 1")
-        lines.append(f"alter v{pin} dc = {ctx.vdd * level:g}")
-    if rforce is not None:
-        lines.append(f"alter rforce = {rforce:g}")
-    return "\n".join(lines)
-
-
-def slice_currents(ctx, codes=range(16), name="slice"):
+def slice_currents(ctx, codes=CODES, name="slice"):
     """Slice current drawn from the 0.9 V tester through TEST, for each code.
 
-    Every code runs in one ngspice session, so that a mismatch sample is the
-    same for all of them. The slice sinks the current, so it leaves the
-    tester's source at its positive node and i(vforce) reads it negative.
+    The slice deck steps its span of codes in one ngspice session, so that a
+    mismatch sample is the same for all of them.
     """
     codes = list(codes)
-    lines = ["* slice mode, RF ports terminated", pins(codes[0], en=1, test_en=1, test_sel=1),
-             "rsource rfin 0 50", "rload rfout 0 50", ".control", "set num_threads=1"]
+    if not codes:
+        raise ValueError("no codes to read")
     for code in codes:
-        lines.append(alter_code(ctx, code))
-        lines.append("op")
-        lines.append("let islice = -i(vforce)")
-        lines.append(f"echo slice_{code} = $&islice")
-    lines += [".endc"]
-    body = "\n".join(lines)
-    run = ngspice.run(ctx, name, ngspice.deck(ctx, "slice current per code", body))
-    return {code: run.figure(f"slice_{code}") for code in codes}
+        bits(code)
+    text = ngspice.load_deck(ctx, "slice", first_code=int(min(codes)),
+                             final_code=int(max(codes)))
+    run = ngspice.run(ctx, name, text)
+    return {code: run.figure(f"slice_{int(code)}") for code in codes}
 
 
 def trimmed_code(ctx, name="trim"):
@@ -84,14 +43,6 @@ def trimmed_code(ctx, name="trim"):
     readings = slice_currents(ctx, name=name)
     result = trimming.trim(lambda code: readings[code], TRIM_TARGET_A)
     return result.code, readings
-
-
-CORE_DEVICES = {
-    "m1": ("D1", "G1", "S1"),
-    "ms": ("ms_d", "VB", "ms_s"),
-    "mr": ("mr_d", "VB", "mr_s"),
-    "msc": ("SLICE", "VCAS", "msc_s"),
-}
 
 
 def netlist_text(path, depth=0):
@@ -132,3 +83,8 @@ def core_devices(ctx):
     if missing:
         raise ngspice.SimulationError(f"no device of {', '.join(missing)} in lna_core")
     return found
+
+
+def probes(ctx):
+    """The core-device probe variables of the bias deck, for load_deck."""
+    return {f"{name}_probe": path for name, path in core_devices(ctx).items()}

@@ -3,7 +3,7 @@
 import json
 import sys
 
-from . import detect, ngspice
+from . import detect, ngspice, plan
 from .benches import detector
 
 GENERATOR = "python3 -m lna.calibrate"
@@ -23,7 +23,7 @@ def main():
         "c_v_per_mw": c,
         "corner": ctx.corner,
         "code": figures["code"],
-        "p_in_dbm": detect.P_IN_DBM,
+        "p_in_dbm": plan.P_TEST_DBM,
         "delta_v": figures["delta_v"],
         "s21_db": figures["s21_db"],
         "test_off_v": figures["test_off_v"],

@@ -4,13 +4,13 @@ import json
 import math
 from pathlib import Path
 
+from .plan import P_TEST_DBM
 from .rf import MeasurementError
 
 CALIBRATION = Path(__file__).resolve().parent / "calibration.json"
-P_IN_DBM = -25.0
 
 
-def gain_estimate_db(delta_v, c, p_in_dbm=P_IN_DBM):
+def gain_estimate_db(delta_v, c, p_in_dbm=P_TEST_DBM):
     """G = 10 log10(dV / c) - P_in, with c in volts per milliwatt of output power."""
     for name, value in (("delta_v", delta_v), ("c", c), ("p_in_dbm", p_in_dbm)):
         if value is None or not isinstance(value, (int, float)) or not math.isfinite(value):
@@ -22,7 +22,7 @@ def gain_estimate_db(delta_v, c, p_in_dbm=P_IN_DBM):
     return 10 * math.log10(delta_v / c) - p_in_dbm
 
 
-def calibration_constant(delta_v, s21_db, p_in_dbm=P_IN_DBM):
+def calibration_constant(delta_v, s21_db, p_in_dbm=P_TEST_DBM):
     """c such that the estimate equals S21 at the calibration run."""
     if delta_v is None or not math.isfinite(delta_v) or delta_v <= 0:
         raise MeasurementError(f"detector difference {delta_v!r} is not positive")

@@ -5,14 +5,8 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-
-CORNERS = {
-    "tt": ("tt", 1.80, 27, "nom", "nom"),
-    "ss_cold": ("ss", 1.62, -20, "high", "high"),
-    "ss_hot": ("ss", 1.62, 85, "high", "high"),
-    "ff_cold": ("ff", 1.98, -20, "low", "low"),
-    "ff_hot": ("ff", 1.98, 85, "low", "low"),
-}
+LIMITS = ROOT / "signoff" / "lna.limits.toml"
+RESCAP = {"nom": "typical", "high": "high", "low": "low"}
 
 
 def kit_dir():
@@ -29,6 +23,29 @@ def signoff_config():
     return tomllib.loads((ROOT / "signoff" / "lna.toml").read_text())
 
 
+def corners(path=LIMITS):
+    """The specification's corners by name: process, vdd, temp, res and cap."""
+    table = {}
+    for corner in tomllib.loads(Path(path).read_text()).get("corner", []):
+        try:
+            table[corner["name"]] = {"process": corner["process"], "vdd": float(corner["vdd"]),
+                                     "temp": float(corner["temp"]),
+                                     "res": corner.get("res", "nom"),
+                                     "cap": corner.get("cap", "nom")}
+        except KeyError as error:
+            raise RuntimeError(f"{path}: corner {corner.get('name')} has no {error}") from None
+    if not table:
+        raise RuntimeError(f"{path} has no corners")
+    return table
+
+
+def corner_settings(name, path=LIMITS):
+    table = corners(path)
+    if name not in table:
+        raise RuntimeError(f"no corner {name} in {path}; the corners are {', '.join(table)}")
+    return table[name]
+
+
 def spice_options():
     """The ngspice options of the sign-off configuration, so local runs use the same."""
     return signoff_config().get("spice", {}).get("options", "")
@@ -41,9 +58,12 @@ def drawn_cells():
 
 def write_header(path, corner="tt", seed=None):
     """Write a model header for one corner, as the sign-off command lays its own."""
-    process, vdd, temp, res, cap = CORNERS[corner]
+    settings = corner_settings(corner)
+    process, res, cap = settings["process"], settings["res"], settings["cap"]
+    if res not in RESCAP or cap not in RESCAP:
+        raise RuntimeError(f"corner {corner}: unknown resistor or capacitor corner "
+                           f"{res}, {cap}")
     models = kit_dir()
-    rescap = {"nom": "typical", "high": "high", "low": "low"}
     lines = [
         f"* {corner} header",
         f".param MC_MM_SWITCH={0 if seed is None else 1}",
@@ -60,13 +80,13 @@ def write_header(path, corner="tt", seed=None):
     lines += [
         f".include {models}/corners/{process}.spice",
         f".include {models}/corners/{process}/specialized_cells.spice",
-        f".include {models}/rescap/res_{rescap[res]}__cap_{rescap[cap]}.spice",
-        f".include {models}/rescap/res_{rescap[res]}__cap_{rescap[cap]}__lin.spice",
+        f".include {models}/rescap/res_{RESCAP[res]}__cap_{RESCAP[cap]}.spice",
+        f".include {models}/rescap/res_{RESCAP[res]}__cap_{RESCAP[cap]}__lin.spice",
         f".include {ROOT}/models/ind_q10.spice",
         f".option seed={seed if seed is not None else 1}",
         f".option {spice_options()}",
-        f".temp {temp}",
-        f".param vdd={vdd}",
+        f".temp {settings['temp']:g}",
+        f".param vdd={settings['vdd']:g}",
     ]
     Path(path).write_text("\n".join(lines) + "\n")
-    return {"process": process, "vdd": vdd, "temp": temp}
+    return {"process": process, "vdd": settings["vdd"], "temp": settings["temp"]}

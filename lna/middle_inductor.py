@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import bench, ngspice, rf
+from . import bench, ngspice, plan, rf
 from .benches import bias as bias_bench
 from .benches import rf as rf_bench
 
@@ -19,7 +19,6 @@ SWEEP_NH = (0.0, 2.0, 4.0, 9.0)
 S11_MATCHED_DB = -15.0
 LG_NH = (5.0, 5.5, 6.0, 6.5, 7.0, 7.5, 8.0)
 LS_NH = (0.5, 1.0, 1.5, 2.0, 2.5, 3.0)
-MATCH_POINTS = 5
 WORKERS = 4
 REFERENCE_A = 10e-6
 SAME_CURRENT_STEPS = 4
@@ -56,20 +55,12 @@ def variant(text, lm_nh, lg_nh, ls_nh, iref_extra=0.0):
 
 
 def match(ctx, top, code, name):
-    """Worst S11 in band and S21 at 2.44 GHz at one code, from a short sweep."""
-    body = "\n".join([
-        "* input match", bench.pins(code),
-        "vrfin rfin 0 dc 0 ac 1 portnum 1 z0 50",
-        "vrfout rfout 0 dc 0 ac 1 portnum 2 z0 50",
-        ".control", "set num_threads=1",
-        f"sp lin {MATCH_POINTS} {rf.BAND[0]:g} {rf.BAND[1]:g}",
-        "let Rbase = 50", f"wrs2p {name}.s2p", ".endc"])
-    (ctx.workdir / f"{name}.s2p").unlink(missing_ok=True)
-    ngspice.run(ctx, name, ngspice.deck(ctx, "input match", body, top=top))
-    network = rf.read_touchstone(ctx.workdir / f"{name}.s2p")
+    """Worst S11 in band and S21 at the carrier at one code, from a short sweep."""
+    (ctx.workdir / "band.s2p").unlink(missing_ok=True)
+    ngspice.run(ctx, name, ngspice.load_deck(ctx, "rf_band", top=top, code=code))
+    network = rf.read_touchstone(ctx.workdir / "band.s2p")
     s11 = float(np.max(20 * np.log10(np.abs(network.s[:, 0, 0]))))
-    s21 = float(20 * np.log10(np.interp(rf.F0, network.f, np.abs(network.s[:, 1, 0]))))
-    return s11, s21
+    return s11, rf.gain_db(network)
 
 
 def better(candidate, best):
@@ -105,17 +96,10 @@ def rematch(text, cells, lm, code, iref_extra=0.0):
 
 def operating_point(ctx, top, code):
     """Core current at the trimmed code, and M1's headroom there and at code 15."""
-    lines = ["* amplifier mode, RF ports terminated", bench.pins(code),
-             "rsource rfin 0 50", "rload rfout 0 50", ".control", "set num_threads=1", "op",
-             "let icore = -i(vsupply)", "echo core_trim = $&icore",
-             *bias_bench.margins(ctx, "trim"),
-             bench.alter_code(ctx, bias_bench.MARGIN_CODE), "op", *bias_bench.margins(ctx, "full"),
-             ".endc"]
-    run = ngspice.run(ctx, "operating", ngspice.deck(ctx, "operating point", "\n".join(lines),
-                                                      top=top))
+    run = bias_bench.operating_points(ctx, code, top=top)
     return {"core_ma": run.figure("core_trim") * 1e3,
             "m1_margin_mv": run.figure("m1_margin_trim_mv"),
-            "m1_margin_full_mv": run.figure("m1_margin_full_mv")}
+            "m1_margin_full_mv": run.figure("m1_margin_amp_mv")}
 
 
 def same_current(text, cells, lm, lg, ls, code, target_ma, extra=0.0):
@@ -171,12 +155,12 @@ def study():
 
 
 COMPARED = (
-    ("S21 at 2.44 GHz (dB)", "s21_db", "{:.2f}"),
+    (f"S21 at {plan.F0 / 1e9:g} GHz (dB)", "s21_db", "{:.2f}"),
     ("NF, worst in band (dB)", "nf_max_db", "{:.2f}"),
     ("S11, worst in band (dB)", "s11_max_db", "{:.2f}"),
     ("S22, worst in band (dB)", "s22_max_db_trim", "{:.2f}"),
     ("K, least from 0.1 to 10 GHz, codes 0, 15 and trimmed", "k_min", "{:.2f}"),
-    ("Re{Zin} at 2.44 GHz (ohm)", "re_zin_f0_ohm_trim", "{:.1f}"),
+    (f"Re{{Zin}} at {plan.F0 / 1e9:g} GHz (ohm)", "re_zin_f0_ohm_trim", "{:.1f}"),
     ("Core current (mA)", "core_ma", "{:.3f}"),
     ("Reference current for that core current (uA)", "iref_ua", "{:.2f}"),
     ("M1 Vds over Vdsat, trimmed code (mV)", "m1_margin_mv", "{:.0f}"),

@@ -14,6 +14,11 @@ from . import kit
 
 ROOT = kit.ROOT
 LEAF_CELLS = ("lna_core", "bias_dac", "detector", "test_mux")
+DECKS = ROOT / "benches"
+INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", re.IGNORECASE)
+PARAM_LINE = re.compile(r"^\s*\.param\b", re.IGNORECASE)
+SET_LINE = re.compile(r"^(\s*set\s+(\w+)\s*=\s*)(.*?)\s*$", re.IGNORECASE)
+ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(?:\{[^}]*\}|\S+)")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_.\[\]()]*)\s*=\s*(\S+)\s*$")
 FAILURES = (
     re.compile(r"^\s*error", re.IGNORECASE),
@@ -25,6 +30,7 @@ FAILURES = (
     re.compile(r"unknown subckt", re.IGNORECASE),
     re.compile(r"measure.*failed", re.IGNORECASE),
     re.compile(r"source stepping failed", re.IGNORECASE),
+    re.compile(r"is not available or has zero length", re.IGNORECASE),
 )
 
 
@@ -133,15 +139,29 @@ def context():
     return local_context(ROOT / "build" / "local", "tt")
 
 
-def deck(ctx, title, body, top=None, fixture=True):
-    """Compose a deck from the context, the top level, the fixture and a body."""
-    lines = [title, f".include {ctx.header}", f".include {ctx.netlist}"]
-    lines.append(f".include {top or ROOT / 'cells' / 'lna_top.spice'}")
-    if fixture:
-        lines.append(f".include {ROOT / 'benches' / 'fixture.spice'}")
-    lines.append(body.rstrip())
-    lines.append(".end")
-    return "\n".join(lines) + "\n"
+def deck_path(name):
+    path = DECKS / f"{name}.spice"
+    if not path.is_file():
+        raise SimulationError(f"no bench deck {path}")
+    return path
+
+
+def deck_settings(name):
+    """Names that load_deck can set in a deck: its .param names and its control variables."""
+    names = set()
+    control = False
+    for line in deck_path(name).read_text().splitlines()[1:]:
+        word = line.strip().lower()
+        if word.startswith(".control"):
+            control = True
+        elif word.startswith(".endc"):
+            control = False
+        elif PARAM_LINE.match(line):
+            names.update(match.group(1).lower()
+                         for match in ASSIGNMENT.finditer(PARAM_LINE.sub("", line)))
+        elif control and SET_LINE.match(line):
+            names.add(SET_LINE.match(line).group(2).lower())
+    return names
 
 
 def load_deck(ctx, name, top=None, **params):
@@ -150,20 +170,28 @@ def load_deck(ctx, name, top=None, **params):
     The deck file is a plain ngspice deck: a title line, then includes relative
     to the project's root and .param lines with default values. The header and
     the cell netlist of the context go in after the title, as the sign-off
-    command does for a deck bench, relative includes become absolute, top
-    replaces cells/lna_top.spice in studies, and each keyword sets the value of
-    a .param of that name, which must exist in the deck.
+    command does for a deck bench, relative includes become absolute, and top
+    replaces cells/lna_top.spice in studies. Each keyword sets the value of a
+    .param of that name, or of a control variable that the deck's .control
+    block sets with "set NAME = default" (device probe paths, which are text);
+    a keyword that names neither is an error.
     """
-    path = ROOT / "benches" / f"{name}.spice"
-    if not path.is_file():
-        raise SimulationError(f"no bench deck {path}")
+    path = deck_path(name)
     lines = path.read_text().splitlines()
     if not lines or lines[0].lstrip().startswith((".", "*")):
         raise SimulationError(f"{path} has no title line")
     out = [lines[0], f".include {ctx.header}", f".include {ctx.netlist}"]
     found = set()
+    control = False
     for line in lines[1:]:
-        include = re.match(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", line, re.IGNORECASE)
+        word = line.strip().lower()
+        if word.startswith(".control"):
+            control = True
+        elif word.startswith(".endc"):
+            control = False
+
+        # make includes absolute, with the study's top level in place of lna_top
+        include = INCLUDE.match(line)
         if include:
             target = Path(include.group(1))
             if top is not None and target.as_posix() == "cells/lna_top.spice":
@@ -172,16 +200,27 @@ def load_deck(ctx, name, top=None, **params):
                 target = ROOT / target
             out.append(f".include {target}")
             continue
-        if re.match(r"^\s*\.param\b", line, re.IGNORECASE):
+
+        # set parameter values
+        if PARAM_LINE.match(line):
             for key, value in params.items():
-                pattern = re.compile(rf"(\b{re.escape(key)}\s*=\s*)(\{{[^}}]*\}}|\S+)", re.IGNORECASE)
+                pattern = re.compile(rf"(\b{re.escape(key)}\s*=\s*)(\{{[^}}]*\}}|\S+)",
+                                     re.IGNORECASE)
                 if pattern.search(line):
                     line = pattern.sub(lambda match: match.group(1) + format_value(value), line)
+                    found.add(key)
+
+        # set control variables
+        setting = SET_LINE.match(line) if control else None
+        if setting:
+            for key, value in params.items():
+                if setting.group(2).lower() == key.lower():
+                    line = setting.group(1) + format_value(value)
                     found.add(key)
         out.append(line)
     missing = sorted(set(params) - found)
     if missing:
-        raise SimulationError(f"{path} has no .param {', '.join(missing)}")
+        raise SimulationError(f"{path} has no .param or control variable {', '.join(missing)}")
     return "\n".join(out) + "\n"
 
 

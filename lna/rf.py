@@ -4,11 +4,13 @@ from pathlib import Path
 
 import numpy as np
 
+from . import plan
+from .plan import BAND, F0
+
 BOLTZMANN = 1.380649e-23
 T0 = 290.0
-F0 = 2.44e9
-BAND = (2.40e9, 2.48e9)
-SWEEP = (0.1e9, 10e9)
+PLAN = plan.read()
+SWEEP = (PLAN["f_start"], PLAN["f_stop"])
 BELOW_BAND = 1.5e9
 
 
@@ -66,6 +68,11 @@ def at_frequency(frequency, values, f):
     if not frequency[0] <= f <= frequency[-1]:
         raise MeasurementError(f"{f:g} Hz lies outside the sweep")
     return np.interp(f, frequency, values)
+
+
+def gain_db(net, f0=F0):
+    """S21 in dB at f0, interpolated linearly in dB."""
+    return float(at_frequency(net.f, 20 * np.log10(np.abs(net.s[:, 1, 0])), f0))
 
 
 def rollett(net):

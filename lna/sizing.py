@@ -6,12 +6,12 @@ import sys
 
 import numpy as np
 
-from . import bench, ngspice
+from . import ngspice
+from .plan import F0
 
 ROOT = ngspice.ROOT
 OUT = ROOT / "build" / "sizing"
 
-F0 = 2.44e9
 W0 = 2 * np.pi * F0
 RS = 50.0
 Q_IND = 10.0
@@ -33,51 +33,10 @@ FEED_TAU_MAX = 40e-9
 COLUMNS = ("vgs", "id", "gm", "gds", "cgg", "cgs", "cgd", "cdd", "css")
 
 
-def diffusion(w, nf):
-    """Drain and source areas and perimeters of nf fingers, 0.29 um diffusion."""
-    finger = w / nf
-    drains, sources = (nf + 1) // 2, (nf + 2) // 2
-    return {"ad": drains * finger * 0.29, "as": sources * finger * 0.29,
-            "pd": 2 * drains * (finger + 0.29), "ps": 2 * sources * (finger + 0.29)}
-
-
-def device_line(name, nodes, w, l, nf):
-    geometry = diffusion(w, nf)
-    return (f"{name} {nodes} sky130_fd_pr__nfet_01v8 w={w:g} l={l:g} nf={nf} "
-            + " ".join(f"{key}={value:.4g}" for key, value in geometry.items()))
-
-
 def measure_table(ctx, l, vds, vsb, nf=4):
     """gm/ID table of nfet_01v8 at one length, drain and source bias, per um of width."""
     w = FINGER_W * nf
-    probe = "@m.xm.msky130_fd_pr__nfet_01v8"
-    lines = [
-        f"vg g 0 dc {vsb} ac 0",
-        f"vd d 0 dc {vsb + vds} ac 0",
-        f"vs s 0 dc {vsb} ac 0",
-        device_line("xm", "d g s 0", w, l, nf),
-        ".control",
-        "set num_threads=1",
-        "let k = 0",
-        "dowhile k < 101",
-        "  let vgs = 0.1 + 0.01*k",
-        f"  alter vg dc = {vsb} + $&vgs",
-    ]
-    # excite each terminal in turn for one column of the Y matrix
-    for node, source in (("g", "vg"), ("d", "vd"), ("s", "vs")):
-        for other in ("vg", "vd", "vs"):
-            lines.append(f"  alter {other} acmag={1 if other == source else 0}")
-        lines.append("  ac lin 1 1e8 1e8")
-        lines.append(f"  let id = {probe}[id]")
-        for row in "gds":
-            lines.append(f"  let y{row}{node} = -i(v{row})")
-            lines.append(f"  let y{row}{node}r = real(y{row}{node})")
-            lines.append(f"  let y{row}{node}i = imag(y{row}{node})/(2*pi*1e8)")
-        lines.append(f"  echo col{node} $&vgs $&id " + " ".join(
-            f"$&y{row}{node}r $&y{row}{node}i" for row in "gds"))
-        lines.append("  destroy all")
-    lines += ["  let k = k + 1", "end", ".endc"]
-    text = "\n".join([f"gm/ID table L={l}", f".include {ctx.header}", *lines, ".end"]) + "\n"
+    text = ngspice.load_deck(ctx, "nfet_table", l=l, nf=nf, finger=FINGER_W, vds=vds, vsb=vsb)
     run = ngspice.run(ctx, f"table_l{l:g}_vds{vds:g}_vsb{vsb:g}", text)
 
     columns = {"g": [], "d": [], "s": []}
@@ -203,17 +162,14 @@ def mim(c, largest=30.0):
 
 def slice_spread(samples=30, code=8):
     """Slice-to-core ratio error in slice mode at tt: without mismatch, then fixed seeds."""
-    body = "\n".join([
-        "* slice mode, RF ports in 50 ohm", bench.pins(code, en=1, test_en=1, test_sel=1),
-        "rsrc rfin 0 50", "rload rfout 0 50", ".control", "set num_threads=1", "op",
-        "let ratio = i(vsupply) / i(vforce)", "echo ratio = $&ratio", ".endc"])
     errors = []
     cells = ngspice.extracted_cells()
     for seed in [None, *range(1, samples + 1)]:
         print(f"slice ratio, seed {seed}", file=sys.stderr)
         ctx = ngspice.local_context(OUT / "mismatch", "tt", seed, cells=cells)
-        run = ngspice.run(ctx, "ratio", ngspice.deck(ctx, "slice ratio", body))
-        errors.append(run.figure("ratio") / RATIO - 1)
+        text = ngspice.load_deck(ctx, "slice", first_code=code, final_code=code)
+        run = ngspice.run(ctx, "ratio", text)
+        errors.append(run.figure(f"core_{code}") / run.figure(f"slice_{code}") / RATIO - 1)
     return errors[0], np.array(errors[1:])
 
 

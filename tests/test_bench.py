@@ -60,25 +60,26 @@ def test_missing_netlist_fails(tmp_path):
         bench.core_devices(Context(netlist=tmp_path / "absent.spice"))
 
 
-@pytest.mark.parametrize("code, levels", [(5, (1, 0, 1, 0)), (10, (0, 1, 0, 1))])
-def test_alter_code_sets_each_trim_pin(code, levels):
-    lines = bench.alter_code(Context(netlist=None, vdd=1.62), code).splitlines()
-    assert lines == [f"alter vtrim{bit} dc = {1.62 * level:g}" for bit, level in enumerate(levels)]
-
-
-def test_alter_pins_with_forcing_resistor():
-    lines = bench.alter_pins(Context(netlist=None, vdd=1.98), test_en=1, test_sel=0, rforce=10)
-    assert lines.splitlines() == ["alter vtest_en dc = 1.98", "alter vtest_sel dc = 0",
-                                  "alter rforce = 10"]
-
-
-@pytest.mark.parametrize("level", [2, -1, 0.5])
-def test_alter_pins_rejects_a_level_that_is_not_a_bit(level):
-    with pytest.raises(ValueError):
-        bench.alter_pins(Context(netlist=None), en=level)
+@pytest.mark.parametrize("code, levels", [(0, [0, 0, 0, 0]), (5, [1, 0, 1, 0]),
+                                          (10, [0, 1, 0, 1]), (15, [1, 1, 1, 1])])
+def test_bits_of_a_code(code, levels):
+    assert bench.bits(code) == levels
 
 
 @pytest.mark.parametrize("code", [-1, 16, 3.5])
-def test_alter_code_rejects_a_code_outside_four_bits(code):
+def test_bits_reject_a_code_outside_four_bits(code):
     with pytest.raises(ValueError):
-        bench.alter_code(Context(netlist=None), code)
+        bench.bits(code)
+
+
+@pytest.mark.parametrize("codes", [[3, 16], [], [2.5]])
+def test_slice_currents_refuse_bad_codes_before_running(codes):
+    with pytest.raises(ValueError):
+        bench.slice_currents(Context(netlist=None), codes)
+
+
+def test_probes_name_the_bias_deck_variables(tmp_path):
+    probes = bench.probes(write_cells(tmp_path, EXTRACTED))
+    assert probes["m1_probe"] == "@m.xlna.xcore.x7.msky130_fd_pr__nfet_01v8"
+    assert set(probes) == {"m1_probe", "ms_probe", "mr_probe", "msc_probe"}
+    assert set(probes) <= ngspice.deck_settings("bias")

@@ -2,55 +2,11 @@
 
 import sys
 
-from .. import bench, detect, ngspice, rf, transient
-from . import rf as rf_bench
-
-FREQUENCY = rf.F0
-P_IN_DBM = detect.P_IN_DBM
-# TEST settles with about 50 ns behind the tester's 20 pF; at 250 ns it lies
-# within 0.5% of its final step, which the calibration at tt carries to the corners
-STOP_S = 250e-9
-WINDOW_S = 10e-9
-
-# Trapezoidal steps warp the output match's resonance; at 25 ps the transient
-# gain was 0.5 dB off S21 at ss_hot, at 10 ps and 5 ps under 0.1 dB.
-MAX_STEP_S = 10e-12
-
-def settled_start(ctx, code, en, test_en, test_sel):
-    """Control lines that hold the fixture's supplies and pins at their final levels from t = 0.
-
-    The fixture ramps them up from zero, so a transient would otherwise begin
-    with the power-up of the bias, which the whole bench covers and which can
-    take longer than the detector itself to settle.
-    """
-    levels = dict(zip(("vtrim0", "vtrim1", "vtrim2", "vtrim3"), bench.bits(code)))
-    levels.update(vsupply=1, vsupplya=1, ven=en, vtest_en=test_en, vtest_sel=test_sel)
-    return "\n".join(f"alter @{name}[pwl] = [ 0 {ctx.vdd * level:g} 1 {ctx.vdd * level:g} ]"
-                     for name, level in levels.items())
-
-
-def detector_deck(ctx, code):
-    """TEST with RF off (operating point), then with the CW tone on (transient)."""
-    body = f"""* detector test mode, TEST on the voltmeter
-{bench.pins(code, en=1, test_en=1, test_sel=0)}
-{bench.cw_ports(P_IN_DBM, FREQUENCY)}
-.control
-set num_threads=1
-set filetype=ascii
-save v(test) v(rfout)
-op
-let test_off = v(test)
-echo test_off_v = $&test_off
-{settled_start(ctx, code, 1, 1, 0)}
-tran {MAX_STEP_S:g} {STOP_S:g} {STOP_S - WINDOW_S:g} {MAX_STEP_S:g}
-write detector.raw v(test) v(rfout)
-.endc
-"""
-    return ngspice.deck(ctx, "detector bench, RF off and on", body)
+from .. import bench, detect, ngspice, plan, rf, transient
 
 
 def measure(ctx, code=None):
-    """Trim (unless a code is given), S21 at 2.44 GHz and the detector's on-off difference."""
+    """Trim (unless a code is given), S21 at the carrier and the detector's on-off difference."""
     figures = {}
     if code is None:
         print(f"detector: trim at {ctx.corner}", file=sys.stderr)
@@ -59,20 +15,22 @@ def measure(ctx, code=None):
 
     # S21 at the trimmed code, amplifier mode
     print(f"detector: S-parameters at code {code}", file=sys.stderr)
-    ngspice.run(ctx, "detector_sp", rf_bench.sp_deck(ctx, [("detector", code)]))
-    network = rf.read_touchstone(ctx.workdir / "sp_detector.s2p")
-    figures["s21_db"] = rf.figures(network)["s21_db"]
+    (ctx.workdir / "band.s2p").unlink(missing_ok=True)
+    ngspice.run(ctx, "detector_sp", ngspice.load_deck(ctx, "rf_band", code=code))
+    figures["s21_db"] = rf.gain_db(rf.read_touchstone(ctx.workdir / "band.s2p"))
 
-    # TEST with RF off and with -25 dBm on
-    print(f"detector: TEST off and on, transient to {STOP_S * 1e9:.0f} ns", file=sys.stderr)
-    run = ngspice.run(ctx, "detector_tran", detector_deck(ctx, code))
+    # TEST with RF off and with the test level on
+    print("detector: TEST off, then on in a transient", file=sys.stderr)
+    (ctx.workdir / "detector.raw").unlink(missing_ok=True)
+    run = ngspice.run(ctx, "detector_tran", ngspice.load_deck(ctx, "detector", code=code))
     test_off = run.figure("test_off_v")
     vectors = ngspice.read_raw(ctx.workdir / "detector.raw")[0]["vectors"]
-    test_on = transient.cycle_average(vectors["time"], vectors["v(test)"], FREQUENCY)
-    rfout = transient.sine_amplitude(vectors["time"], vectors["v(rfout)"], FREQUENCY)
+    test_on = transient.cycle_average(vectors["time"], vectors["v(test)"], plan.F0)
+    rfout = transient.sine_amplitude(vectors["time"], vectors["v(rfout)"], plan.F0)
     figures.update(test_off_v=test_off, test_on_v=test_on, delta_v=test_on - test_off,
                    rfout_amplitude_v=rfout,
-                   transient_gain_db=transient.gain_db(rfout, transient.emf_amplitude(P_IN_DBM)))
+                   transient_gain_db=transient.gain_db(
+                       rfout, transient.emf_amplitude(plan.P_TEST_DBM)))
     return figures
 
 
