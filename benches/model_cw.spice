@@ -1,0 +1,85 @@
+Model fit: transistor CW levels in detector test mode
+.include cells/lna_top.spice
+.include benches/fixture.spice
+.include benches/rf_plan.spice
+
+* detector test mode at a fit code
+.param code=15 en=1 test_en=1 test_sel=0 tramp=1n
+
+* three CW levels: low and mid for the detector, all three for compression
+.param p_low=-30 p_mid={p_test_dbm} p_high=-16
+.param detector_stop=40n rf_stop=15n window=5n max_step=10p
+.param probe_frequency=1meg test_load=2p
+.csparam trim0_level={vdd*b0} trim1_level={vdd*b1} trim2_level={vdd*b2} trim3_level={vdd*b3}
+.csparam emf_low={2*sqrt(100m*pwr(10, p_low/10))}
+.csparam emf_mid={2*sqrt(100m*pwr(10, p_mid/10))}
+.csparam emf_high={2*sqrt(100m*pwr(10, p_high/10))}
+.csparam detector_stop={detector_stop} detector_start={detector_stop-window}
+.csparam rf_stop={rf_stop} rf_start={rf_stop-window} max_step={max_step}
+.csparam probe_frequency={probe_frequency} test_load={test_load}
+
+* CW source of 50 ohm on RFIN, noiseless 50 ohm load on RFOUT
+vrf rf_emf 0 dc 0 sin(0 0 {f0})
+rsource rf_emf rfin 50
+rload rfout 0 50 noisy=0
+
+* 1 A probe into TEST for its output impedance
+iprobe 0 test dc 0 ac 0
+
+.control
+set num_threads=1
+set filetype=ascii
+save v(test) v(rfout)
+
+* levels and probe
+echo emf_low_v = $&emf_low
+echo emf_mid_v = $&emf_mid
+echo emf_high_v = $&emf_high
+echo probe_frequency_hz = $&probe_frequency
+
+* TEST with RF off
+op
+let test_off = v(test)
+echo test_off_v = $&test_off
+
+* output impedance of TEST, without the meter's capacitance
+alter cmeter = 1e-18
+alter iprobe acmag = 1
+ac lin 1 $&probe_frequency $&probe_frequency
+let z_test = v(test)
+let z_test_re = real(z_test)
+let z_test_im = imag(z_test)
+echo z_test_re = $&z_test_re
+echo z_test_im = $&z_test_im
+alter iprobe acmag = 0
+
+* The detector drives the multiplexer, TEST's wire and the voltmeter's 10 Mohm
+* with test_load in place of the meter's 20 pF. The 20 pF would take about 250 ns
+* to settle; 2 pF settles in 40 ns and reads the TEST step about 1% above it
+* at tt, where 1 fF read 2% above, because the 2f0 ripple left on TEST moves the
+* multiplexer's mean.
+alter cmeter = $&test_load
+
+* hold supplies and pins at their final levels from t = 0
+alter @vsupply[pwl] = [ 0 $&logic_high 1 $&logic_high ]
+alter @vsupplya[pwl] = [ 0 $&logic_high 1 $&logic_high ]
+alter @ven[pwl] = [ 0 $&logic_high 1 $&logic_high ]
+alter @vtest_en[pwl] = [ 0 $&logic_high 1 $&logic_high ]
+alter @vtest_sel[pwl] = [ 0 0 1 0 ]
+alter @vtrim0[pwl] = [ 0 $&trim0_level 1 $&trim0_level ]
+alter @vtrim1[pwl] = [ 0 $&trim1_level 1 $&trim1_level ]
+alter @vtrim2[pwl] = [ 0 $&trim2_level 1 $&trim2_level ]
+alter @vtrim3[pwl] = [ 0 $&trim3_level 1 $&trim3_level ]
+
+* CW levels; TEST needs about 40 ns to settle, RFOUT about 10 ns
+* Steps longer than 10 ps warp the output match's resonance.
+alter @vrf[sin] = [ 0 $&emf_low $&f0 ]
+tran $&max_step $&detector_stop $&detector_start $&max_step
+write model_cw_low.raw v(rfout) v(test)
+alter @vrf[sin] = [ 0 $&emf_mid $&f0 ]
+tran $&max_step $&detector_stop $&detector_start $&max_step
+write model_cw_mid.raw v(rfout) v(test)
+alter @vrf[sin] = [ 0 $&emf_high $&f0 ]
+tran $&max_step $&rf_stop $&rf_start $&max_step
+write model_cw_high.raw v(rfout) v(test)
+.endc

@@ -1,0 +1,174 @@
+"""Model bench: Verilog-A model fitted at the corner, against the transistors"""
+
+import math
+import sys
+
+from .. import bench, model, ngspice, plan, rf, transient
+
+OSDI = ngspice.ROOT / "build" / "lna.osdi"
+CW_CODE = model.FIT_CODES[-1]
+CW_LEVELS = ("low", "mid", "high")
+DETECTOR_LEVELS = ("low", "mid")
+P1DB_SPAN_DB = 2.0
+P1DB_STEP_DB = 0.2
+TONE_BACKOFF_DB = 10.0
+FITTED = ("rin", "gm_nom", "gm_exp", "a3", "rt", "lt", "ct", "c1", "c2", "rdc",
+          "voff", "kdet", "rdet", "cdet")
+
+
+def log(text):
+    print(f"model: {text}", file=sys.stderr)
+
+
+def transistor_sp(ctx, code):
+    """Transistor S-parameters around the band at one code, amplifier mode."""
+    path = ctx.workdir / "model_sp.s2p"
+    path.unlink(missing_ok=True)
+    ngspice.run(ctx, f"model_sp_{code}", ngspice.load_deck(ctx, "model_sp", code=code))
+    network = rf.read_touchstone(path)
+    kept = ctx.workdir / f"model_sp_{code}.s2p"
+    path.replace(kept)
+    return network
+
+
+def carrier_index(network):
+    index = int(abs(network.f - plan.F0).argmin())
+    if abs(network.f[index] - plan.F0) > 1.0:
+        raise model.ModelError(f"no point on {plan.F0:g} Hz in the S-parameter sweep")
+    return index
+
+
+def transistor_cw(ctx, code=CW_CODE):
+    """TEST off, TEST's output impedance and three CW levels in detector test mode."""
+    for level in CW_LEVELS:
+        (ctx.workdir / f"model_cw_{level}.raw").unlink(missing_ok=True)
+    run = ngspice.run(ctx, "model_cw", ngspice.load_deck(ctx, "model_cw", code=code))
+    result = {"test_off_v": run.figure("test_off_v"),
+              "z_test": complex(run.figure("z_test_re"), run.figure("z_test_im")),
+              "probe_frequency": run.figure("probe_frequency_hz")}
+    for level in CW_LEVELS:
+        vectors = ngspice.read_raw(ctx.workdir / f"model_cw_{level}.raw")[0]["vectors"]
+        result[f"emf_{level}_v"] = run.figure(f"emf_{level}_v")
+        result[f"rfout_{level}_v"] = transient.sine_amplitude(vectors["time"],
+                                                               vectors["v(rfout)"], plan.F0)
+        result[f"test_{level}_v"] = transient.cycle_average(vectors["time"],
+                                                            vectors["v(test)"], plan.F0)
+    return result
+
+
+def fit(ctx):
+    """Model parameters from block runs of the transistors at the context's corner."""
+    # S-parameters at the two fit codes
+    networks = {}
+    for code in model.FIT_CODES:
+        log(f"S-parameters at code {code}")
+        networks[code] = transistor_sp(ctx, code)
+    frequency = networks[model.FIT_CODES[0]].f
+    index = carrier_index(networks[model.FIT_CODES[0]])
+    for code, network in networks.items():
+        if len(network.f) != len(frequency) or abs(network.f - frequency).max() > 1.0:
+            raise model.ModelError(f"the sweep at code {code} has other frequencies")
+
+    rin = model.input_resistance([n.s[index, 0, 0] for n in networks.values()])
+    magnitudes = {code: abs(n.s[:, 1, 0]) for code, n in networks.items()}
+    s22 = sum(n.s[index, 1, 1] for n in networks.values()) / len(networks)
+    tank, shape_error = model.fit_tank(frequency, magnitudes, plan.F0, s22)
+    gm_nom, gm_exp = model.fit_transconductance(
+        {code: float(m[index]) for code, m in magnitudes.items()}, plan.F0, tank, rin)
+
+    # compression and detector at one fit code
+    log(f"CW levels and detector at code {CW_CODE}")
+    cw = transistor_cw(ctx)
+    a3 = model.fit_cubic([cw[f"emf_{level}_v"] for level in CW_LEVELS],
+                         [cw[f"rfout_{level}_v"] for level in CW_LEVELS], rin)
+    kdet = model.fit_square_law([cw[f"rfout_{level}_v"] for level in DETECTOR_LEVELS],
+                                [cw[f"test_{level}_v"] - cw["test_off_v"]
+                                 for level in DETECTOR_LEVELS])
+    rdet, cdet = model.fit_output(cw["z_test"], cw["probe_frequency"])
+
+    parameters = {"rin": rin, "gm_nom": gm_nom, "gm_exp": gm_exp, "a3": a3, **tank,
+                  "voff": cw["test_off_v"], "kdet": kdet, "rdet": rdet, "cdet": cdet}
+    for name in FITTED:
+        model.finite(parameters[name], name)
+    parameters["shape_error_db"] = shape_error
+    parameters["fit_s21_db"] = {code: 20 * math.log10(m[index]) for code, m in magnitudes.items()}
+    return parameters
+
+
+def with_model(ctx):
+    """Load the compiled model in the context's ngspice runs.
+
+    The sign-off command loads it through its own start-up file; a local
+    context gets an osdi line in its start-up file, as the sign-off writes.
+    """
+    if ctx.init_dir is None:
+        return
+    if not OSDI.is_file():
+        raise ngspice.SimulationError(f"no compiled model {OSDI}: run make model")
+    init = ctx.init_dir / ".spiceinit"
+    text = init.read_text() if init.is_file() else ""
+    line = f"osdi {OSDI}"
+    if line not in text.splitlines():
+        init.write_text(text + line + "\n")
+
+
+def model_figures(ctx, parameters, code):
+    """S21 at 2.44 GHz, input P1dB and IIP3 of the model at a trim code."""
+    with_model(ctx)
+    values = {name: float(parameters[name]) for name in FITTED}
+    estimate = model.p1db_estimate(values["a3"], values["rin"])
+    count = int(round(2 * P1DB_SPAN_DB / P1DB_STEP_DB)) + 1
+    p_tone = estimate - TONE_BACKOFF_DB
+    run = ngspice.run(ctx, f"model_va_{code}", ngspice.load_deck(
+        ctx, "model_va", code=code, p_start=estimate - P1DB_SPAN_DB, p_step=P1DB_STEP_DB,
+        p_count=count, p_tone=p_tone, **values))
+
+    levels = [run.figure(f"level_{k}") for k in range(count)]
+    p1db = model.p1db(levels, [model.emf_from_dbm(p) for p in levels],
+                      [run.figure(f"amplitude_{k}") for k in range(count)],
+                      run.figure("reference_emf_v"), run.figure("reference_amplitude_v"))
+    iip3 = model.iip3(run.figure("tone_level_dbm"),
+                      [run.figure("im3_low_amplitude_v"), run.figure("im3_high_amplitude_v")],
+                      [run.figure("gain_im3_low_db"), run.figure("gain_im3_high_db")])
+    return {"s21_db": run.figure("s21_db"), "p1db_dbm": p1db, "iip3_dbm": iip3}
+
+
+def transistor_s21_db(ctx, code):
+    network = transistor_sp(ctx, code)
+    return 20 * math.log10(abs(network.s[carrier_index(network), 1, 0]))
+
+
+def main():
+    ctx = ngspice.context()
+    log(f"fit at {ctx.corner}")
+    parameters = fit(ctx)
+
+    log(f"trim at {ctx.corner}")
+    code, _ = bench.trimmed_code(ctx, name="model_trim")
+    if code in model.FIT_CODES:
+        raise model.ModelError(f"the trim landed on code {code}, which the fit used")
+
+    log(f"model and transistors at code {code}")
+    figures = model_figures(ctx, parameters, code)
+    transistor = transistor_s21_db(ctx, code)
+
+    # The fit set gm to meet the transistors at its own codes, so the compiled model
+    # misses them there only if it differs from the fit's equations.
+    fit_codes = {c: model_figures(ctx, parameters, c)["s21_db"] for c in model.FIT_CODES}
+
+    print(f"s21_error_db = {abs(figures['s21_db'] - transistor):.4f}")
+    print(f"p1db_dbm = {figures['p1db_dbm']:.3f}")
+    print(f"iip3_dbm = {figures['iip3_dbm']:.3f}")
+    print(f"code = {code}")
+    print(f"s21_model_db = {figures['s21_db']:.4f}")
+    print(f"s21_transistor_db = {transistor:.4f}")
+    for c in model.FIT_CODES:
+        print(f"fit_error_code{c}_db = {abs(fit_codes[c] - parameters['fit_s21_db'][c]):.4f}")
+    print(f"shape_error_db = {parameters['shape_error_db']:.4f}")
+    for name in FITTED:
+        print(f"{name} = {parameters[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,307 @@
+"""Behavioural model of the amplifier: its equations and their fit."""
+
+import math
+
+import numpy as np
+
+from .rf import MeasurementError
+
+Z0 = 50.0
+FIT_CODES = (0, 15)
+DAC_BASE = 0.70
+DAC_STEP = 0.04
+
+# The tank inductance is held, because S21 and S22 leave the elements free along
+# a line. At 8 nH the tank's own capacitance fell to nothing at the slow corners.
+TANK_INDUCTANCE = 6e-9
+# RFOUT's DC path for the operating point, far above the 50 ohm load
+DC_PATH_OHM = 1e6
+
+ONE_DB = 10 ** (-1 / 20)
+
+
+class ModelError(MeasurementError):
+    """A model parameter or figure that cannot be had from the data given."""
+
+
+def finite(value, name):
+    """A real number, or ModelError."""
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} is {value!r}, not a number") from None
+    if not math.isfinite(number):
+        raise ModelError(f"{name} is {number}")
+    return number
+
+
+def finite_array(values, name, size=None, complex_values=False):
+    try:
+        array = np.asarray(values, dtype=complex if complex_values else float)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} holds a value that is not a number") from None
+    if array.ndim != 1 or array.size == 0:
+        raise ModelError(f"{name} is empty or not a list")
+    if size is not None and array.size != size:
+        raise ModelError(f"{name} has {array.size} values, not {size}")
+    if not np.all(np.isfinite(array)):
+        raise ModelError(f"{name} holds a value that is not a number")
+    return array
+
+
+def positive(value, name):
+    number = finite(value, name)
+    if number <= 0:
+        raise ModelError(f"{name} is {number:g}, not positive")
+    return number
+
+
+def current_ratio(code):
+    """Bias current at a trim code over the nominal current."""
+    return DAC_BASE + DAC_STEP * code
+
+
+def transconductance(gm_nom, gm_exp, code):
+    return gm_nom * current_ratio(code) ** gm_exp
+
+
+# Power levels
+
+def emf_from_dbm(p_dbm, z0=Z0):
+    """EMF amplitude of a source of z0 that makes p_dbm available."""
+    return 2 * math.sqrt(2 * z0 * 1e-3 * 10 ** (finite(p_dbm, "level") / 10))
+
+
+def dbm_from_emf(emf, z0=Z0):
+    return 10 * math.log10(positive(emf, "EMF") ** 2 / (8 * z0) / 1e-3)
+
+
+def dbm_from_amplitude(amplitude, z0=Z0):
+    """Power of a sine of this amplitude in z0."""
+    return 10 * math.log10(positive(amplitude, "amplitude") ** 2 / (2 * z0) / 1e-3)
+
+
+# Small-signal equations
+
+def tank_transimpedance(frequency, rt, lt, ct, c1, c2, rdc=DC_PATH_OHM, z0=Z0):
+    """RFOUT voltage over the current drawn from the tank, with z0 on RFOUT."""
+    w = 2 * np.pi * np.asarray(frequency, dtype=float)
+    y_out = 1 / z0 + 1 / rdc + 1j * w * c2
+    z_c1 = 1 / (1j * w * c1)
+    y_tap = 1 / (z_c1 + 1 / y_out)
+    y_tank = 1 / rt + 1 / (1j * w * lt) + 1j * w * ct + y_tap
+    divider = (1 / y_out) / (z_c1 + 1 / y_out)
+    return divider / y_tank
+
+
+def s21(frequency, parameters, code, z0=Z0):
+    """S21 of the model at a trim code, between ports of z0."""
+    p = parameters
+    gm = transconductance(p["gm_nom"], p["gm_exp"], code)
+    z_t = tank_transimpedance(frequency, p["rt"], p["lt"], p["ct"], p["c1"], p["c2"],
+                              p.get("rdc", DC_PATH_OHM), z0)
+    return -2 * gm * p["rin"] / (p["rin"] + z0) * z_t
+
+
+# Fit of the small-signal part
+
+def input_resistance(s11_values, z0=Z0):
+    """Mean real part of the input impedance from S11 values at the carrier."""
+    s11_values = finite_array(s11_values, "S11", complex_values=True)
+    if np.any(np.abs(s11_values) >= 1):
+        raise ModelError("S11 of magnitude 1 or more has no positive input resistance")
+    r = float(np.mean(np.real(z0 * (1 + s11_values) / (1 - s11_values))))
+    return positive(r, "input resistance")
+
+
+def output_reflection(frequency, rt, lt, ct, c1, c2, rdc=DC_PATH_OHM, z0=Z0):
+    """S22 of the model: the tap and tank seen from RFOUT."""
+    w = 2 * np.pi * np.asarray(frequency, dtype=float)
+    y_tank = 1 / rt + 1 / (1j * w * lt) + 1j * w * ct
+    z_out = 1 / (1 / rdc + 1j * w * c2 + 1 / (1 / (1j * w * c1) + 1 / y_tank))
+    return (z_out - z0) / (z_out + z0)
+
+
+def fit_tank(frequency, magnitudes, f0, s22, lt=TANK_INDUCTANCE, rdc=DC_PATH_OHM, z0=Z0):
+    """Tank and tap elements from |S21| around the band and S22 at the carrier.
+
+    magnitudes maps each code to |S21| at the frequencies given. The shape
+    over frequency is fitted in dB with one gain for each code, so that only
+    the tank and tap set it; the gains are set again at the carrier later.
+    |S21| leaves the elements free along one line, and S22 at f0 (complex,
+    one value) fixes the tap on it without moving the fit of |S21|.
+    Returns the elements and the worst misfit of |S21| in dB.
+    """
+    from scipy.optimize import least_squares
+
+    frequency = finite_array(frequency, "frequency")
+    if np.any(frequency <= 0):
+        raise ModelError("frequencies must be positive")
+    if frequency.size < 5:
+        raise ModelError("too few frequencies to fit the tank")
+    f0 = positive(f0, "carrier")
+    s22 = complex(s22)
+    if not (math.isfinite(s22.real) and math.isfinite(s22.imag)):
+        raise ModelError(f"S22 {s22} is not a number")
+    codes = sorted(magnitudes)
+    if not codes:
+        raise ModelError("no S21 to fit")
+    measured = []
+    for code in codes:
+        values = finite_array(magnitudes[code], f"|S21| at code {code}", size=frequency.size)
+        if np.any(values <= 0):
+            raise ModelError(f"|S21| at code {code} is not positive everywhere")
+        measured.append(20 * np.log10(values))
+    measured = np.array(measured)
+
+    # start from the resonance at the peak of |S21|
+    peak = frequency[int(np.argmax(measured.mean(axis=0)))]
+    c_total = 1 / ((2 * np.pi * peak) ** 2 * lt)
+
+    # log bounds keep every element positive and the search away from overflow
+    low = np.log([1.0, 1e-16, 1e-16, 1e-16])
+    high = np.log([1e7, 1e-10, 1e-10, 1e-10])
+    bounds = (np.concatenate([low, np.full(len(codes), -np.inf)]),
+              np.concatenate([high, np.full(len(codes), np.inf)]))
+
+    def residual(x):
+        rt, ct, c1, c2 = np.exp(x[:4])
+        shape = 20 * np.log10(np.abs(tank_transimpedance(frequency, rt, lt, ct, c1, c2, rdc, z0)))
+        miss = complex(output_reflection(f0, rt, lt, ct, c1, c2, rdc, z0)) - s22
+        return np.concatenate([(shape[None, :] + x[4:, None] - measured).ravel(),
+                               [miss.real, miss.imag]])
+
+    # try a few tap ratios and keep the best
+    best = None
+    for tap_share in (0.2, 0.4, 0.6):
+        c1 = 2 * tap_share * c_total
+        start = [1e3, (1 - tap_share) * c_total, c1, 2 * c1]
+        gains = measured.max(axis=1) - 20 * np.log10(start[0] / 2)
+        x0 = np.concatenate([np.clip(np.log(start), low, high), gains])
+        result = least_squares(residual, x0, bounds=bounds, x_scale="jac", max_nfev=4000)
+        if best is None or result.cost < best.cost:
+            best = result
+    rt, ct, c1, c2 = (float(v) for v in np.exp(best.x[:4]))
+    tank = {"rt": rt, "lt": lt, "ct": ct, "c1": c1, "c2": c2, "rdc": rdc}
+    for name, value in tank.items():
+        positive(value, name)
+    worst = float(np.max(np.abs(best.fun[:-2])))
+    return tank, worst
+
+
+def fit_transconductance(s21_at_carrier, f0, tank, rin, z0=Z0):
+    """gm_nom and the power-law exponent from |S21| at the carrier at two codes.
+
+    s21_at_carrier maps two codes to |S21| at f0. gm at each code is set so
+    that the model meets that value exactly, and gm = gm_nom * (I/I_nom)^n
+    through both.
+    """
+    if len(s21_at_carrier) != 2:
+        raise ModelError(f"{len(s21_at_carrier)} codes for the gm law, not 2")
+    (low, s_low), (high, s_high) = sorted(s21_at_carrier.items())
+    if low == high:
+        raise ModelError("the gm law needs two different codes")
+    z_t = abs(complex(tank_transimpedance(f0, tank["rt"], tank["lt"], tank["ct"], tank["c1"],
+                                          tank["c2"], tank.get("rdc", DC_PATH_OHM), z0)))
+    scale = 2 * positive(rin, "input resistance") / (rin + z0) * z_t
+    gm_low = positive(s_low, f"|S21| at code {low}") / scale
+    gm_high = positive(s_high, f"|S21| at code {high}") / scale
+    exponent = math.log(gm_high / gm_low) / math.log(current_ratio(high) / current_ratio(low))
+    gm_nom = gm_low / current_ratio(low) ** exponent
+    return finite(gm_nom, "gm_nom"), finite(exponent, "gm exponent")
+
+
+# Fit of compression and the detector
+
+def fit_cubic(emf_amplitudes, out_amplitudes, rin, z0=Z0):
+    """Input-referred cubic coefficient a3 (1/V^2) from CW levels.
+
+    The fundamental of gm (v - a3 v^3) for v = A cos wt is gm (A - 3/4 a3 A^3),
+    with A the amplitude across the model's input resistance. Both terms are
+    fitted by least squares over the levels.
+    """
+    emf = finite_array(emf_amplitudes, "EMF amplitudes")
+    out = finite_array(out_amplitudes, "output amplitudes", size=emf.size)
+    if emf.size < 2:
+        raise ModelError("the cubic needs two levels or more")
+    if np.any(emf <= 0) or np.any(out <= 0):
+        raise ModelError("amplitudes must be positive")
+    a_in = emf * positive(rin, "input resistance") / (rin + z0)
+    basis = np.column_stack([a_in, -a_in ** 3])
+    (linear, cubic), *_ = np.linalg.lstsq(basis, out, rcond=None)
+    if linear <= 0:
+        raise ModelError(f"small-signal gain {linear:g} is not positive")
+    a3 = 4 / 3 * cubic / linear
+    if a3 <= 0:
+        raise ModelError(f"the gain does not compress over the levels (a3 = {a3:g} 1/V^2)")
+    return finite(a3, "a3")
+
+
+def fit_square_law(rfout_amplitudes, test_steps):
+    """Detector constant kdet (1/V): TEST rises by kdet times the mean of V(RFOUT)^2."""
+    amplitude = finite_array(rfout_amplitudes, "RFOUT amplitudes")
+    step = finite_array(test_steps, "TEST steps", size=amplitude.size)
+    if np.any(amplitude <= 0):
+        raise ModelError("RFOUT amplitudes must be positive")
+    mean_square = amplitude ** 2 / 2
+    kdet = float(np.sum(mean_square * step) / np.sum(mean_square ** 2))
+    return finite(kdet, "kdet")
+
+
+def fit_output(z_test, frequency):
+    """Output resistance and capacitance of TEST from its impedance at one frequency."""
+    z = complex(z_test)
+    if not (math.isfinite(z.real) and math.isfinite(z.imag)) or z == 0:
+        raise ModelError(f"TEST impedance {z} is not usable")
+    y = 1 / z
+    if y.real <= 0 or y.imag <= 0:
+        raise ModelError(f"TEST admittance {y} is not a resistance with a capacitance")
+    return 1 / y.real, y.imag / (2 * math.pi * positive(frequency, "probe frequency"))
+
+
+# Figures of the model
+
+def p1db_estimate(a3, rin, z0=Z0):
+    """Input P1dB (dBm) of the clamped cubic, by hand, to place the swept levels."""
+    a_in = math.sqrt((1 - ONE_DB) / (0.75 * positive(a3, "a3")))
+    return dbm_from_emf(a_in * (rin + z0) / positive(rin, "input resistance"), z0)
+
+
+def p1db(levels_dbm, emf_amplitudes, out_amplitudes, reference_emf, reference_amplitude):
+    """Input level where the gain has fallen 1 dB below its value at a small reference level.
+
+    The levels must rise. The first crossing is interpolated linearly in dB.
+    """
+    levels = finite_array(levels_dbm, "levels")
+    emf = finite_array(emf_amplitudes, "EMF amplitudes", size=levels.size)
+    out = finite_array(out_amplitudes, "output amplitudes", size=levels.size)
+    if levels.size < 2 or np.any(np.diff(levels) <= 0):
+        raise ModelError("the levels must be two or more and rise")
+    if np.any(emf <= 0) or np.any(out <= 0):
+        raise ModelError("amplitudes must be positive")
+    reference = positive(reference_amplitude, "reference amplitude") / positive(
+        reference_emf, "reference EMF")
+    compression = 20 * np.log10(out / emf / reference)
+    if compression[0] <= -1:
+        raise ModelError(f"already {-compression[0]:.2f} dB compressed at {levels[0]:g} dBm")
+    below = np.nonzero(compression <= -1)[0]
+    if below.size == 0:
+        raise ModelError(f"not 1 dB compressed by {levels[-1]:g} dBm "
+                         f"({-compression[-1]:.2f} dB)")
+    i = int(below[0])
+    share = (-1 - compression[i - 1]) / (compression[i] - compression[i - 1])
+    return float(levels[i - 1] + share * (levels[i] - levels[i - 1]))
+
+
+def iip3(p_tone_dbm, im3_amplitudes, im3_gains_db, z0=Z0):
+    """Input IP3 (dBm) from the IM3 products of two equal tones; the lower of both sides.
+
+    Each product is referred to the input by the small-signal gain at its own
+    frequency and compared with the source's tone level.
+    """
+    p_tone = finite(p_tone_dbm, "tone level")
+    amplitudes = finite_array(im3_amplitudes, "IM3 amplitudes")
+    gains = finite_array(im3_gains_db, "IM3 gains", size=amplitudes.size)
+    sides = [p_tone + (p_tone - (dbm_from_amplitude(a, z0) - g)) / 2
+             for a, g in zip(amplitudes, gains)]
+    return float(min(sides))

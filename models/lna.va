@@ -1,0 +1,72 @@
+// LNA behavioural model
+`include "constants.vams"
+`include "disciplines.vams"
+
+module lna_va(rfin, rfout, test, vss);
+    inout rfin, rfout, test, vss;
+    electrical rfin, rfout, test, vss;
+    electrical tank;
+
+    branch (rfin, vss) input_r;
+    branch (tank, vss) load_r, load_l, load_c, drain;
+    branch (tank, rfout) tap_c1;
+    branch (rfout, vss) tap_c2, bleed;
+    branch (test, vss) detector_r, detector_c;
+
+    // trim code of the bias DAC
+    (*type="instance"*) parameter real code = 8 from [0:15];
+
+    // input and transconductance
+    parameter real rin = 50 from (0:inf);
+    parameter real gm_nom = 50m from (0:inf);
+    parameter real gm_exp = 0.5;
+    parameter real a3 = 0 from [0:inf);
+
+    // tuned load and capacitive tap
+    parameter real rt = 500 from (0:inf);
+    parameter real lt = 6n from (0:inf);
+    parameter real ct = 250f from (0:inf);
+    parameter real c1 = 300f from (0:inf);
+    parameter real c2 = 1p from (0:inf);
+    parameter real rdc = 1M from (0:inf);
+
+    // detector
+    parameter real voff = 0.35;
+    parameter real kdet = 2.5;
+    parameter real rdet = 3k from (0:inf);
+    parameter real cdet = 1p from (0:inf);
+
+    real ratio, gm, vin, vlimit;
+
+    analog begin
+        // bias current against code
+        ratio = 0.70 + 0.04*code;
+        gm = gm_nom*pow(ratio, gm_exp);
+
+        // input resistance
+        I(input_r) <+ V(input_r)/rin;
+
+        // The cubic is clamped where its slope reaches zero, so the output
+        // current stays bounded and its derivative continuous.
+        vin = V(input_r);
+        if (a3 > 0) begin
+            vlimit = 1/sqrt(3*a3);
+            vin = min(max(vin, -vlimit), vlimit);
+        end
+        I(drain) <+ gm*(vin - a3*vin*vin*vin);
+
+        // parallel tank
+        I(load_r) <+ V(load_r)/rt;
+        V(load_l) <+ lt*ddt(I(load_l));
+        I(load_c) <+ ddt(ct*V(load_c));
+
+        // tap to RFOUT, with a DC path for the operating point
+        I(tap_c1) <+ ddt(c1*V(tap_c1));
+        I(tap_c2) <+ ddt(c2*V(tap_c2));
+        I(bleed) <+ V(bleed)/rdc;
+
+        // square-law detector and its filter
+        I(detector_r) <+ (V(detector_r) - voff - kdet*V(rfout, vss)*V(rfout, vss))/rdet;
+        I(detector_c) <+ ddt(cdet*V(detector_c));
+    end
+endmodule

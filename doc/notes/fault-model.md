@@ -1,0 +1,27 @@
+# Planted fault: EN and TRIM3 exchanged at the bias DAC
+
+## Fault
+
+The model fault is a pin-order slip in the top level: at the instance of bias_dac, the EN and TRIM3 pins are exchanged (tests/faults/dac_enable_trim3_swapped.patch). The DAC's enable then follows TRIM3 and its most significant trim input follows EN, so the DAC is off at codes 0 to 7 and gives the currents of codes 8 to 15 at codes 8 to 15. The top level stays schematic in every run, so the slip reaches the simulated netlist, where a slip in the drawn core or DAC would not (their extracted netlists are simulated).
+
+## Result
+
+The slice reads 0.04 to 0.09 µA at codes 0 to 7 and 102% to 130% of its target at codes 8 to 15, so the trim still finds a code (8 at every corner). The fit still returns numbers: S21 at code 0 is -27.3 to -29.7 dB against 14.9 to 15.6 dB at code 15, so the gm law takes an exponent near 8, and the model at code 8 lies about 16 dB below the transistors. The model bench on the patched copy (local contexts, extracted core and DAC) reads:
+
+| Corner | Clean code | Clean s21_error_db | Fault code | Fault S21, model / transistors (dB) | Fault s21_error_db |
+|---|---|---|---|---|---|
+| tt | 7 | 0.110 | 8 | -1.60 / 15.17 | 16.77 |
+| ss_cold | 8 | 0.094 | 8 | -2.23 / 15.00 | 17.23 |
+| ss_hot | 7 | 0.126 | 8 | -2.67 / 14.28 | 16.95 |
+| ff_cold | 7 | 0.104 | 8 | -1.27 / 15.21 | 16.49 |
+| ff_hot | 7 | 0.143 | 8 | -1.64 / 14.57 | 16.21 |
+
+Every corner fails model_s21 by far more than 0.5 dB plus the clean error, and no run crashed. This was the first attempt, so no other slip was tried.
+
+## Slips not chosen
+
+TRIM0 and TRIM3 exchanged was not run, because it only relabels codes and the trim brings the core current back to its target. A slip in the schematic of lna_core or bias_dac does not reach the extracted netlists that every bench simulates.
+
+## Command
+
+The project was copied to build/model/faultcopy/ without build/ (the extracted netlists and build/lna.osdi copied in), the patch applied with `patch -p1`, and `python3 -m lna.benches.model` run there at each corner with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER, SIGNOFF_VDD, SIGNOFF_TEMP and SPICE_USERINIT_DIR set from a local context, as the sign-off command sets them. The clean column is `signoff sim signoff/lna.toml model --corner CORNER` on the unpatched tree, which gave the same figures as the local runs there.
