@@ -40,8 +40,8 @@ The plan of the amplifier was reviewed before design work by reviewers who had n
    * - 6
      - A planted fault of the 32 % leg at half weight moves the model error at the trimmed code by only 0.1 to 0.4 dB and may not fail the model row.
      - high
-     - The model fault is TRIM0 and TRIM3 exchanged at the leg switches.
-     - Not covered yet: the Verilog-A model and its bench are not built, so this fault is listed as pending.
+     - Superseded by finding 15: the model fault is EN and TRIM3 exchanged at the DAC's instance in the top level.
+     - Sign-off faults check of ``dac_enable_trim3_swapped`` (see finding 15).
    * - 7
      - Ls sized from wT Ls = 50 ohm ignores the loss of Lg, so Re{Zin} is about 66 ohm at tt and S11 about -11.5 dB at ff_cold.
      - medium
@@ -85,8 +85,8 @@ The plan of the amplifier was reviewed before design work by reviewers who had n
    * - 15
      - The model fault of TRIM0 and TRIM3 exchanged moves the model's error by only 0.01 to 0.35 dB.
      - high
-     - The model fault is to be chosen by running the model bench on the patched copy at every corner.
-     - Not covered yet: the model and its bench are not built, and the fault is listed as pending.
+     - The model fault was chosen by running the model bench on the patched copy at every corner: EN and TRIM3 exchanged at the DAC's instance in lna_top, which leaves the DAC off at codes 0 to 7. The trim still lands on code 8 and the fit still returns numbers, but the gain law fitted at codes 0 and 15 misses the transistors by 16.2 to 17.2 dB at code 8, against a clean error of 0.09 to 0.14 dB (model and extracted core, local runs of the model bench at each corner, ``doc/notes/fault-model.md``).
+     - Sign-off faults check of ``dac_enable_trim3_swapped`` against the row model_s21.
    * - 16
      - The resonant LM's drop cuts the headroom of M1, MS and MR at ff_hot and code 15 below 100 mV.
      - high
