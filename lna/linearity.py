@@ -1,0 +1,387 @@
+"""Input P1dB and IIP3 of the transistors and of the model."""
+
+import argparse
+import json
+import math
+import sys
+import time
+import tomllib
+
+import numpy as np
+
+from . import bench, ngspice, plan, transient
+from .mismatch import CELLS
+from .rf import MeasurementError
+
+ROOT = ngspice.ROOT
+CORNER = "tt"
+RECORD = ROOT / "build" / "records" / "linearity"
+DOCUMENT = ROOT / "doc" / "linearity.md"
+PLOT = ROOT / "doc" / "img" / "compression.png"
+COMMAND = "python3 -m lna.linearity"
+SOURCE_OHM = 50.0
+
+# CW sweep: a small-signal reference, 2 dB steps, then 0.25 dB steps across the 1 dB point
+REFERENCE_DBM = -50.0
+COARSE_DBM = np.arange(-34.0, -3.0, 2.0)
+FINE_STEP_DB = 0.25
+FINE_POINTS = 9
+CW_SETTLE_S = 8e-9
+CW_WINDOW_S = 4e-9
+# Gain is taken against a reference run with the same step, so most of the step's
+# own error cancels. Against 2.5 ps (extracted core, tt, code 7), P1dB moved by
+# 0.01 dB and IIP3 by 0.05 dB, for less than half the run time.
+MAX_STEP_S = 5e-12
+
+# two tones, levels below the 1 dB point; the window is one period of the tone spacing
+TONE_BACKOFF_DB = (20.0, 15.0)
+TONE_SETTLE_S = 10e-9
+
+
+def least(row):
+    """The lower limit of a row of the locked limits, as text."""
+    table = tomllib.loads((ROOT / "signoff" / "lna.limits.toml").read_text())
+    for spec in table.get("spec", []):
+        if spec.get("name") == row:
+            return f"at least {spec['min']:g} {spec['unit']}"
+    raise KeyError(f"no row {row} in signoff/lna.limits.toml")
+
+
+def dbm(amplitude, resistance=SOURCE_OHM):
+    """Power of a sine of this amplitude into the resistance, in dBm."""
+    if amplitude <= 0:
+        raise MeasurementError(f"amplitude {amplitude:g} V is not positive")
+    return 10 * math.log10(amplitude ** 2 / (2 * resistance) / 1e-3)
+
+
+def tone_amplitudes(time, value, frequencies):
+    """Amplitude of each listed frequency, by a weighted least-squares fit over the record.
+
+    The fit also takes an offset and a slope, and every frequency that carries
+    power must be listed, since tones closer than the record's resolution leak
+    into one another otherwise.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size != value.size or time.size < 4 * len(frequencies) + 2:
+        raise MeasurementError("record too short or of unequal lengths")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasurementError("record has values that are not numbers")
+    if np.any(np.diff(time) <= 0):
+        raise MeasurementError("time does not increase")
+    columns = [np.ones_like(time), time - time[0]]
+    for frequency in frequencies:
+        phase = 2 * math.pi * frequency * time
+        columns += [np.sin(phase), np.cos(phase)]
+    basis = np.column_stack(columns)
+    weights = np.gradient(time) ** 0.5
+    solution, *_ = np.linalg.lstsq(basis * weights[:, None], value * weights, rcond=None)
+    return [float(math.hypot(solution[2 + 2 * i], solution[3 + 2 * i]))
+            for i in range(len(frequencies))]
+
+
+def p1db(levels_dbm, gains_db, reference_db):
+    """Input level where the gain first falls 1 dB below the reference, interpolated."""
+    levels = np.asarray(levels_dbm, dtype=float)
+    gains = np.asarray(gains_db, dtype=float)
+    if levels.size != gains.size or levels.size < 2:
+        raise MeasurementError("need at least two levels with a gain each")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(gains))):
+        raise MeasurementError("levels or gains that are not numbers")
+    order = np.argsort(levels)
+    levels, deviation = levels[order], gains[order] - reference_db - (-1.0)
+    if deviation[0] <= 0:
+        raise MeasurementError(f"already 1 dB compressed at the lowest level {levels[0]:g} dBm")
+    below = np.nonzero(deviation <= 0)[0]
+    if below.size == 0:
+        raise MeasurementError(f"not 1 dB compressed at the highest level {levels[-1]:g} dBm")
+    i = below[0]
+    fraction = deviation[i - 1] / (deviation[i - 1] - deviation[i])
+    return float(levels[i - 1] + fraction * (levels[i] - levels[i - 1]))
+
+
+def iip3(p_tone_dbm, p_im3_out_dbm, gain_im3_db):
+    """IIP3 from the source tone level and the IM3 product referred to the input."""
+    for name, value in (("tone level", p_tone_dbm), ("IM3 power", p_im3_out_dbm),
+                        ("IM3 gain", gain_im3_db)):
+        if value is None or not math.isfinite(value):
+            raise MeasurementError(f"{name} is {value!r}, not a number")
+    p_im3_in = p_im3_out_dbm - gain_im3_db
+    if p_im3_in >= p_tone_dbm:
+        raise MeasurementError("the IM3 product is not below the tone")
+    return p_tone_dbm + (p_tone_dbm - p_im3_in) / 2
+
+
+def ac_gain_db(ctx, raw_name, frequency):
+    """Small-signal transducer gain at a frequency from an ac run with a 1 V source EMF."""
+    plot = ngspice.read_raw(ctx.workdir / raw_name)[0]["vectors"]
+    frequencies = np.real(plot["frequency"])
+    index = int(np.argmin(abs(frequencies - frequency)))
+    if abs(frequencies[index] - frequency) > 1e-6 * frequency:
+        raise MeasurementError(f"no ac point at {frequency:g} Hz in {raw_name}")
+    return 20 * math.log10(abs(2 * plot["v(rfout)"][index]))
+
+
+def cw_point(ctx, code, level_dbm):
+    """Transducer gain and output power at one CW input level."""
+    name = f"cw_{level_dbm:+.2f}".replace("+", "p").replace("-", "m").replace(".", "_")
+    (ctx.workdir / "linearity_cw.raw").unlink(missing_ok=True)
+    deck = ngspice.load_deck(ctx, "linearity_cw", code=code, p_in_dbm=float(level_dbm),
+                             settle=CW_SETTLE_S, window=CW_WINDOW_S, max_step=MAX_STEP_S)
+    ngspice.run(ctx, name, deck)
+    vectors = ngspice.read_raw(ctx.workdir / "linearity_cw.raw")[0]["vectors"]
+    amplitude = transient.sine_amplitude(vectors["time"], vectors["v(rfout)"], plan.F0)
+    gain = transient.gain_db(amplitude, transient.emf_amplitude(level_dbm))
+    return {"p_in_dbm": float(level_dbm), "gain_db": gain, "p_out_dbm": dbm(amplitude),
+            "ac_gain_db": ac_gain_db(ctx, "linearity_cw_ac.raw", plan.F0)}
+
+
+def two_tone_point(ctx, code, tone_dbm):
+    """Tone and IM3 output powers, and the small-signal gain at each, for one level per tone."""
+    low, high = plan.F0 - plan.TONE_OFFSET, plan.F0 + plan.TONE_OFFSET
+    im3 = {"im3_low": 2 * low - high, "im3_high": 2 * high - low}
+    tones = {"tone_low": low, "tone_high": high, **im3,
+             "im5_low": 3 * low - 2 * high, "im5_high": 3 * high - 2 * low}
+    (ctx.workdir / "linearity_two_tone.raw").unlink(missing_ok=True)
+    window = 1 / plan.TONE_OFFSET
+    deck = ngspice.load_deck(ctx, "linearity_two_tone", code=code, p_tone_dbm=float(tone_dbm),
+                             settle=TONE_SETTLE_S, window=window, max_step=MAX_STEP_S)
+    name = f"two_tone_{tone_dbm:+.1f}".replace("+", "p").replace("-", "m").replace(".", "_")
+    ngspice.run(ctx, name, deck)
+    vectors = ngspice.read_raw(ctx.workdir / "linearity_two_tone.raw")[0]["vectors"]
+    amplitudes = dict(zip(tones, tone_amplitudes(vectors["time"], vectors["v(rfout)"],
+                                                 list(tones.values()))))
+    point = {"p_tone_dbm": float(tone_dbm)}
+    for name, frequency in tones.items():
+        if not name.startswith("im5"):
+            point[f"{name}_out_dbm"] = dbm(amplitudes[name])
+            point[f"{name}_gain_db"] = ac_gain_db(ctx, "linearity_two_tone_ac.raw", frequency)
+    for side in ("low", "high"):
+        point[f"iip3_{side}_dbm"] = iip3(tone_dbm, point[f"im3_{side}_out_dbm"],
+                                         point[f"im3_{side}_gain_db"])
+    point["iip3_dbm"] = min(point["iip3_low_dbm"], point["iip3_high_dbm"])
+    return point
+
+
+def transistor_record(ctx):
+    """Trim, then the CW sweep and the two-tone runs on the transistors."""
+    started = time.monotonic()
+    print(f"linearity: trim at {ctx.corner}", flush=True)
+    code, _ = bench.trimmed_code(ctx)
+    print(f"linearity: code {code}", flush=True)
+    points = []
+
+    def run_level(level):
+        point = cw_point(ctx, code, level)
+        points.append(point)
+        print(f"linearity: CW {level:+.2f} dBm: gain {point['gain_db']:.3f} dB, "
+              f"output {point['p_out_dbm']:+.2f} dBm", flush=True)
+        return point
+
+    # sweep the CW level, coarse then fine across the 1 dB point
+    reference = run_level(REFERENCE_DBM)["gain_db"]
+    for level in COARSE_DBM:
+        run_level(float(level))
+    coarse = p1db([p["p_in_dbm"] for p in points], [p["gain_db"] for p in points], reference)
+    centre = FINE_STEP_DB * round(coarse / FINE_STEP_DB)
+    offsets = (np.arange(FINE_POINTS) - FINE_POINTS // 2) * FINE_STEP_DB
+    done = {round(p["p_in_dbm"], 3) for p in points}
+    for level in centre + offsets:
+        if round(float(level), 3) not in done:
+            run_level(float(level))
+    points.sort(key=lambda p: p["p_in_dbm"])
+    compression = p1db([p["p_in_dbm"] for p in points], [p["gain_db"] for p in points], reference)
+    print(f"linearity: input P1dB {compression:.2f} dBm (coarse {coarse:.2f})", flush=True)
+
+    # two tones below the 1 dB point
+    tones = []
+    for backoff in TONE_BACKOFF_DB:
+        level = round(compression - backoff)
+        print(f"linearity: two tones at {level:+.0f} dBm each", flush=True)
+        tone = two_tone_point(ctx, code, level)
+        tones.append(tone)
+        print(f"linearity: IM3 {tone['im3_low_out_dbm']:.2f} and {tone['im3_high_out_dbm']:.2f} "
+              f"dBm out, IIP3 {tone['iip3_dbm']:.2f} dBm", flush=True)
+    return {"corner": ctx.corner, "code": code, "reference_db": reference,
+            "ac_gain_db": points[0]["ac_gain_db"], "cw": points, "p1db_dbm": compression,
+            "two_tone": tones, "iip3_dbm": tones[0]["iip3_dbm"],
+            "run_minutes": (time.monotonic() - started) / 60}
+
+
+def model_curve(ctx, code):
+    """The model's own compression points, as its run printed them, or none."""
+    log = ctx.workdir / f"model_va_{code}.log"
+    if not log.is_file():
+        return []
+    figures = ngspice.parse_figures(log.read_text())
+    points = []
+    for key in ("reference", *(f"{k}" for k in range(1000))):
+        if key == "reference":
+            emf, amplitude = figures.get("reference_emf_v"), figures.get("reference_amplitude_v")
+            level = None if emf is None else 10 * math.log10(emf ** 2 / (8 * SOURCE_OHM) / 1e-3)
+        else:
+            level, amplitude = figures.get(f"level_{key}"), figures.get(f"amplitude_{key}")
+            if level is None:
+                break
+        if level is None or amplitude is None:
+            continue
+        points.append({"p_in_dbm": level, "p_out_dbm": dbm(amplitude),
+                       "gain_db": transient.gain_db(amplitude, transient.emf_amplitude(level))})
+    return sorted(points, key=lambda p: p["p_in_dbm"])
+
+
+def model_record(code):
+    """The model's figures at the same corner and code, or why there are none."""
+    try:
+        from .benches import model
+    except ModuleNotFoundError as error:
+        if error.name != "lna.benches.model":
+            raise
+        return {"status": "not run", "reason": "lna.benches.model does not exist yet"}
+    print(f"linearity: model fit and figures at {CORNER}, code {code}", flush=True)
+    ctx = ngspice.local_context(RECORD / "model", CORNER, cells=CELLS)
+    parameters = model.fit(ctx)
+    figures = model.model_figures(ctx, parameters, code)
+    record = {"status": "run", "curve": model_curve(ctx, code),
+              **{name: float(figures[name]) for name in ("s21_db", "p1db_dbm", "iip3_dbm")}}
+    print(f"linearity: model S21 {record['s21_db']:.2f} dB, P1dB {record['p1db_dbm']:.2f} dBm, "
+          f"IIP3 {record['iip3_dbm']:.2f} dBm", flush=True)
+    return record
+
+
+def write_document(record, model):
+    tones = record["two_tone"]
+    slope = ((tones[1]["im3_low_out_dbm"] - tones[0]["im3_low_out_dbm"])
+             / (tones[1]["p_tone_dbm"] - tones[0]["p_tone_dbm"]))
+    if model["status"] == "run":
+        model_cells = [f"{model['s21_db']:.2f} dB", f"{model['p1db_dbm']:.2f} dBm",
+                       f"{model['iip3_dbm']:.2f} dBm"]
+        model_note = "The model column comes from `lna.benches.model` (fit, then model figures)."
+    else:
+        model_cells = ["not run"] * 3
+        model_note = f"The model column is not run: {model['reason']}."
+    lines = [
+        "# Linearity record", "",
+        f"Generated by `{COMMAND}` (`make linearity`). Do not edit, run it again.", "",
+        f"The transistor figures come from ngspice transients of the extracted core and bias DAC "
+        f"(detector, test multiplexer and top level as schematic) at {record['corner']}, "
+        f"trim code {record['code']} as trimmed at that corner, in amplifier mode with a "
+        f"50 ohm source and load. {model_note}", "",
+        "| Figure | Transistors | Model | Specification |",
+        "|---|---|---|---|",
+        f"| S21 at {plan.F0 / 1e9:g} GHz (ac) | {record['ac_gain_db']:.2f} dB | {model_cells[0]} "
+        f"| {least('s21')} |",
+        f"| Input P1dB | {record['p1db_dbm']:.2f} dBm | {model_cells[1]} "
+        f"| {least('p1db')} (stretch, model) |",
+        f"| IIP3 | {record['iip3_dbm']:.2f} dBm | {model_cells[2]} "
+        f"| {least('iip3')} (stretch, model) |", "",
+        "## Method", "",
+        f"The compression sweep steps a CW tone at {plan.F0 / 1e9:g} GHz from "
+        f"{REFERENCE_DBM:g} dBm, the small-signal reference, through {COARSE_DBM[0]:g} to "
+        f"{COARSE_DBM[-1]:g} dBm in 2 dB steps, then in {FINE_STEP_DB:g} dB steps across the "
+        "1 dB point, which is interpolated linearly between the two levels around it. "
+        f"Each level is a transient from the operating point with at most "
+        f"{MAX_STEP_S * 1e12:g} ps steps, and the fundamental is fitted over whole cycles "
+        f"from {CW_SETTLE_S * 1e9:g} to {(CW_SETTLE_S + CW_WINDOW_S) * 1e9:g} ns. "
+        "Gain is the output amplitude over half the source EMF, taken against the reference "
+        f"run with the same step, so most of the step's own error cancels. The reference read "
+        f"{record['reference_db']:.3f} dB against {record['ac_gain_db']:.3f} dB from the "
+        f"ac run of the same deck. The transistor runs took {record['run_minutes']:.0f} "
+        "minutes in one ngspice process.", "",
+        f"The two-tone runs put tones at {(plan.F0 - plan.TONE_OFFSET) / 1e9:g} and "
+        f"{(plan.F0 + plan.TONE_OFFSET) / 1e9:g} GHz, each at the level below, and fit every "
+        "tone, IM3 and IM5 frequency over one period of the tone spacing "
+        f"({1e9 / plan.TONE_OFFSET:g} ns) after {TONE_SETTLE_S * 1e9:g} ns. Each IM3 product "
+        "is referred to the input with the small-signal gain at its own frequency (ac run in "
+        "the same deck), and IIP3 is the tone level plus half its distance to that product. "
+        "The lower of the two sides is reported, at the lower level.", "",
+        "| Level per tone | Tone out (low, high) | IM3 out (low, high) | Gain at IM3 (low, high) "
+        "| IIP3 (low, high) |",
+        "|---|---|---|---|---|",
+    ]
+    for tone in tones:
+        lines.append(
+            f"| {tone['p_tone_dbm']:.0f} dBm | {tone['tone_low_out_dbm']:.2f}, "
+            f"{tone['tone_high_out_dbm']:.2f} dBm | {tone['im3_low_out_dbm']:.2f}, "
+            f"{tone['im3_high_out_dbm']:.2f} dBm | {tone['im3_low_gain_db']:.2f}, "
+            f"{tone['im3_high_gain_db']:.2f} dB | {tone['iip3_low_dbm']:.2f}, "
+            f"{tone['iip3_high_dbm']:.2f} dBm |")
+    lines += ["", f"The lower IM3 product grows {slope:.2f} dB for each dB of tone level between "
+              "the two levels (3 for a clean third-order product).", "",
+              "## Compression sweep", "",
+              "| Input (dBm) | Output (dBm) | Gain (dB) | Against the reference (dB) |",
+              "|---|---|---|---|"]
+    for point in record["cw"]:
+        lines.append(f"| {point['p_in_dbm']:.2f} | {point['p_out_dbm']:.2f} | "
+                     f"{point['gain_db']:.3f} | {point['gain_db'] - record['reference_db']:+.3f} |")
+    lines += ["", "![Output power and gain against input power](img/compression.png)", ""]
+    DOCUMENT.write_text("\n".join(lines))
+    print(f"linearity: wrote {DOCUMENT}", flush=True)
+
+
+def plot(record, model):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    points = record["cw"]
+    p_in = np.array([p["p_in_dbm"] for p in points])
+    p_out = np.array([p["p_out_dbm"] for p in points])
+    gain = np.array([p["gain_db"] for p in points])
+    figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.4), dpi=80)
+    left.plot(p_in, p_out, "o-", markersize=3, label="transistors")
+    left.plot(p_in, p_in + record["reference_db"], "k:", label="small-signal gain")
+    left.set_xlabel("input power (dBm)")
+    left.set_ylabel("output power (dBm)")
+    left.grid(True, alpha=0.3)
+    right.plot(p_in, gain, "o-", markersize=3, label="transistors")
+    right.axhline(record["reference_db"] - 1, color="k", linestyle=":", linewidth=1)
+    right.axvline(record["p1db_dbm"], color="C0", linestyle="--", linewidth=1,
+                  label=f"P1dB {record['p1db_dbm']:.1f} dBm")
+    if model["status"] == "run":
+        curve = model["curve"]
+        if curve:
+            model_in = [p["p_in_dbm"] for p in curve]
+            left.plot(model_in, [p["p_out_dbm"] for p in curve], "x", markersize=4,
+                      color="C1", label="model")
+            right.plot(model_in, [p["gain_db"] for p in curve], "x", markersize=4,
+                       color="C1", label="model")
+        right.axvline(model["p1db_dbm"], color="C1", linestyle="--", linewidth=1,
+                      label=f"model P1dB {model['p1db_dbm']:.1f} dBm")
+    else:
+        left.set_title("model: not run", fontsize=9)
+    right.set_xlabel("input power (dBm)")
+    right.set_ylabel("gain (dB)")
+    right.grid(True, alpha=0.3)
+    right.legend(fontsize=8, loc="lower left")
+    left.legend(fontsize=8, loc="upper left")
+    figure.suptitle(f"Compression, extracted core and DAC, {record['corner']}, code "
+                    f"{record['code']}; generated by make linearity", fontsize=9)
+    figure.tight_layout()
+    PLOT.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(PLOT)
+    plt.close(figure)
+    print(f"linearity: wrote {PLOT}", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog=COMMAND)
+    parser.add_argument("--report-only", action="store_true",
+                        help="write the record from the last kept transistor run")
+    args = parser.parse_args(argv)
+    kept = RECORD / "transistors.json"
+    if args.report_only:
+        record = json.loads(kept.read_text())
+    else:
+        ctx = ngspice.local_context(RECORD / CORNER, CORNER, cells=CELLS)
+        record = transistor_record(ctx)
+        kept.write_text(json.dumps(record, indent=1) + "\n")
+    model = model_record(record["code"])
+    write_document(record, model)
+    plot(record, model)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,224 @@
+"""Record statistics, results table and linearity extraction."""
+
+import json
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+from lna import linearity, mismatch, plan, results, transient
+from lna.rf import MeasurementError
+
+R = 50.0
+
+
+def power_dbm(amplitude):
+    return 10 * math.log10(amplitude ** 2 / (2 * R) / 1e-3)
+
+
+# mismatch statistics
+
+def test_statistics_of_a_known_sample():
+    print("statistics: four currents against 2.2 to 2.8 mA")
+    stats = mismatch.statistics([2.3, 2.5, 2.7, 2.9], 2.2, 2.8)
+    sigma = math.sqrt(0.2 / 3)
+    assert stats["count"] == 4
+    assert stats["mean"] == pytest.approx(2.6)
+    assert stats["sigma"] == pytest.approx(sigma)
+    assert stats["minus_3sigma"] == pytest.approx(2.6 - 3 * sigma)
+    assert stats["plus_3sigma"] == pytest.approx(2.6 + 3 * sigma)
+    assert (stats["below"], stats["above"]) == (0, 1)
+
+
+@pytest.mark.parametrize("values", [[2.1, 2.5, 2.6, 2.95], [2.95, 2.6, 2.5, 2.1]])
+def test_statistics_extremes_in_both_orders(values):
+    print(f"statistics: extremes of {values}")
+    stats = mismatch.statistics(values, 2.2, 2.8)
+    assert (stats["lowest"], stats["highest"]) == (2.1, 2.95)
+    assert (stats["below"], stats["above"]) == (1, 1)
+
+
+@pytest.mark.parametrize("values", [[2.5], [2.5, float("nan")], []])
+def test_statistics_refuse_too_few_or_garbled_values(values):
+    with pytest.raises(ValueError):
+        mismatch.statistics(values, 2.2, 2.8)
+
+
+def test_code_histogram():
+    print("histogram: codes 6, 7, 7 and 15")
+    counts = mismatch.code_histogram([6, 7, 7.0, 15])
+    assert counts[6] == 1 and counts[7] == 2 and counts[15] == 1 and sum(counts) == 4
+    with pytest.raises(ValueError):
+        mismatch.code_histogram([16])
+    with pytest.raises(ValueError):
+        mismatch.code_histogram([7.5])
+
+
+# results table
+
+def run_folder(cases, tmp_path):
+    folder = tmp_path / "run"
+    shutil.copytree(cases / "results_run", folder)
+    return folder
+
+
+def table(folder):
+    return results.rows(folder, folder / "limits.toml", folder / "config.toml")
+
+
+def test_results_table_from_a_small_report(cases, tmp_path):
+    print("results: table of the small report")
+    lines = table(run_folder(cases, tmp_path))
+    assert "verdict OPEN" in lines[0] and "extracted lna_core" in lines[0]
+    s21 = next(line for line in lines if line.startswith("| S21"))
+    cells = [cell.strip() for cell in s21.split("|")[1:-1]]
+    assert cells == ["S21 at 2.44 GHz, after trim", "at least 10 dB", "14.19 dB", "ss_hot",
+                     "15.09 dB", "rf bench, `rf.s21_db`"]
+    current = next(line for line in lines if line.startswith("| Core current"))
+    assert "2.2 to 2.8 mA" in current and "ff_cold sample 2" in current
+    assert "2.299 to 2.636 over 4 samples" in current
+    assert "2.496 to 2.51 mA (2 samples)" in current
+    pending = next(line for line in lines if line.startswith("| Model S21"))
+    assert "not measured" in pending and "the model bench is not built yet" in pending
+    assert "| |" not in "\n".join(lines)
+
+
+def test_results_table_fails_on_a_missing_tt_value(cases, tmp_path):
+    folder = run_folder(cases, tmp_path)
+    values = folder / "spec" / "values.csv"
+    values.write_text("\n".join(line for line in values.read_text().splitlines()
+                                if not line.startswith("s21,tt,")) + "\n")
+    with pytest.raises(results.ResultsError, match="no value at tt"):
+        table(folder)
+
+
+def test_results_table_fails_on_a_missing_figure(cases, tmp_path):
+    folder = run_folder(cases, tmp_path)
+    report = json.loads((folder / "report.json").read_text())
+    del report["figures"]["spec.s21"]
+    (folder / "report.json").write_text(json.dumps(report))
+    with pytest.raises(results.ResultsError, match="no figure"):
+        table(folder)
+
+
+def test_results_table_fails_on_a_row_missing_from_the_report(cases, tmp_path):
+    folder = run_folder(cases, tmp_path)
+    report = json.loads((folder / "report.json").read_text())
+    report["checks"]["spec"]["notes"] = []
+    (folder / "report.json").write_text(json.dumps(report))
+    with pytest.raises(results.ResultsError, match="row p1db is not in the report"):
+        table(folder)
+
+
+def test_results_table_fails_without_a_report(cases, tmp_path):
+    folder = run_folder(cases, tmp_path)
+    (folder / "report.json").unlink()
+    with pytest.raises(results.ResultsError, match="report.json"):
+        table(folder)
+
+
+def test_results_table_fails_on_a_schematic_netlist(cases, tmp_path):
+    folder = run_folder(cases, tmp_path)
+    (folder / "netlists" / "lna_core.spice").write_text("* lna_core\n")
+    with pytest.raises(results.ResultsError, match="not an extracted netlist"):
+        table(folder)
+
+
+def test_results_go_between_the_markers(tmp_path):
+    print("results: replace the lines between the markers")
+    target = tmp_path / "page.md"
+    target.write_text(f"# Page\n\n{results.BEGIN}\nold table\n{results.END}\n\nAfter.\n")
+    results.replace_between(target, ["| new |"])
+    assert target.read_text() == f"# Page\n\n{results.BEGIN}\n| new |\n{results.END}\n\nAfter.\n"
+    target.write_text("# Page without markers\n")
+    with pytest.raises(results.ResultsError, match="marker"):
+        results.replace_between(target, ["| new |"])
+
+
+# linearity extraction against a cubic y = a1 x + a3 x^3
+
+A1 = 10 ** (15 / 20)
+A3 = -A1 * (1 - 10 ** (-1 / 20)) / (0.75 * 2 * R * 1e-3 * 10 ** (-20 / 10))
+P1DB_DBM = -20.0
+IIP3_DBM = power_dbm(math.sqrt(4 / 3 * abs(A1 / A3)))
+F0 = plan.F0
+SPACING = plan.TONE_OFFSET
+
+
+def cubic(x):
+    return A1 * x + A3 * x ** 3
+
+
+def test_cubic_constants():
+    print(f"cubic: P1dB {P1DB_DBM} dBm, IIP3 {IIP3_DBM:.3f} dBm by hand")
+    assert IIP3_DBM - P1DB_DBM == pytest.approx(9.636, abs=1e-3)
+
+
+def test_p1db_of_a_cubic():
+    print("linearity: P1dB of a cubic from sampled CW records")
+    time = np.arange(0, 4e-9, 1e-12)
+    levels = np.concatenate([[linearity.REFERENCE_DBM], np.arange(-30, -22, 2.0),
+                             np.arange(-21, -18.9, 0.25)])
+    gains = []
+    for level in levels:
+        emf = transient.emf_amplitude(level)
+        output = cubic(emf / 2 * np.sin(2 * math.pi * F0 * time))
+        gains.append(transient.gain_db(transient.sine_amplitude(time, output, F0), emf))
+    reference = gains[0]
+    assert reference == pytest.approx(15.0, abs=0.002)
+    assert linearity.p1db(levels, gains, reference) == pytest.approx(P1DB_DBM, abs=0.02)
+
+    # levels in reverse order give the same point
+    assert linearity.p1db(levels[::-1], gains[::-1], reference) == pytest.approx(P1DB_DBM, abs=0.02)
+
+
+def test_p1db_needs_a_crossing():
+    with pytest.raises(MeasurementError, match="not 1 dB compressed"):
+        linearity.p1db([-40, -30], [15.0, 14.5], 15.0)
+    with pytest.raises(MeasurementError, match="already"):
+        linearity.p1db([-40, -30], [13.0, 12.0], 15.0)
+    with pytest.raises(MeasurementError):
+        linearity.p1db([-40, -30], [15.0, float("nan")], 15.0)
+
+
+def test_iip3_of_a_cubic():
+    print("linearity: IIP3 of a cubic from a sampled two-tone record")
+    low, high = F0 - SPACING, F0 + SPACING
+    frequencies = [low, high, 2 * low - high, 2 * high - low,
+                   3 * low - 2 * high, 3 * high - 2 * low]
+    time = np.arange(0, 1 / SPACING, 2e-12)
+    tone_dbm = -40.0
+    amplitude = transient.emf_amplitude(tone_dbm) / 2
+    tones_in = np.sin(2 * math.pi * low * time) + np.sin(2 * math.pi * high * time)
+    output = cubic(amplitude * tones_in)
+    tones = linearity.tone_amplitudes(time, output + 0.3, frequencies)
+    assert tones[2] == pytest.approx(0.75 * abs(A3) * amplitude ** 3, rel=1e-4)
+    assert tones[3] == pytest.approx(tones[2], rel=1e-4)
+    gain_db = 20 * math.log10(A1)
+    result = linearity.iip3(tone_dbm, power_dbm(tones[2]), gain_db)
+    assert result == pytest.approx(IIP3_DBM, abs=0.01)
+
+
+def test_iip3_refers_im3_with_its_own_gain():
+    print("linearity: IIP3 from tone, IM3 and the gain at the IM3 frequency")
+    assert linearity.iip3(-30.0, -70.0, 15.0) == pytest.approx(-2.5)
+    assert linearity.iip3(-30.0, -70.0, 14.0) == pytest.approx(-3.0)
+    with pytest.raises(MeasurementError):
+        linearity.iip3(-30.0, float("nan"), 15.0)
+    with pytest.raises(MeasurementError, match="not below"):
+        linearity.iip3(-30.0, -10.0, 15.0)
+
+
+def test_tone_amplitudes_of_known_sines():
+    time = np.arange(0, 100e-9, 5e-12)
+    signal = (0.2 * np.sin(2 * math.pi * 2.43e9 * time + 0.4)
+              + 0.001 * np.cos(2 * math.pi * 2.41e9 * time) + 0.05)
+    amplitudes = linearity.tone_amplitudes(time, signal, [2.43e9, 2.41e9, 2.45e9])
+    assert amplitudes[0] == pytest.approx(0.2, rel=1e-6)
+    assert amplitudes[1] == pytest.approx(0.001, rel=1e-4)
+    assert amplitudes[2] < 1e-8
+    with pytest.raises(MeasurementError):
+        linearity.tone_amplitudes(time[:5], signal[:5], [2.43e9, 2.41e9])
+    with pytest.raises(MeasurementError):
+        linearity.tone_amplitudes(time[::-1], signal, [2.43e9])
