@@ -7,6 +7,9 @@ CONFIG := signoff/lna.toml
 CONFIGS := signoff/lna_core.toml signoff/bias_dac.toml signoff/lna.toml
 BENCHES := rf bias detector power whole
 LAYOUT_CELLS := lna_core bias_dac
+# The planted faults of a run share its cores equally; 10 gives each of the three
+# faults of lna.toml 3 cores, so the model fault's five corners run in two rounds.
+SIGNOFF_CORES ?= 10
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all sizing sim calibrate middle-inductor crossings plots layout layout-plots model mismatch linearity touchstone results test signoff check clean
@@ -82,7 +85,7 @@ test:
 signoff:
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		signoff run -j $(SIGNOFF_CORES) $$config || exit 1; \
 	done
 
 check: layout model signoff test

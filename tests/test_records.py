@@ -3,6 +3,8 @@
 import json
 import math
 import shutil
+import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -222,3 +224,41 @@ def test_tone_amplitudes_of_known_sines():
         linearity.tone_amplitudes(time[:5], signal[:5], [2.43e9, 2.41e9])
     with pytest.raises(MeasurementError):
         linearity.tone_amplitudes(time[::-1], signal, [2.43e9])
+
+
+
+# model parameters
+
+MODEL_CASE = Path(__file__).parent / "cases" / "results_run"
+
+
+def model_run(tmp_path, drop=None):
+    """A copy of the report fixture with a model bench log at each of its corners."""
+    run = tmp_path / "run"
+    shutil.copytree(MODEL_CASE, run)
+    limits = tomllib.loads((MODEL_CASE / "limits.toml").read_text())
+    corners = [corner["name"] for corner in limits["corner"]]
+    names = [name for name, _, _ in results.MODEL_PARAMETERS if name != drop]
+    for index, corner in enumerate(corners):
+        folder = run / "spec" / "model" / corner
+        folder.mkdir(parents=True, exist_ok=True)
+        lines = "".join(f"{name} = {index + 1}.5\n" for name in names)
+        (folder / "command.log").write_text("model: fit\n" + lines)
+    return run, corners
+
+
+def test_model_parameters_table(tmp_path):
+    print("results: model parameters at every corner of the fixture's limits")
+    run, corners = model_run(tmp_path)
+    lines = results.model_rows(run, MODEL_CASE / "limits.toml")
+    assert lines[0].endswith(" | ".join(corners) + " |")
+    assert len(lines) == 2 + len(results.MODEL_PARAMETERS)
+    assert lines[2].startswith("| `rin` | ohm |")
+    assert lines[2].endswith(" | ".join(f"{index + 1}.5" for index in range(len(corners))) + " |")
+
+
+def test_model_parameters_missing_one_fails(tmp_path):
+    print("results: a parameter the model bench did not print is an error")
+    run, _ = model_run(tmp_path, drop="kdet")
+    with pytest.raises(results.ResultsError, match="kdet"):
+        results.model_rows(run, MODEL_CASE / "limits.toml")
