@@ -10,6 +10,8 @@ import tomllib
 import numpy as np
 
 from . import bench, ngspice, plan, transient
+from .benches import model as model_bench
+from .model import compression_point, dbm_from_amplitude, iip3_side
 from .mismatch import CELLS
 from .rf import MeasurementError
 
@@ -19,7 +21,6 @@ RECORD = ROOT / "build" / "records" / "linearity"
 DOCUMENT = ROOT / "doc" / "linearity.md"
 PLOT = ROOT / "doc" / "img" / "compression.png"
 COMMAND = "python3 -m lna.linearity"
-SOURCE_OHM = 50.0
 
 # CW sweep: a small-signal reference, 2 dB steps, then 0.25 dB steps across the 1 dB point
 REFERENCE_DBM = -50.0
@@ -45,13 +46,6 @@ def least(row):
         if spec.get("name") == row:
             return f"at least {spec['min']:g} {spec['unit']}"
     raise KeyError(f"no row {row} in signoff/lna.limits.toml")
-
-
-def dbm(amplitude, resistance=SOURCE_OHM):
-    """Power of a sine of this amplitude into the resistance, in dBm."""
-    if amplitude <= 0:
-        raise MeasurementError(f"amplitude {amplitude:g} V is not positive")
-    return 10 * math.log10(amplitude ** 2 / (2 * resistance) / 1e-3)
 
 
 def tone_amplitudes(time, value, frequencies):
@@ -80,38 +74,6 @@ def tone_amplitudes(time, value, frequencies):
             for i in range(len(frequencies))]
 
 
-def p1db(levels_dbm, gains_db, reference_db):
-    """Input level where the gain first falls 1 dB below the reference, interpolated."""
-    levels = np.asarray(levels_dbm, dtype=float)
-    gains = np.asarray(gains_db, dtype=float)
-    if levels.size != gains.size or levels.size < 2:
-        raise MeasurementError("need at least two levels with a gain each")
-    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(gains))):
-        raise MeasurementError("levels or gains that are not numbers")
-    order = np.argsort(levels)
-    levels, deviation = levels[order], gains[order] - reference_db - (-1.0)
-    if deviation[0] <= 0:
-        raise MeasurementError(f"already 1 dB compressed at the lowest level {levels[0]:g} dBm")
-    below = np.nonzero(deviation <= 0)[0]
-    if below.size == 0:
-        raise MeasurementError(f"not 1 dB compressed at the highest level {levels[-1]:g} dBm")
-    i = below[0]
-    fraction = deviation[i - 1] / (deviation[i - 1] - deviation[i])
-    return float(levels[i - 1] + fraction * (levels[i] - levels[i - 1]))
-
-
-def iip3(p_tone_dbm, p_im3_out_dbm, gain_im3_db):
-    """IIP3 from the source tone level and the IM3 product referred to the input."""
-    for name, value in (("tone level", p_tone_dbm), ("IM3 power", p_im3_out_dbm),
-                        ("IM3 gain", gain_im3_db)):
-        if value is None or not math.isfinite(value):
-            raise MeasurementError(f"{name} is {value!r}, not a number")
-    p_im3_in = p_im3_out_dbm - gain_im3_db
-    if p_im3_in >= p_tone_dbm:
-        raise MeasurementError("the IM3 product is not below the tone")
-    return p_tone_dbm + (p_tone_dbm - p_im3_in) / 2
-
-
 def ac_gain_db(ctx, raw_name, frequency):
     """Small-signal transducer gain at a frequency from an ac run with a 1 V source EMF."""
     plot = ngspice.read_raw(ctx.workdir / raw_name)[0]["vectors"]
@@ -132,7 +94,8 @@ def cw_point(ctx, code, level_dbm):
     vectors = ngspice.read_raw(ctx.workdir / "linearity_cw.raw")[0]["vectors"]
     amplitude = transient.sine_amplitude(vectors["time"], vectors["v(rfout)"], plan.F0)
     gain = transient.gain_db(amplitude, transient.emf_amplitude(level_dbm))
-    return {"p_in_dbm": float(level_dbm), "gain_db": gain, "p_out_dbm": dbm(amplitude),
+    return {"p_in_dbm": float(level_dbm), "gain_db": gain,
+            "p_out_dbm": dbm_from_amplitude(amplitude),
             "ac_gain_db": ac_gain_db(ctx, "linearity_cw_ac.raw", plan.F0)}
 
 
@@ -154,10 +117,10 @@ def two_tone_point(ctx, code, tone_dbm):
     point = {"p_tone_dbm": float(tone_dbm)}
     for name, frequency in tones.items():
         if not name.startswith("im5"):
-            point[f"{name}_out_dbm"] = dbm(amplitudes[name])
+            point[f"{name}_out_dbm"] = dbm_from_amplitude(amplitudes[name])
             point[f"{name}_gain_db"] = ac_gain_db(ctx, "linearity_two_tone_ac.raw", frequency)
     for side in ("low", "high"):
-        point[f"iip3_{side}_dbm"] = iip3(tone_dbm, point[f"im3_{side}_out_dbm"],
+        point[f"iip3_{side}_dbm"] = iip3_side(tone_dbm, point[f"im3_{side}_out_dbm"],
                                          point[f"im3_{side}_gain_db"])
     point["iip3_dbm"] = min(point["iip3_low_dbm"], point["iip3_high_dbm"])
     return point
@@ -182,7 +145,8 @@ def transistor_record(ctx):
     reference = run_level(REFERENCE_DBM)["gain_db"]
     for level in COARSE_DBM:
         run_level(float(level))
-    coarse = p1db([p["p_in_dbm"] for p in points], [p["gain_db"] for p in points], reference)
+    coarse = compression_point([p["p_in_dbm"] for p in points],
+                               [p["gain_db"] for p in points], reference)
     centre = FINE_STEP_DB * round(coarse / FINE_STEP_DB)
     offsets = (np.arange(FINE_POINTS) - FINE_POINTS // 2) * FINE_STEP_DB
     done = {round(p["p_in_dbm"], 3) for p in points}
@@ -190,7 +154,8 @@ def transistor_record(ctx):
         if round(float(level), 3) not in done:
             run_level(float(level))
     points.sort(key=lambda p: p["p_in_dbm"])
-    compression = p1db([p["p_in_dbm"] for p in points], [p["gain_db"] for p in points], reference)
+    compression = compression_point([p["p_in_dbm"] for p in points],
+                                    [p["gain_db"] for p in points], reference)
     print(f"linearity: input P1dB {compression:.2f} dBm (coarse {coarse:.2f})", flush=True)
 
     # two tones below the 1 dB point
@@ -208,41 +173,18 @@ def transistor_record(ctx):
             "run_minutes": (time.monotonic() - started) / 60}
 
 
-def model_curve(ctx, code):
-    """The model's own compression points, as its run printed them, or none."""
-    log = ctx.workdir / f"model_va_{code}.log"
-    if not log.is_file():
-        return []
-    figures = ngspice.parse_figures(log.read_text())
-    points = []
-    for key in ("reference", *(f"{k}" for k in range(1000))):
-        if key == "reference":
-            emf, amplitude = figures.get("reference_emf_v"), figures.get("reference_amplitude_v")
-            level = None if emf is None else 10 * math.log10(emf ** 2 / (8 * SOURCE_OHM) / 1e-3)
-        else:
-            level, amplitude = figures.get(f"level_{key}"), figures.get(f"amplitude_{key}")
-            if level is None:
-                break
-        if level is None or amplitude is None:
-            continue
-        points.append({"p_in_dbm": level, "p_out_dbm": dbm(amplitude),
-                       "gain_db": transient.gain_db(amplitude, transient.emf_amplitude(level))})
-    return sorted(points, key=lambda p: p["p_in_dbm"])
-
-
 def model_record(code):
-    """The model's figures at the same corner and code, or why there are none."""
-    try:
-        from .benches import model
-    except ModuleNotFoundError as error:
-        if error.name != "lna.benches.model":
-            raise
-        return {"status": "not run", "reason": "lna.benches.model does not exist yet"}
+    """The model's figures and CW sweep at the same corner and code."""
     print(f"linearity: model fit and figures at {CORNER}, code {code}", flush=True)
     ctx = ngspice.local_context(RECORD / "model", CORNER, cells=CELLS)
-    parameters = model.fit(ctx)
-    figures = model.model_figures(ctx, parameters, code)
-    record = {"status": "run", "curve": model_curve(ctx, code),
+    parameters = model_bench.fit(ctx)
+    figures = model_bench.model_figures(ctx, parameters, code)
+    curve = [{"p_in_dbm": point["p_in_dbm"],
+              "p_out_dbm": dbm_from_amplitude(point["amplitude_v"]),
+              "gain_db": transient.gain_db(point["amplitude_v"],
+                                           transient.emf_amplitude(point["p_in_dbm"]))}
+             for point in figures["curve"]]
+    record = {"curve": curve,
               **{name: float(figures[name]) for name in ("s21_db", "p1db_dbm", "iip3_dbm")}}
     print(f"linearity: model S21 {record['s21_db']:.2f} dB, P1dB {record['p1db_dbm']:.2f} dBm, "
           f"IIP3 {record['iip3_dbm']:.2f} dBm", flush=True)
@@ -253,13 +195,9 @@ def write_document(record, model):
     tones = record["two_tone"]
     slope = ((tones[1]["im3_low_out_dbm"] - tones[0]["im3_low_out_dbm"])
              / (tones[1]["p_tone_dbm"] - tones[0]["p_tone_dbm"]))
-    if model["status"] == "run":
-        model_cells = [f"{model['s21_db']:.2f} dB", f"{model['p1db_dbm']:.2f} dBm",
-                       f"{model['iip3_dbm']:.2f} dBm"]
-        model_note = "The model column comes from `lna.benches.model` (fit, then model figures)."
-    else:
-        model_cells = ["not run"] * 3
-        model_note = f"The model column is not run: {model['reason']}."
+    model_cells = [f"{model['s21_db']:.2f} dB", f"{model['p1db_dbm']:.2f} dBm",
+                   f"{model['iip3_dbm']:.2f} dBm"]
+    model_note = "The model column comes from `lna.benches.model` (fit, then model figures)."
     lines = [
         "# Linearity record", "",
         f"Generated by `{COMMAND}` (`make linearity`). Do not edit, run it again.", "",
@@ -339,18 +277,13 @@ def plot(record, model):
     right.axhline(record["reference_db"] - 1, color="k", linestyle=":", linewidth=1)
     right.axvline(record["p1db_dbm"], color="C0", linestyle="--", linewidth=1,
                   label=f"P1dB {record['p1db_dbm']:.1f} dBm")
-    if model["status"] == "run":
-        curve = model["curve"]
-        if curve:
-            model_in = [p["p_in_dbm"] for p in curve]
-            left.plot(model_in, [p["p_out_dbm"] for p in curve], "x", markersize=4,
-                      color="C1", label="model")
-            right.plot(model_in, [p["gain_db"] for p in curve], "x", markersize=4,
-                       color="C1", label="model")
-        right.axvline(model["p1db_dbm"], color="C1", linestyle="--", linewidth=1,
-                      label=f"model P1dB {model['p1db_dbm']:.1f} dBm")
-    else:
-        left.set_title("model: not run", fontsize=9)
+    model_in = [p["p_in_dbm"] for p in model["curve"]]
+    left.plot(model_in, [p["p_out_dbm"] for p in model["curve"]], "x", markersize=4,
+              color="C1", label="model")
+    right.plot(model_in, [p["gain_db"] for p in model["curve"]], "x", markersize=4,
+               color="C1", label="model")
+    right.axvline(model["p1db_dbm"], color="C1", linestyle="--", linewidth=1,
+                  label=f"model P1dB {model['p1db_dbm']:.1f} dBm")
     right.set_xlabel("input power (dBm)")
     right.set_ylabel("gain (dB)")
     right.grid(True, alpha=0.3)

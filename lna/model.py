@@ -4,6 +4,7 @@ import math
 
 import numpy as np
 
+from . import transient
 from .rf import MeasurementError
 
 Z0 = 50.0
@@ -69,7 +70,7 @@ def transconductance(gm_nom, gm_exp, code):
 
 def emf_from_dbm(p_dbm, z0=Z0):
     """EMF amplitude of a source of z0 that makes p_dbm available."""
-    return 2 * math.sqrt(2 * z0 * 1e-3 * 10 ** (finite(p_dbm, "level") / 10))
+    return transient.emf_amplitude(finite(p_dbm, "level"), z0)
 
 
 def dbm_from_emf(emf, z0=Z0):
@@ -267,21 +268,15 @@ def p1db_estimate(a3, rin, z0=Z0):
     return dbm_from_emf(a_in * (rin + z0) / positive(rin, "input resistance"), z0)
 
 
-def p1db(levels_dbm, emf_amplitudes, out_amplitudes, reference_emf, reference_amplitude):
-    """Input level where the gain has fallen 1 dB below its value at a small reference level.
-
-    The levels must rise. The first crossing is interpolated linearly in dB.
-    """
+def compression_point(levels_dbm, gains_db, reference_db):
+    """Input level where the gain first falls 1 dB below the reference, interpolated in dB."""
     levels = finite_array(levels_dbm, "levels")
-    emf = finite_array(emf_amplitudes, "EMF amplitudes", size=levels.size)
-    out = finite_array(out_amplitudes, "output amplitudes", size=levels.size)
-    if levels.size < 2 or np.any(np.diff(levels) <= 0):
-        raise ModelError("the levels must be two or more and rise")
-    if np.any(emf <= 0) or np.any(out <= 0):
-        raise ModelError("amplitudes must be positive")
-    reference = positive(reference_amplitude, "reference amplitude") / positive(
-        reference_emf, "reference EMF")
-    compression = 20 * np.log10(out / emf / reference)
+    gains = finite_array(gains_db, "gains", size=levels.size)
+    reference = finite(reference_db, "reference gain")
+    if levels.size < 2:
+        raise ModelError("need two or more levels with a gain each")
+    order = np.argsort(levels)
+    levels, compression = levels[order], gains[order] - reference
     if compression[0] <= -1:
         raise ModelError(f"already {-compression[0]:.2f} dB compressed at {levels[0]:g} dBm")
     below = np.nonzero(compression <= -1)[0]
@@ -293,15 +288,39 @@ def p1db(levels_dbm, emf_amplitudes, out_amplitudes, reference_emf, reference_am
     return float(levels[i - 1] + share * (levels[i] - levels[i - 1]))
 
 
+def p1db(levels_dbm, emf_amplitudes, out_amplitudes, reference_emf, reference_amplitude):
+    """Input P1dB from a swept CW run, against the gain at a small reference level.
+
+    The levels must rise.
+    """
+    levels = finite_array(levels_dbm, "levels")
+    emf = finite_array(emf_amplitudes, "EMF amplitudes", size=levels.size)
+    out = finite_array(out_amplitudes, "output amplitudes", size=levels.size)
+    if levels.size < 2 or np.any(np.diff(levels) <= 0):
+        raise ModelError("the levels must be two or more and rise")
+    if np.any(emf <= 0) or np.any(out <= 0):
+        raise ModelError("amplitudes must be positive")
+    reference = positive(reference_amplitude, "reference amplitude") / positive(
+        reference_emf, "reference EMF")
+    return compression_point(levels, 20 * np.log10(out / emf), 20 * math.log10(reference))
+
+
+def iip3_side(p_tone_dbm, p_im3_out_dbm, gain_im3_db):
+    """IIP3 from the source tone level and one IM3 product referred to the input."""
+    p_tone = finite(p_tone_dbm, "tone level")
+    p_im3_in = finite(p_im3_out_dbm, "IM3 power") - finite(gain_im3_db, "IM3 gain")
+    if p_im3_in >= p_tone:
+        raise ModelError("the IM3 product is not below the tone")
+    return p_tone + (p_tone - p_im3_in) / 2
+
+
 def iip3(p_tone_dbm, im3_amplitudes, im3_gains_db, z0=Z0):
     """Input IP3 (dBm) from the IM3 products of two equal tones; the lower of both sides.
 
     Each product is referred to the input by the small-signal gain at its own
     frequency and compared with the source's tone level.
     """
-    p_tone = finite(p_tone_dbm, "tone level")
     amplitudes = finite_array(im3_amplitudes, "IM3 amplitudes")
     gains = finite_array(im3_gains_db, "IM3 gains", size=amplitudes.size)
-    sides = [p_tone + (p_tone - (dbm_from_amplitude(a, z0) - g)) / 2
-             for a, g in zip(amplitudes, gains)]
-    return float(min(sides))
+    return float(min(iip3_side(p_tone_dbm, dbm_from_amplitude(a, z0), g)
+                     for a, g in zip(amplitudes, gains)))

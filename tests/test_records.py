@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from lna import linearity, mismatch, plan, results, transient
+from lna import linearity, mismatch, model, plan, results, transient
 from lna.rf import MeasurementError
 
 R = 50.0
@@ -169,19 +169,19 @@ def test_p1db_of_a_cubic():
         gains.append(transient.gain_db(transient.sine_amplitude(time, output, F0), emf))
     reference = gains[0]
     assert reference == pytest.approx(15.0, abs=0.002)
-    assert linearity.p1db(levels, gains, reference) == pytest.approx(P1DB_DBM, abs=0.02)
+    assert model.compression_point(levels, gains, reference) == pytest.approx(P1DB_DBM, abs=0.02)
 
     # levels in reverse order give the same point
-    assert linearity.p1db(levels[::-1], gains[::-1], reference) == pytest.approx(P1DB_DBM, abs=0.02)
+    assert model.compression_point(levels[::-1], gains[::-1], reference) == pytest.approx(P1DB_DBM, abs=0.02)
 
 
 def test_p1db_needs_a_crossing():
     with pytest.raises(MeasurementError, match="not 1 dB compressed"):
-        linearity.p1db([-40, -30], [15.0, 14.5], 15.0)
+        model.compression_point([-40, -30], [15.0, 14.5], 15.0)
     with pytest.raises(MeasurementError, match="already"):
-        linearity.p1db([-40, -30], [13.0, 12.0], 15.0)
+        model.compression_point([-40, -30], [13.0, 12.0], 15.0)
     with pytest.raises(MeasurementError):
-        linearity.p1db([-40, -30], [15.0, float("nan")], 15.0)
+        model.compression_point([-40, -30], [15.0, float("nan")], 15.0)
 
 
 def test_iip3_of_a_cubic():
@@ -198,18 +198,18 @@ def test_iip3_of_a_cubic():
     assert tones[2] == pytest.approx(0.75 * abs(A3) * amplitude ** 3, rel=1e-4)
     assert tones[3] == pytest.approx(tones[2], rel=1e-4)
     gain_db = 20 * math.log10(A1)
-    result = linearity.iip3(tone_dbm, power_dbm(tones[2]), gain_db)
+    result = model.iip3_side(tone_dbm, power_dbm(tones[2]), gain_db)
     assert result == pytest.approx(IIP3_DBM, abs=0.01)
 
 
 def test_iip3_refers_im3_with_its_own_gain():
     print("linearity: IIP3 from tone, IM3 and the gain at the IM3 frequency")
-    assert linearity.iip3(-30.0, -70.0, 15.0) == pytest.approx(-2.5)
-    assert linearity.iip3(-30.0, -70.0, 14.0) == pytest.approx(-3.0)
+    assert model.iip3_side(-30.0, -70.0, 15.0) == pytest.approx(-2.5)
+    assert model.iip3_side(-30.0, -70.0, 14.0) == pytest.approx(-3.0)
     with pytest.raises(MeasurementError):
-        linearity.iip3(-30.0, float("nan"), 15.0)
+        model.iip3_side(-30.0, float("nan"), 15.0)
     with pytest.raises(MeasurementError, match="not below"):
-        linearity.iip3(-30.0, -10.0, 15.0)
+        model.iip3_side(-30.0, -10.0, 15.0)
 
 
 def test_tone_amplitudes_of_known_sines():

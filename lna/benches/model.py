@@ -113,7 +113,7 @@ def with_model(ctx):
 
 
 def model_figures(ctx, parameters, code):
-    """S21 at 2.44 GHz, input P1dB and IIP3 of the model at a trim code."""
+    """S21 at 2.44 GHz, input P1dB and IIP3 of the model at a trim code, with its CW sweep."""
     with_model(ctx)
     values = {name: float(parameters[name]) for name in FITTED}
     estimate = model.p1db_estimate(values["a3"], values["rin"])
@@ -124,13 +124,17 @@ def model_figures(ctx, parameters, code):
         p_count=count, p_tone=p_tone, **values))
 
     levels = [run.figure(f"level_{k}") for k in range(count)]
-    p1db = model.p1db(levels, [model.emf_from_dbm(p) for p in levels],
-                      [run.figure(f"amplitude_{k}") for k in range(count)],
-                      run.figure("reference_emf_v"), run.figure("reference_amplitude_v"))
+    amplitudes = [run.figure(f"amplitude_{k}") for k in range(count)]
+    reference_emf = run.figure("reference_emf_v")
+    reference_amplitude = run.figure("reference_amplitude_v")
+    p1db = model.p1db(levels, [model.emf_from_dbm(p) for p in levels], amplitudes,
+                      reference_emf, reference_amplitude)
     iip3 = model.iip3(run.figure("tone_level_dbm"),
                       [run.figure("im3_low_amplitude_v"), run.figure("im3_high_amplitude_v")],
                       [run.figure("gain_im3_low_db"), run.figure("gain_im3_high_db")])
-    return {"s21_db": run.figure("s21_db"), "p1db_dbm": p1db, "iip3_dbm": iip3}
+    curve = [(model.dbm_from_emf(reference_emf), reference_amplitude), *zip(levels, amplitudes)]
+    return {"s21_db": run.figure("s21_db"), "p1db_dbm": p1db, "iip3_dbm": iip3,
+            "curve": [{"p_in_dbm": level, "amplitude_v": amplitude} for level, amplitude in curve]}
 
 
 def transistor_s21_db(ctx, code):
