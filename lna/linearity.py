@@ -12,7 +12,6 @@ import numpy as np
 from . import bench, ngspice, plan, transient
 from .benches import model as model_bench
 from .model import compression_point, dbm_from_amplitude, iip3_side
-from .mismatch import CELLS
 from .rf import MeasurementError
 
 ROOT = ngspice.ROOT
@@ -176,7 +175,7 @@ def transistor_record(ctx):
 def model_record(code):
     """The model's figures and CW sweep at the same corner and code."""
     print(f"linearity: model fit and figures at {CORNER}, code {code}", flush=True)
-    ctx = ngspice.local_context(RECORD / "model", CORNER, cells=CELLS)
+    ctx = ngspice.local_context(RECORD / "model", CORNER)
     parameters = model_bench.fit(ctx)
     figures = model_bench.model_figures(ctx, parameters, code)
     curve = [{"p_in_dbm": point["p_in_dbm"],
@@ -307,7 +306,7 @@ def main(argv=None):
     if args.report_only:
         record = json.loads(kept.read_text())
     else:
-        ctx = ngspice.local_context(RECORD / CORNER, CORNER, cells=CELLS)
+        ctx = ngspice.local_context(RECORD / CORNER, CORNER)
         record = transistor_record(ctx)
         kept.write_text(json.dumps(record, indent=1) + "\n")
     model = model_record(record["code"])

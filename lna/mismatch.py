@@ -18,10 +18,6 @@ import numpy as np
 from . import ngspice
 
 ROOT = ngspice.ROOT
-CELLS = [ROOT / "build" / "extracted" / "lna_core.spice",
-         ROOT / "build" / "extracted" / "bias_dac.spice",
-         ROOT / "cells" / "detector.spice",
-         ROOT / "cells" / "test_mux.spice"]
 CORNERS = ("tt", "ss_cold")
 SAMPLES = 300
 WORKERS = 3
@@ -94,7 +90,7 @@ def sample_environment(ctx):
 
 def run_sample(corner, sample, workdir):
     """Run the bias bench on one sample as the sign-off command would; figures or an error."""
-    ctx = ngspice.local_context(workdir, corner, seed=sample, cells=CELLS)
+    ctx = ngspice.local_context(workdir, corner, seed=sample)
     try:
         result = subprocess.run([sys.executable, "-m", "lna.benches.bias"], cwd=ROOT,
                                 env=sample_environment(ctx), capture_output=True, text=True,
@@ -146,15 +142,15 @@ def run_worker(worker, jobs, lock, progress):
 
 def run_record(corners, samples, workers):
     """Run every sample that has no kept result, spread over the workers."""
-    for path in CELLS:
-        if not path.is_file():
-            raise SystemExit(f"mismatch: no {path}; extract the drawn blocks first")
     jobs = [(corner, sample) for corner in corners for sample in range(1, samples + 1)
             if not result_path(corner, sample).is_file()]
     print(f"mismatch: {len(jobs)} samples to run, "
           f"{len(corners) * samples - len(jobs)} kept from an earlier run", flush=True)
     if not jobs:
         return
+
+    # extract the drawn blocks once, before the workers share them
+    ngspice.extracted_cells()
     lock = threading.Lock()
     progress = {"done": 0, "total": len(jobs)}
     shares = [jobs[worker::workers] for worker in range(workers)]

@@ -1,5 +1,6 @@
 """ngspice runs and their output."""
 
+import functools
 import math
 import os
 import re
@@ -84,12 +85,14 @@ def signoff_context():
                    seed=int(seed) if seed else None)
 
 
+@functools.cache
 def extracted_cells():
     """Cell files as the sign-off runs simulate them: the drawn blocks extracted.
 
     Each drawn block is extracted from its layout by the sign-off command's
     own extraction (build/extracted/CELL.spice), so studies and calibration
-    see the netlists that every bench of the sign-off sees.
+    see the netlists that every bench of the sign-off sees. Each block is
+    extracted once a process.
     """
     files = []
     drawn = kit.drawn_cells()
@@ -105,7 +108,7 @@ def extracted_cells():
             tail = "\n".join((result.stdout + result.stderr).splitlines()[-5:])
             raise SimulationError(f"signoff extract of {name} failed (run make layout first):\n{tail}")
         files.append(path)
-    return files
+    return tuple(files)
 
 
 def local_context(workdir, corner="tt", seed=None, cells=None):

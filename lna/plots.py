@@ -11,7 +11,6 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from . import bench, detect, kit, ngspice, plan, rf, touchstone, transient  # noqa: E402
-from .mismatch import CELLS  # noqa: E402
 
 ROOT = ngspice.ROOT
 IMAGES = ROOT / "doc" / "img"
@@ -138,7 +137,7 @@ def part_rf(draw_only=False):
 
 def code_sweep(corner):
     """Core current and S21 at the carrier at every code, and the trimmed code."""
-    ctx = ngspice.local_context(RUNS / f"codes_{corner}", corner, cells=CELLS)
+    ctx = ngspice.local_context(RUNS / f"codes_{corner}", corner)
     print(f"plots: trim and code sweep at {corner}", flush=True)
     code, _ = bench.trimmed_code(ctx)
     run = ngspice.run(ctx, "records_code_sweep", ngspice.load_deck(ctx, "records_code_sweep"))
@@ -189,7 +188,7 @@ def detector_level(ctx, code, level):
 
 
 def detector_sweep():
-    ctx = ngspice.local_context(RUNS / "detector_tt", "tt", cells=CELLS)
+    ctx = ngspice.local_context(RUNS / "detector_tt", "tt")
     print("plots: trim and detector sweep at tt", flush=True)
     code, _ = bench.trimmed_code(ctx)
     deltas = []
@@ -237,9 +236,6 @@ def main(argv=None):
     parser.add_argument("--draw-only", action="store_true",
                         help="draw from the results that the last run kept in build/")
     args = parser.parse_args(argv)
-    for path in CELLS:
-        if not path.is_file():
-            raise SystemExit(f"plots: no {path}; extract the drawn blocks first")
     parts = {"rf": part_rf, "codes": part_codes, "detector": part_detector}
     for name in args.only:
         parts[name](args.draw_only)

@@ -4,7 +4,6 @@ import sys
 
 from . import bench, kit, ngspice
 from .benches import rf as rf_bench
-from .mismatch import CELLS
 
 ROOT = ngspice.ROOT
 NETLIST = "extracted lna_core and bias_dac, schematic detector, test_mux and lna_top"
@@ -13,15 +12,9 @@ RUNS = ROOT / "build" / "records" / "touchstone"
 COMMAND = "python3 -m lna.touchstone"
 
 
-def check_cells():
-    for path in CELLS:
-        if not path.is_file():
-            raise SystemExit(f"no {path}; extract the drawn blocks first")
-
-
 def corner_run(corner, workdir):
     """Trim at one corner and run the rf bench at the trimmed code in workdir."""
-    ctx = ngspice.local_context(workdir, corner, cells=CELLS)
+    ctx = ngspice.local_context(workdir, corner)
     code, _ = bench.trimmed_code(ctx)
     figures = rf_bench.measure(ctx, code)
     touchstone = ctx.workdir / "sp_trim.s2p"
@@ -43,7 +36,6 @@ def write(corner, ctx, code):
 
 
 def main():
-    check_cells()
     OUTPUT.mkdir(parents=True, exist_ok=True)
     for corner in kit.corners():
         print(f"touchstone: trim and S-parameters at {corner}", file=sys.stderr, flush=True)
