@@ -183,8 +183,10 @@ def load_deck(ctx, name, top=None, **params):
     lines = path.read_text().splitlines()
     if not lines or lines[0].lstrip().startswith((".", "*")):
         raise SimulationError(f"{path} has no title line")
+    missing = sorted(key for key in params if key.lower() not in deck_settings(name))
+    if missing:
+        raise SimulationError(f"{path} has no .param or control variable {', '.join(missing)}")
     out = [lines[0], f".include {ctx.header}", f".include {ctx.netlist}"]
-    found = set()
     control = False
     for line in lines[1:]:
         word = line.strip().lower()
@@ -209,9 +211,7 @@ def load_deck(ctx, name, top=None, **params):
             for key, value in params.items():
                 pattern = re.compile(rf"(\b{re.escape(key)}\s*=\s*)(\{{[^}}]*\}}|\S+)",
                                      re.IGNORECASE)
-                if pattern.search(line):
-                    line = pattern.sub(lambda match: match.group(1) + format_value(value), line)
-                    found.add(key)
+                line = pattern.sub(lambda match: match.group(1) + format_value(value), line)
 
         # set control variables
         setting = SET_LINE.match(line) if control else None
@@ -219,11 +219,7 @@ def load_deck(ctx, name, top=None, **params):
             for key, value in params.items():
                 if setting.group(2).lower() == key.lower():
                     line = setting.group(1) + format_value(value)
-                    found.add(key)
         out.append(line)
-    missing = sorted(set(params) - found)
-    if missing:
-        raise SimulationError(f"{path} has no .param or control variable {', '.join(missing)}")
     return "\n".join(out) + "\n"
 
 
