@@ -1,4 +1,4 @@
-rf S-parameters at codes 0, 15 and the trimmed code
+rf S-parameters at codes 0, 15 and the trimmed code, 0.1 to 30 GHz
 .include cells/lna_top.spice
 .include benches/fixture.spice
 .include benches/rf_plan.spice
@@ -24,6 +24,10 @@ sp lin 991 $&f_start $&f_stop
 let Rbase = 50
 wrs2p sp_c0.s2p
 destroy all
+sp lin $&high_points $&f_stop $&f_high
+let Rbase = 50
+wrs2p sp_c0_high.s2p
+destroy all
 
 * code 15
 let setting = 15
@@ -35,6 +39,10 @@ sp lin 991 $&f_start $&f_stop
 let Rbase = 50
 wrs2p sp_c15.s2p
 destroy all
+sp lin $&high_points $&f_stop $&f_high
+let Rbase = 50
+wrs2p sp_c15_high.s2p
+destroy all
 
 * trimmed code
 let setting = trim_code
@@ -45,6 +53,10 @@ alter vtrim3 dc = logic_high * floor(setting/8)
 sp lin 991 $&f_start $&f_stop
 let Rbase = 50
 wrs2p sp_trim.s2p
+destroy all
+sp lin $&high_points $&f_stop $&f_high
+let Rbase = 50
+wrs2p sp_trim_high.s2p
 destroy all
 .endc
 .end

@@ -15,11 +15,11 @@ xms ms_d VB ms_s VSS sky130_fd_pr__nfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=
 xmsc SLICE VCAS msc_s VSS sky130_fd_pr__nfet_01v8 w=8 l=0.2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * slice copies of the inductor resistance
-* 25 R_Ls, 84.3 ohm
-xrs_ms1 ms_s VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.69
-xrs_ms2 ms_s VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.69
-* 25 R_LM, 268 ohm
-xrm_ms ms_d msc_s VSS sky130_fd_pr__res_high_po w=2.85 l=1.1
+* 25 R_Ls, 107 ohm for 2.8 nH
+xrs_ms1 ms_s VSS VSS sky130_fd_pr__res_high_po w=5.73 l=2.5
+xrs_ms2 ms_s VSS VSS sky130_fd_pr__res_high_po w=5.73 l=2.5
+* 25 R_LM, 652 ohm for 17 nH
+xrm_ms ms_d msc_s VSS sky130_fd_pr__res_high_po w=2.85 l=4.46
 
 * replica
 * the slice again, diode-connected through its cascode
@@ -28,8 +28,8 @@ xmrc VB VCAS mrc_s VSS sky130_fd_pr__nfet_01v8 w=8 l=0.2 nf=2 ad=1.16 as=2.32 pd
 
 * replica copies of the inductor resistance
 * 25 R_Ls
-xrs_mr1 mr_s VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.69
-xrs_mr2 mr_s VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.69
+xrs_mr1 mr_s VSS VSS sky130_fd_pr__res_high_po w=5.73 l=2.5
+xrs_mr2 mr_s VSS VSS sky130_fd_pr__res_high_po w=5.73 l=2.5
 * 25 R_LM
-xrm_mr mr_d mrc_s VSS sky130_fd_pr__res_high_po w=2.85 l=1.1
+xrm_mr mr_d mrc_s VSS sky130_fd_pr__res_high_po w=2.85 l=4.46
 .ends lna_core

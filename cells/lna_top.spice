@@ -2,22 +2,36 @@
 .subckt lna_top RFIN RFOUT VDD VDDA VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 EN TEST_EN TEST_SEL TEST
 
 * input match
+* With LM resonant, M1's drain sits near 700 ohm and Cgd1's Miller capacitance holds
+* the gate branch near 30 ohm whatever Ls, so an L-match lifts it to 50 ohm.
 * Cin, 5.5 pF
 xcin1 RFIN rf_ac sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcin2 RFIN rf_ac sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcin3 RFIN rf_ac sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* Lg tunes M1's gate, with the pad and the extracted core, to the carrier
-xlg rf_ac g1 ind_q10 l=7n
-* Ls sets Re{Zin} with the resonant middle inductor's drain load
-xls s1 VSS ind_q10 l=2.2n
+* L-match shunt arm, 0.22 pF, with the 250 fF pad on the 50 ohm side; a larger one
+* matches better at tt and costs noise figure, because it moves the source away from
+* the input's noise optimum
+xcmatch rf_ac VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* L-match series arm, with M1's gate and the extracted core
+xlg rf_ac g1 ind_q10 l=4.5n
+* Ls, degeneration for S11 at the ff corners and for in-band K
+xls s1 VSS ind_q10 l=2.8n
 
 * gate feed from the replica
 * 6.5 kohm: 0.04 of noise factor, 40 ns with Cin behind Lg
 xrfeed g1 vb VSS sky130_fd_pr__res_high_po w=0.69 l=13
 
 * middle inductor
-* resonant with the cascode node, 0.61 pF of M1's drain, M2's source and wires (extracted, tt)
-xlm d1 s2 ind_q10 l=7n
+* With M2's source near 1/gm2, LM resonates mainly with M1's drain capacitance; 17 nH
+* puts the measured peak of the current transfer from M1's drain to M2's drain near
+* 2.41 GHz on the extracted core at tt (the rf bench's lm_resonance_ghz)
+xlm d1 s2 ind_q10 l=17n
+
+* cascode gate resistor
+* M2's Cds with the capacitive load of its source (mostly its own Cgs) gives its drain
+* a negative conductance above 10 GHz. About 45 ohm in series with Cgs2 turns that load
+* lossy there; in band it is small against Cgs2's 300 ohm.
+xrgcas vcas vcas_gate sky130_fd_pr__res_generic_po w=2 l=1.8
 
 * cascode gate ground, 9 pF
 xccas1 vcas VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -30,8 +44,8 @@ xccas5 vcas VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * Ld's 1.2 kohm with the snubber and the 250 fF pad to 50 ohm, tuned on the extracted core
 xld VDD d2 ind_q10 l=8n
 xc1 d2 RFOUT sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-xc2a RFOUT VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-xc2b RFOUT VSS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+xc2a RFOUT VSS sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
+xc2b RFOUT VSS sky130_fd_pr__cap_mim_m3_1 w=7.5 l=7.5
 
 * cascode drain snubber
 * Above 5 GHz the drain-source capacitance of M2, with its capacitive source, gives
@@ -106,10 +120,12 @@ cw_rfout RFOUT VSS 35f
 * 200 um of 1 um met2, 11 fF (17.5 aF/um2, 38 aF/um)
 cw_vb vb VSS 11f
 cw_vcas vcas VSS 11f
+* 20 um of 1 um met2 from the gate resistor to the core, 1 fF
+cw_vcas_gate vcas_gate VSS 1f
 cw_slice slice VSS 11f
 
 * core, bias, detector and test multiplexer
-xcore g1 s1 d1 s2 d2 vcas vb slice VSS lna_core
+xcore g1 s1 d1 s2 d2 vcas_gate vb slice VSS lna_core
 xdac VDDA VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 EN TEST_EN vb vcas detb bias_dac
 xdet RFOUT det VDDA VSS detb detector
 xmux det slice TEST VDDA VSS EN TEST_EN TEST_SEL test_mux

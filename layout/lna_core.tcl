@@ -9,10 +9,10 @@ set m2_w 4
 set m2_l 0.2
 set rls_count 2
 set rls_w 5.73
-set rls_l 1.69
+set rls_l 2.5
 set rlm_count 1
 set rlm_w 2.85
-set rlm_l 1.1
+set rlm_l 4.46
 
 # Spacing between device cells, rows and the ring
 set cell_gap 2.0

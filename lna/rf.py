@@ -165,28 +165,52 @@ def worst(values, kind):
     raise MeasurementError(f"unknown kind {kind!r}")
 
 
-def cascode_node(z, f0=F0):
-    """Middle inductor, the shunt capacitance at each of its ends, and their resonance.
+def transfer_peak(frequency, transfer, f0=F0):
+    """Resonance of the cascode node from its measured current transfer.
 
-    z is the 2 x 2 impedance matrix at f0 between M1's drain and M2's source.
-    The middle inductor is the only branch between the two nodes, so it is
-    -1/Y12, and each node's own shunt admittance is its row sum of Y.
+    transfer is the current into M2's drain for 1 A into M1's drain, with
+    M1's gate and source and M2's drain at AC ground. The resonance is the
+    frequency of its largest magnitude, refined by a parabola through the
+    largest sample and its neighbours; a peak on either end of the sweep is
+    no resonance, since the true one may lie outside.
     """
-    z = np.asarray(z, dtype=complex)
-    if z.shape != (2, 2):
-        raise MeasurementError(f"node impedance matrix of shape {z.shape}")
-    check_finite(z, "node impedance")
-    try:
-        y = np.linalg.inv(z)
-    except np.linalg.LinAlgError:
-        raise MeasurementError("node impedance matrix is singular") from None
-    w = 2 * np.pi * f0
-    branch = -1 / y[0, 1]
-    inductance = branch.imag / w
-    c_first = (y[0, 0] + y[0, 1]).imag / w
-    c_second = (y[1, 1] + y[1, 0]).imag / w
-    if inductance <= 0 or c_first + c_second <= 0:
-        raise MeasurementError(f"no resonance: L {inductance:g} H, C {c_first + c_second:g} F")
-    resonance = 1 / (2 * np.pi * np.sqrt(inductance * (c_first + c_second)))
-    return {"lm_nh": inductance * 1e9, "c_d1_ff": c_first * 1e15, "c_s2_ff": c_second * 1e15,
-            "lm_resonance_ghz": resonance / 1e9}
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(transfer, dtype=complex))
+    if frequency.ndim != 1 or frequency.size != magnitude.size:
+        raise MeasurementError(f"{frequency.size} frequencies for {magnitude.size} transfer points")
+    if frequency.size < 3:
+        raise MeasurementError(f"{frequency.size} transfer points; a peak needs 3 or more")
+    check_finite(frequency, "transfer frequency")
+    check_finite(magnitude, "current transfer")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("transfer frequencies do not rise")
+    index = int(np.argmax(magnitude))
+    if index in (0, frequency.size - 1):
+        raise MeasurementError(f"the current transfer peaks at the sweep's edge, "
+                               f"{frequency[index] / 1e9:g} GHz: widen the sweep")
+
+    # vertex of the parabola through the three samples around the largest
+    x = frequency[index - 1:index + 2]
+    y = magnitude[index - 1:index + 2]
+    scale = x[2] - x[0]
+    a, b, c = np.polyfit((x - x[1]) / scale, y, 2)
+    offset = -b / (2 * a) if a < 0 else 0.0
+    offset = float(np.clip(offset, (x[0] - x[1]) / scale, (x[2] - x[1]) / scale))
+    return {"lm_resonance_ghz": (x[1] + offset * scale) / 1e9,
+            "lm_transfer_peak": float(a * offset ** 2 + b * offset + c),
+            "lm_transfer": float(at_frequency(frequency, magnitude, f0))}
+
+
+def high_figures(net):
+    """Stability above the K window: least mu and the largest |S11| and |S22|.
+
+    Rollett K is left out here, because |S12 S21| falls below -160 dB and K
+    turns ill-conditioned.
+    """
+    s = net.s
+    check_finite(s, "S-parameters")
+    _, mu = rollett(net)
+    check_finite(mu, "mu")
+    return {"mu_high_min": float(np.min(mu)),
+            "s11_high_max": float(np.max(np.abs(s[:, 0, 0]))),
+            "s22_high_max": float(np.max(np.abs(s[:, 1, 1])))}

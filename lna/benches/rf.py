@@ -8,15 +8,23 @@ from .. import bench, ngspice, plan, rf
 
 SUFFIXES = ("c0", "c15", "trim")
 PER_CODE = ("s21_db", "s11_max_db", "s22_max_db", "s12_max_db", "k_min", "mu_min",
-            "re_zin_min_ohm", "re_zin_f0_ohm", "s21_low_max_db", "s21_low_peaks")
+            "re_zin_min_ohm", "re_zin_f0_ohm", "s21_low_max_db", "s21_low_peaks",
+            "mu_high_min", "s11_high_max", "s22_high_max")
 
 
 def cascode_node(ctx, code, top=None):
-    """Middle inductor, node capacitances and their resonance, from the operating point."""
+    """Measured resonance of the middle inductor with the cascode node."""
+    (ctx.workdir / "node.raw").unlink(missing_ok=True)
     run = ngspice.run(ctx, "rf_node", ngspice.load_deck(ctx, "rf_node", top=top, code=code))
-    z = np.array([[complex(run.figure(f"z{i}{j}_re"), run.figure(f"z{i}{j}_im"))
-                   for j in (1, 2)] for i in (1, 2)])
-    return rf.cascode_node(z, plan.F0)
+    plot = next((p for p in ngspice.read_raw(ctx.workdir / "node.raw")
+                 if "i(transfer)" in p["vectors"]), None)
+    if plot is None:
+        raise ngspice.SimulationError("no current transfer in node.raw")
+    frequency = np.real(plot["vectors"]["frequency"])
+    points = run.figure("node_points")
+    if frequency.size != points:
+        raise ngspice.SimulationError(f"{frequency.size} transfer points, not {points:g}")
+    return rf.transfer_peak(frequency, plot["vectors"]["i(transfer)"], plan.F0)
 
 
 def noise_figure(ctx, code, top=None):
@@ -44,7 +52,8 @@ def measure(ctx, trimmed, top=None, node=True):
     figures = {"code": trimmed}
 
     # remove outputs of an earlier run, so that a file ngspice did not write is missed
-    for name in [f"sp_{suffix}.s2p" for suffix in SUFFIXES] + ["noise.raw"]:
+    for name in ([f"sp_{suffix}.s2p" for suffix in SUFFIXES]
+                 + [f"sp_{suffix}_high.s2p" for suffix in SUFFIXES] + ["noise.raw"]):
         (ctx.workdir / name).unlink(missing_ok=True)
 
     # S-parameters at codes 0, 15 and trimmed
@@ -53,6 +62,11 @@ def measure(ctx, trimmed, top=None, node=True):
     for suffix in SUFFIXES:
         network = rf.read_touchstone(ctx.workdir / f"sp_{suffix}.s2p")
         values = rf.figures(network)
+        high = rf.read_touchstone(ctx.workdir / f"sp_{suffix}_high.s2p")
+        if high.f[0] > rf.SWEEP[1] * (1 + 1e-9) or high.f[-1] < rf.PLAN["f_high"] * (1 - 1e-9):
+            raise rf.MeasurementError(f"sp_{suffix}_high.s2p does not cover "
+                                      f"{rf.SWEEP[1]:g} to {rf.PLAN['f_high']:g} Hz")
+        values.update(rf.high_figures(high))
         for name in PER_CODE:
             figures[f"{name}_{suffix}"] = values[name]
 
@@ -71,6 +85,9 @@ def measure(ctx, trimmed, top=None, node=True):
     figures["k_min"] = min(figures[f"k_min_{suffix}"] for suffix in SUFFIXES)
     figures["s21_low_max_db"] = max(figures[f"s21_low_max_db_{suffix}"] for suffix in SUFFIXES)
     figures["s21_low_peaks"] = sum(figures[f"s21_low_peaks_{suffix}"] for suffix in SUFFIXES)
+    figures["mu_high_min"] = min(figures[f"mu_high_min_{suffix}"] for suffix in SUFFIXES)
+    for name in ("s11_high_max", "s22_high_max"):
+        figures[name] = max(figures[f"{name}_{suffix}"] for suffix in SUFFIXES)
     return figures
 
 
@@ -79,8 +96,9 @@ def main():
     print(f"rf: trim at {ctx.corner}", file=sys.stderr)
     code, _ = bench.trimmed_code(ctx)
     figures = measure(ctx, code)
-    for name in ("s21_db", "s11_max_db", "nf_max_db", "k_min", "code", "lm_nh", "c_d1_ff",
-                 "c_s2_ff", "lm_resonance_ghz", "s21_low_max_db", "s21_low_peaks"):
+    for name in ("s21_db", "s11_max_db", "nf_max_db", "k_min", "code", "lm_resonance_ghz",
+                 "lm_transfer", "lm_transfer_peak", "mu_high_min", "s11_high_max",
+                 "s22_high_max", "s21_low_max_db", "s21_low_peaks"):
         print(f"{name} = {figures[name]:.6g}")
     for suffix in SUFFIXES:
         for name in PER_CODE:
