@@ -1,18 +1,88 @@
 # LNA core layout
 
-# Device sizes, as in cells/lna_core.spice
-set m1_fingers 50
-set m1_w 5
-set m1_l 0.35
-set m2_fingers 50
-set m2_w 4
-set m2_l 0.2
-set rls_count 2
-set rls_w 5.73
-set rls_l 1.69
-set rlm_count 1
-set rlm_w 2.85
-set rlm_l 1.1
+# Read the device sizes from cells/lna_core.spice, so that a size change there is the only edit
+set schematic [file join [file dirname [file normalize [info script]]] .. cells lna_core.spice]
+proc read_sizes {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set sizes [dict create]
+    foreach line [split [string map [list "\n+" " "] $text] "\n"] {
+        set line [string trim $line]
+        if {![regexp -nocase {^x\S+} $line name]} {continue}
+        set values [dict create]
+        foreach {- key value} [regexp -all -inline {(\w+)=(\S+)} $line] {
+            dict set values [string tolower $key] $value
+        }
+        dict set sizes [string tolower $name] $values
+    }
+    return $sizes
+}
+set sizes [read_sizes $schematic]
+
+proc param {device key} {
+    global sizes schematic
+    if {![dict exists $sizes $device $key]} {
+        error "lna_core: $schematic gives no $key for $device"
+    }
+    return [dict get $sizes $device $key]
+}
+
+# Count the parallel bars of a resistor copy (xrs_ms1, xrs_ms2, ... or xrm_ms alone)
+# and check that they are equal
+proc bars {prefix} {
+    global sizes
+    set names [lsort [lsearch -all -inline -regexp [dict keys $sizes] "^${prefix}\\d*\$"]]
+    if {![llength $names]} {
+        error "lna_core: no $prefix in the schematic"
+    }
+    set first [lindex $names 0]
+    foreach name $names {
+        if {[param $name w] != [param $first w] || [param $name l] != [param $first l]} {
+            error "lna_core: $name differs from $first"
+        }
+    }
+    return [list [llength $names] [param $first w] [param $first l]]
+}
+
+# Check that the replica repeats the slice, since one set of sizes draws both
+foreach name [dict keys $sizes] {
+    if {![regexp {^x(m|rs_m|rm_m)s(c?\d*)$} $name]} {continue}
+    set replica [regsub {s(c?\d*)$} $name {r\1}]
+    foreach key {w l nf} {
+        if {[dict exists $sizes $name $key] && [param $name $key] != [param $replica $key]} {
+            error "lna_core: $replica differs from $name in $key"
+        }
+    }
+}
+foreach prefix {xrs_m xrm_m} {
+    if {[bars ${prefix}s] ne [bars ${prefix}r]} {
+        error "lna_core: the bars of ${prefix}r differ from ${prefix}s"
+    }
+}
+
+# Device sizes, w per finger
+set m1_fingers [param xm1 nf]
+set m1_w [expr {double([param xm1 w]) / $m1_fingers}]
+set m1_l [param xm1 l]
+set m2_fingers [param xm2 nf]
+set m2_w [expr {double([param xm2 w]) / $m2_fingers}]
+set m2_l [param xm2 l]
+set slice_fingers [param xms nf]
+set cascode_fingers [param xmsc nf]
+lassign [bars xrs_ms] rls_count rls_w rls_l
+lassign [bars xrm_ms] rlm_count rlm_w rlm_l
+if {abs(double([param xms w]) / $slice_fingers - $m1_w) > 1e-6 || [param xms l] != $m1_l
+    || abs(double([param xmsc w]) / $cascode_fingers - $m2_w) > 1e-6 || [param xmsc l] != $m2_l} {
+    error "lna_core: the slice fingers are not fingers of M1 and M2"
+}
+
+# Every device is split in halves on both sides of the centre
+if {$m1_fingers % 2 || $m2_fingers % 2 || $slice_fingers % 2 || $cascode_fingers % 2} {
+    error "lna_core: a device of the core has an odd finger count"
+}
+puts "lna_core: M1 $m1_fingers x $m1_w/$m1_l, M2 $m2_fingers x $m2_w/$m2_l, slice $slice_fingers + $cascode_fingers fingers"
+puts "lna_core: 25 R_Ls as $rls_count x $rls_w/$rls_l, 25 R_LM as $rlm_count x $rlm_w/$rlm_l"
 
 # Spacing between device cells, rows and the ring
 set cell_gap 2.0
@@ -62,11 +132,9 @@ proc port_label {name layer x y} {
     port make
 }
 
-set slice_fingers [expr {$m1_fingers / 25}]
-set cascode_fingers [expr {$m2_fingers / 25}]
-
 # Lay out one row of device cells around x = 0
-# Each segment is {name fingers source drain dummy}, dummy being left, right or none.
+# Each segment is {name fingers source drain end}, end being left or right for a dummy
+# there, mirror for a cell whose first stripe is its drain, or none.
 # A dummy is the outer finger of an end cell, with its gate tied to its source stripe.
 proc build_row {segments w l y pitch pad_sides} {
     global cell_gap stripe gate
@@ -74,7 +142,7 @@ proc build_row {segments w l y pitch pad_sides} {
     foreach segment $segments {
         lappend widths [expr {[lindex $segment 1] * $pitch}]
     }
-    set x [expr {-$cell_gap / 2 - [lindex $widths 1] - $cell_gap - [lindex $widths 0]}]
+    set x [expr {-([tcl::mathop::+ {*}$widths] + ([llength $widths] - 1) * $cell_gap) / 2}]
     set index 0
     foreach segment $segments {
         lassign $segment name fingers source drain dummy
@@ -93,6 +161,7 @@ proc build_row {segments w l y pitch pad_sides} {
             switch $dummy {
                 left {set odd [expr {$k == 0 ? 0 : ($k - 1) % 2}]}
                 right {set odd [expr {$k == $fingers ? 0 : ($fingers - 1 - $k) % 2}]}
+                mirror {set odd [expr {($k + 1) % 2}]}
                 default {set odd [expr {$k % 2}]}
             }
             set net [expr {$odd ? $drain : $source}]
@@ -205,8 +274,38 @@ proc escape {track_box head x_lo x_hi} {
     via via1 $vx0 [expr {$hy0 + 0.2}] $vx1 [expr {$hy1 - 0.2}]
 }
 
+# Part of a track over its outermost stripe on one side, for a riser that keeps
+# clear of the other side's resistor group
+proc track_end {name net side} {
+    global stripe track
+    lassign $track($name,$net) - y0 - y1
+    set xs {}
+    for {set k 0} {$k <= $stripe($name,count)} {incr k} {
+        lassign $stripe($name,$k) x stripe_net
+        if {$stripe_net eq $net} {lappend xs $x}
+    }
+    set x [expr {$side eq "right" ? [tcl::mathfunc::max {*}$xs] : [tcl::mathfunc::min {*}$xs]}]
+    return [list [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1]
+}
+
+# Join the two halves of a split device by an m3 bar at y0..y1 beyond the row,
+# with an m2 riser from the track of each half
+proc join_halves {left right y0 y1} {
+    set xs {}
+    foreach track_box [list $left $right] {
+        lassign $track_box tx0 ty0 tx1 ty1
+        set ex0 [expr {min($tx0, ($tx0 + $tx1) / 2 - 0.2)}]
+        set ex1 [expr {max($tx1, ($tx0 + $tx1) / 2 + 0.2)}]
+        rect m2 $ex0 [expr {min($ty0, $y0)}] $ex1 [expr {max($ty1, $y1)}]
+        via via2 [expr {$ex0 + 0.05}] [expr {$y0 + 0.1}] [expr {$ex1 - 0.05}] [expr {$y1 - 0.1}]
+        lappend xs $ex0 $ex1
+    }
+    rect m3 [tcl::mathfunc::min {*}$xs] $y0 [tcl::mathfunc::max {*}$xs] $y1
+    return [list [tcl::mathfunc::min {*}$xs] $y0 [tcl::mathfunc::max {*}$xs] $y1]
+}
+
 # Draw a row of two device halves around the copies, with its tracks, end
-# dummies and the m3 join of the halves; devices are {name fingers source drain side}
+# dummies and the m3 join of the halves; devices are {name fingers source drain end}, with its tracks, end
 proc draw_row {devices w l y pitch pad gate_sides} {
     global stripe track
     build_row $devices $w $l $y $pitch $gate_sides
@@ -240,28 +339,36 @@ set pad_b [expr {$m2_l >= 0.33 ? $m2_l - 0.04 : 0.29}]
 set half_a [expr {$m1_fingers / 2}]
 set half_b [expr {$m2_fingers / 2}]
 
-# Draw the input row: M1 halves around the slice and the replica
+# Draw the input row on one centroid: M1 halves at the ends, the slice halves
+# beside them and the replica in the middle (M1 MS MR MR MS M1)
 puts "lna_core: input row"
 set y_a 0.0
+set slice_half [expr {$slice_fingers / 2}]
+set cascode_half [expr {$cascode_fingers / 2}]
 draw_row [list \
     [list XM1A [expr {$half_a + 1}] S1 D1 left] \
-    [list XMS $slice_fingers ms_s ms_d none] \
+    [list XMSA $slice_half ms_s ms_d none] \
     [list XMR $slice_fingers mr_s mr_d none] \
+    [list XMSB $slice_half ms_s ms_d mirror] \
     [list XM1B [expr {$m1_fingers - $half_a + 1}] S1 D1 right]] \
     $m1_w $m1_l $y_a $pitch_a $pad_a top
 
 # Strap the input row gates
 set pad_low_a [expr {$y_a + $m1_w / 2 + 0.16}]
 set strap_a [list $pad_low_a [expr {$pad_low_a + 0.53}]]
-foreach name {XM1A XMS XMR XM1B} {
+foreach name {XM1A XMSA XMR XMSB XM1B} {
     set strap_span($name) [pad_span $name top $pad_a]
     rect m1 [lindex $strap_span($name) 0] [lindex $strap_a 0] [lindex $strap_span($name) 1] [lindex $strap_a 1]
 }
-set land_x 0.15
-rect m1 [expr {-$land_x - 0.1}] [lindex $strap_a 0] [lindex $strap_span(XMR) 0] [lindex $strap_a 1]
 
-# Join the slice gate to the replica gate
-rect m1 [lindex $strap_span(XMS) 1] [lindex $strap_a 0] [lindex $strap_span(XMR) 0] [lindex $strap_a 1]
+# Give the replica strap an arm for VB, between the replica and the right slice half
+set vb_x [expr {([lindex $stripe(XMR,$stripe(XMR,count)) 0] + [lindex $stripe(XMSB,0) 0]) / 2}]
+set land_x 0.15
+rect m1 [lindex $strap_span(XMR) 1] [lindex $strap_a 0] [expr {$vb_x + $land_x + 0.1}] [lindex $strap_a 1]
+
+# Join the slice gates to the replica gate
+rect m1 [lindex $strap_span(XMSA) 1] [lindex $strap_a 0] [lindex $strap_span(XMR) 0] [lindex $strap_a 1]
+rect m1 [lindex $strap_span(XMR) 1] [lindex $strap_a 0] [lindex $strap_span(XMSB) 0] [lindex $strap_a 1]
 
 # Bring G1 up to its m3 bus
 set bus_g1 [list $pad_low_a [expr {$pad_low_a + 0.6}]]
@@ -272,13 +379,18 @@ foreach name {XM1A XM1B} {
 }
 rect m3 [lindex $strap_span(XM1A) 0] [lindex $bus_g1 0] [lindex $strap_span(XM1B) 1] [lindex $bus_g1 1]
 
-# Land VB on the replica strap and lift it to m4
-set vb_low [expr {[lindex $bus_g1 1] + 0.4}]
-via via1 -$land_x [expr {$pad_low_a + 0.1}] $land_x [expr {$pad_low_a + 0.43}]
-rect m2 -$land_x [expr {$pad_low_a + 0.05}] $land_x [expr {$vb_low + 0.45}]
-via via2 -$land_x [expr {$vb_low + 0.1}] $land_x [expr {$vb_low + 0.4}]
-rect m3 -0.3 $vb_low 0.3 [expr {$vb_low + 1.1}]
-via via3 -0.2 [expr {$vb_low + 0.6}] 0.2 [expr {$vb_low + 1.0}]
+# Join the slice halves: drains above the G1 bus, sources below the row
+set y_a_bottom [expr {$y_a - $m1_w / 2 - 0.13}]
+join_halves $track(XMSA,ms_d) $track(XMSB,ms_d) [expr {[lindex $bus_g1 1] + 0.4}] [expr {[lindex $bus_g1 1] + 0.9}]
+join_halves $track(XMSA,ms_s) $track(XMSB,ms_s) [expr {$y_a_bottom - 0.9}] [expr {$y_a_bottom - 0.4}]
+
+# Land VB on the arm and lift it to m4 above the drain bar of the slice
+set vb_low [expr {[lindex $bus_g1 1] + 1.3}]
+via via1 [expr {$vb_x - $land_x}] [expr {$pad_low_a + 0.1}] [expr {$vb_x + $land_x}] [expr {$pad_low_a + 0.43}]
+rect m2 [expr {$vb_x - $land_x}] [expr {$pad_low_a + 0.05}] [expr {$vb_x + $land_x}] [expr {$vb_low + 0.45}]
+via via2 [expr {$vb_x - $land_x}] [expr {$vb_low + 0.1}] [expr {$vb_x + $land_x}] [expr {$vb_low + 0.4}]
+rect m3 [expr {$vb_x - 0.3}] $vb_low [expr {$vb_x + 0.3}] [expr {$vb_low + 1.1}]
+via via3 [expr {$vb_x - 0.2}] [expr {$vb_low + 0.6}] [expr {$vb_x + 0.2}] [expr {$vb_low + 1.0}]
 
 # Draw the middle-inductor copies above the input row
 puts "lna_core: resistors"
@@ -288,30 +400,31 @@ set rlm_replica [resistor_group XRM_MR $rlm_count $rlm_w $rlm_l $res_gap 1 $y_rl
 set top_rlm [lindex $rlm_slice 5]
 
 # Draw the source-inductor copies below the input row
-set y_a_bottom [expr {$y_a - $m1_w / 2 - 0.13}]
 set rls_height [expr {$rls_l - 0.16 + 4.2}]
 set y_rls [expr {$y_a_bottom - $res_clear - $rls_height}]
 set rls_slice [resistor_group XRS_MS $rls_count $rls_w $rls_l -$res_gap -1 $y_rls]
 set rls_replica [resistor_group XRS_MR $rls_count $rls_w $rls_l $res_gap 1 $y_rls]
 
-# Wire the slice and replica to their resistors
-escape $track(XMS,ms_s) [lrange $rls_slice 4 5] {*}[lrange $rls_slice 0 1]
-escape $track(XMR,mr_s) [lrange $rls_replica 4 5] {*}[lrange $rls_replica 0 1]
-escape $track(XMS,ms_d) [lrange $rlm_slice 2 3] {*}[lrange $rlm_slice 0 1]
-escape $track(XMR,mr_d) [lrange $rlm_replica 2 3] {*}[lrange $rlm_replica 0 1]
+# Wire the left slice half and the replica to their resistors
+escape $track(XMSA,ms_s) [lrange $rls_slice 4 5] {*}[lrange $rls_slice 0 1]
+escape [track_end XMR mr_s right] [lrange $rls_replica 4 5] {*}[lrange $rls_replica 0 1]
+escape $track(XMSA,ms_d) [lrange $rlm_slice 2 3] {*}[lrange $rlm_slice 0 1]
+escape [track_end XMR mr_d right] [lrange $rlm_replica 2 3] {*}[lrange $rlm_replica 0 1]
 
-# Draw the cascode row: M2 halves around the slice and replica cascodes
+# Draw the cascode row in the same order: M2 halves, the slice cascode halves
+# and the replica cascode in the middle
 puts "lna_core: cascode row"
 set y_b [expr {$top_rlm + 0.06 + $res_clear + $m2_w / 2 + 0.44}]
 draw_row [list \
     [list XM2A [expr {$half_b + 1}] S2 D2 left] \
-    [list XMSC $cascode_fingers msc_s SLICE none] \
+    [list XMSCA $cascode_half msc_s SLICE none] \
     [list XMRC $cascode_fingers mrc_s VB none] \
+    [list XMSCB $cascode_half msc_s SLICE mirror] \
     [list XM2B [expr {$m2_fingers - $half_b + 1}] S2 D2 right]] \
     $m2_w $m2_l $y_b $pitch_b $pad_b both
 
 # Strap VCAS above and below the cascode row, joined by m2 at both ends
-set cascodes {XM2A XMSC XMRC XM2B}
+set cascodes {XM2A XMSCA XMRC XMSCB XM2B}
 set pad_top_b [expr {$y_b + $m2_w / 2 + 0.16}]
 set pad_bottom_b [expr {$y_b - $m2_w / 2 - 0.16}]
 set top_b [pad_span $cascodes top $pad_b]
@@ -334,28 +447,28 @@ foreach {end bar_x0 bar_x1} [list 0 [expr {$row_b_left - 0.6}] $row_b_left 1 $ro
     rect m2 $bar_x0 [expr {[lindex $strap_bottom_b 0] + 0.05}] $bar_x1 [expr {[lindex $strap_top_b 1] - 0.05}]
 }
 
-# Wire the cascodes to the middle-inductor copies
-escape $track(XMSC,msc_s) [lrange $rlm_slice 4 5] {*}[lrange $rlm_slice 0 1]
-escape $track(XMRC,mrc_s) [lrange $rlm_replica 4 5] {*}[lrange $rlm_replica 0 1]
+# Join the sources of the slice cascode halves below the row, and wire the
+# cascodes to the middle-inductor copies
+set y_b_bottom [expr {$y_b - $m2_w / 2}]
+join_halves $track(XMSCA,msc_s) $track(XMSCB,msc_s) [expr {$y_b_bottom - 1.2}] [expr {$y_b_bottom - 0.7}]
+escape $track(XMSCA,msc_s) [lrange $rlm_slice 4 5] {*}[lrange $rlm_slice 0 1]
+escape [track_end XMRC mrc_s right] [lrange $rlm_replica 4 5] {*}[lrange $rlm_replica 0 1]
 
-# Bring SLICE out above the cascode row
+# Join the slice cascode drains above the row into SLICE, clear of VB's via stack
 set y_out [expr {[lindex $strap_top_b 1] + 0.4}]
-lassign $track(XMSC,SLICE) sx0 sy0 sx1 sy1
-set slice_x0 [expr {min($sx0, ($sx0 + $sx1) / 2 - 0.2)}]
-set slice_x1 [expr {max($sx1, ($sx0 + $sx1) / 2 + 0.2)}]
-rect m2 $slice_x0 $sy0 $slice_x1 [expr {$y_out + 1.2}]
+set slice_bar [join_halves $track(XMSCA,SLICE) $track(XMSCB,SLICE) [expr {$y_out + 1.45}] [expr {$y_out + 1.95}]]
 
 # Bring VB from the replica cascode drain over the cascode row to the replica gate on m4
 lassign $track(XMRC,VB) vx0 vy0 vx1 vy1
 set vbx0 [expr {min($vx0, ($vx0 + $vx1) / 2 - 0.2)}]
 set vbx1 [expr {max($vx1, ($vx0 + $vx1) / 2 + 0.2)}]
 rect m2 $vbx0 $vy0 $vbx1 [expr {$y_out + 0.4}]
-rect m2 -$land_x $y_out $vbx1 [expr {$y_out + 0.4}]
-rect m2 -$land_x $y_out $land_x [expr {$y_out + 0.7}]
-via via2 -$land_x [expr {$y_out + 0.05}] $land_x [expr {$y_out + 0.35}]
-rect m3 -0.3 [expr {$y_out - 0.05}] 0.3 [expr {$y_out + 1.05}]
-via via3 -0.2 [expr {$y_out + 0.55}] 0.2 [expr {$y_out + 0.95}]
-rect m4 -0.3 [expr {$vb_low + 0.5}] 0.3 [expr {$y_out + 1.05}]
+rect m2 $vbx0 $y_out [expr {$vb_x + $land_x}] [expr {$y_out + 0.4}]
+rect m2 [expr {$vb_x - $land_x}] $y_out [expr {$vb_x + $land_x}] [expr {$y_out + 0.7}]
+via via2 [expr {$vb_x - $land_x}] [expr {$y_out + 0.05}] [expr {$vb_x + $land_x}] [expr {$y_out + 0.35}]
+rect m3 [expr {$vb_x - 0.3}] [expr {$y_out - 0.05}] [expr {$vb_x + 0.3}] [expr {$y_out + 1.05}]
+via via3 [expr {$vb_x - 0.2}] [expr {$y_out + 0.55}] [expr {$vb_x + 0.2}] [expr {$y_out + 0.95}]
+rect m4 [expr {$vb_x - 0.3}] [expr {$vb_low + 0.5}] [expr {$vb_x + 0.3}] [expr {$y_out + 1.05}]
 
 # Find the ring's extent
 puts "lna_core: guard ring"
@@ -390,8 +503,8 @@ port_label D1 m3 [expr {$d1x0 + 0.5}] [expr {($d1y0 + $d1y1) / 2}]
 port_label S2 m3 [expr {$s2x0 + 0.5}] [expr {($s2y0 + $s2y1) / 2}]
 port_label D2 m3 [expr {$d2x0 + 0.5}] [expr {($d2y0 + $d2y1) / 2}]
 port_label VCAS m2 [expr {$row_b_left - 0.3}] $y_b
-port_label VB m4 0 [expr {$y_out + 0.5}]
-port_label SLICE m2 [expr {($slice_x0 + $slice_x1) / 2}] [expr {$y_out + 1.0}]
+port_label VB m4 $vb_x [expr {$y_out + 0.5}]
+port_label SLICE m3 [expr {([lindex $slice_bar 0] + [lindex $slice_bar 2]) / 2}] [expr {([lindex $slice_bar 1] + [lindex $slice_bar 3]) / 2}]
 port_label VSS m1 $ring_x $by0
 
 # Write the cell and its GDS
