@@ -12,7 +12,7 @@ LAYOUT_CELLS := lna_core bias_dac
 SIGNOFF_CORES ?= 10
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all sizing sim calibrate middle-inductor crossings plots layout layout-plots model mismatch linearity touchstone results test signoff check clean
+.PHONY: all sizing sim calibrate middle-inductor crossings plots layout layout-plots junctions model mismatch linearity touchstone results test signoff check clean
 
 all: check
 
@@ -78,6 +78,11 @@ results:
 
 layout-plots: layout
 	$(KLAYOUT_PYTHON) layout/plot.py $(LAYOUT_CELLS)
+
+# Source and drain diffusion of each net of the core, drawn against extracted
+junctions: layout-lna_core
+	signoff extract signoff/lna_core.toml lna_core
+	$(KLAYOUT_PYTHON) layout/junctions.py lna_core
 
 test:
 	$(PYTHON) -m pytest -v tests

@@ -56,7 +56,7 @@ The rf and bias benches also print figures that no row of the specification hold
 | Highest S21 below 1.5 GHz (the pass band's skirt at 1.5 GHz) | reported | 0.70 dB | 2.57 dB at most (ss_cold) |
 | M1, MS, MR and MSC over Vdsat at code 15, both modes, 30 samples | 100 mV | 214 mV | 137 mV at least (ff_hot) |
 
-The drawn blocks pass their own sign-off (`signoff run signoff/lna_core.toml` and `signoff/bias_dac.toml`, both SIGNOFF PASS in the same `make check`): zero DRC errors, LVS matched, and their rows met on the extracted netlists at every corner (slice-to-core ratio error 1.93% at worst, within the core's own 2%; DAC output 69.98 to 71.29 uA at code 0 and 129.96 to 132.30 uA at code 15). The runs at the crossings of the ranges are in `doc/crossings.md` (`make crossings`). The curves at tt are in `doc/img/rf_tt.png` (`make plots`, extracted core), and the layouts in `doc/img/lna_core_layout.png` and `doc/img/bias_dac_layout.png` (`make layout-plots`).
+The drawn blocks pass their own sign-off (`signoff run signoff/lna_core.toml` and `signoff/bias_dac.toml`, both SIGNOFF PASS in the same `make check`): zero DRC errors, LVS matched, and their rows met on the extracted netlists at every corner (slice-to-core ratio error 1.93% at worst, within the core's own 2%; DAC output 69.98 to 71.29 uA at code 0 and 129.96 to 132.30 uA at code 15). The runs at the crossings of the ranges are in `doc/crossings.md` (`make crossings`). The curves at tt are in `doc/img/rf_tt.png` (`make plots`, extracted core), and the layouts in `doc/img/lna_core_layout.png` and `doc/img/bias_dac_layout.png` (`make layout-plots`). In the core, the slice and the replica are single fingers on M1's centroid (M1, MS, MR, MR, MS, M1 along the input row), and their cascodes sit the same way on M2's.
 
 ![S-parameters, noise figure and K at tt](doc/img/rf_tt.png)
 
@@ -79,7 +79,7 @@ Set up the Python packages once with `python3 -m pip install -r requirements.txt
 - `make sim` runs every bench at tt and prints the results table.
 - `make check` draws the core and the DAC, runs `signoff run` on `signoff/lna_core.toml`, `signoff/bias_dac.toml` and `signoff/lna.toml` on every corner, sample and planted fault, and then the pytest cases of the measurement code. It takes about 28 minutes on 8 cores.
 
-Other targets: `make layout` (the GDS of both drawn blocks in `build/gds/`), `make model` (the Verilog-A model in `build/lna.osdi`), `make results` (the results tables of this README and the datasheet, from the last `signoff run signoff/lna.toml`), `make touchstone` (one Touchstone file a corner at the trimmed code in `build/touchstone/`), `make mismatch` (300 mismatch samples at tt and ss_cold, `doc/mismatch.md`, about an hour), `make linearity` (P1dB and IIP3 of the transistors against the model at tt, `doc/linearity.md`, about 20 minutes), `make sizing` (gm/ID tables from ngspice and the first-cut sizes), `make calibrate` (the detector constant in `lna/calibration.json`), `make middle-inductor` (the study in `doc/middle_inductor.md`), `make crossings` (the runs in `doc/crossings.md`), `make plots` and `make layout-plots`. Run these one at a time, because each one draws the layouts again in `build/`.
+Other targets: `make layout` (the GDS of both drawn blocks in `build/gds/`), `make model` (the Verilog-A model in `build/lna.osdi`), `make results` (the results tables of this README and the datasheet, from the last `signoff run signoff/lna.toml`), `make touchstone` (one Touchstone file a corner at the trimmed code in `build/touchstone/`), `make mismatch` (300 mismatch samples at tt and ss_cold, `doc/mismatch.md`, about an hour), `make linearity` (P1dB and IIP3 of the transistors against the model at tt, `doc/linearity.md`, about 20 minutes), `make sizing` (gm/ID tables from ngspice and the first-cut sizes), `make calibrate` (the detector constant in `lna/calibration.json`), `make middle-inductor` (the study in `doc/middle_inductor.md`), `make crossings` (the runs in `doc/crossings.md`), `make junctions` (the source and drain diffusion of each net of the core, drawn against extracted), `make plots` and `make layout-plots`. Run these one at a time, because each one draws the layouts again in `build/`.
 
 ## Benches
 
