@@ -11,13 +11,14 @@ xm2 D2 VCAS S2 VSS sky130_fd_pr__nfet_01v8 w=200 l=0.2 nf=50 ad=29 as=30.16 pd=2
 
 * slice
 * 2 of M1's 50 fingers, cascoded by 2 of M2's
-xms ms_d VB ms_s VSS sky130_fd_pr__nfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xmsc SLICE VCAS msc_s VSS sky130_fd_pr__nfet_01v8 w=8 l=0.2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xms ms_d VB ms_s VSS sky130_fd_pr__nfet_01v8 w=10 l=0.35 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xmsc SLICE VCAS msc_s VSS sky130_fd_pr__nfet_01v8 w=8 l=0.2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * slice copies of the inductor resistance
-* 25 R_Ls, 107 ohm for 2.8 nH
-xrs_ms1 ms_s VSS VSS sky130_fd_pr__res_high_po w=5.73 l=2.5
-xrs_ms2 ms_s VSS VSS sky130_fd_pr__res_high_po w=5.73 l=2.5
+* 25 R_Ls less 4%, 92 ohm for 2.5 nH; the 4% centres the slice ratio error at tt between
+* the resistor corners, where the poly copies move and the inductor does not
+xrs_ms1 ms_s VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.95
+xrs_ms2 ms_s VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.95
 * 25 R_LM, 652 ohm for 17 nH
 xrm_ms ms_d msc_s VSS sky130_fd_pr__res_high_po w=2.85 l=4.46
 
@@ -28,8 +29,8 @@ xmrc VB VCAS mrc_s VSS sky130_fd_pr__nfet_01v8 w=8 l=0.2 nf=2 ad=1.16 as=2.32 pd
 
 * replica copies of the inductor resistance
 * 25 R_Ls
-xrs_mr1 mr_s VSS VSS sky130_fd_pr__res_high_po w=5.73 l=2.5
-xrs_mr2 mr_s VSS VSS sky130_fd_pr__res_high_po w=5.73 l=2.5
+xrs_mr1 mr_s VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.95
+xrs_mr2 mr_s VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.95
 * 25 R_LM
 xrm_mr mr_d mrc_s VSS sky130_fd_pr__res_high_po w=2.85 l=4.46
 .ends lna_core

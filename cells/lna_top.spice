@@ -15,7 +15,7 @@ xcmatch rf_ac VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * L-match series arm, with M1's gate and the extracted core
 xlg rf_ac g1 ind_q10 l=4.5n
 * Ls, degeneration for S11 at the ff corners and for in-band K
-xls s1 VSS ind_q10 l=2.8n
+xls s1 VSS ind_q10 l=2.5n
 
 * gate feed from the replica
 * 6.5 kohm: 0.04 of noise factor, 40 ns with Cin behind Lg

@@ -53,7 +53,11 @@ def report_files(ctx, since):
         if path.suffix == ".s2p":
             network = rf.read_touchstone(path)
             low, high = rf.SWEEP
-            if network.f[0] <= low * (1 + 1e-9) and network.f[-1] >= high * (1 - 1e-9):
+            if network.f[0] >= high * (1 - 1e-9):
+                figures = rf.high_figures(network)
+                print(f"{path.stem}: " + ", ".join(f"{key} = {value:.5f}"
+                                                    for key, value in figures.items()))
+            elif network.f[0] <= low * (1 + 1e-9) and network.f[-1] >= high * (1 - 1e-9):
                 figures = rf.figures(network)
                 print(f"{path.stem}: s21_db = {figures['s21_db']:.4f}, "
                       f"s11_max_db = {figures['s11_max_db']:.4f}, k_min = {figures['k_min']:.4f}")

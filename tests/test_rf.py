@@ -1,9 +1,11 @@
 import math
+import shutil
+import subprocess
 
 import numpy as np
 import pytest
 
-from lna import rf
+from lna import ngspice, rf
 from lna.rf import MeasurementError
 
 F = np.array([0.1e9, 1e9, 2.40e9, 2.42e9, 2.44e9, 2.46e9, 2.48e9, 5e9, 10e9])
@@ -107,39 +109,122 @@ def test_peaks_above_floor_counts_inner_maxima_only():
     assert rf.peaks_above([-3.0, -1.0, -4.0], 0.0) == 0
 
 
-def pi_network_z(c1, c2, inductance, resistance, conductance, f):
-    w = 2 * math.pi * f
-    branch = 1 / (1j * w * inductance + resistance)
-    y = np.array([[1j * w * c1 + branch, -branch],
-                  [-branch, 1j * w * c2 + conductance + branch]])
-    return np.linalg.inv(y)
+def pi_network_transfer(c1, c2, inductance, resistance, conductance, f):
+    """Current into the conductance behind C2 for 1 A into the C1 node of a C-L-C network."""
+    w = 2 * np.pi * np.asarray(f, dtype=float)
+    z1 = 1 / (1j * w * c1)
+    z2 = 1 / (1j * w * c2 + conductance)
+    branch = 1j * w * inductance + resistance + z2
+    return z1 / (z1 + branch) * z2 * conductance
 
 
-def test_cascode_node_of_a_known_pi_network():
-    z = pi_network_z(190e-15, 250e-15, 7e-9, 10.7, 0.03, rf.F0)
-    node = rf.cascode_node(z, rf.F0)
-    assert node["lm_nh"] == pytest.approx(7.0, rel=1e-9)
-    assert node["c_d1_ff"] == pytest.approx(190.0, rel=1e-9)
-    assert node["c_s2_ff"] == pytest.approx(250.0, rel=1e-9)
-    expected = 1 / (2 * math.pi * math.sqrt(7e-9 * 440e-15)) / 1e9
-    assert node["lm_resonance_ghz"] == pytest.approx(expected, rel=1e-9)
+# a resonant middle inductor: 250 fF at M1's drain, 400 fF and 1/gm2 of 20 ohm at M2's source
+NODE = dict(c1=250e-15, c2=400e-15, inductance=17e-9, resistance=26.0, conductance=0.05)
 
 
-def test_cascode_node_with_nodes_exchanged():
-    z = pi_network_z(250e-15, 190e-15, 7e-9, 10.7, 0.0, rf.F0)
-    node = rf.cascode_node(z, rf.F0)
-    assert node["c_d1_ff"] == pytest.approx(250.0, rel=1e-9)
-    assert node["c_s2_ff"] == pytest.approx(190.0, rel=1e-9)
+def true_peak(c1, c2, inductance, resistance, conductance):
+    from scipy.optimize import minimize_scalar
+    result = minimize_scalar(lambda f: -abs(pi_network_transfer(c1, c2, inductance, resistance,
+                                                                 conductance, f)),
+                             bounds=(1e9, 5e9), method="bounded", options={"xatol": 1e3})
+    return result.x, -result.fun
 
 
-def test_cascode_node_without_inductor_fails():
-    # a shorted middle inductor leaves no resonance to report
-    z = np.full((2, 2), 30.0 + 0j)
-    with pytest.raises(MeasurementError, match="singular"):
-        rf.cascode_node(z, rf.F0)
+def test_transfer_peak_of_a_known_pi_network():
+    f = np.linspace(0.5e9, 10e9, 951)
+    node = rf.transfer_peak(f, pi_network_transfer(f=f, **NODE), rf.F0)
+    f_peak, peak = true_peak(**NODE)
+    assert node["lm_resonance_ghz"] * 1e9 == pytest.approx(f_peak, abs=1e6)
+    assert node["lm_transfer_peak"] == pytest.approx(peak, rel=1e-3)
+    assert node["lm_transfer"] == pytest.approx(abs(pi_network_transfer(f=rf.F0, **NODE)),
+                                                rel=1e-3)
+
+    # the inductor resonates with C1 alone, far from the sum of both capacitances
+    summed = 1 / (2 * np.pi * np.sqrt(NODE["inductance"] * (NODE["c1"] + NODE["c2"])))
+    alone = 1 / (2 * np.pi * np.sqrt(NODE["inductance"] * NODE["c1"]))
+    assert abs(f_peak - summed) > 0.5e9
+    assert abs(f_peak - alone) < 0.15e9
 
 
-@pytest.mark.parametrize("z", [np.full((2, 2), np.nan, dtype=complex), np.ones((3, 3))])
-def test_cascode_node_garbled_fails(z):
+def test_transfer_peak_does_not_depend_on_phase():
+    f = np.linspace(0.5e9, 10e9, 951)
+    transfer = pi_network_transfer(f=f, **NODE)
+    plain = rf.transfer_peak(f, transfer)
+    turned = rf.transfer_peak(f, -1j * np.conj(transfer))
+    assert turned == pytest.approx(plain, rel=1e-12)
+
+
+def test_transfer_peak_at_the_sweep_edge_fails():
+    # a sweep that stops below the resonance rises to its last point
+    f = np.linspace(0.5e9, 2.0e9, 151)
+    with pytest.raises(MeasurementError, match="edge"):
+        rf.transfer_peak(f, pi_network_transfer(f=f, **NODE))
+    f = np.linspace(4e9, 10e9, 601)
+    with pytest.raises(MeasurementError, match="edge"):
+        rf.transfer_peak(f, pi_network_transfer(f=f, **NODE), f0=5e9)
+
+
+@pytest.mark.parametrize("case", ["nan", "short", "length", "order"])
+def test_transfer_peak_garbled_fails(case):
+    f = np.linspace(0.5e9, 10e9, 951)
+    transfer = pi_network_transfer(f=f, **NODE)
+    if case == "nan":
+        transfer[400] = np.nan
+    elif case == "short":
+        f, transfer = f[:2], transfer[:2]
+    elif case == "length":
+        transfer = transfer[:-1]
+    else:
+        f = f[::-1]
     with pytest.raises(MeasurementError):
-        rf.cascode_node(z, rf.F0)
+        rf.transfer_peak(f, transfer)
+
+
+PI_DECK = """ideal pi network with a resistor behind it
+iprobe 0 d1 dc 0 ac 1
+c1 d1 0 {c1}
+lm d1 mid {inductance}
+rm mid s2 {resistance}
+c2 s2 0 {c2}
+rgm s2 sense {r_gm}
+vsense sense 0 dc 0
+.control
+set num_threads=1
+set filetype=ascii
+ac lin 951 0.5g 10g
+let transfer = i(vsense)
+write node.raw transfer
+.endc
+.end
+"""
+
+
+def test_transfer_peak_of_an_ngspice_pi_network(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    deck = tmp_path / "pi.sp"
+    deck.write_text(PI_DECK.format(c1=NODE["c1"], c2=NODE["c2"], inductance=NODE["inductance"],
+                                   resistance=NODE["resistance"], r_gm=1 / NODE["conductance"]))
+    subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, cwd=tmp_path,
+                   check=True)
+    vectors = ngspice.read_raw(tmp_path / "node.raw")[-1]["vectors"]
+    node = rf.transfer_peak(np.real(vectors["frequency"]), vectors["i(transfer)"], rf.F0)
+    f_peak, peak = true_peak(**NODE)
+    assert node["lm_resonance_ghz"] * 1e9 == pytest.approx(f_peak, abs=1e6)
+    assert node["lm_transfer_peak"] == pytest.approx(peak, rel=1e-3)
+
+
+def test_high_figures_of_a_passive_and_an_active_port():
+    f = np.linspace(10e9, 30e9, 5)
+    s = np.zeros((5, 2, 2), dtype=complex)
+    s[:, 0, 0] = 0.5
+    s[:, 1, 1] = 0.9
+    s[:, 1, 0] = 1e-9
+    s[:, 0, 1] = 1e-9
+    s[2, 1, 1] = 1.002
+    figures = rf.high_figures(rf.network(f, s))
+    assert figures["s22_high_max"] == pytest.approx(1.002)
+    assert figures["s11_high_max"] == pytest.approx(0.5)
+    # mu = (1 - |S11|^2) / (|S22 - delta conj(S11)| + |S12 S21|) is below 1 at the active point
+    assert figures["mu_high_min"] == pytest.approx(0.75 / (1.002 * 0.75 + 1e-18), rel=1e-6)
+    assert figures["mu_high_min"] < 1
