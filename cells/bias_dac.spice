@@ -125,7 +125,7 @@ xb3_15 VDDA pg trimb3 VB bias_dac_unit
 
 * cascode bias
 * 20 uA into a diode at the cascode's current density (12.5 uA/um, l = 0.2) over
-* 23 kohm puts M1's drain near 0.47 V at tt and keeps M1, MS and MR 100 mV over
+* 24.4 kohm puts M1's drain near 0.5 V at tt and keeps M1, MS and MR 100 mV over
 * Vdsat at ff_hot with the middle inductor's drop
 xcas0 VDDA pg VSS VCAS bias_dac_unit
 xcas1 VDDA pg VSS VCAS bias_dac_unit
@@ -138,7 +138,7 @@ xcas7 VDDA pg VSS VCAS bias_dac_unit
 xcas8 VDDA pg VSS VCAS bias_dac_unit
 xcas9 VDDA pg VSS VCAS bias_dac_unit
 xmcas VCAS VCAS vcas_r VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0
-* 23 kohm as the four bars that the layout draws, heads included
+* 24.4 kohm as the four bars that the layout draws, heads included
 xrcas1 vcas_r rcas1 VSS sky130_fd_pr__res_high_po w=1 l=18
 xrcas2 rcas1 rcas2 VSS sky130_fd_pr__res_high_po w=1 l=18
 xrcas3 rcas2 rcas3 VSS sky130_fd_pr__res_high_po w=1 l=18

@@ -1,4 +1,4 @@
-"""Middle-inductor study: LM resonant against LM shorted, input matched again each time."""
+"""Middle-inductor study: LM from a short to the resonant design, both matches re-centred."""
 
 import itertools
 import re
@@ -15,14 +15,27 @@ ROOT = ngspice.ROOT
 TOP = ROOT / "cells" / "lna_top.spice"
 WORK = ROOT / "build" / "middle_inductor"
 REPORT = ROOT / "doc" / "middle_inductor.md"
-SWEEP_NH = (0.0, 2.0, 4.0, 9.0)
+PLOT = ROOT / "doc" / "img" / "middle_inductor_transfer.png"
+SWEEP_NH = (0.0, 3.5, 7.0, 10.5, 14.0)
+PLOTTED_NH = (0.0, 7.0)
 S11_MATCHED_DB = -15.0
-LG_NH = (5.0, 5.5, 6.0, 6.5, 7.0, 7.5, 8.0)
-LS_NH = (0.5, 1.0, 1.5, 2.0, 2.5, 3.0)
+K_AIM = 1.5
+LG_NH = (3.0, 3.5, 4.0, 4.5, 5.0, 5.5, 6.0, 7.0, 8.0, 9.0)
+LS_NH = (1.5, 2.5, 3.5)
+CMATCH_UM = (0.0, 6.0, 8.0, 10.0, 12.0, 14.0)
+C1_UM = (12.5, 13.25, 14.0, 14.75, 15.5)
+HEADROOM_CORNER = "ff_hot"
 WORKERS = 4
 REFERENCE_A = 10e-6
 SAME_CURRENT_STEPS = 4
 SAME_CURRENT_TOLERANCE = 1e-3
+
+
+def line_of(text, name):
+    match = re.search(rf"^{name}\s.*$", text, re.M)
+    if not match:
+        raise ngspice.SimulationError(f"no {name} line in {TOP}")
+    return match
 
 
 def inductor(text, name):
@@ -32,11 +45,20 @@ def inductor(text, name):
     return match, float(match.group(3))
 
 
-def variant(text, lm_nh, lg_nh, ls_nh, iref_extra=0.0):
-    """A copy of the top level with LM, Lg and Ls set; LM = 0 shorts the inductor.
+def mim_side(text, name):
+    match = re.search(rf"^{name}\s+\S+\s+\S+\s+sky130_fd_pr__cap_mim_m3_1\s+w=([0-9.]+)\s+l=([0-9.]+)\s*$",
+                      text, re.M)
+    if not match or match.group(1) != match.group(2):
+        raise ngspice.SimulationError(f"no square {name} MIM line in {TOP}")
+    return match, float(match.group(1))
 
-    iref_extra adds a current to the reference drawn out of IREF, so that a
-    copy can be brought to another copy's core current.
+
+def variant(text, lm_nh, lg_nh, ls_nh, cmatch_um, c1_um, iref_extra=0.0):
+    """A copy of the top level with LM, Lg, Ls, the L-match MIM and C1 set.
+
+    LM = 0 shorts the inductor and a zero MIM side leaves the L-match capacitor
+    out; iref_extra adds a current to the reference drawn out of IREF, so that
+    a copy can be brought to the design's core current.
     """
     for name, value in (("xlg", lg_nh), ("xls", ls_nh)):
         match, _ = inductor(text, name)
@@ -48,50 +70,95 @@ def variant(text, lm_nh, lg_nh, ls_nh, iref_extra=0.0):
     else:
         line = f"xlm {match.group(1)} {match.group(2)} ind_q10 l={lm_nh:.4f}n"
     text = text[:match.start()] + line + text[match.end():]
+    for name, side in (("xcmatch", cmatch_um), ("xc1", c1_um)):
+        match, _ = mim_side(text, name)
+        fields = match.group(0).split()
+        line = (f"{fields[0]} {fields[1]} {fields[2]} {fields[3]} w={side:g} l={side:g}"
+                if side > 0 else f"* {name} left out")
+        text = text[:match.start()] + line + text[match.end():]
     if iref_extra:
-        text += f"\n* study: reference current trimmed to the resonant case's core current\n"
-        text += f"iref_study iref 0 dc {iref_extra:.6g}\n"
+        text = text.replace(".ends lna_top", "* study: reference current for the design's core "
+                            f"current\niref_study iref 0 dc {iref_extra:.6g}\n.ends lna_top")
     return text
 
 
-def match(ctx, top, code, name):
-    """Worst S11 in band and S21 at the carrier at one code, from a short sweep."""
+def band(ctx, top, code, name):
+    """Worst S11 and S22 in band and S21 at the carrier at one code, from a short sweep."""
     (ctx.workdir / "band.s2p").unlink(missing_ok=True)
     ngspice.run(ctx, name, ngspice.load_deck(ctx, "rf_band", top=top, code=code))
     network = rf.read_touchstone(ctx.workdir / "band.s2p")
-    s11 = float(np.max(20 * np.log10(np.abs(network.s[:, 0, 0]))))
-    return s11, rf.gain_db(network)
+    db = 20 * np.log10(np.abs(network.s))
+    return float(np.max(db[:, 0, 0])), float(np.max(db[:, 1, 1])), rf.gain_db(network)
 
 
-def better(candidate, best):
-    """Most S21 among matched points; the least S11 while none is matched."""
-    if best is None:
-        return True
-    s11, s21 = candidate[:2]
-    best_s11, best_s21 = best[:2]
-    if s11 <= S11_MATCHED_DB and best_s11 <= S11_MATCHED_DB:
-        return s21 > best_s21
-    if s11 <= S11_MATCHED_DB or best_s11 <= S11_MATCHED_DB:
-        return s11 <= S11_MATCHED_DB
-    return s11 < best_s11
+def rank(candidates):
+    """Grid points best first: matched points by S21, then the rest by S11."""
+    matched = sorted((c for c in candidates if c[0] <= S11_MATCHED_DB), key=lambda c: -c[2])
+    rest = sorted((c for c in candidates if c[0] > S11_MATCHED_DB), key=lambda c: c[0])
+    return matched + rest
 
 
-def rematch(text, cells, lm, code, iref_extra=0.0):
-    """Lg and Ls on the grid that give the most S21 with the input matched."""
+def grid(text, cells, tag, code, points, build):
+    """Every grid point's band figures; build(point) gives its top level."""
     def one(point):
-        lg, ls = point
-        folder = WORK / f"match_lm{lm:g}_lg{lg:g}_ls{ls:g}"
+        folder = WORK / (f"{tag}_" + "_".join(f"{value:g}" for value in point))
         ctx = ngspice.local_context(folder, "tt", cells=cells)
         top = folder / "lna_top.spice"
-        top.write_text(variant(text, lm, lg, ls, iref_extra))
-        return match(ctx, top, code, "match") + (lg, ls)
+        top.write_text(build(point))
+        return band(ctx, top, code, "match") + (point,)
 
-    best = None
     with ThreadPoolExecutor(WORKERS) as pool:
-        for candidate in pool.map(one, itertools.product(LG_NH, LS_NH)):
-            if better(candidate, best):
-                best = candidate
-    return best
+        return list(pool.map(one, points))
+
+
+def least_k(text, cells, tag, code, build, point):
+    """Least Rollett K from 0.1 to 10 GHz at codes 0, 15 and the trimmed code."""
+    folder = WORK / (f"{tag}_k_" + "_".join(f"{value:g}" for value in point))
+    ctx = ngspice.local_context(folder, "tt", cells=cells)
+    top = folder / "lna_top.spice"
+    top.write_text(build(point))
+    for suffix in rf_bench.SUFFIXES:
+        (folder / f"sp_{suffix}.s2p").unlink(missing_ok=True)
+    ngspice.run(ctx, "rf_sp", ngspice.load_deck(ctx, "rf_sp", top=top, code=code))
+    return min(rf.figures(rf.read_touchstone(folder / f"sp_{suffix}.s2p"))["k_min"]
+               for suffix in rf_bench.SUFFIXES)
+
+
+def rematch(text, cells, lm, code, c1, iref_extra):
+    """Lg, Ls and the L-match MIM for the input, then C1 for the most S21 at the carrier.
+
+    The input takes the best grid point, by rank(), whose least K at tt is
+    K_AIM or more, since the smallest Ls gives the most gain and the least K.
+    """
+    def build(point):
+        return variant(text, lm, *point, c1, iref_extra)
+
+    tag = f"input_lm{lm:g}"
+    ranked = rank(grid(text, cells, tag, code,
+                       list(itertools.product(LG_NH, LS_NH, CMATCH_UM)), build))
+    choice = None
+    for start in range(0, len(ranked), WORKERS):
+        batch = [candidate[3] for candidate in ranked[start:start + WORKERS]]
+        with ThreadPoolExecutor(WORKERS) as pool:
+            ks = list(pool.map(lambda point: least_k(text, cells, tag, code, build, point), batch))
+        stable = [point for point, k in zip(batch, ks) if k >= K_AIM]
+        if stable:
+            choice = stable[0]
+            break
+    if choice is None:
+        raise ngspice.SimulationError(f"LM {lm:g} nH: no grid point reaches K of {K_AIM:g}")
+    lg, ls, cmatch = choice
+
+    def one(side):
+        folder = WORK / f"output_lm{lm:g}_{side:g}"
+        ctx = ngspice.local_context(folder, "tt", cells=cells)
+        top = folder / "lna_top.spice"
+        top.write_text(variant(text, lm, lg, ls, cmatch, side, iref_extra))
+        return band(ctx, top, code, "match")[2], side
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        _, c1 = max(pool.map(one, C1_UM))
+    return lg, ls, cmatch, c1
 
 
 def operating_point(ctx, top, code):
@@ -102,18 +169,52 @@ def operating_point(ctx, top, code):
             "m1_margin_full_mv": run.figure("m1_margin_amp_mv")}
 
 
-def same_current(text, cells, lm, lg, ls, code, target_ma, extra=0.0):
+def same_current(text, cells, lm, design, code, target_ma, extra=0.0):
     """The extra reference current that brings a copy's core current to target_ma."""
     for step in range(SAME_CURRENT_STEPS):
         folder = WORK / f"current_lm{lm:g}_{step}"
         ctx = ngspice.local_context(folder, "tt", cells=cells)
         top = folder / "lna_top.spice"
-        top.write_text(variant(text, lm, lg, ls, extra))
+        top.write_text(variant(text, lm, *design, extra))
         core = operating_point(ctx, top, code)["core_ma"]
         if abs(core / target_ma - 1) < SAME_CURRENT_TOLERANCE:
             return extra, core
         extra = (REFERENCE_A + extra) * target_ma / core - REFERENCE_A
     raise ngspice.SimulationError(f"LM {lm:g} nH: core current {core:.4f} mA, not {target_ma:.4f}")
+
+
+def transfer(ctx, top, code):
+    """The cascode node's current transfer against frequency, and its figures."""
+    (ctx.workdir / "node.raw").unlink(missing_ok=True)
+    ngspice.run(ctx, "rf_node", ngspice.load_deck(ctx, "rf_node", top=top, code=code))
+    plot = next((p for p in ngspice.read_raw(ctx.workdir / "node.raw")
+                 if "i(transfer)" in p["vectors"]), None)
+    if plot is None:
+        raise ngspice.SimulationError("no current transfer in node.raw")
+    return np.real(plot["vectors"]["frequency"]), np.abs(plot["vectors"]["i(transfer)"])
+
+
+def measure(text, cells, lm, design, code, extra, tag):
+    """Every compared figure of one copy."""
+    folder = WORK / tag
+    ctx = ngspice.local_context(folder, "tt", cells=cells)
+    top = folder / "lna_top.spice"
+    top.write_text(variant(text, lm, *design, extra))
+    figures = rf_bench.measure(ctx, code, top=top, node=False)
+    figures.update(operating_point(ctx, top, code))
+    frequency, magnitude = transfer(ctx, top, code)
+    figures["lm_transfer"] = float(rf.at_frequency(frequency, magnitude, plan.F0))
+    if lm > 0:
+        figures.update(rf.transfer_peak(frequency, magnitude, plan.F0))
+
+    # M1's headroom at the corner where it is least, code 15
+    hot = ngspice.local_context(WORK / f"{tag}_{HEADROOM_CORNER}", HEADROOM_CORNER,
+                                cells=cells)
+    hot_top = hot.workdir / "lna_top.spice"
+    hot_top.write_text(variant(text, lm, *design, extra))
+    figures["m1_margin_hot_mv"] = operating_point(hot, hot_top, code)["m1_margin_full_mv"]
+    figures["iref_ua"] = (REFERENCE_A + extra) * 1e6
+    return figures, (frequency, magnitude)
 
 
 def study():
@@ -124,118 +225,157 @@ def study():
     _, lm0 = inductor(text, "xlm")
     _, lg0 = inductor(text, "xlg")
     _, ls0 = inductor(text, "xls")
+    _, cmatch0 = mim_side(text, "xcmatch")
+    _, c10 = mim_side(text, "xc1")
     code, _ = bench.trimmed_code(ctx)
-    print(f"middle-inductor: design LM {lm0} nH, Lg {lg0} nH, Ls {ls0} nH, code {code}",
-          file=sys.stderr)
-
+    print(f"middle-inductor: design LM {lm0:g} nH, Lg {lg0:g} nH, L-match MIM {cmatch0:g} um, "
+          f"C1 {c10:g} um, code {code}", file=sys.stderr)
     target = operating_point(ctx, TOP, code)["core_ma"]
     print(f"middle-inductor: design core current {target:.4f} mA", file=sys.stderr)
-    rows = []
-    for lm in sorted({0.0, lm0, *SWEEP_NH}):
-        # match at the design's Lg and Ls, then at the chosen ones, since Ls's
-        # series resistance moves the core current too
-        extra, _ = same_current(text, cells, lm, lg0, ls0, code, target)
-        print(f"middle-inductor: LM {lm:g} nH, matching the input again", file=sys.stderr)
-        s11, s21, lg, ls = rematch(text, cells, lm, code, extra)
-        extra, core = same_current(text, cells, lm, lg, ls, code, target, extra)
-        print(f"middle-inductor: IREF {(REFERENCE_A + extra) * 1e6:.3f} uA for {core:.4f} mA",
-              file=sys.stderr)
-        folder = WORK / f"lm{lm:g}"
-        run_ctx = ngspice.local_context(folder, "tt", cells=cells)
-        top = folder / "lna_top.spice"
-        top.write_text(variant(text, lm, lg, ls, extra))
-        figures = rf_bench.measure(run_ctx, code, top=top, node=lm > 0)
-        figures.update(operating_point(run_ctx, top, code))
-        figures["iref_ua"] = (REFERENCE_A + extra) * 1e6
-        rows.append((lm, lg, ls, figures))
-        print(f"middle-inductor: LM {lm:.2f} nH, Lg {lg:.2f} nH, Ls {ls:.2f} nH: "
-              f"S21 {figures['s21_db']:.2f} dB, NF {figures['nf_max_db']:.2f} dB, "
-              f"S11 {figures['s11_max_db']:.2f} dB, K {figures['k_min']:.2f}", file=sys.stderr)
-    return code, lm0, rows
+
+    rows, curves = [], {}
+    cases = [(lm, True) for lm in sorted({*SWEEP_NH, lm0})] + [(lm0, False)]
+    for lm, rematched in cases:
+        design = (lg0, ls0, cmatch0, c10)
+        extra, _ = same_current(text, cells, lm, design, code, target)
+        if rematched:
+            print(f"middle-inductor: LM {lm:g} nH, matching again", file=sys.stderr)
+            design = rematch(text, cells, lm, code, c10, extra)
+            extra, _ = same_current(text, cells, lm, design, code, target, extra)
+        tag = f"lm{lm:g}" if rematched else "design"
+        figures, curve = measure(text, cells, lm, design, code, extra, tag)
+        rows.append((lm, rematched, design, figures))
+        if rematched:
+            curves[lm] = curve
+        print(f"middle-inductor: LM {lm:g} nH, Lg {design[0]:g} nH, Ls {design[1]:g} nH, "
+              f"MIM {design[2]:g} um, C1 {design[3]:g} um: S21 {figures['s21_db']:.2f} dB, "
+              f"NF {figures['nf_max_db']:.2f} dB, S11 {figures['s11_max_db']:.2f} dB, "
+              f"transfer {figures['lm_transfer']:.2f}", file=sys.stderr)
+    return code, lm0, target, rows, curves
+
+
+def plot(curves, lm0):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    for lm in (*PLOTTED_NH, lm0):
+        frequency, magnitude = curves[lm]
+        label = "LM shorted" if lm == 0 else f"LM {lm:g} nH" + (" (design)" if lm == lm0 else "")
+        axis.plot(frequency / 1e9, magnitude, label=label)
+    axis.axvspan(plan.BAND[0] / 1e9, plan.BAND[1] / 1e9, color="0.85")
+    axis.set_xlabel("Frequency (GHz)")
+    axis.set_ylabel("|I(M2 drain) / I(M1 drain)|")
+    axis.set_title("Cascode node current transfer, extracted core, tt")
+    axis.set_xlim(frequency[0] / 1e9, frequency[-1] / 1e9)
+    axis.grid(True, alpha=0.3)
+    axis.legend()
+    figure.tight_layout()
+    PLOT.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(PLOT)
+    print(f"middle-inductor: wrote {PLOT}", file=sys.stderr)
 
 
 COMPARED = (
-    (f"S21 at {plan.F0 / 1e9:g} GHz (dB)", "s21_db", "{:.2f}"),
-    ("NF, worst in band (dB)", "nf_max_db", "{:.2f}"),
-    ("S11, worst in band (dB)", "s11_max_db", "{:.2f}"),
-    ("S22, worst in band (dB)", "s22_max_db_trim", "{:.2f}"),
-    ("K, least from 0.1 to 10 GHz, codes 0, 15 and trimmed", "k_min", "{:.2f}"),
-    (f"Re{{Zin}} at {plan.F0 / 1e9:g} GHz (ohm)", "re_zin_f0_ohm_trim", "{:.1f}"),
-    ("Core current (mA)", "core_ma", "{:.3f}"),
-    ("Reference current for that core current (uA)", "iref_ua", "{:.2f}"),
-    ("M1 Vds over Vdsat, trimmed code (mV)", "m1_margin_mv", "{:.0f}"),
-    ("M1 Vds over Vdsat, code 15 (mV)", "m1_margin_full_mv", "{:.0f}"),
+    ("Lg (nH)", lambda design, f: f"{design[0]:g}"),
+    ("Ls (nH)", lambda design, f: f"{design[1]:g}"),
+    ("L-match MIM side (um, 0 = none)", lambda design, f: f"{design[2]:g}"),
+    ("C1 side (um)", lambda design, f: f"{design[3]:g}"),
+    ("Measured resonance (GHz)",
+     lambda design, f: f"{f['lm_resonance_ghz']:.3f}" if "lm_resonance_ghz" in f else "none"),
+    (f"Transfer at {plan.F0 / 1e9:g} GHz", lambda design, f: f"{f['lm_transfer']:.2f}"),
+    (f"S21 at {plan.F0 / 1e9:g} GHz (dB)", lambda design, f: f"{f['s21_db']:.2f}"),
+    ("NF, worst in band (dB)", lambda design, f: f"{f['nf_max_db']:.2f}"),
+    ("S11, worst in band (dB)", lambda design, f: f"{f['s11_max_db']:.2f}"),
+    ("S22, worst in band (dB)", lambda design, f: f"{f['s22_max_db_trim']:.2f}"),
+    ("K, least from 0.1 to 10 GHz", lambda design, f: f"{f['k_min']:.2f}"),
+    ("mu, least from 0.1 to 10 GHz",
+     lambda design, f: f"{min(f[f'mu_min_{s}'] for s in rf_bench.SUFFIXES):.4f}"),
+    ("mu, least from 10 to 30 GHz", lambda design, f: f"{f['mu_high_min']:.4f}"),
+    (f"Re{{Zin}} at {plan.F0 / 1e9:g} GHz (ohm)", lambda design, f: f"{f['re_zin_f0_ohm_trim']:.1f}"),
+    ("Core current (mA)", lambda design, f: f"{f['core_ma']:.3f}"),
+    ("Reference current (uA)", lambda design, f: f"{f['iref_ua']:.2f}"),
+    ("M1 over Vdsat, tt, code 15 (mV)", lambda design, f: f"{f['m1_margin_full_mv']:.0f}"),
+    (f"M1 over Vdsat, {HEADROOM_CORNER}, code 15 (mV)",
+     lambda design, f: f"{f['m1_margin_hot_mv']:.0f}"),
 )
 
 
-def write_report(code, lm0, rows):
-    by_lm = {lm: (lg, ls, f) for lm, lg, ls, f in rows}
-    short, resonant = by_lm[0.0], by_lm[lm0]
+def write_report(code, lm0, target, rows):
+    matched = {lm: (design, f) for lm, rematched, design, f in rows if rematched}
+    design_row = next((design, f) for lm, rematched, design, f in rows if not rematched)
+    short, former, resonant = matched[0.0], matched[7.0], matched[lm0]
+    header = " | ".join("shorted" if lm == 0 else f"{lm:g} nH" for lm in matched)
     lines = [
         "# Middle-inductor study",
         "",
-        "This file is generated by `make middle-inductor` (`python3 -m lna.middle_inductor`)",
-        "and is committed with its generator. Every figure comes from the extracted core and",
-        f"bias DAC at tt (1.8 V, 27 C) at trim code {code}, with the top level, pads and wire",
-        "estimates as in the sign-off runs.",
+        "This file and `doc/img/middle_inductor_transfer.png` are generated by",
+        "`make middle-inductor` (`python3 -m lna.middle_inductor`) and are committed with",
+        "their generator. Every figure comes from the extracted core and bias DAC at tt",
+        f"(1.8 V, 27 C) at trim code {code}, with the top level, pads and wire estimates as in",
+        f"the sign-off runs, except the M1 headroom at {HEADROOM_CORNER}, which is read at that corner.",
         "",
-        "For each value of the middle inductor LM, Lg and Ls are chosen again on a grid of",
-        f"{len(LG_NH)} by {len(LS_NH)} points (Lg {LG_NH[0]:g} to {LG_NH[-1]:g} nH, "
-        f"Ls {LS_NH[0]:g} to {LS_NH[-1]:g} nH) for the most S21 among the points whose",
-        f"worst S11 in band is {S11_MATCHED_DB:g} dB or less, and then the rf bench's "
-        "measurement runs at codes 0, 15 and the trimmed code. LM = 0 replaces the inductor",
-        "with a short. The trim code is the same in every case, and the reference current",
-        "drawn out of IREF is set in each copy so that the core draws the design's current at",
-        "that code (the replica keeps its copy of LM's series resistance, so without this a",
-        "shorted LM would run the core about 5% high).",
+        "For each value of the middle inductor LM, the input is matched again on a grid of",
+        f"Lg ({LG_NH[0]:g} to {LG_NH[-1]:g} nH), Ls ({', '.join(f'{v:g}' for v in LS_NH)} nH) "
+        f"and the L-match MIM ({len(CMATCH_UM)} sides, none included), for the most S21 among the points whose worst S11 in band is",
+        f"{S11_MATCHED_DB:g} dB or less and whose least K from 0.1 to 10 GHz at codes 0, 15 and the "
+        f"trimmed code is {K_AIM:g} or more, and the output is matched again by the C1 side "
+        f"({C1_UM[0]:g} to {C1_UM[-1]:g} um) that gives the most S21 at the carrier. The slice",
+        "and replica keep the design's copies of Ls and LM. LM = 0 replaces",
+        "the inductor with a short. The trim code is the same in every case, and the reference",
+        "current drawn out of IREF is set in each copy so that the core draws the design's",
+        f"{target:.3f} mA at that code (the replica keeps its copy of LM's series resistance).",
+        "The resonance is the peak of the current transfer from M1's drain to M2's drain, with",
+        "M1's gate and source and M2's drain at AC ground (the rf bench's `rf_node` deck).",
+        "The last column is the design itself, whose match was chosen for the five corners",
+        "rather than by this rule at tt.",
         "",
-        "## Resonant against shorted",
-        "",
-        f"| Figure | LM shorted | LM = {lm0:g} nH (resonant) | Difference |",
-        "|---|---|---|---|",
-        f"| Lg, Ls after matching (nH) | {short[0]:g}, {short[1]:g} | "
-        f"{resonant[0]:g}, {resonant[1]:g} | |",
+        f"| Figure | {header} | design ({lm0:g} nH) |",
+        "|---" * (len(matched) + 2) + "|",
     ]
-    for label, key, form in COMPARED:
-        a, b = short[2][key], resonant[2][key]
-        lines.append(f"| {label} | {form.format(a)} | {form.format(b)} | "
-                     f"{form.format(b - a)} |")
-    if "lm_resonance_ghz" in resonant[2]:
-        lines.append(f"| LM resonance with the cascode node (GHz) | | "
-                     f"{resonant[2]['lm_resonance_ghz']:.3f} | |")
-    gain = resonant[2]["s21_db"] - short[2]["s21_db"]
-    noise = short[2]["nf_max_db"] - resonant[2]["nf_max_db"]
-    headroom = short[2]["m1_margin_full_mv"] - resonant[2]["m1_margin_full_mv"]
+    for label, form in COMPARED:
+        cells = [form(design, f) for design, f in matched.values()]
+        lines.append(f"| {label} | " + " | ".join(cells) + f" | {form(*design_row)} |")
+
+    gain = resonant[1]["s21_db"] - former[1]["s21_db"]
+    gain_short = resonant[1]["s21_db"] - short[1]["s21_db"]
+    noise = former[1]["nf_max_db"] - resonant[1]["nf_max_db"]
+    noise_short = short[1]["nf_max_db"] - resonant[1]["nf_max_db"]
+    headroom = short[1]["m1_margin_hot_mv"] - resonant[1]["m1_margin_hot_mv"]
     lines += [
         "",
-        f"Here the resonant LM {'adds' if gain >= 0 else 'costs'} {abs(gain):.2f} dB of S21 "
-        f"and {'lowers' if noise >= 0 else 'raises'} the worst in-band noise figure by "
-        f"{abs(noise):.2f} dB against a short, each case matched again. It costs "
-        f"{headroom:.0f} mV of M1's headroom at code 15 (the DC drop of LM's series "
-        f"resistance), K goes from {short[2]['k_min']:.2f} to {resonant[2]['k_min']:.2f}, and "
-        f"the worst in-band S11 from {short[2]['s11_max_db']:.1f} to "
-        f"{resonant[2]['s11_max_db']:.1f} dB, because Ls must grow from {short[1]:g} to "
-        f"{resonant[1]:g} nH to hold the input resistance against the inductive drain load.",
-    ]
-    lines += [
+        "## What the resonant middle inductor buys and costs",
         "",
-        "## Sweep",
+        f"At {lm0:g} nH the cascode node resonates at {resonant[1]['lm_resonance_ghz']:.2f} GHz, "
+        f"and the current reaching M2's drain at {plan.F0 / 1e9:g} GHz is "
+        f"{resonant[1]['lm_transfer']:.2f} times the current that M1 delivers, against "
+        f"{former[1]['lm_transfer']:.2f} with the former 7 nH and {short[1]['lm_transfer']:.2f} "
+        "with a short. Most of that current gain does not reach S21, because M1's drain now "
+        "sits at several hundred ohms and the Miller feedback through Cgd1 gives part of it "
+        f"back at the input. Matched again at the same current, the resonant LM "
+        f"{'adds' if gain_short >= 0 else 'costs'} {abs(gain_short):.2f} dB of S21 against a "
+        f"short and {'adds' if gain >= 0 else 'costs'} {abs(gain):.2f} dB against 7 nH, and it "
+        f"{'lowers' if noise_short >= 0 else 'raises'} the worst in-band noise figure by "
+        f"{abs(noise_short):.2f} dB against a short and "
+        f"{'lowers' if noise >= 0 else 'raises'} it by {abs(noise):.2f} dB against 7 nH.",
         "",
-        "| LM (nH) | Lg (nH) | Ls (nH) | S21 (dB) | NF max (dB) | S11 max (dB) | K min | "
-        "Re{Zin} min (ohm) | M1 margin, code 15 (mV) |",
-        "|---|---|---|---|---|---|---|---|---|",
+        f"It costs {headroom:.0f} mV of M1's headroom at {HEADROOM_CORNER} and code 15 against a "
+        f"short, the DC drop of LM's {lm0 * 1e-9 * 2 * np.pi * plan.F0 / 10:.1f} ohm series "
+        "resistance (Q of 10 at the carrier), which "
+        "the cascode bias is raised to cover, and the slice and replica copies of that resistance "
+        "grow with it, which widens the spread of the slice ratio over the resistor corners. "
+        "The input resistance at the gate falls toward 30 ohm, so the input needs the L-match "
+        "MIM to reach 50 ohm.",
     ]
-    for lm, lg, ls, f in rows:
-        lines.append(f"| {lm:g} | {lg:g} | {ls:g} | {f['s21_db']:.2f} | {f['nf_max_db']:.2f} | "
-                     f"{f['s11_max_db']:.2f} | {f['k_min']:.2f} | "
-                     f"{f['re_zin_min_ohm_trim']:.2f} | {f['m1_margin_full_mv']:.0f} |")
     REPORT.write_text("\n".join(lines) + "\n")
     print(f"middle-inductor: wrote {REPORT}", file=sys.stderr)
 
 
 def main():
-    code, lm0, rows = study()
-    write_report(code, lm0, rows)
+    code, lm0, target, rows, curves = study()
+    plot(curves, lm0)
+    write_report(code, lm0, target, rows)
     return 0
 
 

@@ -1,5 +1,7 @@
 # Core: middle inductor resonant with the cascode node
 
+Superseded: the resonance is now measured from the current transfer of the cascode node (see "Core: middle inductor resonance measured, not summed"), and LM is 17 nH.
+
 ## Seen
 
 The first core sized LM at 0.375 nH for a resistive drain load of M1. With the node capacitance that the rf bench now reads from the operating point, that LM resonates near 12.2 GHz, not at 2.44 GHz, so the specification's technique was not in the circuit (rf bench at tt, schematic, before this change).

@@ -1,5 +1,7 @@
 # Core: cascode node capacitance read with its neighbours held
 
+Superseded: the resonance is now measured from the current transfer of the cascode node (see "Core: middle inductor resonance measured, not summed"), and LM is 17 nH.
+
 ## Seen
 
 The first reading of the cascode node took the shunt admittance of M1's drain and of M2's source from the 2 x 2 impedance matrix between them, with the rest of the circuit as it is. M2's side then read from -109 fF at ff_cold to 350 fF at ss_cold, and 148 fF at tt (rf bench, schematic, LM 6.1 nH and Ld 10 nH). The resonance that it gave moved from 2.5 to 4.8 GHz over the corners for one LM.
