@@ -19,7 +19,8 @@ all: check
 sizing:
 	$(PYTHON) -m lna.sizing
 
-sim:
+# The sign-off configuration reads the drawn blocks' GDS and the compiled model
+sim: layout model
 	@for bench in $(BENCHES); do \
 		echo "== $$bench at tt"; \
 		signoff sim $(CONFIG) $$bench --corner tt || status=1; \
