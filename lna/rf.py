@@ -76,14 +76,31 @@ def gain_db(net, f0=F0):
 
 
 def rollett(net):
-    """Rollett K from scikit-rf's stability factor, and the mu factor, of a network."""
+    """Rollett K and the mu factor of a network.
+
+    Where S12 S21 is zero (a unilateral two-port) K is infinite with the sign
+    of its numerator, the limit of the formula. scikit-rf's stability factor
+    gives +inf there whatever that sign, so a unilateral point with |S11| or
+    |S22| above 1 would read as stable. K is not a number only where its
+    numerator vanishes too.
+    """
     s = net.s
     s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
     delta = s11 * s22 - s12 * s21
+    loop = abs(s12 * s21)
     with np.errstate(divide="ignore", invalid="ignore"):
-        k = np.asarray(net.stability, dtype=float)
-        mu = (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
-    return k, mu
+        k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * loop)
+        mu = (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + loop)
+    return np.asarray(k, dtype=float), np.asarray(mu, dtype=float)
+
+
+def check_defined(values, what):
+    """Like check_finite, but an infinite limit, such as K of a unilateral point, is kept."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasurementError(f"{what}: no data")
+    if np.any(np.isnan(values)):
+        raise MeasurementError(f"{what}: data that is not a number")
 
 
 def input_impedance(s, z0=50.0):
@@ -114,8 +131,8 @@ def figures(net, f0=F0, band=BAND, sweep=SWEEP, below=BELOW_BAND):
                                f"{sweep[0]:g} to {sweep[1]:g} Hz")
     below_band = in_range(f, sweep[0], below)
     k, mu = rollett(net)
-    check_finite(k[in_sweep], "Rollett K")
-    check_finite(mu[in_sweep], "mu")
+    check_defined(k[in_sweep], "Rollett K")
+    check_defined(mu[in_sweep], "mu")
     zin = input_impedance(s, float(np.real(net.z0[0, 0])))
     return {
         "s21_db": float(at_frequency(f, db(s[:, 1, 0]), f0)),

@@ -47,6 +47,53 @@ def test_worst_k_first_and_last(index):
     assert figures["s12_max_db"] == pytest.approx(20 * math.log10(0.05), abs=1e-9)
 
 
+UNILATERAL = [1, 4, 8]
+
+
+def test_unilateral_points_read_as_infinite_k():
+    print("rf: K and mu with S12 = 0 at 1, 2.44 and 10 GHz")
+    s = two_port()
+    s[UNILATERAL, 0, 1] = 0
+    k, mu = rf.rollett(rf.network(F, s))
+    assert np.all(np.isposinf(k[UNILATERAL]))
+    # with S12 = 0, mu reduces to 1 / |S22|
+    assert mu[UNILATERAL] == pytest.approx(1 / 0.3, rel=1e-12)
+    figures = rf.figures(rf.network(F, s))
+    assert figures["k_min"] == pytest.approx(4.358, abs=1e-6)
+    assert figures["mu_min"] == pytest.approx(0.96 / 0.408, abs=1e-6)
+
+
+def test_unilateral_points_do_not_hide_a_low_k():
+    print("rf: a K below 1 at 5 GHz among unilateral points")
+    s = two_port()
+    s[UNILATERAL, 0, 1] = 0
+    s[7, 0, 1] = 0.2
+    figures = rf.figures(rf.network(F, s))
+    delta = abs(0.2 * 0.3 - 5 * 0.2)
+    expected = (1 - 0.04 - 0.09 + delta ** 2) / (2 * 5 * 0.2)
+    assert expected < 1
+    assert figures["k_min"] == pytest.approx(expected, rel=1e-9)
+
+
+def test_unilateral_point_with_gain_at_the_input_is_unstable():
+    print("rf: |S11| = 1.2 with S12 = 0 gives K = -inf")
+    s = two_port()
+    s[UNILATERAL, 0, 1] = 0
+    s[4, 0, 0] = 1.2
+    figures = rf.figures(rf.network(F, s))
+    assert figures["k_min"] == -math.inf
+    assert figures["mu_min"] == pytest.approx((1 - 1.44) / (0.3 * abs(1 - 1.44)), rel=1e-9)
+
+
+def test_unilateral_point_on_the_unit_circle_fails():
+    # K and mu are 0/0 there, which no limit settles
+    s = two_port()
+    s[4, 0, 1] = 0
+    s[4, 0, 0] = 1.0
+    with pytest.raises(MeasurementError, match="not a number"):
+        rf.figures(rf.network(F, s))
+
+
 @pytest.mark.parametrize("index", [2, 6])
 def test_worst_s11_at_band_edges(index):
     s = two_port()
