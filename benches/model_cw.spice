@@ -1,16 +1,20 @@
-Model fit: transistor CW levels in detector test mode
+Model fit: transistor CW levels for the detector and for compression
 .include cells/lna_top.spice
 .include benches/fixture.spice
 .include benches/rf_plan.spice
 
-* detector test mode at a fit code
-.param code=15 en=1 test_en=1 test_sel=0 tramp=1n
+* detector test mode at a fit code, then amplifier mode at that code and a second one
+.param code=15 second_code=0 en=1 test_en=1 test_sel=0 tramp=1n
 
-* three CW levels: low and mid for the detector, all three for compression
+* three CW levels: low and mid for the detector, mid and high for compression
 .param p_low=-30 p_mid={p_test_dbm} p_high=-16
-.param detector_stop=40n rf_stop=15n window=5n max_step=10p
+.param detector_stop=40n rf_stop=15n window=5n max_step=10p compression_step=20p
 .param probe_frequency=1meg test_load=2p
 .csparam trim0_level={vdd*b0} trim1_level={vdd*b1} trim2_level={vdd*b2} trim3_level={vdd*b3}
+.param second_b0={second_code-2*floor(second_code/2)} second_b1={floor(second_code/2)-2*floor(second_code/4)}
+.param second_b2={floor(second_code/4)-2*floor(second_code/8)} second_b3={floor(second_code/8)}
+.csparam second0_level={vdd*second_b0} second1_level={vdd*second_b1} second2_level={vdd*second_b2}
+.csparam second3_level={vdd*second_b3} compression_step={compression_step}
 .csparam emf_low={2*sqrt(100m*pwr(10, p_low/10))}
 .csparam emf_mid={2*sqrt(100m*pwr(10, p_mid/10))}
 .csparam emf_high={2*sqrt(100m*pwr(10, p_high/10))}
@@ -71,7 +75,7 @@ alter @vtrim1[pwl] = [ 0 $&trim1_level 1 $&trim1_level ]
 alter @vtrim2[pwl] = [ 0 $&trim2_level 1 $&trim2_level ]
 alter @vtrim3[pwl] = [ 0 $&trim3_level 1 $&trim3_level ]
 
-* CW levels; TEST needs about 40 ns to settle, RFOUT about 10 ns
+* detector levels; TEST needs about 40 ns to settle
 * Steps longer than 10 ps warp the output match's resonance.
 alter @vrf[sin] = [ 0 $&emf_low $&f0 ]
 tran $&max_step $&detector_stop $&detector_start $&max_step
@@ -79,7 +83,25 @@ write model_cw_low.raw v(rfout) v(test)
 alter @vrf[sin] = [ 0 $&emf_mid $&f0 ]
 tran $&max_step $&detector_stop $&detector_start $&max_step
 write model_cw_mid.raw v(rfout) v(test)
+
+* compression levels in amplifier mode; RFOUT needs about 10 ns to settle
+alter @vtest_en[pwl] = [ 0 0 1 0 ]
+alter @vrf[sin] = [ 0 $&emf_mid $&f0 ]
+tran $&compression_step $&rf_stop $&rf_start $&compression_step
+write model_cw_first_mid.raw v(rfout)
 alter @vrf[sin] = [ 0 $&emf_high $&f0 ]
-tran $&max_step $&rf_stop $&rf_start $&max_step
-write model_cw_high.raw v(rfout) v(test)
+tran $&compression_step $&rf_stop $&rf_start $&compression_step
+write model_cw_first_high.raw v(rfout)
+
+* the same levels at the second code
+alter @vtrim0[pwl] = [ 0 $&second0_level 1 $&second0_level ]
+alter @vtrim1[pwl] = [ 0 $&second1_level 1 $&second1_level ]
+alter @vtrim2[pwl] = [ 0 $&second2_level 1 $&second2_level ]
+alter @vtrim3[pwl] = [ 0 $&second3_level 1 $&second3_level ]
+alter @vrf[sin] = [ 0 $&emf_mid $&f0 ]
+tran $&compression_step $&rf_stop $&rf_start $&compression_step
+write model_cw_second_mid.raw v(rfout)
+alter @vrf[sin] = [ 0 $&emf_high $&f0 ]
+tran $&compression_step $&rf_stop $&rf_start $&compression_step
+write model_cw_second_high.raw v(rfout)
 .endc

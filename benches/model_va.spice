@@ -1,9 +1,10 @@
 Model runs: Verilog-A amplifier at one trim code
 .include benches/rf_plan.spice
 
-* trim code and fitted parameters
-.param code=8
-.param rin=50 gm_nom=50m gm_exp=0.5 a3=0.5 rt=500 lt=6n ct=250f c1=300f c2=1p rdc=1meg
+* trim code, the fit's codes and the fitted parameters
+.param code=8 fit_low=0 fit_high=15
+.csparam fit_low={fit_low} fit_high={fit_high}
+.param rin=50 gm_nom=50m gm_exp=0.5 a3_nom=0.5 a3_exp=0 rt=500 lt=6n ct=250f c1=300f c2=1p rdc=1meg
 .param voff=0.35 kdet=2.5 rdet=3k cdet=1p
 
 * CW sweep, two-tone level and transient steps
@@ -16,7 +17,8 @@ Model runs: Verilog-A amplifier at one trim code
 .csparam cw_stop={settle+cycles/f0} tone_stop={settle+1/tone_offset}
 
 * The model stands for the amplifier as the fixture presents it, pads included.
-.model lna_model lna_va rin={rin} gm_nom={gm_nom} gm_exp={gm_exp} a3={a3}
+.model lna_model lna_va rin={rin} gm_nom={gm_nom} gm_exp={gm_exp} a3_nom={a3_nom}
++ a3_exp={a3_exp}
 + rt={rt} lt={lt} ct={ct} c1={c1} c2={c2} rdc={rdc}
 + voff={voff} kdet={kdet} rdet={rdet} cdet={cdet}
 n1 rfin rfout test 0 lna_model code={code}
@@ -104,4 +106,14 @@ meas tran is integ ys from=$&settle to=$&tone_stop
 let amplitude = 2*sqrt(ic^2 + is^2)/window
 echo im3_high_amplitude_v = $&amplitude
 echo tone_level_dbm = $&p_tone
+
+* small-signal gain at the fit's codes
+alter n1 code = $&fit_low
+ac lin 1 $&f0 $&f0
+let s21_db = db(2*v(rfout))
+echo s21_fit_low_db = $&s21_db
+alter n1 code = $&fit_high
+ac lin 1 $&f0 $&f0
+let s21_db = db(2*v(rfout))
+echo s21_fit_high_db = $&s21_db
 .endc

@@ -6,16 +6,18 @@ import math
 import sys
 import time
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from . import bench, ngspice, plan, transient
 from .benches import model as model_bench
-from .model import compression_point, dbm_from_amplitude, iip3_side
+from .model import compression_point, current_ratio, dbm_from_amplitude, iip3_side
 from .rf import MeasurementError
 
 ROOT = ngspice.ROOT
-CORNER = "tt"
+# ff_hot is where the model's P1dB lies nearest its limit
+CORNERS = ("tt", "ff_hot")
 RECORD = ROOT / "build" / "records" / "linearity"
 DOCUMENT = ROOT / "doc" / "linearity.md"
 PLOT = ROOT / "doc" / "img" / "compression.png"
@@ -128,16 +130,17 @@ def two_tone_point(ctx, code, tone_dbm):
 def transistor_record(ctx):
     """Trim, then the CW sweep and the two-tone runs on the transistors."""
     started = time.monotonic()
-    print(f"linearity: trim at {ctx.corner}", flush=True)
+    say = lambda text: print(f"linearity: {ctx.corner}: {text}", flush=True)
+    say("trim")
     code, _ = bench.trimmed_code(ctx)
-    print(f"linearity: code {code}", flush=True)
+    say(f"code {code}")
     points = []
 
     def run_level(level):
         point = cw_point(ctx, code, level)
         points.append(point)
-        print(f"linearity: CW {level:+.2f} dBm: gain {point['gain_db']:.3f} dB, "
-              f"output {point['p_out_dbm']:+.2f} dBm", flush=True)
+        say(f"CW {level:+.2f} dBm: gain {point['gain_db']:.3f} dB, "
+            f"output {point['p_out_dbm']:+.2f} dBm")
         return point
 
     # sweep the CW level, coarse then fine across the 1 dB point
@@ -155,27 +158,27 @@ def transistor_record(ctx):
     points.sort(key=lambda p: p["p_in_dbm"])
     compression = compression_point([p["p_in_dbm"] for p in points],
                                     [p["gain_db"] for p in points], reference)
-    print(f"linearity: input P1dB {compression:.2f} dBm (coarse {coarse:.2f})", flush=True)
+    say(f"input P1dB {compression:.2f} dBm (coarse {coarse:.2f})")
 
     # two tones below the 1 dB point
     tones = []
     for backoff in TONE_BACKOFF_DB:
         level = round(compression - backoff)
-        print(f"linearity: two tones at {level:+.0f} dBm each", flush=True)
+        say(f"two tones at {level:+.0f} dBm each")
         tone = two_tone_point(ctx, code, level)
         tones.append(tone)
-        print(f"linearity: IM3 {tone['im3_low_out_dbm']:.2f} and {tone['im3_high_out_dbm']:.2f} "
-              f"dBm out, IIP3 {tone['iip3_dbm']:.2f} dBm", flush=True)
+        say(f"IM3 {tone['im3_low_out_dbm']:.2f} and {tone['im3_high_out_dbm']:.2f} dBm out, "
+            f"IIP3 {tone['iip3_dbm']:.2f} dBm")
     return {"corner": ctx.corner, "code": code, "reference_db": reference,
             "ac_gain_db": points[0]["ac_gain_db"], "cw": points, "p1db_dbm": compression,
             "two_tone": tones, "iip3_dbm": tones[0]["iip3_dbm"],
             "run_minutes": (time.monotonic() - started) / 60}
 
 
-def model_record(code):
+def model_record(corner, code):
     """The model's figures and CW sweep at the same corner and code."""
-    print(f"linearity: model fit and figures at {CORNER}, code {code}", flush=True)
-    ctx = ngspice.local_context(RECORD / "model", CORNER)
+    print(f"linearity: {corner}: model fit and figures at code {code}", flush=True)
+    ctx = ngspice.local_context(RECORD / f"model_{corner}", corner)
     parameters = model_bench.fit(ctx)
     figures = model_bench.model_figures(ctx, parameters, code)
     curve = [{"p_in_dbm": point["p_in_dbm"],
@@ -183,36 +186,94 @@ def model_record(code):
               "gain_db": transient.gain_db(point["amplitude_v"],
                                            transient.emf_amplitude(point["p_in_dbm"]))}
              for point in figures["curve"]]
-    record = {"curve": curve,
+    a3 = {str(c): float(parameters["fit_a3"][c]) for c in parameters["fit_a3"]}
+    record = {"curve": curve, "a3_nom": float(parameters["a3_nom"]),
+              "a3_exp": float(parameters["a3_exp"]), "a3_fit": a3,
               **{name: float(figures[name]) for name in ("s21_db", "p1db_dbm", "iip3_dbm")}}
-    print(f"linearity: model S21 {record['s21_db']:.2f} dB, P1dB {record['p1db_dbm']:.2f} dBm, "
-          f"IIP3 {record['iip3_dbm']:.2f} dBm", flush=True)
+    print(f"linearity: {corner}: model S21 {record['s21_db']:.2f} dB, "
+          f"P1dB {record['p1db_dbm']:.2f} dBm, IIP3 {record['iip3_dbm']:.2f} dBm", flush=True)
     return record
 
 
-def write_document(record, model):
+def corner_record(corner, report_only):
+    """Transistors, then the model at the same corner and code."""
+    kept = RECORD / f"transistors_{corner}.json"
+    if report_only:
+        if not kept.is_file():
+            raise MeasurementError(f"no kept transistor run {kept}")
+        record = json.loads(kept.read_text())
+    else:
+        ctx = ngspice.local_context(RECORD / corner, corner)
+        record = transistor_record(ctx)
+        kept.write_text(json.dumps(record, indent=1) + "\n")
+    return record, model_record(corner, record["code"])
+
+
+def tone_table(record):
     tones = record["two_tone"]
+    lines = ["| Level per tone | Tone out (low, high) | IM3 out (low, high) "
+             "| Gain at IM3 (low, high) | IIP3 (low, high) |",
+             "|---|---|---|---|---|"]
+    for tone in tones:
+        lines.append(
+            f"| {tone['p_tone_dbm']:.0f} dBm | {tone['tone_low_out_dbm']:.2f}, "
+            f"{tone['tone_high_out_dbm']:.2f} dBm | {tone['im3_low_out_dbm']:.2f}, "
+            f"{tone['im3_high_out_dbm']:.2f} dBm | {tone['im3_low_gain_db']:.2f}, "
+            f"{tone['im3_high_gain_db']:.2f} dB | {tone['iip3_low_dbm']:.2f}, "
+            f"{tone['iip3_high_dbm']:.2f} dBm |")
     slope = ((tones[1]["im3_low_out_dbm"] - tones[0]["im3_low_out_dbm"])
              / (tones[1]["p_tone_dbm"] - tones[0]["p_tone_dbm"]))
-    model_cells = [f"{model['s21_db']:.2f} dB", f"{model['p1db_dbm']:.2f} dBm",
-                   f"{model['iip3_dbm']:.2f} dBm"]
-    model_note = "The model column comes from `lna.benches.model` (fit, then model figures)."
+    lines += ["", f"The lower IM3 product grows {slope:.2f} dB for each dB of tone level "
+              "between the two levels (3 for a clean third-order product).", ""]
+    return lines
+
+
+def sweep_table(record):
+    lines = ["| Input (dBm) | Output (dBm) | Gain (dB) | Against the reference (dB) |",
+             "|---|---|---|---|"]
+    for point in record["cw"]:
+        lines.append(f"| {point['p_in_dbm']:.2f} | {point['p_out_dbm']:.2f} | "
+                     f"{point['gain_db']:.3f} | {point['gain_db'] - record['reference_db']:+.3f} |")
+    return lines + [""]
+
+
+def write_document(records, models):
+    corners = [record["corner"] for record in records]
     lines = [
         "# Linearity record", "",
         f"Generated by `{COMMAND}` (`make linearity`). Do not edit, run it again.", "",
-        f"The transistor figures come from ngspice transients of the extracted core and bias DAC "
-        f"(detector, test multiplexer and top level as schematic) at {record['corner']}, "
-        f"trim code {record['code']} as trimmed at that corner, in amplifier mode with a "
-        f"50 ohm source and load. {model_note}", "",
-        "| Figure | Transistors | Model | Specification |",
-        "|---|---|---|---|",
-        f"| S21 at {plan.F0 / 1e9:g} GHz (ac) | {record['ac_gain_db']:.2f} dB | {model_cells[0]} "
-        f"| {least('s21')} |",
-        f"| Input P1dB | {record['p1db_dbm']:.2f} dBm | {model_cells[1]} "
-        f"| {least('p1db')} (stretch, model) |",
-        f"| IIP3 | {record['iip3_dbm']:.2f} dBm | {model_cells[2]} "
-        f"| {least('iip3')} (stretch, model) |", "",
-        "## Method", "",
+        "The transistor figures come from ngspice transients of the extracted core and bias DAC "
+        "(detector, test multiplexer and top level as schematic) at "
+        + " and ".join(corners) + ", each at the trim code that the trim chose at that corner, "
+        "in amplifier mode with a 50 ohm source and load. The model column comes from "
+        "`lna.benches.model`, fitted at the same corner and run at the same code, so that its "
+        "compression follows the code through the law fitted at codes 0 and 15.", "",
+        "| Corner | Code | Figure | Transistors | Model | Specification |",
+        "|---|---|---|---|---|---|",
+    ]
+    for record, model in zip(records, models):
+        head = f"| {record['corner']} | {record['code']} "
+        lines += [
+            head + f"| S21 at {plan.F0 / 1e9:g} GHz (ac) | {record['ac_gain_db']:.2f} dB "
+            f"| {model['s21_db']:.2f} dB | {least('s21')} |",
+            head + f"| Input P1dB | {record['p1db_dbm']:.2f} dBm | {model['p1db_dbm']:.2f} dBm "
+            f"| {least('p1db')} (stretch, model) |",
+            head + f"| IIP3 | {record['iip3_dbm']:.2f} dBm | {model['iip3_dbm']:.2f} dBm "
+            f"| {least('iip3')} (stretch, model) |",
+        ]
+    lines += ["", "The model's cubic coefficient, fitted at each corner:", "",
+              "| Corner | a3 at code 0 (1/V^2) | a3 at code 15 (1/V^2) | a3_nom (1/V^2) "
+              "| a3_exp | a3 at the code above (1/V^2) |",
+              "|---|---|---|---|---|---|"]
+    for record, model in zip(records, models):
+        at_code = model["a3_nom"] * current_ratio(record["code"]) ** model["a3_exp"]
+        lines.append(f"| {record['corner']} | {model['a3_fit']['0']:.2f} | "
+                     f"{model['a3_fit']['15']:.2f} | {model['a3_nom']:.2f} | "
+                     f"{model['a3_exp']:.3f} | {at_code:.2f} |")
+    minutes = " and ".join(f"{record['run_minutes']:.0f} minutes at {record['corner']}"
+                           for record in records)
+    lines += [
+        "", "## Method", "",
         f"The compression sweep steps a CW tone at {plan.F0 / 1e9:g} GHz from "
         f"{REFERENCE_DBM:g} dBm, the small-signal reference, through {COARSE_DBM[0]:g} to "
         f"{COARSE_DBM[-1]:g} dBm in 2 dB steps, then in {FINE_STEP_DB:g} dB steps across the "
@@ -221,10 +282,8 @@ def write_document(record, model):
         f"{MAX_STEP_S * 1e12:g} ps steps, and the fundamental is fitted over whole cycles "
         f"from {CW_SETTLE_S * 1e9:g} to {(CW_SETTLE_S + CW_WINDOW_S) * 1e9:g} ns. "
         "Gain is the output amplitude over half the source EMF, taken against the reference "
-        f"run with the same step, so most of the step's own error cancels. The reference read "
-        f"{record['reference_db']:.3f} dB against {record['ac_gain_db']:.3f} dB from the "
-        f"ac run of the same deck. The transistor runs took {record['run_minutes']:.0f} "
-        "minutes in one ngspice process.", "",
+        "run with the same step, so most of the step's own error cancels. The transistor runs "
+        f"took {minutes}, one ngspice process a corner.", "",
         f"The two-tone runs put tones at {(plan.F0 - plan.TONE_OFFSET) / 1e9:g} and "
         f"{(plan.F0 + plan.TONE_OFFSET) / 1e9:g} GHz, each at the level below, and fit every "
         "tone, IM3 and IM5 frequency over one period of the tone spacing "
@@ -232,64 +291,56 @@ def write_document(record, model):
         "is referred to the input with the small-signal gain at its own frequency (ac run in "
         "the same deck), and IIP3 is the tone level plus half its distance to that product. "
         "The lower of the two sides is reported, at the lower level.", "",
-        "| Level per tone | Tone out (low, high) | IM3 out (low, high) | Gain at IM3 (low, high) "
-        "| IIP3 (low, high) |",
-        "|---|---|---|---|---|",
     ]
-    for tone in tones:
-        lines.append(
-            f"| {tone['p_tone_dbm']:.0f} dBm | {tone['tone_low_out_dbm']:.2f}, "
-            f"{tone['tone_high_out_dbm']:.2f} dBm | {tone['im3_low_out_dbm']:.2f}, "
-            f"{tone['im3_high_out_dbm']:.2f} dBm | {tone['im3_low_gain_db']:.2f}, "
-            f"{tone['im3_high_gain_db']:.2f} dB | {tone['iip3_low_dbm']:.2f}, "
-            f"{tone['iip3_high_dbm']:.2f} dBm |")
-    lines += ["", f"The lower IM3 product grows {slope:.2f} dB for each dB of tone level between "
-              "the two levels (3 for a clean third-order product).", "",
-              "## Compression sweep", "",
-              "| Input (dBm) | Output (dBm) | Gain (dB) | Against the reference (dB) |",
-              "|---|---|---|---|"]
-    for point in record["cw"]:
-        lines.append(f"| {point['p_in_dbm']:.2f} | {point['p_out_dbm']:.2f} | "
-                     f"{point['gain_db']:.3f} | {point['gain_db'] - record['reference_db']:+.3f} |")
-    lines += ["", "![Output power and gain against input power](img/compression.png)", ""]
+    for record in records:
+        lines += [f"## Transistors at {record['corner']}, code {record['code']}", "",
+                  f"The reference read {record['reference_db']:.3f} dB against "
+                  f"{record['ac_gain_db']:.3f} dB from the ac run of the same deck.", ""]
+        lines += tone_table(record) + sweep_table(record)
+    lines += ["![Output power and gain against input power](img/compression.png)", ""]
     DOCUMENT.write_text("\n".join(lines))
     print(f"linearity: wrote {DOCUMENT}", flush=True)
 
 
-def plot(record, model):
+def plot(records, models):
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    points = record["cw"]
-    p_in = np.array([p["p_in_dbm"] for p in points])
-    p_out = np.array([p["p_out_dbm"] for p in points])
-    gain = np.array([p["gain_db"] for p in points])
-    figure, (left, right) = plt.subplots(1, 2, figsize=(9, 3.4), dpi=80)
-    left.plot(p_in, p_out, "o-", markersize=3, label="transistors")
-    left.plot(p_in, p_in + record["reference_db"], "k:", label="small-signal gain")
-    left.set_xlabel("input power (dBm)")
-    left.set_ylabel("output power (dBm)")
-    left.grid(True, alpha=0.3)
-    right.plot(p_in, gain, "o-", markersize=3, label="transistors")
-    right.axhline(record["reference_db"] - 1, color="k", linestyle=":", linewidth=1)
-    right.axvline(record["p1db_dbm"], color="C0", linestyle="--", linewidth=1,
-                  label=f"P1dB {record['p1db_dbm']:.1f} dBm")
-    model_in = [p["p_in_dbm"] for p in model["curve"]]
-    left.plot(model_in, [p["p_out_dbm"] for p in model["curve"]], "x", markersize=4,
-              color="C1", label="model")
-    right.plot(model_in, [p["gain_db"] for p in model["curve"]], "x", markersize=4,
-               color="C1", label="model")
-    right.axvline(model["p1db_dbm"], color="C1", linestyle="--", linewidth=1,
-                  label=f"model P1dB {model['p1db_dbm']:.1f} dBm")
-    right.set_xlabel("input power (dBm)")
-    right.set_ylabel("gain (dB)")
-    right.grid(True, alpha=0.3)
-    right.legend(fontsize=8, loc="lower left")
-    left.legend(fontsize=8, loc="upper left")
-    figure.suptitle(f"Compression, extracted core and DAC, {record['corner']}, code "
-                    f"{record['code']}; generated by make linearity", fontsize=9)
+    figure, axes = plt.subplots(len(records), 2, figsize=(9, 3.2 * len(records)), dpi=80,
+                                squeeze=False)
+    for (left, right), record, model in zip(axes, records, models):
+        points = record["cw"]
+        p_in = np.array([p["p_in_dbm"] for p in points])
+        label = f"{record['corner']}, code {record['code']}"
+        left.plot(p_in, [p["p_out_dbm"] for p in points], "o-", markersize=3,
+                  label="transistors")
+        left.plot(p_in, p_in + record["reference_db"], "k:", label="small-signal gain")
+        right.plot(p_in, [p["gain_db"] for p in points], "o-", markersize=3,
+                   label="transistors")
+        right.axhline(record["reference_db"] - 1, color="k", linestyle=":", linewidth=1)
+        right.axvline(record["p1db_dbm"], color="C0", linestyle="--", linewidth=1,
+                      label=f"P1dB {record['p1db_dbm']:.1f} dBm")
+        model_in = [p["p_in_dbm"] for p in model["curve"]]
+        left.plot(model_in, [p["p_out_dbm"] for p in model["curve"]], "x", markersize=4,
+                  color="C1", label="model")
+        right.plot(model_in, [p["gain_db"] for p in model["curve"]], "x", markersize=4,
+                   color="C1", label="model")
+        right.axvline(model["p1db_dbm"], color="C1", linestyle="--", linewidth=1,
+                      label=f"model P1dB {model['p1db_dbm']:.1f} dBm")
+        left.set_title(label, fontsize=9)
+        right.set_title(label, fontsize=9)
+        left.set_xlabel("input power (dBm)")
+        left.set_ylabel("output power (dBm)")
+        right.set_xlabel("input power (dBm)")
+        right.set_ylabel("gain (dB)")
+        left.grid(True, alpha=0.3)
+        right.grid(True, alpha=0.3)
+        right.legend(fontsize=8, loc="lower left")
+        left.legend(fontsize=8, loc="upper left")
+    figure.suptitle("Compression, extracted core and DAC against the model; "
+                    "generated by make linearity", fontsize=9)
     figure.tight_layout()
     PLOT.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(PLOT)
@@ -300,18 +351,19 @@ def plot(record, model):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog=COMMAND)
     parser.add_argument("--report-only", action="store_true",
-                        help="write the record from the last kept transistor run")
+                        help="write the record from the last kept transistor runs")
     args = parser.parse_args(argv)
-    kept = RECORD / "transistors.json"
-    if args.report_only:
-        record = json.loads(kept.read_text())
-    else:
-        ctx = ngspice.local_context(RECORD / CORNER, CORNER)
-        record = transistor_record(ctx)
-        kept.write_text(json.dumps(record, indent=1) + "\n")
-    model = model_record(record["code"])
-    write_document(record, model)
-    plot(record, model)
+
+    # extract once, then one corner a thread
+    RECORD.mkdir(parents=True, exist_ok=True)
+    ngspice.extracted_cells()
+    with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
+        results = list(pool.map(lambda corner: corner_record(corner, args.report_only),
+                                CORNERS))
+    records = [record for record, _ in results]
+    models = [model for _, model in results]
+    write_document(records, models)
+    plot(records, models)
     return 0
 
 

@@ -66,6 +66,25 @@ def transconductance(gm_nom, gm_exp, code):
     return gm_nom * current_ratio(code) ** gm_exp
 
 
+def cubic_coefficient(a3_nom, a3_exp, code):
+    """Input-referred cubic coefficient (1/V^2) at a trim code."""
+    return a3_nom * current_ratio(code) ** a3_exp
+
+
+def power_law(values, name):
+    """Nominal value and exponent of a value that goes as (I/I_nom)^n through two codes."""
+    if len(values) != 2:
+        raise ModelError(f"{len(values)} codes for the {name} law, not 2")
+    (low, v_low), (high, v_high) = sorted(values.items())
+    if low == high:
+        raise ModelError(f"the {name} law needs two different codes")
+    v_low = positive(v_low, f"{name} at code {low}")
+    v_high = positive(v_high, f"{name} at code {high}")
+    exponent = math.log(v_high / v_low) / math.log(current_ratio(high) / current_ratio(low))
+    nominal = v_low / current_ratio(low) ** exponent
+    return finite(nominal, f"{name} at the nominal current"), finite(exponent, f"{name} exponent")
+
+
 # Power levels
 
 def emf_from_dbm(p_dbm, z0=Z0):
@@ -197,19 +216,12 @@ def fit_transconductance(s21_at_carrier, f0, tank, rin, z0=Z0):
     that the model meets that value exactly, and gm = gm_nom * (I/I_nom)^n
     through both.
     """
-    if len(s21_at_carrier) != 2:
-        raise ModelError(f"{len(s21_at_carrier)} codes for the gm law, not 2")
-    (low, s_low), (high, s_high) = sorted(s21_at_carrier.items())
-    if low == high:
-        raise ModelError("the gm law needs two different codes")
     z_t = abs(complex(tank_transimpedance(f0, tank["rt"], tank["lt"], tank["ct"], tank["c1"],
                                           tank["c2"], tank.get("rdc", DC_PATH_OHM), z0)))
     scale = 2 * positive(rin, "input resistance") / (rin + z0) * z_t
-    gm_low = positive(s_low, f"|S21| at code {low}") / scale
-    gm_high = positive(s_high, f"|S21| at code {high}") / scale
-    exponent = math.log(gm_high / gm_low) / math.log(current_ratio(high) / current_ratio(low))
-    gm_nom = gm_low / current_ratio(low) ** exponent
-    return finite(gm_nom, "gm_nom"), finite(exponent, "gm exponent")
+    gm = {code: positive(value, f"|S21| at code {code}") / scale
+          for code, value in s21_at_carrier.items()}
+    return power_law(gm, "gm")
 
 
 # Fit of compression and the detector
@@ -236,6 +248,19 @@ def fit_cubic(emf_amplitudes, out_amplitudes, rin, z0=Z0):
     if a3 <= 0:
         raise ModelError(f"the gain does not compress over the levels (a3 = {a3:g} 1/V^2)")
     return finite(a3, "a3")
+
+
+def fit_compression(levels, rin, z0=Z0):
+    """a3_nom and a3_exp of the cubic's law from CW levels at two codes.
+
+    levels maps each code to its (EMF amplitudes, output amplitudes). The
+    cubic is fitted at each code, and a3 = a3_nom * (I/I_nom)^a3_exp through
+    both, as the gm law is.
+    """
+    if len(levels) != 2:
+        raise ModelError(f"{len(levels)} codes for the compression law, not 2")
+    a3 = {code: fit_cubic(emf, out, rin, z0) for code, (emf, out) in levels.items()}
+    return (*power_law(a3, "a3"), a3)
 
 
 def fit_square_law(rfout_amplitudes, test_steps):

@@ -20,7 +20,10 @@ module lna_va(rfin, rfout, test, vss);
     parameter real rin = 50 from (0:inf);
     parameter real gm_nom = 50m from (0:inf);
     parameter real gm_exp = 0.5;
-    parameter real a3 = 0 from [0:inf);
+
+    // cubic compression, input-referred
+    parameter real a3_nom = 0 from [0:inf);
+    parameter real a3_exp = 0;
 
     // tuned load and capacitive tap
     parameter real rt = 500 from (0:inf);
@@ -36,12 +39,13 @@ module lna_va(rfin, rfout, test, vss);
     parameter real rdet = 3k from (0:inf);
     parameter real cdet = 1p from (0:inf);
 
-    real ratio, gm, vin, vlimit;
+    real ratio, gm, a3, vin, vlimit;
 
     analog begin
         // bias current against code
         ratio = 0.70 + 0.04*code;
         gm = gm_nom*pow(ratio, gm_exp);
+        a3 = a3_nom*pow(ratio, a3_exp);
 
         // input resistance
         I(input_r) <+ V(input_r)/rin;

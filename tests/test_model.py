@@ -10,7 +10,8 @@ from lna.model import ModelError
 
 F0 = 2.44e9
 FREQUENCY = np.linspace(2.04e9, 2.84e9, 81)
-TRUE = {"rin": 45.0, "gm_nom": 0.06, "gm_exp": 0.4, "a3": 50.0, "rt": 900.0, "lt": 8e-9,
+TRUE = {"rin": 45.0, "gm_nom": 0.06, "gm_exp": 0.4, "a3_nom": 50.0, "a3_exp": -0.8,
+        "rt": 900.0, "lt": 8e-9,
         "ct": 1.3e-13, "c1": 5e-13, "c2": 1.2e-12, "rdc": 1e6}
 
 
@@ -75,6 +76,44 @@ def test_known_cubic():
     assert model.fit_cubic(emf, out, rin) == pytest.approx(a3, rel=1e-9)
     # the levels in another order give the same answer
     assert model.fit_cubic(emf[::-1], out[::-1], rin) == pytest.approx(a3, rel=1e-9)
+
+
+def cubic_levels(a3, rin, gain=6.0, levels=(-25, -16)):
+    emf = np.array([model.emf_from_dbm(p) for p in levels])
+    a_in = emf * rin / (rin + 50)
+    return emf, gain * (a_in - 0.75 * a3 * a_in ** 3)
+
+
+def test_compression_law_from_two_codes():
+    print("model: a3 law through codes 0 and 15, read at code 7")
+    rin = TRUE["rin"]
+    a3 = {code: model.cubic_coefficient(TRUE["a3_nom"], TRUE["a3_exp"], code) for code in (0, 15)}
+    # less current compresses sooner: code 0 carries 0.7 of nominal
+    assert a3[0] == pytest.approx(50.0 * 0.7 ** -0.8)
+    assert a3[0] > a3[15]
+    levels = {15: cubic_levels(a3[15], rin, gain=7.0), 0: cubic_levels(a3[0], rin, gain=5.0)}
+    a3_nom, a3_exp, fitted = model.fit_compression(levels, rin)
+    assert a3_nom == pytest.approx(50.0, rel=1e-9)
+    assert a3_exp == pytest.approx(-0.8, rel=1e-9)
+    assert fitted[0] == pytest.approx(a3[0], rel=1e-9)
+    assert model.cubic_coefficient(a3_nom, a3_exp, 7) == pytest.approx(50.0 * 0.98 ** -0.8)
+
+    # the codes swapped give a rising law, not the same one
+    swapped = {15: levels[0], 0: levels[15]}
+    assert model.fit_compression(swapped, rin)[1] == pytest.approx(0.8, rel=1e-9)
+
+
+def test_compression_law_needs_two_compressing_codes():
+    rin = TRUE["rin"]
+    with pytest.raises(ModelError, match="not 2"):
+        model.fit_compression({15: cubic_levels(40.0, rin)}, rin)
+    emf = np.array([0.02, 0.04, 0.1])
+    with pytest.raises(ModelError, match="compress"):
+        model.fit_compression({0: (emf, 3.0 * emf * (1 + emf ** 2)), 15: cubic_levels(40.0, rin)},
+                              rin)
+    with pytest.raises(ModelError):
+        model.fit_compression({0: cubic_levels(40.0, rin), 15: ([0.02, float("nan")], [0.1, 0.2])},
+                              rin)
 
 
 def test_expanding_gain_has_no_cubic():
@@ -199,3 +238,18 @@ def test_verilog_a_uses_continuous_time_constructs_only():
     source = (Path(__file__).resolve().parent.parent / "models" / "lna.va").read_text()
     for word in ("cross", "timer", "transition", "idtmod", "absdelay"):
         assert not re.search(rf"\b{word}\s*\(", source), word
+
+
+def test_every_fitted_parameter_reaches_the_model():
+    print("model: fitted names against the Verilog-A parameters and the model card")
+    from lna.benches import model as model_bench
+
+    root = Path(__file__).resolve().parent.parent
+    source = (root / "models" / "lna.va").read_text()
+    declared = set(re.findall(r"parameter\s+real\s+(\w+)", source))
+    card = (root / "benches" / "model_va.spice").read_text()
+    passed = set(re.findall(r"(\w+)=\{\1\}", card))
+    for name in model_bench.FITTED:
+        assert name in declared, name
+        assert name in passed, name
+    assert re.search(r"a3\s*=\s*a3_nom\s*\*\s*pow\(ratio,\s*a3_exp\)", source)

@@ -6,13 +6,16 @@ import sys
 from .. import bench, model, ngspice, plan, rf, transient
 
 OSDI = ngspice.ROOT / "build" / "lna.osdi"
-CW_CODE = model.FIT_CODES[-1]
-CW_LEVELS = ("low", "mid", "high")
+DETECTOR_CODE = model.FIT_CODES[-1]
 DETECTOR_LEVELS = ("low", "mid")
+# The compression runs go to the same ngspice session as the detector's, first at
+# the detector's code and then at the other fit code.
+COMPRESSION_RUNS = {"first": model.FIT_CODES[-1], "second": model.FIT_CODES[0]}
+COMPRESSION_LEVELS = ("mid", "high")
 P1DB_SPAN_DB = 2.0
 P1DB_STEP_DB = 0.2
 TONE_BACKOFF_DB = 10.0
-FITTED = ("rin", "gm_nom", "gm_exp", "a3", "rt", "lt", "ct", "c1", "c2", "rdc",
+FITTED = ("rin", "gm_nom", "gm_exp", "a3_nom", "a3_exp", "rt", "lt", "ct", "c1", "c2", "rdc",
           "voff", "kdet", "rdet", "cdet")
 
 
@@ -38,21 +41,40 @@ def carrier_index(network):
     return index
 
 
-def transistor_cw(ctx, code=CW_CODE):
-    """TEST off, TEST's output impedance and three CW levels in detector test mode."""
-    for level in CW_LEVELS:
-        (ctx.workdir / f"model_cw_{level}.raw").unlink(missing_ok=True)
-    run = ngspice.run(ctx, "model_cw", ngspice.load_deck(ctx, "model_cw", code=code))
+def compression_raws():
+    return [f"model_cw_{run}_{level}.raw" for run in COMPRESSION_RUNS
+            for level in COMPRESSION_LEVELS]
+
+
+def transistor_cw(ctx):
+    """TEST off, TEST's output impedance and two CW levels in detector test mode, then
+    the compression levels in amplifier mode at both fit codes, in one ngspice session."""
+    raws = [f"model_cw_{level}.raw" for level in DETECTOR_LEVELS] + compression_raws()
+    for name in raws:
+        (ctx.workdir / name).unlink(missing_ok=True)
+    run = ngspice.run(ctx, "model_cw", ngspice.load_deck(
+        ctx, "model_cw", code=DETECTOR_CODE, second_code=COMPRESSION_RUNS["second"]))
     result = {"test_off_v": run.figure("test_off_v"),
               "z_test": complex(run.figure("z_test_re"), run.figure("z_test_im")),
               "probe_frequency": run.figure("probe_frequency_hz")}
-    for level in CW_LEVELS:
+
+    # detector levels
+    for level in DETECTOR_LEVELS:
         vectors = ngspice.read_raw(ctx.workdir / f"model_cw_{level}.raw")[0]["vectors"]
-        result[f"emf_{level}_v"] = run.figure(f"emf_{level}_v")
         result[f"rfout_{level}_v"] = transient.sine_amplitude(vectors["time"],
                                                                vectors["v(rfout)"], plan.F0)
         result[f"test_{level}_v"] = transient.cycle_average(vectors["time"],
                                                             vectors["v(test)"], plan.F0)
+
+    # compression levels at each fit code
+    emf = [run.figure(f"emf_{level}_v") for level in COMPRESSION_LEVELS]
+    result["compression"] = {}
+    for name, code in COMPRESSION_RUNS.items():
+        out = []
+        for level in COMPRESSION_LEVELS:
+            vectors = ngspice.read_raw(ctx.workdir / f"model_cw_{name}_{level}.raw")[0]["vectors"]
+            out.append(transient.sine_amplitude(vectors["time"], vectors["v(rfout)"], plan.F0))
+        result["compression"][code] = (emf, out)
     return result
 
 
@@ -76,21 +98,23 @@ def fit(ctx):
     gm_nom, gm_exp = model.fit_transconductance(
         {code: float(m[index]) for code, m in magnitudes.items()}, plan.F0, tank, rin)
 
-    # compression and detector at one fit code
-    log(f"CW levels and detector at code {CW_CODE}")
+    # detector at one fit code, compression at both
+    log(f"detector at code {DETECTOR_CODE}, CW levels at codes "
+        + " and ".join(str(code) for code in COMPRESSION_RUNS.values()))
     cw = transistor_cw(ctx)
-    a3 = model.fit_cubic([cw[f"emf_{level}_v"] for level in CW_LEVELS],
-                         [cw[f"rfout_{level}_v"] for level in CW_LEVELS], rin)
+    a3_nom, a3_exp, a3 = model.fit_compression(cw["compression"], rin)
     kdet = model.fit_square_law([cw[f"rfout_{level}_v"] for level in DETECTOR_LEVELS],
                                 [cw[f"test_{level}_v"] - cw["test_off_v"]
                                  for level in DETECTOR_LEVELS])
     rdet, cdet = model.fit_output(cw["z_test"], cw["probe_frequency"])
 
-    parameters = {"rin": rin, "gm_nom": gm_nom, "gm_exp": gm_exp, "a3": a3, **tank,
+    parameters = {"rin": rin, "gm_nom": gm_nom, "gm_exp": gm_exp, "a3_nom": a3_nom,
+                  "a3_exp": a3_exp, **tank,
                   "voff": cw["test_off_v"], "kdet": kdet, "rdet": rdet, "cdet": cdet}
     for name in FITTED:
         model.finite(parameters[name], name)
     parameters["shape_error_db"] = shape_error
+    parameters["fit_a3"] = a3
     parameters["fit_s21_db"] = {code: 20 * math.log10(m[index]) for code, m in magnitudes.items()}
     return parameters
 
@@ -113,14 +137,17 @@ def with_model(ctx):
 
 
 def model_figures(ctx, parameters, code):
-    """S21 at 2.44 GHz, input P1dB and IIP3 of the model at a trim code, with its CW sweep."""
+    """S21 at 2.44 GHz, input P1dB and IIP3 of the model at a trim code, with its CW sweep,
+    and S21 at the fit's codes."""
     with_model(ctx)
     values = {name: float(parameters[name]) for name in FITTED}
-    estimate = model.p1db_estimate(values["a3"], values["rin"])
+    a3 = model.cubic_coefficient(values["a3_nom"], values["a3_exp"], code)
+    estimate = model.p1db_estimate(a3, values["rin"])
+    low, high = model.FIT_CODES
     count = int(round(2 * P1DB_SPAN_DB / P1DB_STEP_DB)) + 1
     p_tone = estimate - TONE_BACKOFF_DB
     run = ngspice.run(ctx, f"model_va_{code}", ngspice.load_deck(
-        ctx, "model_va", code=code, p_start=estimate - P1DB_SPAN_DB, p_step=P1DB_STEP_DB,
+        ctx, "model_va", code=code, fit_low=low, fit_high=high, p_start=estimate - P1DB_SPAN_DB, p_step=P1DB_STEP_DB,
         p_count=count, p_tone=p_tone, **values))
 
     levels = [run.figure(f"level_{k}") for k in range(count)]
@@ -134,6 +161,7 @@ def model_figures(ctx, parameters, code):
                       [run.figure("gain_im3_low_db"), run.figure("gain_im3_high_db")])
     curve = [(model.dbm_from_emf(reference_emf), reference_amplitude), *zip(levels, amplitudes)]
     return {"s21_db": run.figure("s21_db"), "p1db_dbm": p1db, "iip3_dbm": iip3,
+            "s21_fit_db": {low: run.figure("s21_fit_low_db"), high: run.figure("s21_fit_high_db")},
             "curve": [{"p_in_dbm": level, "amplitude_v": amplitude} for level, amplitude in curve]}
 
 
@@ -158,7 +186,7 @@ def main():
 
     # The fit set gm to meet the transistors at its own codes, so the compiled model
     # misses them there only if it differs from the fit's equations.
-    fit_codes = {c: model_figures(ctx, parameters, c)["s21_db"] for c in model.FIT_CODES}
+    fit_codes = figures["s21_fit_db"]
 
     print(f"s21_error_db = {abs(figures['s21_db'] - transistor):.4f}")
     print(f"p1db_dbm = {figures['p1db_dbm']:.3f}")
@@ -169,6 +197,9 @@ def main():
     for c in model.FIT_CODES:
         print(f"fit_error_code{c}_db = {abs(fit_codes[c] - parameters['fit_s21_db'][c]):.4f}")
     print(f"shape_error_db = {parameters['shape_error_db']:.4f}")
+    for c in model.FIT_CODES:
+        print(f"a3_code{c} = {parameters['fit_a3'][c]:.6g}")
+    print(f"a3_trimmed = {model.cubic_coefficient(parameters['a3_nom'], parameters['a3_exp'], code):.6g}")
     for name in FITTED:
         print(f"{name} = {parameters[name]:.6g}")
     return 0
