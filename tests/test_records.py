@@ -262,3 +262,46 @@ def test_model_parameters_missing_one_fails(tmp_path):
     run, _ = model_run(tmp_path, drop="kdet")
     with pytest.raises(results.ResultsError, match="kdet"):
         results.model_rows(run, MODEL_CASE / "limits.toml")
+
+
+# linearity document at two corners
+
+def corner_records(corner, code, p1db):
+    cw = [{"p_in_dbm": level, "p_out_dbm": level + 15.0, "gain_db": 15.0 - step}
+          for level, step in ((-50.0, 0.0), (-20.0, 0.5), (p1db, 1.0), (p1db + 2, 2.0))]
+    tone = {"p_tone_dbm": -36.0, "tone_low_out_dbm": -21.0, "tone_high_out_dbm": -21.0,
+            "im3_low_out_dbm": -82.0, "im3_high_out_dbm": -81.0, "im3_low_gain_db": 15.0,
+            "im3_high_gain_db": 15.0, "iip3_low_dbm": -5.5, "iip3_high_dbm": -6.0}
+    louder = {**tone, "p_tone_dbm": -31.0, "im3_low_out_dbm": -67.0}
+    record = {"corner": corner, "code": code, "reference_db": 15.0, "ac_gain_db": 15.0,
+              "cw": cw, "p1db_dbm": p1db, "two_tone": [tone, louder], "iip3_dbm": -6.0,
+              "run_minutes": 20.0}
+    model_curve = [{"p_in_dbm": p["p_in_dbm"], "p_out_dbm": p["p_out_dbm"],
+                    "gain_db": p["gain_db"]} for p in cw]
+    fitted = {"curve": model_curve, "a3_nom": 68.0, "a3_exp": -0.5,
+              "a3_fit": {"0": 68.0 * 0.7 ** -0.5, "15": 68.0 * 1.3 ** -0.5},
+              "s21_db": 14.9, "p1db_dbm": p1db - 0.5, "iip3_dbm": -6.5}
+    return record, fitted
+
+
+def test_linearity_document_holds_both_corners(tmp_path, monkeypatch):
+    print("linearity: record of tt and ff_hot with the model's law")
+    monkeypatch.setattr(linearity, "DOCUMENT", tmp_path / "linearity.md")
+    monkeypatch.setattr(linearity, "PLOT", tmp_path / "compression.png")
+    pairs = [corner_records("tt", 7, -15.6), corner_records("ff_hot", 8, -17.0)]
+    records, models = [p[0] for p in pairs], [p[1] for p in pairs]
+    linearity.write_document(records, models)
+    linearity.plot(records, models)
+    text = (tmp_path / "linearity.md").read_text()
+    assert "| ff_hot | 8 | Input P1dB | -17.00 dBm | -17.50 dBm |" in text
+    assert "| tt | 7 | IIP3 | -6.00 dBm | -6.50 dBm |" in text
+    # a3 at code 8 is 68 x 1.02^-0.5 through the law
+    assert f"| -0.500 | {68.0 * 1.02 ** -0.5:.2f} |" in text
+    assert "## Transistors at ff_hot, code 8" in text
+    assert (tmp_path / "compression.png").stat().st_size > 0
+
+
+def test_linearity_report_without_a_kept_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(linearity, "RECORD", tmp_path)
+    with pytest.raises(MeasurementError, match="no kept transistor run"):
+        linearity.corner_record("ff_hot", report_only=True)
