@@ -18,6 +18,8 @@ The slice reads 0.04 to 0.09 µA at codes 0 to 7 and 102% to 130% of its target 
 
 Every corner fails model_s21 by far more than 0.5 dB plus the clean error, and no run crashed. This was the first attempt, so no other slip was tried.
 
+Since the cubic is fitted at codes 0 and 15, the model bench on the patched copy stops before that comparison. With the DAC off at code 0, the output grows faster from -25 to -16 dBm than the input, and the fit stops with "the gain does not compress over the levels" (a3 of -12.26 /V² at tt and -22.46 /V² at ff_hot) and exits 1. A bench that stops leaves model_s21 without a figure, and a row that can't be measured fails, so the fault is still caught, now by the fit rather than by the S21 error. These two corners were run this way (same copy and command as below); ss_cold, ss_hot and ff_cold were not.
+
 ## Slips not chosen
 
 TRIM0 and TRIM3 exchanged was not run, because it only relabels codes and the trim brings the core current back to its target. A slip in the schematic of lna_core or bias_dac does not reach the extracted netlists that every bench simulates.
