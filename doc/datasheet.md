@@ -82,12 +82,12 @@ The mismatch record in `doc/mismatch.md` (`make mismatch`) extends the bias rows
 | tt | 2.512 mA, 62 uA, 2.350 to 2.716 mA | 2.575 mA, 73 uA, 2.304 to 2.737 mA |
 | ss_cold | 2.543 mA, 62 uA, 2.393 to 2.720 mA | 2.576 mA, 79 uA, 2.285 to 2.749 mA |
 
-Compression and intermodulation are recorded at tt and the trimmed code by `make linearity` (`doc/linearity.md`), on the transistors of the extracted core and DAC and on the Verilog-A model:
+Compression and intermodulation are recorded at tt and ff_hot, each at its trimmed code (7 at both), by `make linearity` (`doc/linearity.md`), on the transistors of the extracted core and DAC and on the Verilog-A model fitted at the same corner:
 
-| Figure | Transistors | Model |
-|---|---|---|
-| Input P1dB | -15.6 dBm | -15.6 dBm |
-| IIP3 (tones at 2.43 and 2.45 GHz) | -5.8 dBm | -6.0 dBm |
+| Figure | tt, transistors | tt, model | ff_hot, transistors | ff_hot, model |
+|---|---|---|---|---|
+| Input P1dB | -15.6 dBm | -16.1 dBm | -16.2 dBm | -16.8 dBm |
+| IIP3 (tones at 2.43 and 2.45 GHz) | -5.8 dBm | -6.5 dBm | -7.7 dBm | -7.1 dBm |
 
 ## Typical curves
 
@@ -101,7 +101,7 @@ Every curve below comes from ngspice on the extracted core and bias DAC with the
 
 ![Detector TEST difference against input power at tt](img/detector.png)
 
-![Output power and gain against input power at tt (make linearity)](img/compression.png)
+![Output power and gain against input power at tt and ff_hot (make linearity)](img/compression.png)
 
 ![Core current over 300 mismatch samples (make mismatch)](img/mismatch.png)
 
@@ -171,7 +171,7 @@ The model bench (`model` in the sign-off) fits the parameters at each corner fro
 Note the model's limits before you rely on it:
 
 - The gm law is a power law through codes 0 and 15. The transistors bend away from it by about 0.1 dB at mid-scale, which is most of the model's error at the trimmed code.
-- The cubic coefficient is a power law of the bias current through codes 0 and 15. The transistors' coefficient is not: at tt it is 79.9 /V² at code 0 but 61.2 /V² at code 7 and 61.1 /V² at code 15, so the law reads 13 % high at the trimmed code and the model's P1dB lies about 0.5 dB below the transistors' there (`doc/notes/model-compression-law.md`).
+- The cubic coefficient is a power law of the bias current through codes 0 and 15. The transistors' coefficient is not: at tt it is 79.9 /V² at code 0 but 61.2 /V² at code 7 and 61.1 /V² at code 15, so the law reads 13 % high at the trimmed code. The model's P1dB lies about 0.5 dB below the transistors' at the trimmed code at tt and ff_hot, while its IIP3 at ff_hot lies 0.6 dB above theirs (`doc/notes/model-compression-law.md`).
 - The tank's inductance is held at 6 nH and its capacitance and resistance are fitted, so the tank matches S21 and S22 near the band only. Outside 2.04 to 2.84 GHz use the Touchstone files of `make touchstone` instead.
 - The detector fit runs with 2 pF on TEST instead of the tester's 20 pF, which reads the TEST step about 1 % high at tt (`doc/notes/model-detector-load.md`).
 - The model has no noise and no supply pins, and it carries no stability information.
