@@ -76,22 +76,25 @@ def gain_db(net, f0=F0):
 
 
 def rollett(net):
-    """Rollett K and the mu factor of a network.
+    """Rollett K from scikit-rf's stability factor, and the mu factor, of a network.
 
     Where S12 S21 is zero (a unilateral two-port) K is infinite with the sign
     of its numerator, the limit of the formula. scikit-rf's stability factor
     gives +inf there whatever that sign, so a unilateral point with |S11| or
-    |S22| above 1 would read as stable. K is not a number only where its
-    numerator vanishes too.
+    |S22| above 1 would read as stable; those points take the signed limit.
+    K is not a number only where its numerator vanishes too.
     """
     s = net.s
     s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
     delta = s11 * s22 - s12 * s21
     loop = abs(s12 * s21)
     with np.errstate(divide="ignore", invalid="ignore"):
-        k = (1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2) / (2 * loop)
+        k = np.array(net.stability, dtype=float)
+        numerator = 1 - abs(s11) ** 2 - abs(s22) ** 2 + abs(delta) ** 2
+        unilateral = loop == 0
+        k[unilateral] = numerator[unilateral] / 0.0
         mu = (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + loop)
-    return np.asarray(k, dtype=float), np.asarray(mu, dtype=float)
+    return k, np.asarray(mu, dtype=float)
 
 
 def check_defined(values, what):

@@ -19,6 +19,10 @@ FITTED = ("rin", "gm_nom", "gm_exp", "a3_nom", "a3_exp", "rt", "lt", "ct", "c1",
           "voff", "kdet", "rdet", "cdet")
 
 
+# sweep start when no compression law was fitted
+UNCOMPRESSED_START_DBM = -20.0
+
+
 def log(text):
     print(f"model: {text}", file=sys.stderr)
 
@@ -102,7 +106,15 @@ def fit(ctx):
     log(f"detector at code {DETECTOR_CODE}, CW levels at codes "
         + " and ".join(str(code) for code in COMPRESSION_RUNS.values()))
     cw = transistor_cw(ctx)
-    a3_nom, a3_exp, a3 = model.fit_compression(cw["compression"], rin)
+    try:
+        a3_nom, a3_exp, a3 = model.fit_compression(cw["compression"], rin)
+        compression_error = None
+    except model.ModelError as error:
+        # Keep the small-signal figures: the gain law does not use the cubic, so a
+        # circuit that stops compressing at one code still gets its S21 error judged.
+        a3_nom, a3_exp, a3 = 0.0, 0.0, {}
+        compression_error = str(error)
+        log(f"no compression law: {error}; P1dB and IIP3 are not printed")
     kdet = model.fit_square_law([cw[f"rfout_{level}_v"] for level in DETECTOR_LEVELS],
                                 [cw[f"test_{level}_v"] - cw["test_off_v"]
                                  for level in DETECTOR_LEVELS])
@@ -115,6 +127,7 @@ def fit(ctx):
         model.finite(parameters[name], name)
     parameters["shape_error_db"] = shape_error
     parameters["fit_a3"] = a3
+    parameters["compression_error"] = compression_error
     parameters["fit_s21_db"] = {code: 20 * math.log10(m[index]) for code, m in magnitudes.items()}
     return parameters
 
@@ -141,14 +154,22 @@ def model_figures(ctx, parameters, code):
     and S21 at the fit's codes."""
     with_model(ctx)
     values = {name: float(parameters[name]) for name in FITTED}
-    a3 = model.cubic_coefficient(values["a3_nom"], values["a3_exp"], code)
-    estimate = model.p1db_estimate(a3, values["rin"])
+    compressing = parameters.get("compression_error") is None
+    if compressing:
+        a3 = model.cubic_coefficient(values["a3_nom"], values["a3_exp"], code)
+        estimate = model.p1db_estimate(a3, values["rin"])
+    else:
+        estimate = UNCOMPRESSED_START_DBM
     low, high = model.FIT_CODES
     count = int(round(2 * P1DB_SPAN_DB / P1DB_STEP_DB)) + 1
     p_tone = estimate - TONE_BACKOFF_DB
     run = ngspice.run(ctx, f"model_va_{code}", ngspice.load_deck(
         ctx, "model_va", code=code, fit_low=low, fit_high=high, p_start=estimate - P1DB_SPAN_DB, p_step=P1DB_STEP_DB,
         p_count=count, p_tone=p_tone, **values))
+
+    s21_fit = {low: run.figure("s21_fit_low_db"), high: run.figure("s21_fit_high_db")}
+    if not compressing:
+        return {"s21_db": run.figure("s21_db"), "s21_fit_db": s21_fit, "curve": []}
 
     levels = [run.figure(f"level_{k}") for k in range(count)]
     amplitudes = [run.figure(f"amplitude_{k}") for k in range(count)]
@@ -161,7 +182,7 @@ def model_figures(ctx, parameters, code):
                       [run.figure("gain_im3_low_db"), run.figure("gain_im3_high_db")])
     curve = [(model.dbm_from_emf(reference_emf), reference_amplitude), *zip(levels, amplitudes)]
     return {"s21_db": run.figure("s21_db"), "p1db_dbm": p1db, "iip3_dbm": iip3,
-            "s21_fit_db": {low: run.figure("s21_fit_low_db"), high: run.figure("s21_fit_high_db")},
+            "s21_fit_db": s21_fit,
             "curve": [{"p_in_dbm": level, "amplitude_v": amplitude} for level, amplitude in curve]}
 
 
@@ -189,17 +210,22 @@ def main():
     fit_codes = figures["s21_fit_db"]
 
     print(f"s21_error_db = {abs(figures['s21_db'] - transistor):.4f}")
-    print(f"p1db_dbm = {figures['p1db_dbm']:.3f}")
-    print(f"iip3_dbm = {figures['iip3_dbm']:.3f}")
+    if parameters["compression_error"] is None:
+        print(f"p1db_dbm = {figures['p1db_dbm']:.3f}")
+        print(f"iip3_dbm = {figures['iip3_dbm']:.3f}")
+    else:
+        log(f"P1dB and IIP3 left unmeasured: {parameters['compression_error']}")
     print(f"code = {code}")
     print(f"s21_model_db = {figures['s21_db']:.4f}")
     print(f"s21_transistor_db = {transistor:.4f}")
     for c in model.FIT_CODES:
         print(f"fit_error_code{c}_db = {abs(fit_codes[c] - parameters['fit_s21_db'][c]):.4f}")
     print(f"shape_error_db = {parameters['shape_error_db']:.4f}")
-    for c in model.FIT_CODES:
-        print(f"a3_code{c} = {parameters['fit_a3'][c]:.6g}")
-    print(f"a3_trimmed = {model.cubic_coefficient(parameters['a3_nom'], parameters['a3_exp'], code):.6g}")
+    if parameters["compression_error"] is None:
+        for c in model.FIT_CODES:
+            print(f"a3_code{c} = {parameters['fit_a3'][c]:.6g}")
+        print(f"a3_trimmed = "
+              f"{model.cubic_coefficient(parameters['a3_nom'], parameters['a3_exp'], code):.6g}")
     for name in FITTED:
         print(f"{name} = {parameters[name]:.6g}")
     return 0

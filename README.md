@@ -147,7 +147,7 @@ Every planted fault is caught:
 |---|---|
 | Lg and Ls exchanged (`tests/faults/input_inductors_swapped.patch`) | S21 falls to 3.5 to 5.0 dB at every corner, with the trim still working |
 | C1 and C2 exchanged (`tests/faults/tapped_cap_swapped.patch`) | S21 9.38 dB at ff_hot only, with 0.6 dB to spare (`doc/notes/fault-tapped-cap-swap.md`) |
-| EN and TRIM3 exchanged at the DAC's instance (`tests/faults/dac_enable_trim3_swapped.patch`) | the model bench, whose cubic fit at code 0 finds no compression because the DAC is off at codes 0 to 7, so model_s21 has no figure (`doc/notes/fault-model.md`) |
+| EN and TRIM3 exchanged at the DAC's instance (`tests/faults/dac_enable_trim3_swapped.patch`) | the model's S21 error, 16.1 dB at tt, because the DAC is off at codes 0 to 7; the compression fit finds no compression at code 0, so P1dB and IIP3 go unmeasured in that run (`doc/notes/fault-model.md`) |
 | the slice gate tied to M1's gate net in the layout (`tests/faults/slice_gate_on_input.patch`) | LVS of the core |
 
 ## Layout of the repository

@@ -18,7 +18,7 @@ The slice reads 0.04 to 0.09 µA at codes 0 to 7 and 102% to 130% of its target 
 
 Every corner fails model_s21 by far more than 0.5 dB plus the clean error, and no run crashed. This was the first attempt, so no other slip was tried.
 
-Since the cubic is fitted at codes 0 and 15, the model bench on the patched copy stops before that comparison. With the DAC off at code 0, the output grows faster from -25 to -16 dBm than the input, and the fit stops with "the gain does not compress over the levels" (a3 of -12.26 /V² at tt and -22.46 /V² at ff_hot) and exits 1. A bench that stops leaves model_s21 without a figure, and a row that can't be measured fails, so the fault is still caught, now by the fit rather than by the S21 error. These two corners were run this way (same copy and command as below); ss_cold, ss_hot and ff_cold were not.
+Since the cubic is fitted at codes 0 and 15 as well, the cubic fit of the patched copy finds no compression at code 0: with the DAC off, the output grows faster from -25 to -16 dBm than the input (a3 of -12.26 /V² at tt and -22.46 /V² at ff_hot). A first version of that fit stopped the bench there with exit 1, which left model_s21 without a figure, and the sign-off counts a bench that stops as no catch. The bench now keeps the small-signal comparison when no compression law can be fitted, because the gain law does not use the cubic: it prints s21_error_db and leaves p1db_dbm and iip3_dbm unprinted, with the reason in its log, so those two rows read "not measured" in such a run. `signoff sim signoff/lna.toml model --corner tt` on a patched copy of the resonant design then gave s21_error_db = 16.08 (model -1.48 dB against 14.60 dB for the transistors at code 8), and p1db and iip3 not measured. The other corners were not run on this copy; the sign-off's faults check runs the row at every corner.
 
 ## Slips not chosen
 
