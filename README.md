@@ -76,10 +76,10 @@ The drawn blocks pass their own sign-off (`signoff run signoff/lna_core.toml` an
 
 Set up the Python packages once with `python3 -m pip install -r requirements.txt`, and then use these two commands:
 
-- `make sim` runs every bench at tt and prints the results table.
+- `make sim` draws the core and the DAC, builds the Verilog-A model, then runs every bench at tt and prints the results table.
 - `make check` draws the core and the DAC, runs `signoff run` on `signoff/lna_core.toml`, `signoff/bias_dac.toml` and `signoff/lna.toml` on every corner, sample and planted fault, and then the pytest cases of the measurement code. It takes about 28 minutes on 8 cores.
 
-Other targets: `make layout` (the GDS of both drawn blocks in `build/gds/`), `make model` (the Verilog-A model in `build/lna.osdi`), `make results` (the results tables of this README and the datasheet, from the last `signoff run signoff/lna.toml`), `make touchstone` (one Touchstone file a corner at the trimmed code in `build/touchstone/`), `make mismatch` (300 mismatch samples at tt and ss_cold, `doc/mismatch.md`, about an hour), `make linearity` (P1dB and IIP3 of the transistors against the model at tt, `doc/linearity.md`, about 20 minutes), `make sizing` (gm/ID tables from ngspice and the first-cut sizes), `make calibrate` (the detector constant in `lna/calibration.json`), `make middle-inductor` (the study in `doc/middle_inductor.md`), `make crossings` (the runs in `doc/crossings.md`), `make junctions` (the source and drain diffusion of each net of the core, drawn against extracted), `make plots` and `make layout-plots`. Run these one at a time, because each one draws the layouts again in `build/`.
+Other targets: `make layout` (the GDS of both drawn blocks in `build/gds/`), `make model` (the Verilog-A model in `build/lna.osdi`), `make results` (the results tables of this README and the datasheet, from the last `signoff run signoff/lna.toml`), `make touchstone` (one Touchstone file a corner at the trimmed code in `build/touchstone/`), `make mismatch` (300 mismatch samples at tt and ss_cold, `doc/mismatch.md`, about an hour), `make linearity` (P1dB and IIP3 of the transistors against the model at tt and ff_hot, `doc/linearity.md`, about 25 minutes), `make sizing` (gm/ID tables from ngspice and the first-cut sizes), `make calibrate` (the detector constant in `lna/calibration.json`), `make middle-inductor` (the study in `doc/middle_inductor.md`), `make crossings` (the runs in `doc/crossings.md`), `make junctions` (the source and drain diffusion of each net of the core, drawn against extracted), `make plots` and `make layout-plots`. Run these one at a time, because each one draws the layouts again in `build/`.
 
 ## Benches
 
@@ -147,7 +147,7 @@ Every planted fault is caught:
 |---|---|
 | Lg and Ls exchanged (`tests/faults/input_inductors_swapped.patch`) | S21 falls to 3.5 to 5.0 dB at every corner, with the trim still working |
 | C1 and C2 exchanged (`tests/faults/tapped_cap_swapped.patch`) | S21 9.38 dB at ff_hot only, with 0.6 dB to spare (`doc/notes/fault-tapped-cap-swap.md`) |
-| EN and TRIM3 exchanged at the DAC's instance (`tests/faults/dac_enable_trim3_swapped.patch`) | the model's S21 error, 16.2 to 17.2 dB at every corner, because the DAC is off at codes 0 to 7 (`doc/notes/fault-model.md`) |
+| EN and TRIM3 exchanged at the DAC's instance (`tests/faults/dac_enable_trim3_swapped.patch`) | the model's S21 error, 16.1 dB at tt, because the DAC is off at codes 0 to 7; the compression fit finds no compression at code 0, so P1dB and IIP3 go unmeasured in that run (`doc/notes/fault-model.md`) |
 | the slice gate tied to M1's gate net in the layout (`tests/faults/slice_gate_on_input.patch`) | LVS of the core |
 
 ## Layout of the repository

@@ -82,12 +82,12 @@ The mismatch record in `doc/mismatch.md` (`make mismatch`) extends the bias rows
 | tt | 2.512 mA, 62 uA, 2.350 to 2.716 mA | 2.575 mA, 73 uA, 2.304 to 2.737 mA |
 | ss_cold | 2.543 mA, 62 uA, 2.393 to 2.720 mA | 2.576 mA, 79 uA, 2.285 to 2.749 mA |
 
-Compression and intermodulation are recorded at tt and the trimmed code by `make linearity` (`doc/linearity.md`), on the transistors of the extracted core and DAC and on the Verilog-A model:
+Compression and intermodulation are recorded at tt and ff_hot, each at its trimmed code (7 at both), by `make linearity` (`doc/linearity.md`), on the transistors of the extracted core and DAC and on the Verilog-A model fitted at the same corner:
 
-| Figure | Transistors | Model |
-|---|---|---|
-| Input P1dB | -15.6 dBm | -15.6 dBm |
-| IIP3 (tones at 2.43 and 2.45 GHz) | -5.8 dBm | -6.0 dBm |
+| Figure | tt, transistors | tt, model | ff_hot, transistors | ff_hot, model |
+|---|---|---|---|---|
+| Input P1dB | -15.6 dBm | -16.1 dBm | -16.2 dBm | -16.8 dBm |
+| IIP3 (tones at 2.43 and 2.45 GHz) | -5.8 dBm | -6.5 dBm | -7.7 dBm | -7.1 dBm |
 
 ## Typical curves
 
@@ -101,7 +101,7 @@ Every curve below comes from ngspice on the extracted core and bias DAC with the
 
 ![Detector TEST difference against input power at tt](img/detector.png)
 
-![Output power and gain against input power at tt (make linearity)](img/compression.png)
+![Output power and gain against input power at tt and ff_hot (make linearity)](img/compression.png)
 
 ![Core current over 300 mismatch samples (make mismatch)](img/mismatch.png)
 
@@ -135,17 +135,17 @@ The constant c (volts per milliwatt of output power) is measured once at tt by `
 
 ## Using the model
 
-`models/lna.va` is a Verilog-A model of the amplifier as the fixture presents it, pads included, for your system simulations. It holds an input resistance, a transconductance that follows the trim code, a bounded cubic compression, a parallel tank with the tapped-capacitor output, and a square-law detector with its offset and first-order filter on TEST. Build it with `make model`, which runs OpenVAF into `build/lna.osdi`, and load that file in ngspice with `pre_osdi build/lna.osdi` in a `.control` block, or with an `osdi` line in your `.spiceinit`.
+`models/lna.va` is a Verilog-A model of the amplifier as the fixture presents it, pads included, for your system simulations. It holds an input resistance, a transconductance and a bounded cubic compression that both follow the trim code, a parallel tank with the tapped-capacitor output, and a square-law detector with its offset and first-order filter on TEST. Build it with `make model`, which runs OpenVAF into `build/lna.osdi`, and load that file in ngspice with `pre_osdi build/lna.osdi` in a `.control` block, or with an `osdi` line in your `.spiceinit`.
 
 ```
-.model lna_model lna_va rin=43.33 gm_nom=64.09m gm_exp=0.2332 a3=61.64 rt=718.8
-+ lt=6n ct=249.4f c1=591.6f c2=1.160p rdc=1meg voff=0.3379 kdet=2.443 rdet=2.344k cdet=604.5f
+.model lna_model lna_va rin=43.33 gm_nom=64.09m gm_exp=0.2332 a3_nom=68.46 a3_exp=-0.4338
++ rt=718.8 lt=6n ct=249.4f c1=591.6f c2=1.160p rdc=1meg voff=0.3379 kdet=2.443 rdet=2.344k cdet=604.5f
 n1 rfin rfout test 0 lna_model code=7
 ```
 
-The instance must begin with N, and `code` (0 to 15) is its only instance parameter. The model's bias current is (0.70 + 0.04 × code) of nominal, and gm follows it as gm_nom × (0.70 + 0.04 × code)^gm_exp. The card above is the tt fit. Take the card of your corner from the table below, which the model bench fitted in the last sign-off run.
+The instance must begin with N, and `code` (0 to 15) is its only instance parameter. The model's bias current is (0.70 + 0.04 × code) of nominal, and gm follows it as gm_nom × (0.70 + 0.04 × code)^gm_exp. The input-referred cubic coefficient follows it in the same way, as a3_nom × (0.70 + 0.04 × code)^a3_exp, so the compression point moves with the code. The card above is the tt fit. Take the card of your corner from the table below, which the model bench fitted in the last sign-off run.
 
-The model bench (`model` in the sign-off) fits the parameters at each corner from runs of the transistors there: S-parameters from 2.04 to 2.84 GHz at codes 0 and 15, the amplifier at three CW levels at code 15, and the detector at two of them. It then trims as production does and compares the model with the transistors at the trimmed code, which the fit never used. The locked row model_s21 holds the error of S21 at 2.44 GHz to 0.5 dB, and P1dB and IIP3 are the model's own figures.
+The model bench (`model` in the sign-off) fits the parameters at each corner from runs of the transistors there: S-parameters from 2.04 to 2.84 GHz at codes 0 and 15, the detector at -30 and -25 dBm at code 15, and the amplifier at -25 and -16 dBm at codes 0 and 15, from which the cubic is fitted at each code and its law drawn through both. It then trims as production does and compares the model with the transistors at the trimmed code, which the fit never used. The locked row model_s21 holds the error of S21 at 2.44 GHz to 0.5 dB, and P1dB and IIP3 are the model's own figures.
 
 <!-- model parameters: generated by python3 -m lna.results (make results) from the last signoff run; do not edit -->
 | Parameter | Unit | Meaning | tt | ss_cold | ss_hot | ff_cold | ff_hot |
@@ -171,7 +171,7 @@ The model bench (`model` in the sign-off) fits the parameters at each corner fro
 Note the model's limits before you rely on it:
 
 - The gm law is a power law through codes 0 and 15. The transistors bend away from it by about 0.1 dB at mid-scale, which is most of the model's error at the trimmed code.
-- The cubic is fitted at code 15 and held at every code, so the model's input compression point does not move with the trim code.
+- The cubic coefficient is a power law of the bias current through codes 0 and 15. The transistors' coefficient is not: at tt it is 79.9 /V² at code 0 but 61.2 /V² at code 7 and 61.1 /V² at code 15, so the law reads 13 % high at the trimmed code. The model's P1dB lies about 0.5 dB below the transistors' at the trimmed code at tt and ff_hot, while its IIP3 at ff_hot lies 0.6 dB above theirs (`doc/notes/model-compression-law.md`).
 - The tank's inductance is held at 6 nH and its capacitance and resistance are fitted, so the tank matches S21 and S22 near the band only. Outside 2.04 to 2.84 GHz use the Touchstone files of `make touchstone` instead.
 - The detector fit runs with 2 pF on TEST instead of the tester's 20 pF, which reads the TEST step about 1 % high at tt (`doc/notes/model-detector-load.md`).
 - The model has no noise and no supply pins, and it carries no stability information.
