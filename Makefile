@@ -94,7 +94,7 @@ signoff:
 		signoff run -j $(SIGNOFF_CORES) $$config || exit 1; \
 	done
 
-check: layout model signoff test
+check: layout model junctions signoff test
 
 clean:
 	rm -rf build .pytest_cache
