@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the amplifier was reviewed before design work by reviewers who had no part in it (rows 1 to 8), again when the schematic first met every row (rows 9 to 13), and once more with those fixes in the plan (rows 14 to 18). Each row below is one fault that was shown with a failing case, the fix that the design carries, and the test or run that covers it. A row that no run covers yet says so and why.
+The plan of the amplifier was reviewed before design work by reviewers who had no part in it (rows 1 to 8), again when the schematic first met every row (rows 9 to 13), once more with those fixes in the plan (rows 14 to 18), after the core and the DAC were drawn (rows 19 to 23), and with the measured resonance and the two further modes in the plan (rows 24 to 28). Rows 24, 26 and 27 belong to the power-down and low-power modes, which are not built yet, and are not in this table. Each row below is one fault that was shown with a failing case, the fix that the design carries, and the test or run that covers it. A row that no run covers yet says so and why.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,38 @@ The plan of the amplifier was reviewed before design work by reviewers who had n
      - medium
      - S22 is an aim at tt and a reported figure at the other corners. The centred output network meets -8 dB at every corner with S21 of 14.2 dB or more.
      - The rf bench prints ``s22_max_db_trim`` at every corner.
+   * - 19
+     - The LM resonance was computed as 1/(2 pi sqrt(LM (C_d1 + C_s2))), which adds the capacitance at both ends of a series inductor. Measured as the peak of the current transfer from M1's drain to M2's drain, the 7 nH LM resonates at 3.85 GHz, not at 2.44 GHz.
+     - high
+     - The rf bench measures the transfer from 0.5 to 10 GHz with M1's gate and source and M2's drain at AC ground, and a peak on either end of the sweep stops it. LM is 17 nH. The input is matched again with an L-match (Lg 4.5 nH, a 0.22 pF MIM on its source side, Ls 2.5 nH), and the slice and replica copies follow the new R_LM and R_Ls.
+     - The rf bench prints ``lm_resonance_ghz``, ``lm_transfer`` and ``lm_transfer_peak`` at every corner (2.40 GHz at tt, 2.36 to 2.44 GHz at the other corners, extracted core). ``test_rf`` checks the measurement against the closed form of an ideal pi network, in Python and through ngspice, and a peak on the sweep's edge. ``make middle-inductor`` compares LM shorted, 3.5, 7, 10.5, 14 and 17 nH, each matched again.
+   * - 20
+     - The slice and the replica were not common-centroid with M1: each sat as a two-finger diffusion about 1.6 um to one side of M1's centre.
+     - medium
+     - The input row is M1, MS, MR, MR, MS, M1 with end dummies, MS split into single fingers joined by m3 beyond the row, and the cascode row repeats it for M2, MSC and MRC. The layout script takes every size from the schematic, so a copy resistor changes in one place.
+     - LVS of lna_core, its slice_ratio row at every corner (1.89 % at worst, ss_hot) and at the crossings (``doc/crossings.md``); ``doc/img/lna_core_layout.png`` marks each row's centroid, and ``layout/plot.py`` fails if the devices of a row do not share one.
+   * - 21
+     - At ff_cold, mu fell below 1 and abs(S22) rose above 1 from about 12 GHz upward, outside the K window, so the drain snubber had moved the negative conductance up rather than removed it.
+     - medium
+     - The cause is M2's Cds with its capacitive source load (mostly Cgs2). A resistor of about 45 ohm (res_generic_po) in series with the cascode gate makes that load lossy above the band, and the snubber stays as it was. The datasheet states that lumped inductors of fixed series resistance are optimistic above the band.
+     - The rf bench runs 0.1 to 30 GHz at codes 0, 15 and trimmed and prints ``mu_high_min``, ``s11_high_max`` and ``s22_high_max`` from 10 to 30 GHz at every corner (mu 1.0031 or more, abs(S22) 0.9969 or less); ``doc/notes/core-cascode-gate-resistor.md``.
+   * - 22
+     - ``make sim`` failed in a fresh clone, because the layouts and the model's OSDI file were built only by other targets.
+     - medium
+     - ``make sim`` builds the layouts and the model first.
+     - ``make sim`` was run once from a fresh clone, and CI runs ``make check`` from one.
+   * - 23
+     - VCAS settles with a time constant of about 270 ns after the start-up kick releases, so the power deck and the whole bench read before the bias has settled.
+     - low
+     - Not fixed in this revision: it belongs to the wake-up of the power-down mode, which is not built yet.
+     - No run covers it yet.
+   * - 25
+     - With a resonant LM, the Miller capacitance of Cgd1 holds the gate near 30 ohm whatever Ls, so S11 reached -8.66 dB at ff_cold and code 15.
+     - high
+     - An L-match: a 0.22 pF MIM on the source side of Lg with the 250 fF pad, and Lg as the series arm. A larger MIM matches better at tt but raises the noise figure, because it moves the source away from the input's noise optimum, so the MIM and Ls were chosen at ss_hot (noise) and ff_cold (S11) together. The output match was centred again (C2 two 7.5 um MIMs).
+     - The rf bench prints S11 and Re{Zin} at codes 0, 15 and trimmed at every corner (worst in-band S11 at the trimmed code -12.9 dB at ff_cold); ``doc/notes/core-input-l-match-noise.md``.
+   * - 28
+     - K above 10 GHz is ill-conditioned, because abs(S21 S12) falls below -160 dB, and mu was not above 1 to 30 GHz.
+     - medium
+     - Above 10 GHz the rf bench prints mu and the largest abs(S11) and abs(S22), not K, and the cascode gate resistor of row 21 brings mu above 1.
+     - The rf bench at every corner (row 21).

@@ -127,8 +127,10 @@ def least_k(text, cells, tag, code, build, point):
 def rematch(text, cells, lm, code, c1, iref_extra):
     """Lg, Ls and the L-match MIM for the input, then C1 for the most S21 at the carrier.
 
-    The input takes the best grid point, by rank(), whose least K at tt is
-    K_AIM or more, since the smallest Ls gives the most gain and the least K.
+    Ls sets K, while Lg and the MIM hardly move it, so the best grid point of
+    each Ls (by rank()) has its least K checked at tt, and the best of those
+    with K of K_AIM or more is taken. If none reaches it, the most stable one
+    is taken and the copy is marked unstable.
     """
     def build(point):
         return variant(text, lm, *point, c1, iref_extra)
@@ -136,17 +138,17 @@ def rematch(text, cells, lm, code, c1, iref_extra):
     tag = f"input_lm{lm:g}"
     ranked = rank(grid(text, cells, tag, code,
                        list(itertools.product(LG_NH, LS_NH, CMATCH_UM)), build))
-    choice = None
-    for start in range(0, len(ranked), WORKERS):
-        batch = [candidate[3] for candidate in ranked[start:start + WORKERS]]
-        with ThreadPoolExecutor(WORKERS) as pool:
-            ks = list(pool.map(lambda point: least_k(text, cells, tag, code, build, point), batch))
-        stable = [point for point, k in zip(batch, ks) if k >= K_AIM]
-        if stable:
-            choice = stable[0]
-            break
-    if choice is None:
-        raise ngspice.SimulationError(f"LM {lm:g} nH: no grid point reaches K of {K_AIM:g}")
+    best = [next(candidate[3] for candidate in ranked if candidate[3][1] == ls) for ls in LS_NH]
+    best.sort(key=lambda point: [candidate[3] for candidate in ranked].index(point))
+    with ThreadPoolExecutor(WORKERS) as pool:
+        ks = list(pool.map(lambda point: least_k(text, cells, tag, code, build, point), best))
+    stable = [point for point, k in zip(best, ks) if k >= K_AIM]
+    if stable:
+        choice, reached = stable[0], True
+    else:
+        choice, reached = best[ks.index(max(ks))], False
+        print(f"middle-inductor: LM {lm:g} nH, no Ls reaches K of {K_AIM:g} "
+              f"(least K {', '.join(f'{k:.2f}' for k in ks)})", file=sys.stderr)
     lg, ls, cmatch = choice
 
     def one(side):
@@ -158,7 +160,7 @@ def rematch(text, cells, lm, code, c1, iref_extra):
 
     with ThreadPoolExecutor(WORKERS) as pool:
         _, c1 = max(pool.map(one, C1_UM))
-    return lg, ls, cmatch, c1
+    return (lg, ls, cmatch, c1), reached
 
 
 def operating_point(ctx, top, code):
@@ -240,10 +242,11 @@ def study():
         extra, _ = same_current(text, cells, lm, design, code, target)
         if rematched:
             print(f"middle-inductor: LM {lm:g} nH, matching again", file=sys.stderr)
-            design = rematch(text, cells, lm, code, c10, extra)
+            design, reached = rematch(text, cells, lm, code, c10, extra)
             extra, _ = same_current(text, cells, lm, design, code, target, extra)
         tag = f"lm{lm:g}" if rematched else "design"
         figures, curve = measure(text, cells, lm, design, code, extra, tag)
+        figures["k_reached"] = reached if rematched else True
         rows.append((lm, rematched, design, figures))
         if rematched:
             curves[lm] = curve
@@ -290,6 +293,8 @@ COMPARED = (
     ("S11, worst in band (dB)", lambda design, f: f"{f['s11_max_db']:.2f}"),
     ("S22, worst in band (dB)", lambda design, f: f"{f['s22_max_db_trim']:.2f}"),
     ("K, least from 0.1 to 10 GHz", lambda design, f: f"{f['k_min']:.2f}"),
+    (f"Some Ls of the grid reaches K of {K_AIM:g}",
+     lambda design, f: "yes" if f["k_reached"] else "no, most stable taken"),
     ("mu, least from 0.1 to 10 GHz",
      lambda design, f: f"{min(f[f'mu_min_{s}'] for s in rf_bench.SUFFIXES):.4f}"),
     ("mu, least from 10 to 30 GHz", lambda design, f: f"{f['mu_high_min']:.4f}"),
@@ -367,6 +372,13 @@ def write_report(code, lm0, target, rows):
         "grow with it, which widens the spread of the slice ratio over the resistor corners. "
         "The input resistance at the gate falls toward 30 ohm, so the input needs the L-match "
         "MIM to reach 50 ohm.",
+        "",
+        f"Stability moves the other way: the least K from 0.1 to 10 GHz is {short[1]['k_min']:.2f} "
+        f"with LM shorted, {former[1]['k_min']:.2f} with 7 nH and {resonant[1]['k_min']:.2f} with "
+        f"{lm0:g} nH. With a short, M1's drain capacitance sits on M2's source, and the capacitive "
+        "source gives M2's drain a negative conductance a few GHz above the band that the drain "
+        "snubber and the cascode gate resistor do not outweigh; above its resonance the resonant "
+        "LM parts the two nodes.",
     ]
     REPORT.write_text("\n".join(lines) + "\n")
     print(f"middle-inductor: wrote {REPORT}", file=sys.stderr)

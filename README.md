@@ -8,16 +8,16 @@ This IP is the low-noise amplifier of a Bluetooth Low Energy receiver for a wear
                Ld                                   +--------+---------+
                +--- C1 ---+--- RFOUT (50 ohm, pad)  | bias_dac         |
                |          C2   |   Rbleed           | IREF mirror,     +-- VB --- replica MR, MRC
-     VCAS --- M2 -- Rsnub |    +--- detector ---+   | 70 % + 4 % x code|
+ VCAS - Rg - M2 -- Rsnub |    +--- detector ---+   | 70 % + 4 % x code|
      Ccas      |  + Csnub VSS                   |   | VCAS, DETB       +-- VCAS
-              LM (resonant with the node)       |   +------------------+
+              LM (17 nH, resonant with the node)|   +------------------+
                |                 MS --- MSC ----+--- test_mux --- TEST
- RFIN - Cin - Lg - M1 (gate fed from VB through Rfeed)
-  (pad)            |
-                   Ls --- VSS
+ RFIN - Cin -+- Lg - M1 (gate fed from VB through Rfeed)
+  (pad)      Cm      |
+            VSS      Ls --- VSS
 ```
 
-Every circuit is hand-written SPICE on the SKY130 PDK: one block a file in `cells/`, with the reason for each size beside the device. Inductors are lumped models with a Q of 10 at 2.44 GHz (`models/ind_q10.spice`), capacitors are cap_mim_m3_1 and resistors res_high_po, with one res_generic_po in the decoupling's damping branch. The core (M1, M2, the slice, the replica and their resistor copies) and the bias DAC are drawn by Magic scripts in `layout/` and signed off as blocks; every bench simulates their extracted netlists. The detector, the test multiplexer and the top level stay schematic, with estimated wire loads, and the fixture puts a 250 fF pad on RFIN and RFOUT.
+Every circuit is hand-written SPICE on the SKY130 PDK: one block a file in `cells/`, with the reason for each size beside the device. Inductors are lumped models with a Q of 10 at 2.44 GHz (`models/ind_q10.spice`), capacitors are cap_mim_m3_1 and resistors res_high_po, with res_generic_po in the decoupling's damping branch and in the cascode gate resistor Rg. The core (M1, M2, the slice, the replica and their resistor copies) and the bias DAC are drawn by Magic scripts in `layout/` and signed off as blocks; every bench simulates their extracted netlists. The detector, the test multiplexer and the top level stay schematic, with estimated wire loads, and the fixture puts a 250 fF pad on RFIN and RFOUT.
 
 ## Results
 
@@ -87,9 +87,9 @@ Every simulation is a plain ngspice deck in `benches/` that you can open and run
 
 | Deck | Contents |
 |---|---|
-| `rf_sp` | S-parameters from 0.1 to 10 GHz at codes 0, 15 and the trimmed code, one Touchstone file each |
+| `rf_sp` | S-parameters from 0.1 to 10 GHz and from 10 to 30 GHz at codes 0, 15 and the trimmed code, one Touchstone file each |
 | `rf_noise` | input-referred noise across the band, source at 290 K (`noise.raw`) |
-| `rf_node` | impedance matrix of the cascode node at the carrier |
+| `rf_node` | current transfer of the cascode node, from M1's drain to M2's drain, 0.5 to 10 GHz |
 | `rf_band` | S-parameters across the band at one code (detector bench, middle-inductor study) |
 | `slice` | slice current and core current at every code in slice test mode, the trim's readings |
 | `bias` | operating points in amplifier and slice test mode, and the headroom of M1, MS, MR and MSC |

@@ -17,32 +17,30 @@ The sign-off corners put slow devices at low supply with high resistors and capa
 
 | Block | Bench | Case | Figures | Rows (signoff's verdict, figure, limit) | Outcome |
 |---|---|---|---|---|---|
-| lna_core (drawn) | ratio | slow_cold | ratio_error_pct = 0.2728<br>core_ma = 2.508<br>slice_ua = 100 | slice_ratio: met (0.27279 %, layout, limit at most 2 %) | pass |
-| lna_core (drawn) | ratio | fast_hot_low_supply | ratio_error_pct = 0.6832<br>core_ma = 2.52<br>slice_ua = 100.1 | slice_ratio: met (0.68319 %, layout, limit at most 2 %) | pass |
-| lna_core (drawn) | ratio | slow_devices_fast_passives | ratio_error_pct = 0.7446<br>core_ma = 2.483<br>slice_ua = 100.1 | slice_ratio: met (0.74457 %, layout, limit at most 2 %) | pass |
-| lna_core (drawn) | ratio | fast_devices_slow_passives | ratio_error_pct = 2.135<br>core_ma = 2.556<br>slice_ua = 100.1 | slice_ratio: missed (2.1349 %, layout, limit at most 2 %) | FAIL (row missed) |
+| lna_core (drawn) | ratio | slow_cold | ratio_error_pct = 0.2161<br>core_ma = 2.496<br>slice_ua = 100 | slice_ratio: met (0.21614 %, layout, limit at most 2 %) | pass |
+| lna_core (drawn) | ratio | fast_hot_low_supply | ratio_error_pct = 0.3493<br>core_ma = 2.512<br>slice_ua = 100.1 | slice_ratio: met (0.34934 %, layout, limit at most 2 %) | pass |
+| lna_core (drawn) | ratio | slow_devices_fast_passives | ratio_error_pct = 1.312<br>core_ma = 2.469<br>slice_ua = 100.1 | slice_ratio: met (1.312 %, layout, limit at most 2 %) | pass |
+| lna_core (drawn) | ratio | fast_devices_slow_passives | ratio_error_pct = 1.883<br>core_ma = 2.549<br>slice_ua = 100.1 | slice_ratio: met (1.8831 %, layout, limit at most 2 %) | pass |
 | bias_dac (drawn) | codes | slow_cold | ib_code0_ua = 69.98<br>ib_code8_ua = 102<br>ib_code15_ua = 130 | ib_code0: met (69.979 uA, layout, limit at least 66.5, at most 73.5 uA)<br>ib_code15: met (129.96 uA, layout, limit at least 123.5, at most 136.5 uA) | pass |
 | bias_dac (drawn) | codes | fast_hot_low_supply | ib_code0_ua = 70.4<br>ib_code8_ua = 102.5<br>ib_code15_ua = 130.6 | ib_code0: met (70.399 uA, layout, limit at least 66.5, at most 73.5 uA)<br>ib_code15: met (130.64 uA, layout, limit at least 123.5, at most 136.5 uA) | pass |
 | bias_dac (drawn) | codes | slow_devices_fast_passives | ib_code0_ua = 70.34<br>ib_code8_ua = 102.5<br>ib_code15_ua = 130.6 | ib_code0: met (70.338 uA, layout, limit at least 66.5, at most 73.5 uA)<br>ib_code15: met (130.62 uA, layout, limit at least 123.5, at most 136.5 uA) | pass |
 | bias_dac (drawn) | codes | fast_devices_slow_passives | ib_code0_ua = 70.92<br>ib_code8_ua = 103.3<br>ib_code15_ua = 131.7 | ib_code0: met (70.925 uA, layout, limit at least 66.5, at most 73.5 uA)<br>ib_code15: met (131.72 uA, layout, limit at least 123.5, at most 136.5 uA) | pass |
-| amplifier core, matches and top level | rf | slow_cold | code = 8<br>s21_db = 15.49<br>nf_max_db = 2.584<br>s11_max_db = -19.12<br>k_min = 2.807 | s21: met on the schematic (15.486 dB, limit at least 10 dB)<br>nf: met on the schematic (2.584 dB, limit at most 5 dB)<br>s11: met on the schematic (-19.123 dB, limit at most -8 dB)<br>k: met on the schematic (2.8066, limit at least 1) | pass |
-| amplifier core, matches and top level | rf | fast_hot_low_supply | code = 7<br>s21_db = 14.67<br>nf_max_db = 3.62<br>s11_max_db = -19.52<br>k_min = 2.532 | s21: met on the schematic (14.671 dB, limit at least 10 dB)<br>nf: met on the schematic (3.6203 dB, limit at most 5 dB)<br>s11: met on the schematic (-19.518 dB, limit at most -8 dB)<br>k: met on the schematic (2.5324, limit at least 1) | pass |
-| amplifier core, matches and top level | rf | slow_devices_fast_passives | code = 7<br>s21_db = 14.69<br>nf_max_db = 3.815<br>s11_max_db = -19.58<br>k_min = 2.607 | s21: met on the schematic (14.686 dB, limit at least 10 dB)<br>nf: met on the schematic (3.8149 dB, limit at most 5 dB)<br>s11: met on the schematic (-19.585 dB, limit at most -8 dB)<br>k: met on the schematic (2.6069, limit at least 1) | pass |
-| amplifier core, matches and top level | rf | fast_devices_slow_passives | code = 7<br>s21_db = 15.06<br>nf_max_db = 2.472<br>s11_max_db = -18.93<br>k_min = 2.664 | s21: met on the schematic (15.057 dB, limit at least 10 dB)<br>nf: met on the schematic (2.4717 dB, limit at most 5 dB)<br>s11: met on the schematic (-18.931 dB, limit at most -8 dB)<br>k: met on the schematic (2.6643, limit at least 1) | pass |
-| bias, trim and slice path through test_mux | bias | slow_cold | code = 8<br>core_ma = 2.537<br>untrimmed_ma = 2.537<br>slice_ua = 101.3<br>margin_min_mv = 219 | core_current: met on the schematic (2.5374 mA, limit at least 2.2, at most 2.8 mA)<br>core_untrimmed: met on the schematic (stretch) (2.5374 mA, limit at least 2.2, at most 2.8 mA) | pass |
-| bias, trim and slice path through test_mux | bias | fast_hot_low_supply | code = 7<br>core_ma = 2.47<br>untrimmed_ma = 2.571<br>slice_ua = 98.21<br>margin_min_mv = 209.8 | core_current: met on the schematic (2.4704 mA, limit at least 2.2, at most 2.8 mA)<br>core_untrimmed: met on the schematic (stretch) (2.5709 mA, limit at least 2.2, at most 2.8 mA) | pass |
-| bias, trim and slice path through test_mux | bias | slow_devices_fast_passives | code = 7<br>core_ma = 2.432<br>untrimmed_ma = 2.53<br>slice_ua = 98.02<br>margin_min_mv = 150.5 | core_current: met on the schematic (2.4316 mA, limit at least 2.2, at most 2.8 mA)<br>core_untrimmed: met on the schematic (stretch) (2.53 mA, limit at least 2.2, at most 2.8 mA) | pass |
-| bias, trim and slice path through test_mux | bias | fast_devices_slow_passives | code = 7<br>core_ma = 2.522<br>untrimmed_ma = 2.625<br>slice_ua = 98.97<br>margin_min_mv = 285.3 | core_current: met on the schematic (2.5221 mA, limit at least 2.2, at most 2.8 mA)<br>core_untrimmed: met on the schematic (stretch) (2.6254 mA, limit at least 2.2, at most 2.8 mA) | pass |
-| detector and its TEST gate | detector | slow_cold | code = 8<br>gain_error_db = 0.2127<br>delta_mv = 13.93<br>s21_db = 15.49 | detector_gain: met on the schematic (0.2127 dB, limit at most 2 dB) | pass |
-| detector and its TEST gate | detector | fast_hot_low_supply | code = 7<br>gain_error_db = 0.4366<br>delta_mv = 9.946<br>s21_db = 14.67 | detector_gain: met on the schematic (0.4366 dB, limit at most 2 dB) | pass |
-| detector and its TEST gate | detector | slow_devices_fast_passives | code = 7<br>gain_error_db = 1.522<br>delta_mv = 7.774<br>s21_db = 14.69 | detector_gain: met on the schematic (1.5218 dB, limit at most 2 dB) | pass |
-| detector and its TEST gate | detector | fast_devices_slow_passives | code = 7<br>gain_error_db = 1.588<br>delta_mv = 17.33<br>s21_db = 15.06 | detector_gain: met on the schematic (1.5879 dB, limit at most 2 dB) | pass |
+| amplifier core, matches and top level | rf | slow_cold | code = 8<br>s21_db = 14.72<br>nf_max_db = 2.487<br>s11_max_db = -14.54<br>k_min = 3.875 | s21: met on the schematic (14.718 dB, limit at least 10 dB)<br>nf: met on the schematic (2.4867 dB, limit at most 5 dB)<br>s11: met on the schematic (-14.538 dB, limit at most -8 dB)<br>k: met on the schematic (3.8751, limit at least 1) | pass |
+| amplifier core, matches and top level | rf | fast_hot_low_supply | code = 7<br>s21_db = 14.25<br>nf_max_db = 3.561<br>s11_max_db = -16.16<br>k_min = 3.626 | s21: met on the schematic (14.254 dB, limit at least 10 dB)<br>nf: met on the schematic (3.5606 dB, limit at most 5 dB)<br>s11: met on the schematic (-16.164 dB, limit at most -8 dB)<br>k: met on the schematic (3.6264, limit at least 1) | pass |
+| amplifier core, matches and top level | rf | slow_devices_fast_passives | code = 7<br>s21_db = 13.73<br>nf_max_db = 3.715<br>s11_max_db = -15.23<br>k_min = 4.281 | s21: met on the schematic (13.727 dB, limit at least 10 dB)<br>nf: met on the schematic (3.7145 dB, limit at most 5 dB)<br>s11: met on the schematic (-15.235 dB, limit at most -8 dB)<br>k: met on the schematic (4.2815, limit at least 1) | pass |
+| amplifier core, matches and top level | rf | fast_devices_slow_passives | code = 7<br>s21_db = 14.69<br>nf_max_db = 2.399<br>s11_max_db = -14.76<br>k_min = 3.33 | s21: met on the schematic (14.688 dB, limit at least 10 dB)<br>nf: met on the schematic (2.3989 dB, limit at most 5 dB)<br>s11: met on the schematic (-14.762 dB, limit at most -8 dB)<br>k: met on the schematic (3.3296, limit at least 1) | pass |
+| bias, trim and slice path through test_mux | bias | slow_cold | code = 8<br>core_ma = 2.524<br>untrimmed_ma = 2.524<br>slice_ua = 101.3<br>margin_min_mv = 198.3 | core_current: met on the schematic (2.5237 mA, limit at least 2.2, at most 2.8 mA)<br>core_untrimmed: met on the schematic (stretch) (2.5237 mA, limit at least 2.2, at most 2.8 mA) | pass |
+| bias, trim and slice path through test_mux | bias | fast_hot_low_supply | code = 7<br>core_ma = 2.462<br>untrimmed_ma = 2.562<br>slice_ua = 98.21<br>margin_min_mv = 179.8 | core_current: met on the schematic (2.4615 mA, limit at least 2.2, at most 2.8 mA)<br>core_untrimmed: met on the schematic (stretch) (2.5616 mA, limit at least 2.2, at most 2.8 mA) | pass |
+| bias, trim and slice path through test_mux | bias | slow_devices_fast_passives | code = 7<br>core_ma = 2.417<br>untrimmed_ma = 2.515<br>slice_ua = 98.02<br>margin_min_mv = 125.4 | core_current: met on the schematic (2.4173 mA, limit at least 2.2, at most 2.8 mA)<br>core_untrimmed: met on the schematic (stretch) (2.5148 mA, limit at least 2.2, at most 2.8 mA) | pass |
+| bias, trim and slice path through test_mux | bias | fast_devices_slow_passives | code = 7<br>core_ma = 2.513<br>untrimmed_ma = 2.616<br>slice_ua = 98.98<br>margin_min_mv = 258.1 | core_current: met on the schematic (2.5134 mA, limit at least 2.2, at most 2.8 mA)<br>core_untrimmed: met on the schematic (stretch) (2.6163 mA, limit at least 2.2, at most 2.8 mA) | pass |
+| detector and its TEST gate | detector | slow_cold | code = 8<br>gain_error_db = 0.1684<br>delta_mv = 10.9<br>s21_db = 14.72 | detector_gain: met on the schematic (0.1684 dB, limit at most 2 dB) | pass |
+| detector and its TEST gate | detector | fast_hot_low_supply | code = 7<br>gain_error_db = 0.5357<br>delta_mv = 8.327<br>s21_db = 14.25 | detector_gain: met on the schematic (0.5357 dB, limit at most 2 dB) | pass |
+| detector and its TEST gate | detector | slow_devices_fast_passives | code = 7<br>gain_error_db = 1.826<br>delta_mv = 5.481<br>s21_db = 13.73 | detector_gain: met on the schematic (1.8258 dB, limit at most 2 dB) | pass |
+| detector and its TEST gate | detector | fast_devices_slow_passives | code = 7<br>gain_error_db = 1.71<br>delta_mv = 15.43<br>s21_db = 14.69 | detector_gain: met on the schematic (1.7098 dB, limit at most 2 dB) | pass |
 
 ## Failures
 
-1 of 20 runs failed a row or did not finish:
-
-- ratio at fast_devices_slow_passives: FAIL (row missed). slice_ratio: missed (2.1349 %, layout, limit at most 2 %).
+Every one of the 20 runs met its rows.
 
 ## Configuration copies
 
@@ -52,4 +50,4 @@ The sign-off corners put slow devices at low supply with high resistors and capa
 | signoff/bias_dac.toml | build/crossings/bias_dac.toml | valid | tt (signoff requires a typical corner) | none |
 | signoff/lna.toml | build/crossings/lna.toml | valid | none | power (judged at tt only)<br>function_tt (judged at tt only) |
 
-The 20 runs took 13.8 minutes, two at a time. The logs are in `build/crossings/out/`.
+The 20 runs took 12.5 minutes, two at a time. The logs are in `build/crossings/out/`.

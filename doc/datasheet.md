@@ -12,13 +12,13 @@ The core (M1, M2, the 1:25 slice and the replica) and the bias DAC are drawn and
                Ld                                  +--------+--------+
                +--- C1 ---+--- RFOUT               | bias_dac        |
                |          C2    |                  | IREF mirror,    +-- VB --- replica MR, MRC
-     VCAS --- M2         VSS    +--- detector --+  | 70 % + 4 % x    |
+ VCAS - Rg - M2         VSS    +--- detector --+  | 70 % + 4 % x    |
      Ccas      |                                |  | code, VCAS      +-- VCAS
               LM                                |  +-----------------+
                |                MS --- MSC -----+--- test_mux --- TEST
- RFIN - Cin - Lg - M1 (gate fed from VB through Rfeed)
-                   |
-                   Ls --- VSS
+ RFIN - Cin -+- Lg - M1 (gate fed from VB through Rfeed)
+             Cm      |
+            VSS      Ls --- VSS
 ```
 
 The replica MR copies M1's bias conditions at 1:25 and sets M1's gate through Rfeed. The slice MS with its cascode MSC carries 1/25 of the core current, and in slice test mode that current leaves through TEST. The detector is a source follower on RFOUT whose output rises with the RF power at RFOUT.
