@@ -20,6 +20,7 @@ SWEEP_NH = (0.0, 3.5, 7.0, 10.5, 14.0)
 PLOTTED_NH = (0.0, 7.0)
 S11_MATCHED_DB = -15.0
 K_AIM = 1.5
+K_CORNER = "ff_cold"
 LG_NH = (3.0, 3.5, 4.0, 4.5, 5.0, 5.5, 6.0, 7.0, 8.0, 9.0)
 LS_NH = (1.5, 2.5, 3.5)
 CMATCH_UM = (0.0, 6.0, 8.0, 10.0, 12.0, 14.0)
@@ -112,9 +113,9 @@ def grid(text, cells, tag, code, points, build):
 
 
 def least_k(text, cells, tag, code, build, point):
-    """Least Rollett K from 0.1 to 10 GHz at codes 0, 15 and the trimmed code."""
+    """Least Rollett K from 0.1 to 10 GHz at codes 0, 15 and the trimmed code, at K_CORNER."""
     folder = WORK / (f"{tag}_k_" + "_".join(f"{value:g}" for value in point))
-    ctx = ngspice.local_context(folder, "tt", cells=cells)
+    ctx = ngspice.local_context(folder, K_CORNER, cells=cells)
     top = folder / "lna_top.spice"
     top.write_text(build(point))
     for suffix in rf_bench.SUFFIXES:
@@ -124,22 +125,29 @@ def least_k(text, cells, tag, code, build, point):
                for suffix in rf_bench.SUFFIXES)
 
 
-def rematch(text, cells, lm, code, c1, iref_extra):
-    """Lg, Ls and the L-match MIM for the input, then C1 for the most S21 at the carrier.
+_RANKED = {}
+
+
+def rematch(text, cells, lm, code, c1, iref_extra, ls_choices):
+    """Lg, Ls (one of ls_choices) and the L-match MIM for the input, then C1 for the
+    most S21 at the carrier.
 
     Ls sets K, while Lg and the MIM hardly move it, so the best grid point of
-    each Ls (by rank()) has its least K checked at tt, and the best of those
-    with K of K_AIM or more is taken. If none reaches it, the most stable one
-    is taken and the copy is marked unstable.
+    each Ls (by rank()) has its least K checked at K_CORNER, the corner of the
+    least stability margin, and the best of those with K of K_AIM or more is
+    taken. If none reaches it, the most stable one is taken and the copy is
+    marked unstable.
     """
     def build(point):
         return variant(text, lm, *point, c1, iref_extra)
 
     tag = f"input_lm{lm:g}"
-    ranked = rank(grid(text, cells, tag, code,
-                       list(itertools.product(LG_NH, LS_NH, CMATCH_UM)), build))
-    best = [next(candidate[3] for candidate in ranked if candidate[3][1] == ls) for ls in LS_NH]
-    best.sort(key=lambda point: [candidate[3] for candidate in ranked].index(point))
+    if lm not in _RANKED:
+        _RANKED[lm] = rank(grid(text, cells, tag, code,
+                                list(itertools.product(LG_NH, LS_NH, CMATCH_UM)), build))
+    ranked = [candidate[3] for candidate in _RANKED[lm]]
+    best = [next(point for point in ranked if point[1] == ls) for ls in ls_choices]
+    best.sort(key=ranked.index)
     with ThreadPoolExecutor(WORKERS) as pool:
         ks = list(pool.map(lambda point: least_k(text, cells, tag, code, build, point), best))
     stable = [point for point, k in zip(best, ks) if k >= K_AIM]
@@ -147,12 +155,13 @@ def rematch(text, cells, lm, code, c1, iref_extra):
         choice, reached = stable[0], True
     else:
         choice, reached = best[ks.index(max(ks))], False
-        print(f"middle-inductor: LM {lm:g} nH, no Ls reaches K of {K_AIM:g} "
-              f"(least K {', '.join(f'{k:.2f}' for k in ks)})", file=sys.stderr)
+        print(f"middle-inductor: LM {lm:g} nH, no Ls of {ls_choices} reaches K of {K_AIM:g} at "
+              f"{K_CORNER} (least K {', '.join(f'{k:.2f}' for k in ks)})", file=sys.stderr)
+    k_corner = ks[best.index(choice)]
     lg, ls, cmatch = choice
 
     def one(side):
-        folder = WORK / f"output_lm{lm:g}_{side:g}"
+        folder = WORK / f"output_lm{lm:g}_{ls:g}_{side:g}"
         ctx = ngspice.local_context(folder, "tt", cells=cells)
         top = folder / "lna_top.spice"
         top.write_text(variant(text, lm, lg, ls, cmatch, side, iref_extra))
@@ -160,7 +169,7 @@ def rematch(text, cells, lm, code, c1, iref_extra):
 
     with ThreadPoolExecutor(WORKERS) as pool:
         _, c1 = max(pool.map(one, C1_UM))
-    return (lg, ls, cmatch, c1), reached
+    return (lg, ls, cmatch, c1), reached, k_corner
 
 
 def operating_point(ctx, top, code):
@@ -236,21 +245,28 @@ def study():
     print(f"middle-inductor: design core current {target:.4f} mA", file=sys.stderr)
 
     rows, curves = [], {}
-    cases = [(lm, True) for lm in sorted({*SWEEP_NH, lm0})] + [(lm0, False)]
-    for lm, rematched in cases:
+    cases = ([(lm, kind) for lm in sorted({*SWEEP_NH, lm0}) for kind in ("held", "free")]
+             + [(lm0, "design")])
+    for lm, kind in cases:
         design = (lg0, ls0, cmatch0, c10)
         extra, _ = same_current(text, cells, lm, design, code, target)
-        if rematched:
-            print(f"middle-inductor: LM {lm:g} nH, matching again", file=sys.stderr)
-            design, reached = rematch(text, cells, lm, code, c10, extra)
+        if kind == "design":
+            k_corner = least_k(text, cells, "design", code,
+                               lambda point: variant(text, lm, *point, c10, extra), design[:3])
+            reached = k_corner >= K_AIM
+        else:
+            print(f"middle-inductor: LM {lm:g} nH, matching again, Ls {kind}", file=sys.stderr)
+            choices = (ls0,) if kind == "held" else LS_NH
+            design, reached, k_corner = rematch(text, cells, lm, code, c10, extra, choices)
             extra, _ = same_current(text, cells, lm, design, code, target, extra)
-        tag = f"lm{lm:g}" if rematched else "design"
+        tag = "design" if kind == "design" else f"lm{lm:g}_{kind}"
         figures, curve = measure(text, cells, lm, design, code, extra, tag)
-        figures["k_reached"] = reached if rematched else True
-        rows.append((lm, rematched, design, figures))
-        if rematched:
+        figures["k_reached"] = reached
+        figures["k_corner"] = k_corner
+        rows.append((lm, kind, design, figures))
+        if kind == "held":
             curves[lm] = curve
-        print(f"middle-inductor: LM {lm:g} nH, Lg {design[0]:g} nH, Ls {design[1]:g} nH, "
+        print(f"middle-inductor: LM {lm:g} nH ({kind}), Lg {design[0]:g} nH, Ls {design[1]:g} nH, "
               f"MIM {design[2]:g} um, C1 {design[3]:g} um: S21 {figures['s21_db']:.2f} dB, "
               f"NF {figures['nf_max_db']:.2f} dB, S11 {figures['s11_max_db']:.2f} dB, "
               f"transfer {figures['lm_transfer']:.2f}", file=sys.stderr)
@@ -293,7 +309,9 @@ COMPARED = (
     ("S11, worst in band (dB)", lambda design, f: f"{f['s11_max_db']:.2f}"),
     ("S22, worst in band (dB)", lambda design, f: f"{f['s22_max_db_trim']:.2f}"),
     ("K, least from 0.1 to 10 GHz", lambda design, f: f"{f['k_min']:.2f}"),
-    (f"Some Ls of the grid reaches K of {K_AIM:g}",
+    (f"K, least from 0.1 to 10 GHz at {K_CORNER} (input's C1)",
+     lambda design, f: f"{f['k_corner']:.2f}"),
+    (f"Some Ls of the grid reaches K of {K_AIM:g} at {K_CORNER}",
      lambda design, f: "yes" if f["k_reached"] else "no, most stable taken"),
     ("mu, least from 0.1 to 10 GHz",
      lambda design, f: f"{min(f[f'mu_min_{s}'] for s in rf_bench.SUFFIXES):.4f}"),
@@ -307,11 +325,26 @@ COMPARED = (
 )
 
 
+def table(rows, design_row):
+    header = " | ".join("shorted" if lm == 0 else f"{lm:g} nH" for lm in rows)
+    lines = [f"| Figure | {header} | design |", "|---" * (len(rows) + 2) + "|"]
+    for label, form in COMPARED:
+        cells = [form(design, f) for design, f in rows.values()]
+        lines.append(f"| {label} | " + " | ".join(cells) + f" | {form(*design_row)} |")
+    return lines
+
+
+def change(value, up, down, unit="dB"):
+    return f"{up if value >= 0 else down} {abs(value):.2f} {unit}"
+
+
 def write_report(code, lm0, target, rows):
-    matched = {lm: (design, f) for lm, rematched, design, f in rows if rematched}
-    design_row = next((design, f) for lm, rematched, design, f in rows if not rematched)
-    short, former, resonant = matched[0.0], matched[7.0], matched[lm0]
-    header = " | ".join("shorted" if lm == 0 else f"{lm:g} nH" for lm in matched)
+    held = {lm: (design, f) for lm, kind, design, f in rows if kind == "held"}
+    free = {lm: (design, f) for lm, kind, design, f in rows if kind == "free"}
+    design_row = next((design, f) for lm, kind, design, f in rows if kind == "design")
+    ls0 = design_row[0][1]
+    short, former, resonant = held[0.0], held[7.0], held[lm0]
+    best_lm, (best_design, best) = max(free.items(), key=lambda item: item[1][1]["s21_db"])
     lines = [
         "# Middle-inductor study",
         "",
@@ -319,36 +352,36 @@ def write_report(code, lm0, target, rows):
         "`make middle-inductor` (`python3 -m lna.middle_inductor`) and are committed with",
         "their generator. Every figure comes from the extracted core and bias DAC at tt",
         f"(1.8 V, 27 C) at trim code {code}, with the top level, pads and wire estimates as in",
-        f"the sign-off runs, except the M1 headroom at {HEADROOM_CORNER}, which is read at that corner.",
+        f"the sign-off runs, except K at {K_CORNER} and the M1 headroom at {HEADROOM_CORNER}, which "
+        "are read at those corners.",
         "",
         "For each value of the middle inductor LM, the input is matched again on a grid of",
         f"Lg ({LG_NH[0]:g} to {LG_NH[-1]:g} nH), Ls ({', '.join(f'{v:g}' for v in LS_NH)} nH) "
-        f"and the L-match MIM ({len(CMATCH_UM)} sides, none included), for the most S21 among the points whose worst S11 in band is",
-        f"{S11_MATCHED_DB:g} dB or less and whose least K from 0.1 to 10 GHz at codes 0, 15 and the "
-        f"trimmed code is {K_AIM:g} or more, and the output is matched again by the C1 side "
-        f"({C1_UM[0]:g} to {C1_UM[-1]:g} um) that gives the most S21 at the carrier. The slice",
-        "and replica keep the design's copies of Ls and LM. LM = 0 replaces",
-        "the inductor with a short. The trim code is the same in every case, and the reference",
-        "current drawn out of IREF is set in each copy so that the core draws the design's",
-        f"{target:.3f} mA at that code (the replica keeps its copy of LM's series resistance).",
-        "The resonance is the peak of the current transfer from M1's drain to M2's drain, with",
-        "M1's gate and source and M2's drain at AC ground (the rf bench's `rf_node` deck).",
-        "The last column is the design itself, whose match was chosen for the five corners",
-        "rather than by this rule at tt.",
+        f"and the L-match MIM ({', '.join(f'{v:g}' for v in CMATCH_UM)} um sides, 0 for none).",
+        f"A point is matched when its worst S11 in band is {S11_MATCHED_DB:g} dB or less, and the "
+        "match takes the matched point with the most S21 at the carrier (the least S11 while none "
+        "is matched) whose least K from 0.1 to 10 GHz at codes 0, 15 and the trimmed code is "
+        f"{K_AIM:g} or more at {K_CORNER}, where the margin is least. Only the best point of each "
+        "Ls is checked for K, because Lg and the MIM hardly move it; where none reaches the aim, "
+        "the most stable is taken. The output is then matched again by the C1 side "
+        f"({C1_UM[0]:g} to {C1_UM[-1]:g} um) with the most S21 at the carrier. The slice and the "
+        "replica keep the design's copies of Ls and LM, and LM = 0 replaces the inductor with a "
+        "short. The trim code is the same in every case, and the reference current drawn out of "
+        "IREF is set in each copy so that the core draws the design's "
+        f"{target:.3f} mA at that code. The resonance is the peak of the current transfer from "
+        "M1's drain to M2's drain, with M1's gate and source and M2's drain at AC ground (the rf "
+        "bench's `rf_node` deck). The last column is the design itself, whose match was chosen "
+        "for the five corners rather than by this rule at tt.",
         "",
-        f"| Figure | {header} | design ({lm0:g} nH) |",
-        "|---" * (len(matched) + 2) + "|",
-    ]
-    for label, form in COMPARED:
-        cells = [form(design, f) for design, f in matched.values()]
-        lines.append(f"| {label} | " + " | ".join(cells) + f" | {form(*design_row)} |")
-
-    gain = resonant[1]["s21_db"] - former[1]["s21_db"]
-    gain_short = resonant[1]["s21_db"] - short[1]["s21_db"]
-    noise = former[1]["nf_max_db"] - resonant[1]["nf_max_db"]
-    noise_short = short[1]["nf_max_db"] - resonant[1]["nf_max_db"]
-    headroom = short[1]["m1_margin_hot_mv"] - resonant[1]["m1_margin_hot_mv"]
-    lines += [
+        f"## Ls held at the design's {ls0:g} nH",
+        "",
+        "Lg, the MIM and C1 are matched again; this isolates the middle inductor.",
+        "",
+        *table(held, design_row),
+        "",
+        "## Ls chosen with the match",
+        "",
+        *table(free, design_row),
         "",
         "## What the resonant middle inductor buys and costs",
         "",
@@ -356,29 +389,39 @@ def write_report(code, lm0, target, rows):
         f"and the current reaching M2's drain at {plan.F0 / 1e9:g} GHz is "
         f"{resonant[1]['lm_transfer']:.2f} times the current that M1 delivers, against "
         f"{former[1]['lm_transfer']:.2f} with the former 7 nH and {short[1]['lm_transfer']:.2f} "
-        "with a short. Most of that current gain does not reach S21, because M1's drain now "
-        "sits at several hundred ohms and the Miller feedback through Cgd1 gives part of it "
-        f"back at the input. Matched again at the same current, the resonant LM "
-        f"{'adds' if gain_short >= 0 else 'costs'} {abs(gain_short):.2f} dB of S21 against a "
-        f"short and {'adds' if gain >= 0 else 'costs'} {abs(gain):.2f} dB against 7 nH, and it "
-        f"{'lowers' if noise_short >= 0 else 'raises'} the worst in-band noise figure by "
-        f"{abs(noise_short):.2f} dB against a short and "
-        f"{'lowers' if noise >= 0 else 'raises'} it by {abs(noise):.2f} dB against 7 nH.",
+        "with a short: the loss of signal current into the node's capacitance is gone. "
+        f"With Ls held at {ls0:g} nH and the rest matched again at the same current, the resonant "
+        f"LM {change(resonant[1]['s21_db'] - short[1]['s21_db'], 'adds', 'costs')} of S21 against "
+        f"a short and {change(resonant[1]['s21_db'] - former[1]['s21_db'], 'adds', 'costs')} "
+        "against 7 nH, and it changes the worst in-band noise figure by "
+        f"{resonant[1]['nf_max_db'] - short[1]['nf_max_db']:+.2f} dB against a short and by "
+        f"{resonant[1]['nf_max_db'] - former[1]['nf_max_db']:+.2f} dB against 7 nH. Most of the "
+        "current gain does not reach S21, because M1's drain now sits at "
+        "several hundred ohms and the Miller feedback through Cgd1 gives part of it back at the "
+        "input.",
         "",
-        f"It costs {headroom:.0f} mV of M1's headroom at {HEADROOM_CORNER} and code 15 against a "
-        f"short, the DC drop of LM's {lm0 * 1e-9 * 2 * np.pi * plan.F0 / 10:.1f} ohm series "
-        "resistance (Q of 10 at the carrier), which "
-        "the cascode bias is raised to cover, and the slice and replica copies of that resistance "
-        "grow with it, which widens the spread of the slice ratio over the resistor corners. "
-        "The input resistance at the gate falls toward 30 ohm, so the input needs the L-match "
-        "MIM to reach 50 ohm.",
+        f"The least K at {K_CORNER} is {short[1]['k_corner']:.2f} with LM shorted, "
+        f"{former[1]['k_corner']:.2f} with 7 nH and {resonant[1]['k_corner']:.2f} with {lm0:g} nH "
+        f"(Ls {ls0:g} nH)." + (
+            " With a short, M1's drain capacitance sits on M2's source, and that capacitive "
+            "source gives M2's drain a negative conductance a few GHz above the band; above its "
+            "resonance the middle inductor parts the two nodes."
+            if short[1]["k_corner"] < resonant[1]["k_corner"] else ""),
         "",
-        f"Stability moves the other way: the least K from 0.1 to 10 GHz is {short[1]['k_min']:.2f} "
-        f"with LM shorted, {former[1]['k_min']:.2f} with 7 nH and {resonant[1]['k_min']:.2f} with "
-        f"{lm0:g} nH. With a short, M1's drain capacitance sits on M2's source, and the capacitive "
-        "source gives M2's drain a negative conductance a few GHz above the band that the drain "
-        "snubber and the cascode gate resistor do not outweigh; above its resonance the resonant "
-        "LM parts the two nodes.",
+        f"When Ls may change as well, the most S21 at tt among the stable matches comes from "
+        f"{'a short' if best_lm == 0 else f'{best_lm:g} nH'} with Ls {best_design[1]:g} nH: "
+        f"{best['s21_db']:.2f} dB, against {free[lm0][1]['s21_db']:.2f} dB for {lm0:g} nH with "
+        f"Ls {free[lm0][0][1]:g} nH. The Ls that each LM takes is in the second table; the rows "
+        "of the specification at the other corners are not checked in this study.",
+        "",
+        f"The resonant LM costs "
+        f"{short[1]['m1_margin_hot_mv'] - resonant[1]['m1_margin_hot_mv']:.0f} mV of M1's "
+        f"headroom at {HEADROOM_CORNER} and code 15 against a short, the DC drop of its "
+        f"{lm0 * 1e-9 * 2 * np.pi * plan.F0 / 10:.1f} ohm series resistance (Q of 10 at the "
+        "carrier), which the cascode bias is raised to cover. The slice and replica copies of "
+        "that resistance grow with it, which widens the spread of the slice ratio over the "
+        "resistor corners, and the gate's input resistance falls toward 30 ohm, so the input "
+        "needs the L-match MIM.",
     ]
     REPORT.write_text("\n".join(lines) + "\n")
     print(f"middle-inductor: wrote {REPORT}", file=sys.stderr)

@@ -30,19 +30,19 @@ From the last `signoff run signoff/lna.toml` (verdict PASS), on the extracted ln
 
 | Row | Limit | Worst | Corner | Typical (tt) | Run |
 |---|---|---|---|---|---|
-| S21 at 2.44 GHz, after trim | at least 10 dB | 14.19 dB | ss_hot | 15.09 dB | rf bench, `rf.s21_db` |
-| Noise figure across 2.40 to 2.48 GHz, after trim (.noise) | at most 5 dB | 3.754 dB | ss_hot | 3.061 dB | rf bench, `rf.nf_max_db` |
-| S11 across 2.40 to 2.48 GHz | at most -8 dB | -17.54 dB | ff_cold | -19.59 dB | rf bench, `rf.s11_max_db` |
-| Rollett K above 1 from 0.1 to 10 GHz | at least 1 | 2.305 | ff_cold | 2.675 | rf bench, `rf.k_min` |
-| Core current within 12% of 2.5 mA after trim, mismatch included | 2.2 to 2.8 mA | 2.299 mA (2.299 to 2.636 over 150 samples) | ff_cold sample 8 | 2.352 to 2.606 mA (30 samples) | bias bench, `bias.core_ma` |
-| Core current at mid-scale code 8 before trim, mismatch included (reported) (stretch) | 2.2 to 2.8 mA | 2.719 mA (2.412 to 2.719 over 150 samples) | ss_cold sample 1 | 2.451 to 2.707 mA (30 samples) | bias bench, `bias.untrimmed_ma` |
-| Gain from the detector on-off difference at -25 dBm input, one calibration at typical, against S21 | at most 2 dB | 1.003 dB | ff_hot | 0 dB | detector bench, `detector.gain_error_db` |
-| Supply power | at most 10 mW | 6.603 mW | tt | 6.603 mW | power bench, `power.supply_mw` |
-| Whole circuit from power-up, transient gain at 2.44 GHz, typical | at least 10 dB | 15.03 dB | tt | 15.03 dB | whole bench, `whole.gain_db` |
-| Whole circuit from power-up, transient gain at 2.44 GHz | at least 10 dB | 14.14 dB | ss_hot | 15.03 dB | whole bench, `whole.gain_db` |
-| Verilog-A model S21 at 2.44 GHz against the transistors, same corner and trim code | at most 0.5 dB | 0.1431 dB | ff_hot | 0.1101 dB | model bench, `model.s21_error_db` |
-| Input P1dB (model) (stretch) | at least -18 dBm | -17 dBm | ff_hot | -15.64 dBm | model bench, `model.p1db_dbm` |
-| IIP3 (model) (stretch) | at least -8 dBm | -7.373 dBm | ff_hot | -6.005 dBm | model bench, `model.iip3_dbm` |
+| S21 at 2.44 GHz, after trim | at least 10 dB | 13.57 dB | ss_hot | 14.57 dB | rf bench, `rf.s21_db` |
+| Noise figure across 2.40 to 2.48 GHz, after trim (.noise) | at most 5 dB | 3.681 dB | ss_hot | 2.978 dB | rf bench, `rf.nf_max_db` |
+| S11 across 2.40 to 2.48 GHz | at most -8 dB | -12.94 dB | ff_cold | -15.77 dB | rf bench, `rf.s11_max_db` |
+| Rollett K above 1 from 0.1 to 10 GHz | at least 1 | 3.689 | ss_cold | 3.714 | rf bench, `rf.k_min` |
+| Core current within 12% of 2.5 mA after trim, mismatch included | 2.2 to 2.8 mA | 2.718 mA (2.332 to 2.718 over 150 samples) | ss_cold sample 28 | 2.362 to 2.643 mA (30 samples) | bias bench, `bias.core_ma` |
+| Core current at mid-scale code 8 before trim, mismatch included (reported) (stretch) | 2.2 to 2.8 mA | 2.714 mA (2.396 to 2.714 over 150 samples) | ss_hot sample 4 | 2.443 to 2.698 mA (30 samples) | bias bench, `bias.untrimmed_ma` |
+| Gain from the detector on-off difference at -25 dBm input, one calibration at typical, against S21 | at most 2 dB | 1.353 dB | ff_hot | 0.0292 dB | detector bench, `detector.gain_error_db` |
+| Supply power | at most 10 mW | 6.616 mW | tt | 6.616 mW | power bench, `power.supply_mw` |
+| Whole circuit from power-up, transient gain at 2.44 GHz, typical | at least 10 dB | 14.53 dB | tt | 14.53 dB | whole bench, `whole.gain_db` |
+| Whole circuit from power-up, transient gain at 2.44 GHz | at least 10 dB | 13.42 dB | ss_hot | 14.53 dB | whole bench, `whole.gain_db` |
+| Verilog-A model S21 at 2.44 GHz against the transistors, same corner and trim code | at most 0.5 dB | 0.3076 dB | ff_hot | 0.1742 dB | model bench, `model.s21_error_db` |
+| Input P1dB (model) (stretch) | at least -18 dBm | -20.25 dBm, MISSED ON THE SCHEMATIC | ff_cold | -19.63 dBm | model bench, `model.p1db_dbm` |
+| IIP3 (model) (stretch) | at least -8 dBm | -10.62 dBm, MISSED ON THE SCHEMATIC | ff_cold | -9.999 dBm | model bench, `model.iip3_dbm` |
 <!-- end of results table -->
 
 The rf and bias benches also print figures that no row of the specification holds. From the same run, on the extracted core:
@@ -139,14 +139,14 @@ The extracted M2 has about 43 fF between drain and source. With LM's capacitive 
 
 ## Open items
 
-`signoff/pending` lists what is not met, and CI prints it with every run. One item is open: the core's slice ratio at one crossing of the ranges (2.13% against the core's own 2%, at fast devices with high-value passives; `doc/notes/crossing-slice-ratio.md`). It is the project's own budget, not a limit of the specification.
+`signoff/pending` lists what is not met, and CI prints it with every run. One item is open, and it is a fault of the tool rather than of the design: the extraction of the drawn core counts the source diffusion of S1 and S2 twice, once on an end dummy that holds the whole node and once on the fingers, so every extracted figure carries about 39 um² of junction on S1 and 31 um² on S2 that the drawing does not have. `make junctions` prints the drawn and the extracted sums of each net, and `make check` runs it (`doc/notes/layout-lna_core-junction-bookkeeping.md`).
 
 Every planted fault is caught:
 
 | Fault | Caught by |
 |---|---|
-| Lg and Ls exchanged (`tests/faults/input_inductors_swapped.patch`) | S21 falls to 3.5 to 5.0 dB at every corner, with the trim still working |
-| C1 and C2 exchanged (`tests/faults/tapped_cap_swapped.patch`) | S21 9.38 dB at ff_hot only, with 0.6 dB to spare (`doc/notes/fault-tapped-cap-swap.md`) |
+| Lg and Ls exchanged (`tests/faults/input_inductors_swapped.patch`) | S11, -7.65 dB at ff_cold with the trim still working; with the L-match, S21 stays at 11.5 to 13 dB (`doc/notes/fault-input-inductors-l-match.md`) |
+| C1 and C2 exchanged (`tests/faults/tapped_cap_swapped.patch`) | S21, 7.50 dB at ff_hot and 8.13 dB at ff_cold (`doc/notes/fault-tapped-cap-swap.md`) |
 | EN and TRIM3 exchanged at the DAC's instance (`tests/faults/dac_enable_trim3_swapped.patch`) | the model's S21 error, 16.1 dB at tt, because the DAC is off at codes 0 to 7; the compression fit finds no compression at code 0, so P1dB and IIP3 go unmeasured in that run (`doc/notes/fault-model.md`) |
 | the slice gate tied to M1's gate net in the layout (`tests/faults/slice_gate_on_input.patch`) | LVS of the core |
 

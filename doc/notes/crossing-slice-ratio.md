@@ -1,5 +1,7 @@
 # Core: slice ratio at fast devices with slow passives
 
+Closed with the resonant middle inductor: the copies of R_Ls now sit 4% under 25 R_Ls, which centres the error at tt between the resistor corners (see "Core: slice ratio over the resistor corners with the resonant middle inductor"), and `make crossings` reads 1.883% at this crossing and at most 1.89% at the five corners. The text below is the record of the 7 nH design.
+
 ## Seen
 
 `make crossings` ran the drawn core's ratio bench at ff, 1.98 V and -20 C with high resistors and capacitors: the core drew 2.556 mA against 25 times the slice's 100.1 uA, an error of 2.13% against the 2% that the core's own configuration allows. At the five corners the signed error runs from -1.03% (ff_cold) to +1.93% (ss_hot) on the extracted core.

@@ -31,3 +31,7 @@ The fault stays in signoff/lna.toml. Its catch rests on one corner with 0.6 dB o
     signoff run signoff/lna.toml
 
 with the fault's runs in build/signoff/lna/faults/tapped_cap_swapped.
+
+## With the resonant middle inductor
+
+With LM at 17 nH, the L-match and C2 as two 7.5 um MIMs, the patched copy reads S21 of 10.06 dB at tt, 11.98 at ss_cold, 11.30 at ss_hot, 8.13 at ff_cold and 7.50 at ff_hot at the design's codes (scratch band runs on the extracted core), and the trimmed rf bench on a patched copy gives 7.50 dB at ff_hot (`signoff sim signoff/lna.toml rf --corner ff_hot`). The fault now fails s21 at two corners.
