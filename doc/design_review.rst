@@ -15,8 +15,8 @@ The plan of the amplifier was reviewed before design work by reviewers who had n
    * - 1
      - A middle inductor sized only to resonate the cascode node makes the drain load of M1 inductive, so Cgd1 reflects a negative resistance into the gate and Re{Zin} falls below zero between 0.4 and 2.9 GHz.
      - high
-     - The first core sized LM for a resistive drain load (0.375 nH), which left out the resonance (row 9). The present core matches the input again around the resonant LM's inductive drain load (Ls 2.2 nH, Lg 7 nH).
-     - rf bench prints ``re_zin_min_ohm`` and ``k_min`` at codes 0, 15 and the trimmed code at every corner: on the extracted core the least Re{Zin} is 0.27 ohm, at 10 GHz where the RFIN pad dominates, and the least K is 2.30. ``make middle-inductor`` compares LM resonant and shorted, each matched again.
+     - The first core sized LM for a resistive drain load (0.375 nH), which left out the resonance (row 9). The present core resonates LM by measurement (row 19) and matches the input with an L-match around the resonant drain (Lg 4.5 nH, a 0.22 pF MIM, Ls 2.5 nH).
+     - rf bench prints ``re_zin_min_ohm`` and ``k_min`` at codes 0, 15 and the trimmed code at every corner: on the extracted core the least Re{Zin} is 0.11 ohm, at 10 GHz where the RFIN pad dominates, and the least K is 3.69. ``make middle-inductor`` compares LM resonant and shorted, each matched again.
    * - 2
      - A 1:25 slice at L = 0.15 um has a slice-to-core ratio sigma of 3 to 5 %, so one of 30 samples can take the core current below 2.2 mA.
      - high
@@ -55,8 +55,8 @@ The plan of the amplifier was reviewed before design work by reviewers who had n
    * - 9
      - The middle inductor of 0.375 nH resonates with the cascode node near 13 GHz, not at 2.44 GHz, so the specification's technique is not in the circuit.
      - high
-     - LM resonates with the cascode node, read from the operating point with M1's gate and source and M2's drain held at AC ground: 7 nH on the extracted core. The input is matched again around it (Lg 7 nH, Ls 2.2 nH), and the slice and replica copies of 25 R_LM follow LM's series resistance.
-     - The rf bench prints ``lm_resonance_ghz`` (2.44 GHz at tt, 2.39 to 2.49 GHz at the other corners, extracted core), with ``re_zin_min_ohm`` and ``k_min`` at codes 0, 15 and trimmed. ``make middle-inductor`` compares LM resonant and shorted, each matched again, in ``doc/middle_inductor.md``.
+     - LM resonates with the cascode node, first read from the operating point as a sum of node capacitances (7 nH), which row 19 found wrong; LM is now 17 nH by the measured current transfer. The input is matched again around it, and the slice and replica copies of 25 R_LM follow LM's series resistance.
+     - The rf bench prints the measured ``lm_resonance_ghz`` (row 19), with ``re_zin_min_ohm`` and ``k_min`` at codes 0, 15 and trimmed. ``make middle-inductor`` compares LM from a short to the resonant design, each matched again, in ``doc/middle_inductor.md``.
    * - 10
      - No cell or bench carries wire loads or pad capacitance, so the margin of S21 at the worst corner is overstated by about 2 dB.
      - high
@@ -65,12 +65,12 @@ The plan of the amplifier was reviewed before design work by reviewers who had n
    * - 11
      - The output match is centred at tt only, so S22 is near -5 dB at the other corners.
      - medium
-     - The output network (Ld 8 nH, C1 a 14 um MIM, C2 two 8 um MIMs, the pad and the drain snubber) is centred on the extracted core and keeps S22 at -8.2 dB or lower at every corner.
+     - The output network (Ld 8 nH, C1 a 14 um MIM, C2 two 7.5 um MIMs, the pad and the drain snubber) is centred on the extracted core and keeps S22 at -8.6 dB or lower at every corner and at codes 0, 15 and trimmed (-17.8 dB at tt).
      - The rf bench prints ``s22_max_db_trim`` at every corner.
    * - 12
      - The planted fault of C1 and C2 exchanged is not caught by any row.
      - medium
-     - The fault of Lg and Ls exchanged is planted as well. C1 and C2 exchanged stays in and is now caught at ff_hot only.
+     - The fault of Lg and Ls exchanged is planted as well. C1 and C2 exchanged stays in and is now caught at ff_cold and ff_hot (8.13 and 7.50 dB).
      - Sign-off faults check; ``doc/notes/fault-tapped-cap-swap.md`` gives the figures.
    * - 13
      - The decoupling resonates with the 1 nH supply lead at 0.82 GHz, where S21 peaks at +6.5 dB.
@@ -80,8 +80,8 @@ The plan of the amplifier was reviewed before design work by reviewers who had n
    * - 14
      - The planned circuit fault of VB and VCAS exchanged stops the trim, which the sign-off counts as no catch.
      - high
-     - The circuit fault is Lg and Ls exchanged in lna_top. Its rf bench was run at every corner before it was planted: the trim lands on code 7 or 8 and S21 falls to 3.5 to 5.0 dB.
-     - Sign-off faults check of ``input_inductors_swapped``.
+     - The circuit fault is Lg and Ls exchanged in lna_top. Its rf bench was run at every corner before it was planted: the trim lands on code 7 or 8 and S21 fell to 3.5 to 5.0 dB on the 7 nH design. With the L-match of row 25 it costs only about 2 dB of S21, and S11 catches it (-7.65 dB at ff_cold).
+     - Sign-off faults check of ``input_inductors_swapped`` against the row s11 (``doc/notes/fault-input-inductors-l-match.md``).
    * - 15
      - The model fault of TRIM0 and TRIM3 exchanged moves the model's error by only 0.01 to 0.35 dB.
      - high
@@ -90,8 +90,8 @@ The plan of the amplifier was reviewed before design work by reviewers who had n
    * - 16
      - The resonant LM's drop cuts the headroom of M1, MS and MR at ff_hot and code 15 below 100 mV.
      - high
-     - The cascode-bias resistor goes from 58 to 68 um, drawn and written as four bars, and the kick's copy follows, which raises VCAS by about 70 mV.
-     - The bias bench prints the margins of M1, MS, MR and MSC at code 15 in both modes at every corner (least 115 mV over 30 samples on the schematic; 159 mV on the extracted core at ff_hot without mismatch).
+     - The cascode-bias resistor goes from 58 to 68 um, drawn and written as four bars, and the kick's copy follows, which raises VCAS by about 70 mV. With the 17 nH LM both go to 72 um.
+     - The bias bench prints the margins of M1, MS, MR and MSC at code 15 in both modes at every corner (least 115.5 mV over the 150 samples of the sign-off run, at ff_hot, extracted core).
    * - 17
      - Wire loads written into the schematics of drawn cells would fail LVS and vanish from simulation.
      - medium
@@ -100,7 +100,7 @@ The plan of the amplifier was reviewed before design work by reviewers who had n
    * - 18
      - An aim of S22 at -8 dB at every corner would cost about 2 dB of S21.
      - medium
-     - S22 is an aim at tt and a reported figure at the other corners. The centred output network meets -8 dB at every corner with S21 of 14.2 dB or more.
+     - S22 is an aim at tt and a reported figure at the other corners. The centred output network meets -8 dB at every corner with S21 of 13.57 dB or more.
      - The rf bench prints ``s22_max_db_trim`` at every corner.
    * - 19
      - The LM resonance was computed as 1/(2 pi sqrt(LM (C_d1 + C_s2))), which adds the capacitance at both ends of a series inductor. Measured as the peak of the current transfer from M1's drain to M2's drain, the 7 nH LM resonates at 3.85 GHz, not at 2.44 GHz.

@@ -1,6 +1,6 @@
 # 2.44 GHz low-noise amplifier for SKY130: datasheet
 
-The IP is the low-noise amplifier of a Bluetooth Low Energy receiver for 2.40 to 2.48 GHz. It is a single-stage cascode of nfet_01v8 with inductive source degeneration, and a middle inductor (LM) between the input device M1 and the cascode M2 resonates the capacitance of the cascode node at 2.44 GHz. It gives about 15 dB of gain and a noise figure under 4 dB at every corner from a 1.62 to 1.98 V supply. A 4-bit bias DAC sets the core current, and a test pin lets a production tester trim that current and check the gain with a CW source and DC meters.
+The IP is the low-noise amplifier of a Bluetooth Low Energy receiver for 2.40 to 2.48 GHz. It is a single-stage cascode of nfet_01v8 with inductive source degeneration, and a middle inductor (LM) between the input device M1 and the cascode M2 resonates the cascode node at 2.44 GHz, so that the signal current of M1 reaches M2 instead of charging the node's capacitance. It gives 13.5 dB of gain or more and a noise figure under 3.7 dB at every corner from a 1.62 to 1.98 V supply. A 4-bit bias DAC sets the core current, and a test pin lets a production tester trim that current and check the gain with a CW source and DC meters.
 
 The core (M1, M2, the 1:25 slice and the replica) and the bias DAC are drawn and extracted. The detector, the test multiplexer and the top level are schematic with estimated wire loads. All inductors are lumped models with a Q of 10 at 2.44 GHz and sit outside the drawn core.
 
@@ -20,6 +20,8 @@ The core (M1, M2, the 1:25 slice and the replica) and the bias DAC are drawn and
              Cm      |
             VSS      Ls --- VSS
 ```
+
+The middle inductor is 17 nH. With M2's source held near 1/gm2 by the cascode, LM resonates mainly with the capacitance at M1's drain, and the current transfer from M1's drain to M2's drain peaks at 2.40 GHz at tt and at 2.36 to 2.44 GHz at the other corners, where 2.46 to 2.76 times M1's signal current reaches M2 (rf bench, extracted core). The input is an L-match: a 0.22 pF MIM (Cm) on the source side of Lg, with the RFIN pad, and Lg (4.5 nH) as its series arm, because the Miller capacitance of the resonant drain holds the gate's own input resistance near 30 ohm. Ls is 2.5 nH. A 45 ohm resistor (Rg) in series with the cascode gate keeps the output stable from 10 to 30 GHz, where M2's capacitive source would otherwise give its drain a negative conductance.
 
 The replica MR copies M1's bias conditions at 1:25 and sets M1's gate through Rfeed. The slice MS with its cascode MSC carries 1/25 of the core current, and in slice test mode that current leaves through TEST. The detector is a source follower on RFOUT whose output rises with the RF power at RFOUT.
 
@@ -86,12 +88,16 @@ Compression and intermodulation are recorded at tt and ff_hot, each at its trimm
 
 | Figure | tt, transistors | tt, model | ff_hot, transistors | ff_hot, model |
 |---|---|---|---|---|
-| Input P1dB | -15.6 dBm | -16.1 dBm | -16.2 dBm | -16.8 dBm |
-| IIP3 (tones at 2.43 and 2.45 GHz) | -5.8 dBm | -6.5 dBm | -7.7 dBm | -7.1 dBm |
+| Input P1dB | -20.7 dBm | -19.6 dBm | -23.0 dBm | -19.9 dBm |
+| IIP3 (tones at 2.43 and 2.45 GHz) | -9.6 dBm | -10.0 dBm | -13.0 dBm | -10.3 dBm |
+
+The resonant design compresses about 5 dB earlier than the 7 nH design did (-15.6 dBm at tt), so the specification's stretch rows of P1dB (-18 dBm) and IIP3 (-8 dBm) are missed at every corner and stand in the open items (`doc/notes/core-resonant-compression.md`).
 
 ## Typical curves
 
 Every curve below comes from ngspice on the extracted core and bias DAC with the detector, the test multiplexer and the top level as schematic (`make plots`, except where noted).
+
+![Cascode node current transfer for LM shorted, 7 nH and 17 nH at tt (make middle-inductor)](img/middle_inductor_transfer.png)
 
 ![S-parameters and noise figure at every corner](img/sparameters_corners.png)
 
@@ -138,8 +144,8 @@ The constant c (volts per milliwatt of output power) is measured once at tt by `
 `models/lna.va` is a Verilog-A model of the amplifier as the fixture presents it, pads included, for your system simulations. It holds an input resistance, a transconductance and a bounded cubic compression that both follow the trim code, a parallel tank with the tapped-capacitor output, and a square-law detector with its offset and first-order filter on TEST. Build it with `make model`, which runs OpenVAF into `build/lna.osdi`, and load that file in ngspice with `pre_osdi build/lna.osdi` in a `.control` block, or with an `osdi` line in your `.spiceinit`.
 
 ```
-.model lna_model lna_va rin=43.33 gm_nom=64.09m gm_exp=0.2332 a3_nom=68.46 a3_exp=-0.4338
-+ rt=718.8 lt=6n ct=249.4f c1=591.6f c2=1.160p rdc=1meg voff=0.3379 kdet=2.443 rdet=2.344k cdet=604.5f
+.model lna_model lna_va rin=51.01 gm_nom=84.51m gm_exp=0.09371 a3_nom=131.4 a3_exp=0.2295
++ rt=469.1 lt=6n ct=0.1f c1=943.6f c2=4.015p rdc=1meg voff=0.3379 kdet=2.447 rdet=2.344k cdet=604.5f
 n1 rfin rfout test 0 lna_model code=7
 ```
 
@@ -171,8 +177,8 @@ The model bench (`model` in the sign-off) fits the parameters at each corner fro
 
 Note the model's limits before you rely on it:
 
-- The gm law is a power law through codes 0 and 15. The transistors bend away from it by about 0.1 dB at mid-scale, which is most of the model's error at the trimmed code.
-- The cubic coefficient is a power law of the bias current through codes 0 and 15. The transistors' coefficient is not: at tt it is 79.9 /V² at code 0 but 61.2 /V² at code 7 and 61.1 /V² at code 15, so the law reads 13 % high at the trimmed code. The model's P1dB lies about 0.5 dB below the transistors' at the trimmed code at tt and ff_hot, while its IIP3 at ff_hot lies 0.6 dB above theirs (`doc/notes/model-compression-law.md`).
+- The gm law is a power law through codes 0 and 15. With the resonant node the gain changes little with the code (the exponent is 0.01 to 0.12), and the transistors bend away from the law by 0.14 to 0.31 dB at the trimmed code, which is the model's error there.
+- The cubic coefficient is a power law of the bias current through codes 0 and 15, each fitted from -25 and -16 dBm. The transistors are already 2.5 dB into compression at -16 dBm, so the model's P1dB reads 1.1 dB above the transistors' at tt and 3.1 dB above at ff_hot, while its IIP3 reads 0.4 dB low at tt and 2.7 dB high at ff_hot (`doc/linearity.md`, `doc/notes/model-compression-law.md`). Use the transistor record for compression.
 - The tank's inductance is held at 6 nH and its capacitance and resistance are fitted, so the tank matches S21 and S22 near the band only. Outside 2.04 to 2.84 GHz use the Touchstone files of `make touchstone` instead.
 - The detector fit runs with 2 pF on TEST instead of the tester's 20 pF, which reads the TEST step about 1 % high at tt (`doc/notes/model-detector-load.md`).
 - The model has no noise and no supply pins, and it carries no stability information.

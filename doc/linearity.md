@@ -6,102 +6,101 @@ The transistor figures come from ngspice transients of the extracted core and bi
 
 | Corner | Code | Figure | Transistors | Model | Specification |
 |---|---|---|---|---|---|
-| tt | 7 | S21 at 2.44 GHz (ac) | 15.09 dB | 14.98 dB | at least 10 dB |
-| tt | 7 | Input P1dB | -15.58 dBm | -16.13 dBm | at least -18 dBm (stretch, model) |
-| tt | 7 | IIP3 | -5.81 dBm | -6.50 dBm | at least -8 dBm (stretch, model) |
-| ff_hot | 7 | S21 at 2.44 GHz (ac) | 14.49 dB | 14.35 dB | at least 10 dB |
-| ff_hot | 7 | Input P1dB | -16.24 dBm | -16.76 dBm | at least -18 dBm (stretch, model) |
-| ff_hot | 7 | IIP3 | -7.71 dBm | -7.13 dBm | at least -8 dBm (stretch, model) |
+| tt | 7 | S21 at 2.44 GHz (ac) | 14.57 dB | 14.39 dB | at least 10 dB |
+| tt | 7 | Input P1dB | -20.73 dBm | -19.63 dBm | at least -18 dBm (stretch, model) |
+| tt | 7 | IIP3 | -9.60 dBm | -10.00 dBm | at least -8 dBm (stretch, model) |
+| ff_hot | 7 | S21 at 2.44 GHz (ac) | 14.02 dB | 13.71 dB | at least 10 dB |
+| ff_hot | 7 | Input P1dB | -22.97 dBm | -19.89 dBm | at least -18 dBm (stretch, model) |
+| ff_hot | 7 | IIP3 | -12.96 dBm | -10.26 dBm | at least -8 dBm (stretch, model) |
 
 The model's cubic coefficient, fitted at each corner:
 
 | Corner | a3 at code 0 (1/V^2) | a3 at code 15 (1/V^2) | a3_nom (1/V^2) | a3_exp | a3 at the code above (1/V^2) |
 |---|---|---|---|---|---|
-| tt | 79.91 | 61.09 | 68.46 | -0.434 | 69.06 |
-| ff_hot | 81.07 | 90.59 | 86.43 | 0.180 | 86.11 |
+| tt | 121.10 | 139.59 | 131.43 | 0.230 | 130.83 |
+| ff_hot | 158.17 | 162.09 | 160.42 | 0.040 | 160.29 |
 
 ## Method
 
-The compression sweep steps a CW tone at 2.44 GHz from -50 dBm, the small-signal reference, through -34 to -4 dBm in 2 dB steps, then in 0.25 dB steps across the 1 dB point, which is interpolated linearly between the two levels around it. Each level is a transient from the operating point with at most 5 ps steps, and the fundamental is fitted over whole cycles from 8 to 12 ns. Gain is the output amplitude over half the source EMF, taken against the reference run with the same step, so most of the step's own error cancels. The transistor runs took 20 minutes at tt and 20 minutes at ff_hot, one ngspice process a corner.
+The compression sweep steps a CW tone at 2.44 GHz from -50 dBm, the small-signal reference, through -34 to -4 dBm in 2 dB steps, then in 0.25 dB steps across the 1 dB point, which is interpolated linearly between the two levels around it. Each level is a transient from the operating point with at most 5 ps steps, and the fundamental is fitted over whole cycles from 8 to 12 ns. Gain is the output amplitude over half the source EMF, taken against the reference run with the same step, so most of the step's own error cancels. The transistor runs took 23 minutes at tt and 22 minutes at ff_hot, one ngspice process a corner.
 
 The two-tone runs put tones at 2.43 and 2.45 GHz, each at the level below, and fit every tone, IM3 and IM5 frequency over one period of the tone spacing (100 ns) after 10 ns. Each IM3 product is referred to the input with the small-signal gain at its own frequency (ac run in the same deck), and IIP3 is the tone level plus half its distance to that product. The lower of the two sides is reported, at the lower level.
 
 ## Transistors at tt, code 7
 
-The reference read 15.090 dB against 15.091 dB from the ac run of the same deck.
+The reference read 14.560 dB against 14.569 dB from the ac run of the same deck.
 
 | Level per tone | Tone out (low, high) | IM3 out (low, high) | Gain at IM3 (low, high) | IIP3 (low, high) |
 |---|---|---|---|---|
-| -36 dBm | -20.92, -20.93 dBm | -81.95, -81.34 dBm | 15.07, 15.05 dB | -5.49, -5.81 dBm |
-| -31 dBm | -15.95, -15.96 dBm | -65.90, -65.51 dBm | 15.07, 15.05 dB | -6.01, -6.22 dBm |
+| -41 dBm | -26.39, -26.53 dBm | -89.75, -89.47 dBm | 14.75, 14.34 dB | -9.25, -9.60 dBm |
+| -36 dBm | -21.43, -21.57 dBm | -71.99, -72.25 dBm | 14.75, 14.34 dB | -10.63, -10.71 dBm |
 
-The lower IM3 product grows 3.21 dB for each dB of tone level between the two levels (3 for a clean third-order product).
+The lower IM3 product grows 3.55 dB for each dB of tone level between the two levels (3 for a clean third-order product).
 
 | Input (dBm) | Output (dBm) | Gain (dB) | Against the reference (dB) |
 |---|---|---|---|
-| -50.00 | -34.91 | 15.090 | +0.000 |
-| -34.00 | -18.92 | 15.083 | -0.007 |
-| -32.00 | -16.92 | 15.079 | -0.011 |
-| -30.00 | -14.93 | 15.071 | -0.019 |
-| -28.00 | -12.94 | 15.060 | -0.031 |
-| -26.00 | -10.96 | 15.039 | -0.051 |
-| -24.00 | -9.00 | 15.003 | -0.087 |
-| -22.00 | -7.06 | 14.942 | -0.149 |
-| -20.00 | -5.17 | 14.834 | -0.256 |
-| -18.00 | -3.37 | 14.629 | -0.461 |
-| -16.75 | -2.34 | 14.406 | -0.684 |
-| -16.50 | -2.15 | 14.349 | -0.741 |
-| -16.25 | -1.96 | 14.286 | -0.804 |
-| -16.00 | -1.78 | 14.218 | -0.872 |
-| -15.75 | -1.61 | 14.144 | -0.946 |
-| -15.50 | -1.44 | 14.064 | -1.026 |
-| -15.25 | -1.27 | 13.978 | -1.112 |
-| -15.00 | -1.12 | 13.885 | -1.205 |
-| -14.75 | -0.96 | 13.786 | -1.304 |
-| -14.00 | -0.55 | 13.450 | -1.641 |
-| -12.00 | 0.32 | 12.323 | -2.768 |
-| -10.00 | 1.02 | 11.025 | -4.065 |
-| -8.00 | 1.69 | 9.688 | -5.402 |
-| -6.00 | 2.36 | 8.364 | -6.726 |
-| -4.00 | 3.07 | 7.067 | -8.023 |
+| -50.00 | -35.44 | 14.560 | +0.000 |
+| -34.00 | -19.47 | 14.533 | -0.026 |
+| -32.00 | -17.49 | 14.513 | -0.047 |
+| -30.00 | -15.52 | 14.476 | -0.084 |
+| -28.00 | -13.58 | 14.422 | -0.138 |
+| -26.00 | -11.67 | 14.325 | -0.234 |
+| -24.00 | -9.85 | 14.149 | -0.410 |
+| -22.00 | -8.16 | 13.841 | -0.719 |
+| -21.75 | -7.96 | 13.791 | -0.769 |
+| -21.50 | -7.76 | 13.738 | -0.822 |
+| -21.25 | -7.57 | 13.683 | -0.877 |
+| -21.00 | -7.38 | 13.625 | -0.935 |
+| -20.75 | -7.19 | 13.564 | -0.996 |
+| -20.50 | -7.00 | 13.501 | -1.059 |
+| -20.25 | -6.82 | 13.435 | -1.125 |
+| -20.00 | -6.63 | 13.366 | -1.193 |
+| -19.75 | -6.45 | 13.295 | -1.264 |
+| -18.00 | -5.27 | 12.734 | -1.826 |
+| -16.00 | -4.04 | 11.962 | -2.597 |
+| -14.00 | -2.96 | 11.043 | -3.517 |
+| -12.00 | -2.02 | 9.984 | -4.576 |
+| -10.00 | -1.09 | 8.914 | -5.646 |
+| -8.00 | -0.12 | 7.883 | -6.677 |
+| -6.00 | 0.79 | 6.792 | -7.768 |
+| -4.00 | 1.56 | 5.557 | -9.002 |
 
 ## Transistors at ff_hot, code 7
 
-The reference read 14.502 dB against 14.495 dB from the ac run of the same deck.
+The reference read 14.017 dB against 14.019 dB from the ac run of the same deck.
 
 | Level per tone | Tone out (low, high) | IM3 out (low, high) | Gain at IM3 (low, high) | IIP3 (low, high) |
 |---|---|---|---|---|
-| -36 dBm | -21.59, -21.44 dBm | -79.10, -77.90 dBm | 14.24, 14.69 dB | -7.33, -7.71 dBm |
-| -31 dBm | -16.63, -16.49 dBm | -63.10, -62.22 dBm | 14.24, 14.69 dB | -7.83, -8.04 dBm |
+| -43 dBm | -29.01, -29.00 dBm | -89.38, -89.09 dBm | 13.98, 14.00 dB | -12.82, -12.96 dBm |
+| -38 dBm | -24.06, -24.06 dBm | -72.23, -72.11 dBm | 13.98, 14.00 dB | -13.89, -13.95 dBm |
 
-The lower IM3 product grows 3.20 dB for each dB of tone level between the two levels (3 for a clean third-order product).
+The lower IM3 product grows 3.43 dB for each dB of tone level between the two levels (3 for a clean third-order product).
 
 | Input (dBm) | Output (dBm) | Gain (dB) | Against the reference (dB) |
 |---|---|---|---|
-| -50.00 | -35.50 | 14.502 | +0.000 |
-| -34.00 | -19.51 | 14.494 | -0.008 |
-| -32.00 | -17.51 | 14.488 | -0.014 |
-| -30.00 | -15.52 | 14.479 | -0.024 |
-| -28.00 | -13.54 | 14.463 | -0.040 |
-| -26.00 | -11.56 | 14.435 | -0.067 |
-| -24.00 | -9.61 | 14.386 | -0.116 |
-| -22.00 | -7.69 | 14.306 | -0.197 |
-| -20.00 | -5.84 | 14.160 | -0.342 |
-| -18.00 | -4.10 | 13.895 | -0.607 |
-| -17.25 | -3.50 | 13.750 | -0.752 |
-| -17.00 | -3.31 | 13.695 | -0.808 |
-| -16.75 | -3.11 | 13.636 | -0.867 |
-| -16.50 | -2.93 | 13.573 | -0.929 |
-| -16.25 | -2.74 | 13.506 | -0.996 |
-| -16.00 | -2.56 | 13.435 | -1.067 |
-| -15.75 | -2.39 | 13.360 | -1.142 |
-| -15.50 | -2.22 | 13.280 | -1.222 |
-| -15.25 | -2.05 | 13.196 | -1.307 |
-| -14.00 | -1.30 | 12.703 | -1.799 |
-| -12.00 | -0.30 | 11.695 | -2.807 |
-| -10.00 | 0.53 | 10.532 | -3.971 |
-| -8.00 | 1.31 | 9.310 | -5.192 |
-| -6.00 | 2.07 | 8.072 | -6.430 |
-| -4.00 | 2.84 | 6.837 | -7.666 |
+| -50.00 | -35.98 | 14.017 | +0.000 |
+| -34.00 | -20.04 | 13.958 | -0.059 |
+| -32.00 | -18.09 | 13.912 | -0.105 |
+| -30.00 | -16.16 | 13.843 | -0.175 |
+| -28.00 | -14.28 | 13.724 | -0.293 |
+| -26.00 | -12.47 | 13.530 | -0.487 |
+| -24.00 | -10.77 | 13.226 | -0.791 |
+| -23.75 | -10.57 | 13.179 | -0.838 |
+| -23.50 | -10.37 | 13.130 | -0.888 |
+| -23.25 | -10.17 | 13.078 | -0.939 |
+| -23.00 | -9.98 | 13.024 | -0.993 |
+| -22.75 | -9.78 | 12.969 | -1.049 |
+| -22.50 | -9.59 | 12.911 | -1.106 |
+| -22.25 | -9.40 | 12.851 | -1.166 |
+| -22.00 | -9.21 | 12.789 | -1.228 |
+| -20.00 | -7.77 | 12.227 | -1.790 |
+| -18.00 | -6.44 | 11.563 | -2.454 |
+| -16.00 | -5.19 | 10.812 | -3.206 |
+| -14.00 | -4.04 | 9.962 | -4.055 |
+| -12.00 | -3.01 | 8.994 | -5.023 |
+| -10.00 | -2.03 | 7.973 | -6.044 |
+| -8.00 | -1.00 | 6.998 | -7.019 |
+| -6.00 | 0.03 | 6.034 | -7.983 |
+| -4.00 | 0.94 | 4.935 | -9.082 |
 
 ![Output power and gain against input power](img/compression.png)
