@@ -144,7 +144,7 @@ M2's drain sees a negative conductance above the band, from the 43 fF that the e
 
 - With Ls held at 2.5 nH, it adds 2.9 dB of S21 and takes 1.1 dB off the worst in-band NF against a short, and the least K at ff_cold rises from 0.55 to 3.59. Against the former 7 nH it gives 0.17 dB less S21 and the same NF, with K at ff_cold of 3.59 against 1.42.
 - It costs 78 mV of M1's headroom at ff_hot and code 15 against a short, the input needs the L-match, and the slice ratio spreads wider over the resistor corners (copies of 26 ohm instead of 11 ohm).
-- It compresses earlier: the input P1dB of the transistors is -20.7 dBm at tt and -23.0 dBm at ff_hot (`make linearity`), against -15.6 and -16.2 dBm for the 7 nH design, and the stretch rows of P1dB and IIP3 are missed (`doc/notes/core-resonant-compression.md`).
+- It compresses earlier, because the resonant drain swings M1 out of saturation: the input P1dB of the transistors is -20.7 dBm at tt and -23.0 dBm at ff_hot (`make linearity`), against -15.6 and -16.2 dBm for the 7 nH design, and the stretch rows of P1dB and IIP3 are missed (`doc/notes/core-resonant-compression.md`).
 - With Ls free, a 7 nH LM with Ls 1.5 nH reaches 17.3 dB of S21 at tt while K stays above 1.5 at ff_cold, 2.5 dB more than the resonant design; that variant was not run at the other corners. The design keeps the resonant LM, because it is the specification's technique, and it holds every row with the widest stability margin of the cases compared.
 
 ## Open items
