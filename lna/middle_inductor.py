@@ -195,14 +195,10 @@ def same_current(text, cells, lm, design, code, target_ma, extra=0.0):
 
 
 def transfer(ctx, top, code):
-    """The cascode node's current transfer against frequency, and its figures."""
-    (ctx.workdir / "node.raw").unlink(missing_ok=True)
-    ngspice.run(ctx, "rf_node", ngspice.load_deck(ctx, "rf_node", top=top, code=code))
-    plot = next((p for p in ngspice.read_raw(ctx.workdir / "node.raw")
-                 if "i(transfer)" in p["vectors"]), None)
-    if plot is None:
-        raise ngspice.SimulationError("no current transfer in node.raw")
-    return np.real(plot["vectors"]["frequency"]), np.abs(plot["vectors"]["i(transfer)"])
+    """The cascode node's current transfer against frequency."""
+    vectors = rf_bench.sweep(ctx, "rf_node", "node.raw", "i(transfer)", "node_points", top=top,
+                             code=code)
+    return np.real(vectors["frequency"]), np.abs(vectors["i(transfer)"])
 
 
 def measure(text, cells, lm, design, code, extra, tag):

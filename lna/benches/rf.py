@@ -12,35 +12,32 @@ PER_CODE = ("s21_db", "s11_max_db", "s22_max_db", "s12_max_db", "k_min", "mu_min
             "mu_high_min", "s11_high_max", "s22_high_max")
 
 
+def sweep(ctx, name, raw, vector, count, top=None, **params):
+    """Run a bench deck and return the vectors of the plot in its raw file that holds
+    vector, after checking that it has as many points as the deck printed as count."""
+    (ctx.workdir / raw).unlink(missing_ok=True)
+    run = ngspice.run(ctx, name, ngspice.load_deck(ctx, name, top=top, **params))
+    plot = next((p for p in ngspice.read_raw(ctx.workdir / raw) if vector in p["vectors"]), None)
+    if plot is None:
+        raise ngspice.SimulationError(f"no {vector} in {raw}")
+    size = plot["vectors"][vector].size
+    points = run.figure(count)
+    if size != points:
+        raise ngspice.SimulationError(f"{size} points of {vector} in {raw}, not {points:g}")
+    return plot["vectors"]
+
+
 def cascode_node(ctx, code, top=None):
     """Measured resonance of the middle inductor with the cascode node."""
-    (ctx.workdir / "node.raw").unlink(missing_ok=True)
-    run = ngspice.run(ctx, "rf_node", ngspice.load_deck(ctx, "rf_node", top=top, code=code))
-    plot = next((p for p in ngspice.read_raw(ctx.workdir / "node.raw")
-                 if "i(transfer)" in p["vectors"]), None)
-    if plot is None:
-        raise ngspice.SimulationError("no current transfer in node.raw")
-    frequency = np.real(plot["vectors"]["frequency"])
-    points = run.figure("node_points")
-    if frequency.size != points:
-        raise ngspice.SimulationError(f"{frequency.size} transfer points, not {points:g}")
-    return rf.transfer_peak(frequency, plot["vectors"]["i(transfer)"], plan.F0)
+    vectors = sweep(ctx, "rf_node", "node.raw", "i(transfer)", "node_points", top=top, code=code)
+    return rf.transfer_peak(np.real(vectors["frequency"]), vectors["i(transfer)"], plan.F0)
 
 
 def noise_figure(ctx, code, top=None):
     """Noise figure in dB at each point of the noise deck's band sweep."""
-    text = ngspice.load_deck(ctx, "rf_noise", top=top, code=code,
-                             dtemp=rf.source_dtemp(ctx.temp))
-    run = ngspice.run(ctx, "rf_noise", text)
-    plot = next((p for p in ngspice.read_raw(ctx.workdir / "noise.raw")
-                 if "inoise_spectrum" in p["vectors"]), None)
-    if plot is None:
-        raise ngspice.SimulationError("no inoise_spectrum in noise.raw")
-    spectrum = np.real(plot["vectors"]["inoise_spectrum"])
-    points = run.figure("noise_points")
-    if spectrum.size != points:
-        raise ngspice.SimulationError(f"{spectrum.size} noise points, not {points:g}")
-    return rf.noise_figure_db(spectrum)
+    vectors = sweep(ctx, "rf_noise", "noise.raw", "inoise_spectrum", "noise_points", top=top,
+                    code=code, dtemp=rf.source_dtemp(ctx.temp))
+    return rf.noise_figure_db(np.real(vectors["inoise_spectrum"]))
 
 
 def measure(ctx, trimmed, top=None, node=True):
