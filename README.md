@@ -149,7 +149,7 @@ M2's drain sees a negative conductance above the band, from the 43 fF that the e
 
 ## Open items
 
-`signoff/pending` lists what is not met, and CI prints it with every run. One item is open, and it is a fault of the tool rather than of the design: the extraction of the drawn core counts the source diffusion of S1 and S2 twice, once on an end dummy that holds the whole node and once on the fingers, so every extracted figure carries about 39 um² of junction on S1 and 31 um² on S2 that the drawing does not have. `make junctions` prints the drawn and the extracted sums of each net, and `make check` runs it (`doc/notes/layout-lna_core-junction-bookkeeping.md`).
+`signoff/pending` lists what is not met, and CI prints it with every run. Every binding row of the specification is met. Three items are open. The stretch rows of input P1dB (-18 dBm) and IIP3 (-8 dBm) on the model are missed at every corner, because the resonant drain swings M1 out of saturation (see the middle inductor above and `doc/notes/core-resonant-compression.md`); no attempt to recover them is recorded yet. The third is a fault of the tool rather than of the design: the extraction of the drawn core counts the source diffusion of S1 and S2 twice, once on an end dummy that holds the whole node and once on the fingers, so every extracted figure carries about 39 um² of junction on S1 and 31 um² on S2 that the drawing does not have. `make junctions` prints the drawn and the extracted sums of each net, and `make check` runs it (`doc/notes/layout-lna_core-junction-bookkeeping.md`).
 
 Every planted fault is caught:
 

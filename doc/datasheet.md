@@ -81,8 +81,8 @@ The mismatch record in `doc/mismatch.md` (`make mismatch`) extends the bias rows
 
 | Corner | After trim: mean, sigma, range | Code 8: mean, sigma, range |
 |---|---|---|
-| tt | 2.512 mA, 62 uA, 2.350 to 2.716 mA | 2.575 mA, 73 uA, 2.304 to 2.737 mA |
-| ss_cold | 2.543 mA, 62 uA, 2.393 to 2.720 mA | 2.576 mA, 79 uA, 2.285 to 2.749 mA |
+| tt | 2.494 mA, 59 uA, 2.345 to 2.655 mA | 2.565 mA, 70 uA, 2.352 to 2.737 mA |
+| ss_cold | 2.531 mA, 62 uA, 2.354 to 2.718 mA | 2.569 mA, 75 uA, 2.340 to 2.752 mA |
 
 Compression and intermodulation are recorded at tt and ff_hot, each at its trimmed code (7 at both), by `make linearity` (`doc/linearity.md`), on the transistors of the extracted core and DAC and on the Verilog-A model fitted at the same corner:
 
@@ -187,6 +187,7 @@ Note the model's limits before you rely on it:
 
 These items are open in the sign-off and are printed with every run:
 
+- The stretch rows of input P1dB (at least -18 dBm) and IIP3 (at least -8 dBm) on the model are missed at every corner: the model gives -19.1 to -20.2 dBm and -9.5 to -10.6 dBm. On the transistors the input P1dB is -20.7 dBm at tt and -23.0 dBm at ff_hot, because the resonant drain of M1 swings below its Vdsat near the 1 dB point (`doc/notes/core-resonant-compression.md`).
 - The extraction of the drawn core books the whole source diffusion of S1 and S2 on one end dummy as well as on every finger, so those nets carry about twice their drawn junction area (79.0 against 40.6 um² on S1, 63.2 against 32.5 um² on S2). Every extracted figure carries that double count, which makes S21 and K pessimistic and lowers the measured LM resonance (on the former 7 nH design, S21 read 0.17 dB low at tt and the cascode node 41 fF high). `make junctions` prints the drawn and extracted sums of each net (`doc/notes/layout-lna_core-junction-bookkeeping.md`).
 
 Other limits of what was simulated:

@@ -10,20 +10,14 @@ The bias bench (`python3 -m lna.benches.bias`) was run on 300 fixed-seed mismatc
 
 | Core current | Mean | Sigma (uA) | Lowest | Highest | Mean +/- 3 sigma | Outside the limit |
 |---|---|---|---|---|---|---|
-| after trim | 2.5124 | 61.6 | 2.3495 | 2.7155 | 2.3277 to 2.6971 | 0 (0 low, 0 high) |
-| untrimmed, code 8 | 2.5747 | 73.4 | 2.3043 | 2.7366 | 2.3547 to 2.7948 | 0 (0 low, 0 high) |
+| after trim | 2.4944 | 59.2 | 2.3449 | 2.6548 | 2.3168 to 2.6721 | 0 (0 low, 0 high) |
+| untrimmed, code 8 | 2.5646 | 69.8 | 2.3523 | 2.7365 | 2.3551 to 2.7740 | 0 (0 low, 0 high) |
 
 | Trim code | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|
-| Samples | 4 | 46 | 115 | 99 | 33 | 3 |
+| Samples | 3 | 48 | 127 | 100 | 19 | 3 |
 
 No sample failed to run.
-
-Samples that gave a result only when run again, with the errors of the failed runs:
-
-- sample 49: exit 1: AttributeError: module 'lna.ngspice' has no attribute 'deck'; exit 1: AttributeError: module 'lna.bench' has no attribute 'pins'
-- sample 50: exit 1: AttributeError: module 'lna.ngspice' has no attribute 'deck'; exit 1: AttributeError: module 'lna.bench' has no attribute 'pins'
-- sample 51: exit 1: AttributeError: module 'lna.bench' has no attribute 'pins'
 
 ## ss_cold
 
@@ -31,12 +25,12 @@ Samples that gave a result only when run again, with the errors of the failed ru
 
 | Core current | Mean | Sigma (uA) | Lowest | Highest | Mean +/- 3 sigma | Outside the limit |
 |---|---|---|---|---|---|---|
-| after trim | 2.5426 | 61.9 | 2.3932 | 2.7201 | 2.3568 to 2.7284 | 0 (0 low, 0 high) |
-| untrimmed, code 8 | 2.5758 | 78.8 | 2.2854 | 2.7487 | 2.3395 to 2.8120 | 0 (0 low, 0 high) |
+| after trim | 2.5305 | 61.5 | 2.3540 | 2.7177 | 2.3460 to 2.7150 | 0 (0 low, 0 high) |
+| untrimmed, code 8 | 2.5689 | 75.0 | 2.3395 | 2.7524 | 2.3439 to 2.7939 | 0 (0 low, 0 high) |
 
 | Trim code | 5 | 6 | 7 | 8 | 9 | 10 |
 |---|---|---|---|---|---|---|
-| Samples | 2 | 29 | 93 | 123 | 42 | 11 |
+| Samples | 2 | 29 | 102 | 120 | 39 | 8 |
 
 No sample failed to run.
 
