@@ -80,7 +80,7 @@ The drawn blocks pass their own sign-off (`signoff run signoff/lna_core.toml` an
 Set up the Python packages once with `python3 -m pip install -r requirements.txt`, and then use these two commands:
 
 - `make sim` draws the core and the DAC, builds the Verilog-A model, then runs every bench at tt and prints the results table.
-- `make check` draws the core and the DAC, runs `signoff run` on `signoff/lna_core.toml`, `signoff/bias_dac.toml` and `signoff/lna.toml` on every corner, sample and planted fault, and then the pytest cases of the measurement code. It takes about 28 minutes on 8 cores.
+- `make check` draws the core and the DAC, runs `signoff run` on `signoff/lna_core.toml`, `signoff/bias_dac.toml` and `signoff/lna.toml` on every corner, sample and planted fault, and then the pytest cases of the measurement code. It takes about 21 minutes on 8 cores (1234 s for `.ci/run` on a clean clone).
 
 Other targets: `make layout` (the GDS of both drawn blocks in `build/gds/`), `make model` (the Verilog-A model in `build/lna.osdi`), `make results` (the results tables of this README and the datasheet, from the last `signoff run signoff/lna.toml`), `make touchstone` (one Touchstone file a corner at the trimmed code in `build/touchstone/`), `make mismatch` (300 mismatch samples at tt and ss_cold, `doc/mismatch.md`, about an hour), `make linearity` (P1dB and IIP3 of the transistors against the model at tt and ff_hot, `doc/linearity.md`, about 25 minutes), `make sizing` (gm/ID tables from ngspice and the first-cut sizes), `make calibrate` (the detector constant in `lna/calibration.json`), `make middle-inductor` (the study in `doc/middle_inductor.md`), `make crossings` (the runs in `doc/crossings.md`), `make junctions` (the source and drain diffusion of each net of the core, drawn against extracted), `make plots` and `make layout-plots`. Run these one at a time, because each one draws the layouts again in `build/`.
 
