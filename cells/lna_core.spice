@@ -19,8 +19,8 @@ xmsc SLICE VCAS msc_s VSS sky130_fd_pr__nfet_01v8 w=8 l=0.2 nf=2 ad=2.32 as=2.32
 * the resistor corners, where the poly copies move and the inductor does not
 xrs_ms1 ms_s VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.95
 xrs_ms2 ms_s VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.95
-* 25 R_LM, 652 ohm for 17 nH
-xrm_ms ms_d msc_s VSS sky130_fd_pr__res_high_po w=2.85 l=4.46
+* 25 R_LM, 383 ohm for 10 nH
+xrm_ms ms_d msc_s VSS sky130_fd_pr__res_high_po w=2.85 l=2.1
 
 * replica
 * the slice again, diode-connected through its cascode
@@ -32,5 +32,5 @@ xmrc VB VCAS mrc_s VSS sky130_fd_pr__nfet_01v8 w=8 l=0.2 nf=2 ad=1.16 as=2.32 pd
 xrs_mr1 mr_s VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.95
 xrs_mr2 mr_s VSS VSS sky130_fd_pr__res_high_po w=5.73 l=1.95
 * 25 R_LM
-xrm_mr mr_d mrc_s VSS sky130_fd_pr__res_high_po w=2.85 l=4.46
+xrm_mr mr_d mrc_s VSS sky130_fd_pr__res_high_po w=2.85 l=2.1
 .ends lna_core

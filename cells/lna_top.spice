@@ -2,19 +2,17 @@
 .subckt lna_top RFIN RFOUT VDD VDDA VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 EN TEST_EN TEST_SEL TEST
 
 * input match
-* With LM resonant, M1's drain sits near 700 ohm and Cgd1's Miller capacitance holds
-* the gate branch near 30 ohm whatever Ls, so an L-match lifts it to 50 ohm.
+* With the middle inductor's tank split, M1's drain sits near 440 ohm at the carrier
+* and Cgd1's Miller capacitance no longer holds the gate branch near 30 ohm, so Lg and
+* Ls match the input to 50 ohm without a shunt arm.
 * Cin, 5.5 pF
 xcin1 RFIN rf_ac sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcin2 RFIN rf_ac sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcin3 RFIN rf_ac sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* L-match shunt arm, 0.22 pF, with the 250 fF pad on the 50 ohm side; a larger one
-* matches better at tt and costs noise figure, because it moves the source away from
-* the input's noise optimum
-xcmatch rf_ac VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* L-match series arm, with M1's gate and the extracted core
+* Lg, series arm with M1's gate and the extracted core
 xlg rf_ac g1 ind_q10 l=4.5n
-* Ls, degeneration for S11 at the ff corners and for in-band K
+* Ls, degeneration: it sets the current that the tank passes on to M2, so it is held
+* at 2.5 nH for the compression point and for in-band K
 xls s1 VSS ind_q10 l=2.5n
 
 * gate feed from the replica
@@ -22,10 +20,13 @@ xls s1 VSS ind_q10 l=2.5n
 xrfeed g1 vb VSS sky130_fd_pr__res_high_po w=0.69 l=13
 
 * middle inductor
-* With M2's source near 1/gm2, LM resonates mainly with M1's drain capacitance; 17 nH
-* puts the measured peak of the current transfer from M1's drain to M2's drain near
-* 2.41 GHz on the extracted core at tt (the rf bench's lm_resonance_ghz)
-xlm d1 s2 ind_q10 l=17n
+* With M2's source near 1/gm2, LM resonates mainly with the capacitance at M1's drain.
+* The tank is split between LM and a MIM there: 17 nH alone put 730 ohm on M1's drain
+* and drove it into triode at -18 dBm; 10 nH with 0.16 pF halves that and keeps the
+* measured peak of the current transfer from M1's drain to M2's drain near 2.48 GHz
+* on the extracted core at tt (the rf bench's lm_resonance_ghz)
+xlm d1 s2 ind_q10 l=10n
+xcmid d1 VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 
 * cascode gate resistor
 * M2's Cds with the capacitive load of its source (mostly its own Cgs) gives its drain

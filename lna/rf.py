@@ -221,6 +221,23 @@ def transfer_peak(frequency, transfer, f0=F0):
             "lm_transfer": float(at_frequency(frequency, magnitude, f0))}
 
 
+def drain_impedance(frequency, voltage, f0=F0):
+    """Magnitude of the impedance at M1's drain at f0, in ohm.
+
+    voltage is M1's drain voltage in the cascode node's sweep, where 1 A is
+    injected at that drain, so it reads as the impedance there.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.abs(np.asarray(voltage, dtype=complex))
+    if frequency.ndim != 1 or frequency.size != magnitude.size or frequency.size < 2:
+        raise MeasurementError(f"{frequency.size} frequencies for {magnitude.size} drain voltages")
+    check_finite(frequency, "drain frequency")
+    check_finite(magnitude, "drain voltage")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("drain frequencies do not rise")
+    return {"z_d1_ohm": float(at_frequency(frequency, magnitude, f0))}
+
+
 def high_figures(net):
     """Stability above the K window: least mu and the largest |S11| and |S22|.
 

@@ -169,6 +169,14 @@ def pi_network_transfer(c1, c2, inductance, resistance, conductance, f):
 NODE = dict(c1=250e-15, c2=400e-15, inductance=17e-9, resistance=26.0, conductance=0.05)
 
 
+def pi_network_impedance(c1, c2, inductance, resistance, conductance, f):
+    """Impedance at the C1 node of the same C-L-C network."""
+    w = 2 * np.pi * np.asarray(f, dtype=float)
+    z1 = 1 / (1j * w * c1)
+    branch = 1j * w * inductance + resistance + 1 / (1j * w * c2 + conductance)
+    return z1 * branch / (z1 + branch)
+
+
 def true_peak(c1, c2, inductance, resistance, conductance):
     from scipy.optimize import minimize_scalar
     result = minimize_scalar(lambda f: -abs(pi_network_transfer(c1, c2, inductance, resistance,
@@ -227,6 +235,32 @@ def test_transfer_peak_garbled_fails(case):
         rf.transfer_peak(f, transfer)
 
 
+def test_drain_impedance_of_a_known_pi_network():
+    f = np.linspace(0.5e9, 10e9, 951)
+    z = pi_network_impedance(f=f, **NODE)
+    known = abs(pi_network_impedance(f=rf.F0, **NODE))
+    assert rf.drain_impedance(f, z, rf.F0)["z_d1_ohm"] == pytest.approx(known, rel=1e-3)
+    # well off the resonance the node is the capacitance alone
+    assert rf.drain_impedance(f, z, 9e9)["z_d1_ohm"] < known / 5
+
+
+@pytest.mark.parametrize("case", ["nan", "length", "order", "outside"])
+def test_drain_impedance_garbled_fails(case):
+    f = np.linspace(0.5e9, 10e9, 951)
+    z = pi_network_impedance(f=f, **NODE)
+    f0 = rf.F0
+    if case == "nan":
+        z[10] = np.nan
+    elif case == "length":
+        z = z[:-1]
+    elif case == "order":
+        f = f[::-1]
+    else:
+        f0 = 12e9
+    with pytest.raises(MeasurementError):
+        rf.drain_impedance(f, z, f0)
+
+
 PI_DECK = """ideal pi network with a resistor behind it
 iprobe 0 d1 dc 0 ac 1
 c1 d1 0 {c1}
@@ -240,7 +274,8 @@ set num_threads=1
 set filetype=ascii
 ac lin 951 0.5g 10g
 let transfer = i(vsense)
-write node.raw transfer
+let z_d1 = v(d1)
+write node.raw transfer z_d1
 .endc
 .end
 """
@@ -259,6 +294,8 @@ def test_transfer_peak_of_an_ngspice_pi_network(tmp_path):
     f_peak, peak = true_peak(**NODE)
     assert node["lm_resonance_ghz"] * 1e9 == pytest.approx(f_peak, abs=1e6)
     assert node["lm_transfer_peak"] == pytest.approx(peak, rel=1e-3)
+    drain = rf.drain_impedance(np.real(vectors["frequency"]), vectors["v(z_d1)"], rf.F0)
+    assert drain["z_d1_ohm"] == pytest.approx(abs(pi_network_impedance(f=rf.F0, **NODE)), rel=1e-3)
 
 
 def test_high_figures_of_a_passive_and_an_active_port():

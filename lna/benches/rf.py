@@ -28,9 +28,15 @@ def sweep(ctx, name, raw, vector, count, top=None, **params):
 
 
 def cascode_node(ctx, code, top=None):
-    """Measured resonance of the middle inductor with the cascode node."""
+    """Measured resonance of the middle inductor with the cascode node, and the
+    impedance at M1's drain at the carrier."""
     vectors = sweep(ctx, "rf_node", "node.raw", "i(transfer)", "node_points", top=top, code=code)
-    return rf.transfer_peak(np.real(vectors["frequency"]), vectors["i(transfer)"], plan.F0)
+    if "v(z_d1)" not in vectors:
+        raise ngspice.SimulationError("no v(z_d1) in node.raw")
+    frequency = np.real(vectors["frequency"])
+    figures = rf.transfer_peak(frequency, vectors["i(transfer)"], plan.F0)
+    figures.update(rf.drain_impedance(frequency, vectors["v(z_d1)"], plan.F0))
+    return figures
 
 
 def noise_figure(ctx, code, top=None):
@@ -94,7 +100,7 @@ def main():
     code, _ = bench.trimmed_code(ctx)
     figures = measure(ctx, code)
     for name in ("s21_db", "s11_max_db", "nf_max_db", "k_min", "code", "lm_resonance_ghz",
-                 "lm_transfer", "lm_transfer_peak", "mu_high_min", "s11_high_max",
+                 "z_d1_ohm", "lm_transfer", "lm_transfer_peak", "mu_high_min", "s11_high_max",
                  "s22_high_max", "s21_low_max_db", "s21_low_peaks"):
         print(f"{name} = {figures[name]:.6g}")
     for suffix in SUFFIXES:
