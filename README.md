@@ -77,7 +77,7 @@ The drawn blocks pass their own sign-off (`signoff run signoff/lna_core.toml` an
 
 ## Getting started
 
-Set up the Python packages once with `python3 -m pip install -r requirements.txt`, and then use these two commands:
+Set up the Python packages once in a virtual environment inside the clone, because a distribution's own python3 refuses `pip install` ("externally-managed-environment"): `python3 -m venv .venv`, then `. .venv/bin/activate` and `python3 -m pip install -r requirements.txt`. Keep the environment active in every shell that runs `make` or `signoff`, since the benches call `python3`. Then use these two commands:
 
 - `make sim` draws the core and the DAC, builds the Verilog-A model, then runs every bench at tt and prints the results table.
 - `make check` draws the core and the DAC, runs `signoff run` on `signoff/lna_core.toml`, `signoff/bias_dac.toml` and `signoff/lna.toml` on every corner, sample and planted fault, and then the pytest cases of the measurement code. It takes about 21 minutes on 8 cores (1234 s for `.ci/run` on a clean clone).
