@@ -86,6 +86,9 @@ puts "lna_core: 25 R_Ls as $rls_count x $rls_w/$rls_l, 25 R_LM as $rlm_count x $
 
 # Spacing between device cells, rows and the ring
 set cell_gap 2.0
+# an end dummy's inner stripe sits 0.56 um from the outer stripe: 0.145 um of diffusion
+# beyond each stripe and the 0.27 um diffusion space
+set dummy_gap 0.56
 set res_gap 0.5
 set clear 1.0
 set res_clear 1.5
@@ -133,34 +136,42 @@ proc port_label {name layer x y} {
 }
 
 # Lay out one row of device cells around x = 0
-# Each segment is {name fingers source drain end}, end being left or right for a dummy
-# there, mirror for a cell whose first stripe is its drain, or none.
-# A dummy is the outer finger of an end cell, with its gate tied to its source stripe.
+# Each segment is {name fingers source drain end}, end being left or right for an end
+# dummy there, mirror for a cell whose first stripe is its drain, or none.
+# An end dummy is a single finger on its own diffusion beside the outer source stripe,
+# with every terminal on VSS. Sharing the source diffusion would put its drain, gate and
+# source on S1 or S2, and the extraction then books that whole node on the dummy again.
 proc build_row {segments w l y pitch pad_sides} {
-    global cell_gap stripe gate
+    global cell_gap dummy_gap stripe gate end_dummy
     set widths {}
+    set ends 0
     foreach segment $segments {
         lappend widths [expr {[lindex $segment 1] * $pitch}]
+        if {[lindex $segment 4] in {left right}} {incr ends}
     }
-    set x [expr {-([tcl::mathop::+ {*}$widths] + ([llength $widths] - 1) * $cell_gap) / 2}]
+    set x [expr {-([tcl::mathop::+ {*}$widths] + ([llength $widths] - 1) * $cell_gap + $ends * ($dummy_gap + $pitch)) / 2}]
     set index 0
     foreach segment $segments {
         lassign $segment name fingers source drain dummy
         set width [lindex $widths $index]
+        if {$dummy eq "left"} {
+            set x [expr {$x + $dummy_gap + $pitch}]
+        }
         set origin [expr {$x + $width / 2}]
         set params [list w $w l $l nf $fingers guard 0]
+        set dummy_params [list w $w l $l nf 1 guard 0]
         set y_origin $y
         if {$pad_sides eq "top"} {
             lappend params botc 0
+            lappend dummy_params botc 0
             set y_origin [expr {$y + 0.155}]
         }
         place sky130_fd_pr__nfet_01v8 $params $origin $y_origin $name
 
-        # stripe nets
+        # stripe nets, the outer stripe beside a dummy being the source
         for {set k 0} {$k <= $fingers} {incr k} {
             switch $dummy {
-                left {set odd [expr {$k == 0 ? 0 : ($k - 1) % 2}]}
-                right {set odd [expr {$k == $fingers ? 0 : ($fingers - 1 - $k) % 2}]}
+                right {set odd [expr {($fingers - $k) % 2}]}
                 mirror {set odd [expr {($k + 1) % 2}]}
                 default {set odd [expr {$k % 2}]}
             }
@@ -168,15 +179,23 @@ proc build_row {segments w l y pitch pad_sides} {
             set stripe($name,$k) [list [expr {$origin + ($k - $fingers / 2.0) * $pitch}] $net]
         }
         for {set k 0} {$k < $fingers} {incr k} {
-            set active [expr {!(($dummy eq "left" && $k == 0) || ($dummy eq "right" && $k == $fingers - 1))}]
             if {$pad_sides eq "top"} {
                 set side top
             } else {
                 set side [expr {$k % 2 ? "top" : "bottom"}]
             }
-            set gate($name,$k) [list [expr {$origin + ($k - ($fingers - 1) / 2.0) * $pitch}] $side $active]
+            set gate($name,$k) [list [expr {$origin + ($k - ($fingers - 1) / 2.0) * $pitch}] $side 1]
         }
         set stripe($name,count) $fingers
+
+        # end dummy, one diffusion space beyond the outer stripe
+        if {$dummy in {left right}} {
+            set sign [expr {$dummy eq "left" ? -1 : 1}]
+            set outer [expr {$origin + $sign * $width / 2}]
+            set dummy_x [expr {$outer + $sign * ($dummy_gap + $pitch / 2)}]
+            place sky130_fd_pr__nfet_01v8 $dummy_params $dummy_x $y_origin [string map {XM XD} $name]
+            set end_dummy($name) [list $dummy_x $sign $pitch]
+        }
         set x [expr {$x + $width + $cell_gap}]
         incr index
     }
@@ -205,19 +224,29 @@ proc draw_track {name net y0 y1} {
     set track($name,$net) [list $x0 $y0 $x1 $y1]
 }
 
-# Tie a dummy finger's gate pad to its outer stripe
-proc tie_dummy {name finger k y w pad_width} {
-    global stripe gate
-    set xs [lindex $stripe($name,$k) 0]
-    lassign $gate($name,$finger) xg side
-    set sign [expr {$side eq "top" ? 1 : -1}]
-    set inner [expr {$y + $sign * ($w / 2 - 0.05)}]
-    set near [expr {$y + $sign * ($w / 2 + 0.16)}]
-    set far [expr {$y + $sign * ($w / 2 + 0.39)}]
-    rect m1 [expr {$xs - 0.115}] [expr {min($inner, $far)}] [expr {$xs + 0.115}] [expr {max($inner, $far)}]
-    set left [expr {min($xs - 0.115, $xg - $pad_width / 2)}]
-    set right [expr {max($xs + 0.115, $xg + $pad_width / 2)}]
-    rect m1 $left [expr {min($near, $far)}] $right [expr {max($near, $far)}]
+# Join an end dummy's stripes and gate pads on m1 over the pad rows
+proc tie_dummy {name y w sides} {
+    global end_dummy
+    lassign $end_dummy($name) xd sign pitch
+    set xs [list [expr {$xd - $pitch / 2}] [expr {$xd + $pitch / 2}]]
+    foreach side $sides {
+        set s [expr {$side eq "top" ? 1 : -1}]
+        set inner [expr {$y + $s * ($w / 2 - 0.05)}]
+        set near [expr {$y + $s * ($w / 2 + 0.16)}]
+        set far [expr {$y + $s * ($w / 2 + 0.39)}]
+        foreach x $xs {
+            rect m1 [expr {$x - 0.115}] [expr {min($inner, $far)}] [expr {$x + 0.115}] [expr {max($inner, $far)}]
+        }
+        rect m1 [expr {[lindex $xs 0] - 0.115}] [expr {min($near, $far)}] [expr {[lindex $xs 1] + 0.115}] [expr {max($near, $far)}]
+    }
+}
+
+# Run an end dummy's outer stripe out to the VSS ring at row height
+proc dummy_to_ring {name y ring_x} {
+    global end_dummy
+    lassign $end_dummy($name) xd sign pitch
+    set outer [expr {$xd + $sign * $pitch / 2}]
+    rect m1 [expr {min($outer - 0.115, $ring_x)}] [expr {$y - 0.25}] [expr {max($outer + 0.115, $ring_x)}] [expr {$y + 0.25}]
 }
 
 # Extent of the active gate pads of some cells on one side
@@ -318,8 +347,9 @@ proc draw_row {devices w l y pitch pad gate_sides} {
     }
     set first [lindex $devices 0 0]
     set last [lindex $devices end 0]
-    tie_dummy $first 0 0 $y $w $pad
-    tie_dummy $last [expr {$stripe($last,count) - 1}] $stripe($last,count) $y $w $pad
+    set sides [expr {$gate_sides eq "top" ? "top" : "top bottom"}]
+    tie_dummy $first $y $w $sides
+    tie_dummy $last $y $w $sides
 
     lassign [lindex $devices 0] - - source drain
     foreach {net span} [list $source $low $drain $high] {
@@ -346,11 +376,11 @@ set y_a 0.0
 set slice_half [expr {$slice_fingers / 2}]
 set cascode_half [expr {$cascode_fingers / 2}]
 draw_row [list \
-    [list XM1A [expr {$half_a + 1}] S1 D1 left] \
+    [list XM1A $half_a S1 D1 left] \
     [list XMSA $slice_half ms_s ms_d none] \
     [list XMR $slice_fingers mr_s mr_d none] \
     [list XMSB $slice_half ms_s ms_d mirror] \
-    [list XM1B [expr {$m1_fingers - $half_a + 1}] S1 D1 right]] \
+    [list XM1B [expr {$m1_fingers - $half_a}] S1 D1 right]] \
     $m1_w $m1_l $y_a $pitch_a $pad_a top
 
 # Strap the input row gates
@@ -416,11 +446,11 @@ escape [track_end XMR mr_d right] [lrange $rlm_replica 2 3] {*}[lrange $rlm_repl
 puts "lna_core: cascode row"
 set y_b [expr {$top_rlm + 0.06 + $res_clear + $m2_w / 2 + 0.44}]
 draw_row [list \
-    [list XM2A [expr {$half_b + 1}] S2 D2 left] \
+    [list XM2A $half_b S2 D2 left] \
     [list XMSCA $cascode_half msc_s SLICE none] \
     [list XMRC $cascode_fingers mrc_s VB none] \
     [list XMSCB $cascode_half msc_s SLICE mirror] \
-    [list XM2B [expr {$m2_fingers - $half_b + 1}] S2 D2 right]] \
+    [list XM2B [expr {$m2_fingers - $half_b}] S2 D2 right]] \
     $m2_w $m2_l $y_b $pitch_b $pad_b both
 
 # Strap VCAS above and below the cascode row, joined by m2 at both ends
@@ -490,7 +520,13 @@ set ring_x [expr {($bx0 + $bx1) / 2}]
 set ring_y [expr {($by0 + $by1) / 2}]
 box [um $ring_x] [um $ring_y] [um $ring_x] [um $ring_y]
 sky130::guard_ring [expr {$bx1 - $bx0}] [expr {$by1 - $by0}] \
-    [dict merge $sky130::ruleset {plus_diff_type psd plus_contact_type psc sub_type psub viagb 100}]
+    [dict merge $sky130::ruleset {plus_diff_type psd plus_contact_type psc sub_type psub viagb 100 viagl 90 viagr 90}]
+
+# Tie the end dummies to the ring
+dummy_to_ring XM1A $y_a $bx0
+dummy_to_ring XM1B $y_a $bx1
+dummy_to_ring XM2A $y_b $bx0
+dummy_to_ring XM2B $y_b $bx1
 
 # Label the ports in the order of the subcircuit
 lassign $track(XM1A,S1) s1x0 s1y0 s1x1 s1y1
