@@ -124,6 +124,10 @@ cw_vcas vcas VSS 11f
 cw_vcas_gate vcas_gate VSS 1f
 cw_slice slice VSS 11f
 
+* wire estimate, test multiplexer to its pad
+* 200 um of 2 um met3, 22 fF (12.4 aF/um2 and 41 aF/um of edge, the kit's Magic rules)
+cw_test TEST VSS 22f
+
 * core, bias, detector and test multiplexer
 xcore g1 s1 d1 s2 d2 vcas_gate vb slice VSS lna_core
 xdac VDDA VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 EN TEST_EN vb vcas detb bias_dac

@@ -42,14 +42,4 @@ xslg_p TEST slice_b SLICE VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 a
 * 30 mV drop at 130 uA
 xsteer SLICE slice_on VDDA VDDA sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 nrd=0 nrs=0
 
-* wire estimates
-* 50 um of 0.5 um met1 on each select net, 5 fF (25.8 aF/um2 and 40.6 aF/um of edge,
-* the kit's Magic rules)
-cw_tsel_b tsel_b VSS 5f
-cw_slice_b slice_b VSS 5f
-cw_slice_on slice_on VSS 5f
-cw_det_b det_b VSS 5f
-cw_det_on det_on VSS 5f
-* TEST to its pad, 200 um of 2 um met3, 22 fF (12.4 aF/um2, 41 aF/um)
-cw_test TEST VSS 22f
 .ends test_mux
