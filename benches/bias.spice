@@ -23,6 +23,9 @@ set ms_probe = @m.xlna.xcore.xms.msky130_fd_pr__nfet_01v8
 set mr_probe = @m.xlna.xcore.xmr.msky130_fd_pr__nfet_01v8
 set msc_probe = @m.xlna.xcore.xmsc.msky130_fd_pr__nfet_01v8
 
+* steered slice current, summed over the fingers of an extracted multiplexer
+set steer_current = "@m.xlna.xmux.xsteer.msky130_fd_pr__pfet_01v8[id]"
+
 * core and headroom at the trimmed code
 op
 let icore = -i(vsupply)
@@ -63,7 +66,7 @@ let icore = -i(vsupply)
 echo core_mid = $&icore
 let ianalog = -i(vsupplya)
 echo vdda_mid = $&ianalog
-let islice = @m.xlna.xmux.xsteer.msky130_fd_pr__pfet_01v8[id]
+let islice = {$steer_current}
 echo slice_amp_mid = $&islice
 
 * slice test mode at the trimmed code, TEST forced to 0.9 V as the tester does

@@ -85,6 +85,34 @@ def core_devices(ctx):
     return found
 
 
+def steer_current(ctx):
+    """The drain current of the multiplexer's steering PMOS, as one ngspice expression.
+
+    The PMOS is found by its nets (drain SLICE, gate slice_on, source VDDA): one
+    device in the schematic, one a finger in an extraction, where a finger's drain
+    and source may come either way round, so such a finger's current is negated.
+    """
+    text = netlist_text(ctx.netlist)
+    match = re.search(r"^\.subckt\s+test_mux\b.*?^\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise ngspice.SimulationError(f"no test_mux subcircuit in {ctx.netlist}")
+    terms = []
+    for line in match.group(0).splitlines():
+        fields = line.split()
+        if len(fields) < 6 or not fields[0].lower().startswith("x") or "pfet" not in fields[5]:
+            continue
+        drain, gate, source = (field.lower() for field in fields[1:4])
+        if gate != "slice_on" or {drain, source} != {"slice", "vdda"}:
+            continue
+        sign = "-" if drain == "vdda" else ""
+        terms.append(f"{sign}@m.xlna.xmux.{fields[0].lower()}.m{fields[5].lower()}[id]")
+    if not terms:
+        raise ngspice.SimulationError("no steering PMOS from SLICE to VDDA in test_mux")
+    return '"' + " + ".join(terms) + '"'
+
+
 def probes(ctx):
-    """The core-device probe variables of the bias deck, for load_deck."""
-    return {f"{name}_probe": path for name, path in core_devices(ctx).items()}
+    """The device probe variables of the bias deck, for load_deck."""
+    found = {f"{name}_probe": path for name, path in core_devices(ctx).items()}
+    found["steer_current"] = steer_current(ctx)
+    return found

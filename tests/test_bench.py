@@ -2,7 +2,7 @@ from dataclasses import dataclass
 
 import pytest
 
-from lna import bench, ngspice
+from lna import bench, kit, ngspice
 
 EXTRACTED = """* lna_core, extracted by Magic
 .subckt lna_core G1 S1 D1 S2 D2 VCAS VB SLICE VSS
@@ -16,6 +16,13 @@ X13 msc_s ms_d VSS sky130_fd_pr__res_high_po_2p85 l=1.1
 .subckt other A B
 X1 D1 G1 S1 VSS sky130_fd_pr__nfet_01v8 w=1 l=1
 .ends other
+* test_mux, extracted by Magic
+.subckt test_mux DET SLICE TEST VDDA VSS EN TEST_EN TEST_SEL
+X3 SLICE slice_on VDDA VDDA sky130_fd_pr__pfet_01v8 w=5 l=0.15
+X4 TEST slice_b SLICE VDDA sky130_fd_pr__pfet_01v8 w=5 l=0.15
+X5 VDDA slice_on SLICE VDDA sky130_fd_pr__pfet_01v8 w=5 l=0.15
+X6 slice_on slice_b VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15
+.ends test_mux
 """
 
 
@@ -81,5 +88,25 @@ def test_slice_currents_refuse_bad_codes_before_running(codes):
 def test_probes_name_the_bias_deck_variables(tmp_path):
     probes = bench.probes(write_cells(tmp_path, EXTRACTED))
     assert probes["m1_probe"] == "@m.xlna.xcore.x7.msky130_fd_pr__nfet_01v8"
-    assert set(probes) == {"m1_probe", "ms_probe", "mr_probe", "msc_probe"}
+    assert set(probes) == {"m1_probe", "ms_probe", "mr_probe", "msc_probe", "steer_current"}
     assert set(probes) <= ngspice.deck_settings("bias")
+
+
+def test_steering_fingers_summed_with_reversed_finger_negated(tmp_path):
+    # X4 is the slice gate and X6 an inverter; X5 has its drain on VDDA
+    current = bench.steer_current(write_cells(tmp_path, EXTRACTED))
+    assert current == ('"@m.xlna.xmux.x3.msky130_fd_pr__pfet_01v8[id]'
+                       ' + -@m.xlna.xmux.x5.msky130_fd_pr__pfet_01v8[id]"')
+
+
+def test_steering_in_the_schematic_is_one_device():
+    current = bench.steer_current(Context(netlist=kit.ROOT / "cells" / "test_mux.spice"))
+    assert current == '"@m.xlna.xmux.xsteer.msky130_fd_pr__pfet_01v8[id]"'
+
+
+@pytest.mark.parametrize("edit", [("X3 SLICE slice_on VDDA", "X3 SLICE slice_b VDDA"),
+                                  ("test_mux", "mux")])
+def test_steering_missing_fails(tmp_path, edit):
+    text = EXTRACTED.replace("X5 VDDA slice_on SLICE", "X5 VDDA slice_b SLICE").replace(*edit)
+    with pytest.raises(ngspice.SimulationError, match="test_mux"):
+        bench.steer_current(write_cells(tmp_path, text))
