@@ -189,12 +189,13 @@ foreach row $rows {
         place_finger $row $type $size $x $base($row) $source $drain $gate $name
         set x [expr {$x + $right + $tile_gap}]
     }
+    set row_right($row) $x
     set right_edge [expr {max($right_edge, $x)}]
 }
 
-# Ring and trunk positions
+# Ring and trunk positions; the n-tap ring closes round the pfet row alone
 set nring_left [expr {$x0 - $ring_margin}]
-set nring_right [expr {$right_edge + $ring_margin}]
+set nring_right [expr {$row_right(pfet) + $ring_margin}]
 
 # Trunks on metal 3 for every port and every net on both buses
 set trunk_nets $ports
@@ -203,7 +204,7 @@ foreach net $bus_nets(nfet) {
         lappend trunk_nets $net
     }
 }
-set trunk_start [expr {$nring_right + 1.5}]
+set trunk_start [expr {max($nring_right, $right_edge + $ring_margin) + 1.5}]
 set k 0
 foreach net $trunk_nets {
     set trunk_x($net) [expr {$trunk_start + $k * $trunk_pitch}]
