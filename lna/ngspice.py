@@ -85,6 +85,22 @@ def signoff_context():
                    seed=int(seed) if seed else None)
 
 
+def netlist_description(drawn=None):
+    """Which blocks a run simulates extracted and which as schematic, for records."""
+    drawn = kit.drawn_cells() if drawn is None else drawn
+    unknown = [name for name in drawn if name not in LEAF_CELLS]
+    if unknown:
+        raise SimulationError(f"drawn blocks {', '.join(unknown)} are not leaf cells")
+
+    def listing(names):
+        return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+    extracted = [name for name in LEAF_CELLS if name in drawn]
+    schematic = [name for name in LEAF_CELLS if name not in drawn] + ["lna_top"]
+    if not extracted:
+        return f"schematic {listing(schematic)}"
+    return f"extracted {listing(extracted)}, schematic {listing(schematic)}"
+
 @functools.cache
 def extracted_cells():
     """Cell files as the sign-off runs simulate them: the drawn blocks extracted.

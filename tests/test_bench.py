@@ -110,3 +110,24 @@ def test_steering_missing_fails(tmp_path, edit):
     text = EXTRACTED.replace("X5 VDDA slice_on SLICE", "X5 VDDA slice_b SLICE").replace(*edit)
     with pytest.raises(ngspice.SimulationError, match="test_mux"):
         bench.steer_current(write_cells(tmp_path, text))
+
+
+@pytest.mark.parametrize("drawn, text", [
+    (("lna_core", "bias_dac", "test_mux"),
+     "extracted lna_core, bias_dac and test_mux, schematic detector and lna_top"),
+    (("test_mux", "lna_core"),
+     "extracted lna_core and test_mux, schematic bias_dac, detector and lna_top"),
+    ((), "schematic lna_core, bias_dac, detector, test_mux and lna_top"),
+])
+def test_netlist_description_names_each_block_once(drawn, text):
+    assert ngspice.netlist_description(drawn) == text
+
+
+def test_netlist_description_refuses_an_unknown_block():
+    with pytest.raises(ngspice.SimulationError, match="lna_top"):
+        ngspice.netlist_description(("lna_core", "lna_top"))
+
+
+def test_netlist_description_follows_the_configuration():
+    assert ngspice.netlist_description() == ngspice.netlist_description(kit.drawn_cells())
+    assert "test_mux" in ngspice.netlist_description().split("schematic")[0]
