@@ -334,8 +334,8 @@ proc join_halves {left right y0 y1} {
 }
 
 # Draw a row of two device halves around the copies, with its tracks, end
-# dummies and the m3 join of the halves; devices are {name fingers source drain end}, with its tracks, end
-proc draw_row {devices w l y pitch pad gate_sides} {
+# dummies and the m3 join of the halves; devices are {name fingers source drain end}
+proc draw_row {devices w l y pitch gate_sides} {
     global stripe track
     build_row $devices $w $l $y $pitch $gate_sides
     set low [list [expr {$y - $w / 2 + 0.1}] [expr {$y - 0.2}]]
@@ -381,7 +381,7 @@ draw_row [list \
     [list XMR $slice_fingers mr_s mr_d none] \
     [list XMSB $slice_half ms_s ms_d mirror] \
     [list XM1B [expr {$m1_fingers - $half_a}] S1 D1 right]] \
-    $m1_w $m1_l $y_a $pitch_a $pad_a top
+    $m1_w $m1_l $y_a $pitch_a top
 
 # Strap the input row gates
 set pad_low_a [expr {$y_a + $m1_w / 2 + 0.16}]
@@ -451,7 +451,7 @@ draw_row [list \
     [list XMRC $cascode_fingers mrc_s VB none] \
     [list XMSCB $cascode_half msc_s SLICE mirror] \
     [list XM2B [expr {$m2_fingers - $half_b}] S2 D2 right]] \
-    $m2_w $m2_l $y_b $pitch_b $pad_b both
+    $m2_w $m2_l $y_b $pitch_b both
 
 # Strap VCAS above and below the cascode row, joined by m2 at both ends
 set cascodes {XM2A XMSCA XMRC XMSCB XM2B}
