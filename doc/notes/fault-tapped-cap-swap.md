@@ -35,3 +35,7 @@ with the fault's runs in build/signoff/lna/faults/tapped_cap_swapped.
 ## With the resonant middle inductor
 
 With LM at 17 nH, the L-match and C2 as two 7.5 um MIMs, the patched copy reads S21 of 10.06 dB at tt, 11.98 at ss_cold, 11.30 at ss_hot, 8.13 at ff_cold and 7.50 at ff_hot at the design's codes (scratch band runs on the extracted core), and the trimmed rf bench on a patched copy gives 7.50 dB at ff_hot (`signoff sim signoff/lna.toml rf --corner ff_hot`). The fault now fails s21 at two corners.
+
+## With the tank split
+
+With LM at 10 nH and the MIM at M1's drain, the trimmed rf bench on a patched copy (`signoff sim signoff/lna.toml rf --corner C`, extracted core and DAC, schematic detector) reads S21 of 11.58 dB at tt, 12.91 at ss_cold, 11.97 at ss_hot, 10.15 at ff_cold and 9.36 at ff_hot. The fault fails s21 at ff_hot alone again, by 0.64 dB, because the design's gain rose by about 0.7 dB with the split. No other row moves with it: the detector's estimate follows S21 through the same output, and the whole bench is too long to rerun at every corner for a fault.
