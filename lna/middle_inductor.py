@@ -399,7 +399,8 @@ def table(rows, design_row):
 
 
 def change(value, up, down, unit="dB"):
-    return f"{up if value >= 0 else down} {abs(value):.2f} {unit}"
+    digits = 0 if unit == "mV" else 2
+    return f"{up if value >= 0 else down} {abs(value):.{digits}f} {unit}"
 
 
 def write_report(code, tank0, target, rows):
@@ -495,7 +496,7 @@ def write_report(code, tank0, target, rows):
         f"17 nH alone puts {alone[1]['z_d1_ohm']:.0f} ohm on M1's drain at the carrier, and at "
         f"{COMPRESSION_DBM:g} dBm the gain is compressed by {alone[1]['compression_db']:.2f} dB, "
         "because the drain's swing takes M1 into triode. The design's "
-        f"{lm0:g} nH with a {cmid0:g} um MIM puts {design['z_d1_ohm']:.0f} ohm there and "
+        f"{lm0:g} nH with a MIM of {cmid0:g} um puts {design['z_d1_ohm']:.0f} ohm there and "
         f"compresses by {design['compression_db']:.2f} dB, while its transfer at the carrier "
         f"stays at {design['lm_transfer']:.2f} against {alone[1]['lm_transfer']:.2f}. Against 17 nH "
         f"alone, it {change(design['s21_db'] - alone[1]['s21_db'], 'adds', 'costs')} of S21 and "
@@ -509,8 +510,8 @@ def write_report(code, tank0, target, rows):
         "noise figure, since the cascode and its gate resistor weigh more behind a lower "
         "transfer, and it spreads the resonance wider over the MIM corners.",
         "",
-        f"The split costs {alone[1]['m1_margin_hot_mv'] - design['m1_margin_hot_mv']:+.0f} mV of "
-        f"M1's headroom at {HEADROOM_CORNER} and code 15 against 17 nH alone; the smaller LM's "
+        f"The split {change(design['m1_margin_hot_mv'] - alone[1]['m1_margin_hot_mv'], 'gives M1', 'takes from M1', 'mV')} "
+        f"of headroom at {HEADROOM_CORNER} and code 15 against 17 nH alone; the smaller LM's "
         f"{lm0 * 1e-9 * 2 * np.pi * plan.F0 / 10:.1f} ohm series resistance (Q of 10 at the "
         "carrier) drops less than 17 nH's, and the cascode bias follows it down. The slice and "
         "replica copies of that resistance shrink with it.",

@@ -6,68 +6,106 @@ their generator. Every figure comes from the extracted core and bias DAC at tt
 (1.8 V, 27 C) at trim code 7, with the top level, pads and wire estimates as in
 the sign-off runs, except K at ff_cold and the M1 headroom at ff_hot, which are read at those corners.
 
-For each value of the middle inductor LM, the input is matched again on a grid of
+For each tank, the input is matched again on a grid of
 Lg (3 to 9 nH), Ls (1.5, 2.5, 3.5 nH) and the L-match MIM (0, 6, 8, 10, 12, 14 um sides, 0 for none).
-A point is matched when its worst S11 in band is -15 dB or less, and the match takes the matched point with the most S21 at the carrier (the least S11 while none is matched) whose least K from 0.1 to 10 GHz at codes 0, 15 and the trimmed code is 1.5 or more at ff_cold, where the margin is least. Only the best point of each Ls is checked for K, because Lg and the MIM hardly move it; where none reaches the aim, the most stable is taken. The output is then matched again by the C1 side (12.5 to 15.5 um) with the most S21 at the carrier. The slice and the replica keep the design's copies of Ls and LM, and LM = 0 replaces the inductor with a short. The trim code is the same in every case, and the reference current drawn out of IREF is set in each copy so that the core draws the design's 2.462 mA at that code. The resonance is the peak of the current transfer from M1's drain to M2's drain, with M1's gate and source and M2's drain at AC ground (the rf bench's `rf_node` deck). The last column is the design itself, whose match was chosen for the five corners rather than by this rule at tt.
+A point is matched when its worst S11 in band is -15 dB or less, and the match takes the matched point with the most S21 at the carrier (the least S11 while none is matched) whose least K from 0.1 to 10 GHz at codes 0, 15 and the trimmed code is 1.5 or more at ff_cold, where the margin is least. Only the best point of each Ls is checked for K, because Lg and the MIM hardly move it; where none reaches the aim, the most stable is taken. The output is then matched again by the C1 side (12.5 to 15.5 um) with the most S21 at the carrier. The slice and the replica keep the design's copies of Ls and LM, and LM = 0 replaces the inductor with a short. The trim code is the same in every case, and the reference current drawn out of IREF is set in each copy so that the core draws the design's 2.461 mA at that code. The resonance is the peak of the current transfer from M1's drain to M2's drain, with M1's gate and source and M2's drain at AC ground (the rf bench's `rf_node` deck), and the drain impedance is M1's drain voltage in the same sweep. The compression is the gain lost at a -18 dBm CW input against -50 dBm, from two short transients of `benches/linearity_cw.spice`. The last column is the design itself, whose match was chosen for the five corners rather than by this rule at tt.
 
-## Ls held at the design's 2.5 nH
+## LM alone, Ls held at the design's 2.5 nH
 
-Lg, the MIM and C1 are matched again; this isolates the middle inductor.
+There is no MIM at M1's drain, and Lg, the L-match MIM and C1 are matched again; this isolates the middle inductor.
 
 | Figure | shorted | 3.5 nH | 7 nH | 10.5 nH | 14 nH | 17 nH | design |
 |---|---|---|---|---|---|---|---|
-| Lg (nH) | 9 | 8 | 7 | 6 | 5 | 4 | 4.5 |
+| MIM at M1's drain, side (um) | 0 | 0 | 0 | 0 | 0 | 0 | 8.5 |
+| Lg (nH) | 9 | 8 | 7 | 6 | 5 | 3.5 | 4.5 |
 | Ls (nH) | 2.5 | 2.5 | 2.5 | 2.5 | 2.5 | 2.5 | 2.5 |
-| L-match MIM side (um, 0 = none) | 0 | 0 | 0 | 14 | 14 | 14 | 10 |
+| L-match MIM side (um, 0 = none) | 0 | 0 | 8 | 14 | 14 | 14 | 0 |
 | C1 side (um) | 13.25 | 13.25 | 13.25 | 13.25 | 14 | 14 | 14 |
-| Measured resonance (GHz) | none | 5.331 | 3.772 | 3.074 | 2.655 | 2.403 | 2.403 |
-| Transfer at 2.44 GHz | 0.97 | 1.19 | 1.52 | 2.03 | 2.62 | 2.72 | 2.72 |
-| S21 at 2.44 GHz (dB) | 11.85 | 13.56 | 14.92 | 15.68 | 15.49 | 14.75 | 14.57 |
-| NF, worst in band (dB) | 4.38 | 3.79 | 3.32 | 3.17 | 3.12 | 3.28 | 2.98 |
-| S11, worst in band (dB) | -12.42 | -19.06 | -19.42 | -18.56 | -21.40 | -22.59 | -15.77 |
-| S22, worst in band (dB) | -12.17 | -13.52 | -14.90 | -15.89 | -14.11 | -16.52 | -17.82 |
-| K, least from 0.1 to 10 GHz | 0.73 | 1.00 | 1.53 | 2.24 | 3.01 | 3.61 | 3.71 |
-| K, least from 0.1 to 10 GHz at ff_cold (input's C1) | 0.55 | 0.91 | 1.42 | 2.11 | 2.91 | 3.59 | 3.69 |
-| Some Ls of the grid reaches K of 1.5 at ff_cold | no, most stable taken | no, most stable taken | no, most stable taken | yes | yes | yes | yes |
-| mu, least from 0.1 to 10 GHz | 0.9976 | 1.0001 | 1.0046 | 1.0041 | 1.0040 | 1.0038 | 1.0038 |
-| mu, least from 10 to 30 GHz | 1.0029 | 1.0040 | 1.0036 | 1.0034 | 1.0034 | 1.0034 | 1.0034 |
-| Re{Zin} at 2.44 GHz (ohm) | 74.9 | 56.7 | 43.4 | 45.3 | 47.6 | 48.4 | 51.2 |
-| Core current (mA) | 2.462 | 2.462 | 2.462 | 2.462 | 2.462 | 2.462 | 2.462 |
-| Reference current (uA) | 9.87 | 9.90 | 9.92 | 9.95 | 9.98 | 10.00 | 10.00 |
-| M1 over Vdsat, tt, code 15 (mV) | 314 | 298 | 282 | 265 | 249 | 236 | 236 |
-| M1 over Vdsat, ff_hot, code 15 (mV) | 236 | 219 | 203 | 187 | 171 | 157 | 157 |
+| Measured resonance (GHz) | none | 5.287 | 3.752 | 3.060 | 2.643 | 2.392 | 2.467 |
+| Transfer at 2.44 GHz | 0.97 | 1.20 | 1.53 | 2.03 | 2.59 | 2.66 | 2.72 |
+| Impedance at M1's drain at 2.44 GHz (ohm) | 27 | 75 | 175 | 340 | 574 | 710 | 435 |
+| S21 at 2.44 GHz (dB) | 11.97 | 13.72 | 15.09 | 15.81 | 15.53 | 14.76 | 15.26 |
+| Gain compression at -18 dBm (dB) | 0.10 | 0.22 | 0.63 | 1.42 | 1.89 | 2.12 | 1.09 |
+| NF, worst in band (dB) | 4.23 | 3.67 | 3.25 | 3.09 | 3.08 | 3.45 | 3.14 |
+| S11, worst in band (dB) | -12.78 | -21.43 | -19.76 | -19.15 | -21.06 | -15.16 | -19.33 |
+| S22, worst in band (dB) | -11.84 | -13.15 | -14.63 | -15.19 | -14.69 | -16.54 | -12.73 |
+| K, least from 0.1 to 10 GHz | 0.79 | 1.04 | 1.68 | 2.40 | 3.15 | 3.58 | 3.13 |
+| K, least from 0.1 to 10 GHz at ff_cold (input's C1) | 0.65 | 0.95 | 1.55 | 2.27 | 3.06 | 3.57 | 2.87 |
+| Some Ls of the grid reaches K of 1.5 at ff_cold | no, most stable taken | no, most stable taken | yes | yes | yes | yes | yes |
+| mu, least from 0.1 to 10 GHz | 0.9982 | 1.0015 | 1.0046 | 1.0046 | 1.0046 | 1.0046 | 1.0046 |
+| mu, least from 10 to 30 GHz | 1.0011 | 1.0036 | 1.0035 | 1.0034 | 1.0035 | 1.0035 | 1.0036 |
+| Re{Zin} at 2.44 GHz (ohm) | 74.7 | 55.8 | 44.8 | 45.9 | 48.3 | 40.3 | 58.0 |
+| Core current (mA) | 2.462 | 2.462 | 2.462 | 2.460 | 2.461 | 2.461 | 2.461 |
+| Reference current (uA) | 9.92 | 9.95 | 9.98 | 10.00 | 10.03 | 10.06 | 10.00 |
+| M1 over Vdsat, tt, code 15 (mV) | 293 | 277 | 261 | 245 | 229 | 215 | 247 |
+| M1 over Vdsat, ff_hot, code 15 (mV) | 216 | 200 | 184 | 168 | 152 | 139 | 170 |
 
-## Ls chosen with the match
+## LM alone, Ls chosen with the match
 
 | Figure | shorted | 3.5 nH | 7 nH | 10.5 nH | 14 nH | 17 nH | design |
 |---|---|---|---|---|---|---|---|
-| Lg (nH) | 7 | 7 | 7 | 6 | 5 | 4 | 4.5 |
-| Ls (nH) | 1.5 | 1.5 | 1.5 | 2.5 | 2.5 | 2.5 | 2.5 |
-| L-match MIM side (um, 0 = none) | 0 | 8 | 14 | 14 | 14 | 14 | 10 |
+| MIM at M1's drain, side (um) | 0 | 0 | 0 | 0 | 0 | 0 | 8.5 |
+| Lg (nH) | 7 | 7 | 7 | 6 | 5 | 3.5 | 4.5 |
+| Ls (nH) | 1.5 | 1.5 | 2.5 | 2.5 | 2.5 | 2.5 | 2.5 |
+| L-match MIM side (um, 0 = none) | 0 | 10 | 8 | 14 | 14 | 14 | 0 |
 | C1 side (um) | 13.25 | 13.25 | 13.25 | 13.25 | 14 | 14 | 14 |
-| Measured resonance (GHz) | none | 5.318 | 3.762 | 3.074 | 2.655 | 2.403 | 2.403 |
-| Transfer at 2.44 GHz | 0.97 | 1.19 | 1.53 | 2.03 | 2.62 | 2.72 | 2.72 |
-| S21 at 2.44 GHz (dB) | 14.19 | 16.00 | 17.29 | 15.68 | 15.49 | 14.75 | 14.57 |
-| NF, worst in band (dB) | 3.36 | 3.20 | 3.16 | 3.17 | 3.12 | 3.28 | 2.98 |
-| S11, worst in band (dB) | -16.29 | -16.94 | -13.94 | -18.56 | -21.40 | -22.59 | -15.77 |
-| S22, worst in band (dB) | -12.26 | -14.51 | -17.06 | -15.89 | -14.11 | -16.52 | -17.82 |
-| K, least from 0.1 to 10 GHz | 0.81 | 1.27 | 2.09 | 2.24 | 3.01 | 3.61 | 3.71 |
-| K, least from 0.1 to 10 GHz at ff_cold (input's C1) | 0.64 | 1.14 | 1.96 | 2.11 | 2.91 | 3.59 | 3.69 |
+| Measured resonance (GHz) | none | 5.274 | 3.752 | 3.060 | 2.643 | 2.392 | 2.467 |
+| Transfer at 2.44 GHz | 0.97 | 1.20 | 1.53 | 2.03 | 2.59 | 2.66 | 2.72 |
+| Impedance at M1's drain at 2.44 GHz (ohm) | 27 | 75 | 175 | 340 | 574 | 710 | 435 |
+| S21 at 2.44 GHz (dB) | 14.23 | 16.08 | 15.09 | 15.81 | 15.53 | 14.76 | 15.26 |
+| Gain compression at -18 dBm (dB) | 0.16 | 0.51 | 0.63 | 1.42 | 1.89 | 2.12 | 1.09 |
+| NF, worst in band (dB) | 3.26 | 3.16 | 3.25 | 3.09 | 3.08 | 3.45 | 3.14 |
+| S11, worst in band (dB) | -16.57 | -16.62 | -19.76 | -19.15 | -21.06 | -15.16 | -19.33 |
+| S22, worst in band (dB) | -11.90 | -14.08 | -14.63 | -15.19 | -14.69 | -16.54 | -12.73 |
+| K, least from 0.1 to 10 GHz | 0.83 | 1.39 | 1.68 | 2.40 | 3.15 | 3.58 | 3.13 |
+| K, least from 0.1 to 10 GHz at ff_cold (input's C1) | 0.70 | 1.25 | 1.55 | 2.27 | 3.06 | 3.57 | 2.87 |
 | Some Ls of the grid reaches K of 1.5 at ff_cold | no, most stable taken | no, most stable taken | yes | yes | yes | yes | yes |
-| mu, least from 0.1 to 10 GHz | 0.9984 | 1.0046 | 1.0046 | 1.0041 | 1.0040 | 1.0038 | 1.0038 |
-| mu, least from 10 to 30 GHz | 1.0026 | 1.0039 | 1.0035 | 1.0034 | 1.0034 | 1.0034 | 1.0034 |
-| Re{Zin} at 2.44 GHz (ohm) | 49.2 | 41.1 | 50.3 | 45.3 | 47.6 | 48.4 | 51.2 |
-| Core current (mA) | 2.461 | 2.461 | 2.461 | 2.462 | 2.462 | 2.462 | 2.462 |
-| Reference current (uA) | 9.42 | 9.45 | 9.48 | 9.95 | 9.98 | 10.00 | 10.00 |
-| M1 over Vdsat, tt, code 15 (mV) | 295 | 278 | 262 | 265 | 249 | 236 | 236 |
-| M1 over Vdsat, ff_hot, code 15 (mV) | 218 | 201 | 185 | 187 | 171 | 157 | 157 |
+| mu, least from 0.1 to 10 GHz | 0.9986 | 1.0046 | 1.0046 | 1.0046 | 1.0046 | 1.0046 | 1.0046 |
+| mu, least from 10 to 30 GHz | 1.0006 | 1.0036 | 1.0035 | 1.0034 | 1.0035 | 1.0035 | 1.0036 |
+| Re{Zin} at 2.44 GHz (ohm) | 48.2 | 41.2 | 44.8 | 45.9 | 48.3 | 40.3 | 58.0 |
+| Core current (mA) | 2.461 | 2.461 | 2.462 | 2.460 | 2.461 | 2.461 | 2.461 |
+| Reference current (uA) | 9.47 | 9.50 | 9.98 | 10.00 | 10.03 | 10.06 | 10.00 |
+| M1 over Vdsat, tt, code 15 (mV) | 275 | 258 | 261 | 245 | 229 | 215 | 247 |
+| M1 over Vdsat, ff_hot, code 15 (mV) | 200 | 183 | 184 | 168 | 152 | 139 | 170 |
+
+## The tank split between LM and a MIM at M1's drain, Ls held at 2.5 nH
+
+Each pair keeps the measured resonance near the carrier, and the input and output are matched again as above.
+
+| Figure | 17 nH | 14 nH + 4.5 um | 10 nH + 8.5 um | 8.5 nH + 10 um | 7 nH + 12 um | design |
+|---|---|---|---|---|---|---|
+| MIM at M1's drain, side (um) | 0 | 4.5 | 8.5 | 10 | 12 | 8.5 |
+| Lg (nH) | 3.5 | 3.5 | 3.5 | 4 | 5 | 4.5 |
+| Ls (nH) | 2.5 | 2.5 | 2.5 | 2.5 | 2.5 | 2.5 |
+| L-match MIM side (um, 0 = none) | 14 | 8 | 0 | 0 | 0 | 0 |
+| C1 side (um) | 14 | 14 | 14 | 13.25 | 13.25 | 14 |
+| Measured resonance (GHz) | 2.392 | 2.439 | 2.467 | 2.498 | 2.502 | 2.467 |
+| Transfer at 2.44 GHz | 2.66 | 2.76 | 2.72 | 2.63 | 2.47 | 2.72 |
+| Impedance at M1's drain at 2.44 GHz (ohm) | 710 | 611 | 435 | 360 | 282 | 435 |
+| S21 at 2.44 GHz (dB) | 14.76 | 15.18 | 15.35 | 15.31 | 14.90 | 15.26 |
+| Gain compression at -18 dBm (dB) | 2.12 | 1.72 | 1.11 | 0.99 | 0.75 | 1.09 |
+| NF, worst in band (dB) | 3.45 | 3.22 | 3.33 | 3.38 | 3.53 | 3.14 |
+| S11, worst in band (dB) | -15.16 | -15.35 | -16.80 | -17.04 | -12.86 | -19.33 |
+| S22, worst in band (dB) | -16.54 | -15.05 | -12.16 | -12.52 | -11.19 | -12.73 |
+| K, least from 0.1 to 10 GHz | 3.58 | 3.27 | 3.02 | 2.99 | 3.10 | 3.13 |
+| K, least from 0.1 to 10 GHz at ff_cold (input's C1) | 3.57 | 3.16 | 2.77 | 2.69 | 2.73 | 2.87 |
+| Some Ls of the grid reaches K of 1.5 at ff_cold | yes | yes | yes | yes | yes | yes |
+| mu, least from 0.1 to 10 GHz | 1.0046 | 1.0046 | 1.0046 | 1.0046 | 1.0046 | 1.0046 |
+| mu, least from 10 to 30 GHz | 1.0035 | 1.0035 | 1.0036 | 1.0034 | 1.0035 | 1.0036 |
+| Re{Zin} at 2.44 GHz (ohm) | 40.3 | 40.1 | 49.5 | 57.8 | 72.9 | 58.0 |
+| Core current (mA) | 2.461 | 2.461 | 2.461 | 2.461 | 2.462 | 2.461 |
+| Reference current (uA) | 10.06 | 10.03 | 10.00 | 9.99 | 9.98 | 10.00 |
+| M1 over Vdsat, tt, code 15 (mV) | 215 | 229 | 247 | 254 | 261 | 247 |
+| M1 over Vdsat, ff_hot, code 15 (mV) | 139 | 152 | 170 | 177 | 184 | 170 |
 
 ## What the resonant middle inductor buys and costs
 
-At 17 nH the cascode node resonates at 2.40 GHz, and the current reaching M2's drain at 2.44 GHz is 2.72 times the current that M1 delivers, against 1.52 with the former 7 nH and 0.97 with a short: the loss of signal current into the node's capacitance is gone. With Ls held at 2.5 nH and the rest matched again at the same current, the resonant LM adds 2.91 dB of S21 against a short and costs 0.17 dB against 7 nH, and it changes the worst in-band noise figure by -1.10 dB against a short and by -0.03 dB against 7 nH. Most of the current gain does not reach S21, because M1's drain now sits at several hundred ohms and the Miller feedback through Cgd1 gives part of it back at the input.
+Alone, LM must be about 17 nH to resonate the cascode node in the band (2.39 GHz); 7 nH peaks at 3.75 GHz. At the design's resonance of 2.47 GHz, the current reaching M2's drain at 2.44 GHz is 2.72 times the current that M1 delivers, against 0.97 with a short: the loss of signal current into the node's capacitance is gone. With Ls held and the rest matched again at the same current, the design adds 3.29 dB of S21 against a short and changes the worst in-band noise figure by -1.09 dB. The least K at ff_cold is 0.65 with LM shorted and 2.87 for the design. With a short, M1's drain capacitance sits on M2's source, and that capacitive source gives M2's drain a negative conductance a few GHz above the band; above its resonance the middle inductor parts the two nodes.
 
-The least K at ff_cold is 0.55 with LM shorted, 1.42 with 7 nH and 3.59 with 17 nH (Ls 2.5 nH). With a short, M1's drain capacitance sits on M2's source, and that capacitive source gives M2's drain a negative conductance a few GHz above the band; above its resonance the middle inductor parts the two nodes.
+When Ls may change as well, the most S21 at tt among the stable matches of LM alone comes from 3.5 nH with Ls 1.5 nH: 16.08 dB. The Ls that each LM takes is in the second table; the rows of the specification at the other corners are not checked in this study.
 
-When Ls may change as well, the most S21 at tt among the stable matches comes from 7 nH with Ls 1.5 nH: 17.29 dB, against 14.75 dB for 17 nH with Ls 2.5 nH. The Ls that each LM takes is in the second table; the rows of the specification at the other corners are not checked in this study.
+## What the tank's split buys and costs
 
-The resonant LM costs 78 mV of M1's headroom at ff_hot and code 15 against a short, the DC drop of its 26.1 ohm series resistance (Q of 10 at the carrier), which the cascode bias is raised to cover. The slice and replica copies of that resistance grow with it, which widens the spread of the slice ratio over the resistor corners, and the gate's input resistance falls toward 30 ohm, so the input needs the L-match MIM.
+17 nH alone puts 710 ohm on M1's drain at the carrier, and at -18 dBm the gain is compressed by 2.12 dB, because the drain's swing takes M1 into triode. The design's 10 nH with a MIM of 8.5 um puts 435 ohm there and compresses by 1.09 dB, while its transfer at the carrier stays at 2.72 against 2.66. Against 17 nH alone, it adds 0.50 dB of S21 and changes the worst in-band NF by -0.31 dB. The least compression of the pairs, 0.75 dB, comes with 7 nH + 12 um (282 ohm, NF 3.53 dB). Below about 10 nH the compression falls only slowly, because it is then set by M2: the tank passes more than twice M1's signal current into M2's source, and near the 1 dB point that current swings down to M2's own bias current (doc/notes/core-tank-split-compression.md). A smaller LM also takes noise figure, since the cascode and its gate resistor weigh more behind a lower transfer, and it spreads the resonance wider over the MIM corners.
+
+The split gives M1 32 mV of headroom at ff_hot and code 15 against 17 nH alone; the smaller LM's 15.3 ohm series resistance (Q of 10 at the carrier) drops less than 17 nH's, and the cascode bias follows it down. The slice and replica copies of that resistance shrink with it.
