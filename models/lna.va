@@ -21,9 +21,11 @@ module lna_va(rfin, rfout, test, vss);
     parameter real gm_nom = 50m from (0:inf);
     parameter real gm_exp = 0.5;
 
-    // cubic compression, input-referred
+    // compression, input-referred: cubic coefficient and shape of the knee
     parameter real a3_nom = 0 from [0:inf);
     parameter real a3_exp = 0;
+    parameter real shape_nom = 10;
+    parameter real shape_slope = 0;
 
     // tuned load and capacitive tap
     parameter real rt = 500 from (0:inf);
@@ -39,25 +41,22 @@ module lna_va(rfin, rfout, test, vss);
     parameter real rdet = 3k from (0:inf);
     parameter real cdet = 1p from (0:inf);
 
-    real ratio, gm, a3, vin, vlimit;
+    real ratio, gm, a3, shape, vin;
 
     analog begin
         // bias current against code
         ratio = 0.70 + 0.04*code;
         gm = gm_nom*pow(ratio, gm_exp);
         a3 = a3_nom*pow(ratio, a3_exp);
+        shape = max(shape_nom + shape_slope*(ratio - 1), 0);
 
         // input resistance
         I(input_r) <+ V(input_r)/rin;
 
-        // The cubic is clamped where its slope reaches zero, so the output
-        // current stays bounded and its derivative continuous.
+        // The law expands as vin - a3 vin^3 - (shape - 10)/4 a3^2 vin^5. It rises with
+        // vin and is bounded for any shape above 0, so it needs no clamp.
         vin = V(input_r);
-        if (a3 > 0) begin
-            vlimit = 1/sqrt(3*a3);
-            vin = min(max(vin, -vlimit), vlimit);
-        end
-        I(drain) <+ gm*(vin - a3*vin*vin*vin);
+        I(drain) <+ gm*vin/pow(1 + 4*a3*vin*vin + shape*a3*a3*pow(vin, 4), 0.25);
 
         // parallel tank
         I(load_r) <+ V(load_r)/rt;

@@ -10,7 +10,7 @@ from lna.model import ModelError
 
 F0 = 2.44e9
 FREQUENCY = np.linspace(2.04e9, 2.84e9, 81)
-TRUE = {"rin": 45.0, "gm_nom": 0.06, "gm_exp": 0.4, "a3_nom": 50.0, "a3_exp": -0.8,
+TRUE = {"rin": 45.0, "gm_nom": 0.06, "gm_exp": 0.4,
         "rt": 900.0, "lt": 8e-9,
         "ct": 1.3e-13, "c1": 5e-13, "c2": 1.2e-12, "rdc": 1e6}
 
@@ -68,58 +68,103 @@ def test_input_resistance_from_s11():
     assert model.input_resistance(s11) == pytest.approx(43.0)
 
 
-def test_known_cubic():
-    rin, a3, gain = 45.0, 60.0, 6.0
-    emf = np.array([model.emf_from_dbm(p) for p in (-30, -25, -16)])
-    a_in = emf * rin / (rin + 50)
-    out = gain * (a_in - 0.75 * a3 * a_in ** 3)
-    assert model.fit_cubic(emf, out, rin) == pytest.approx(a3, rel=1e-9)
-    # the levels in another order give the same answer
-    assert model.fit_cubic(emf[::-1], out[::-1], rin) == pytest.approx(a3, rel=1e-9)
+LAW_LEVELS = (-34, -28, -21)
 
 
-def cubic_levels(a3, rin, gain=6.0, levels=(-25, -16)):
+def law_levels(a3, shape, rin, gain=6.0, levels=LAW_LEVELS):
+    """EMFs and output amplitudes of the compression law at CW levels."""
     emf = np.array([model.emf_from_dbm(p) for p in levels])
     a_in = emf * rin / (rin + 50)
-    return emf, gain * (a_in - 0.75 * a3 * a_in ** 3)
+    return emf, gain * model.fundamental(a_in, a3, shape)
 
 
-def test_compression_law_from_two_codes():
-    print("model: a3 law through codes 0 and 15, read at code 7")
+def test_law_series_at_small_levels():
+    print("model: the law's fundamental against its cubic term by hand")
+    a3, shape, amplitude = 120.0, 40.0, 2e-3
+    # fundamental of v - a3 v^3 is A (1 - 3/4 a3 A^2); the fifth-order term is 1e-6 of A here
+    expected = amplitude * (1 - 0.75 * a3 * amplitude ** 2)
+    assert model.fundamental(amplitude, a3, shape)[0] == pytest.approx(expected, rel=2e-5)
+    assert model.fundamental(amplitude, 2 * a3, shape)[0] != pytest.approx(expected, rel=2e-5)
+    # the law rises with the input and stays bounded
+    v = np.linspace(0, 5, 501)
+    out = model.compression_law(v, a3, shape)
+    assert np.all(np.diff(out) > 0)
+    assert out[-1] < (shape * a3 ** 2) ** -0.25
+
+
+def test_law_fifth_order_term():
+    # the series holds -(shape - 10)/4 a3^2 v^5: shape 10 leaves the cubic alone
+    a3, v = 100.0, 5e-3
+    cubic = v - a3 * v ** 3
+    assert float(model.compression_law(v, a3, 10.0)) == pytest.approx(cubic, rel=1e-6)
+    fifth = -(50.0 - 10) / 4 * a3 ** 2 * v ** 5
+    assert float(model.compression_law(v, a3, 50.0)) == pytest.approx(cubic + fifth, rel=1e-6)
+
+
+def test_known_law():
+    print("model: a3 and shape fitted back from three levels")
+    rin, a3, shape = 45.0, 120.0, 40.0
+    emf, out = law_levels(a3, shape, rin)
+    fitted = model.fit_saturation(emf, out, rin)
+    assert fitted == pytest.approx((a3, shape), rel=1e-5)
+    # the levels in another order give the same answer
+    assert model.fit_saturation(emf[::-1], out[::-1], rin) == pytest.approx((a3, shape), rel=1e-5)
+    # a softer knee
+    emf, out = law_levels(300.0, 3.0, rin)
+    assert model.fit_saturation(emf, out, rin) == pytest.approx((300.0, 3.0), rel=1e-4)
+
+
+def test_compression_law_through_two_codes():
+    print("model: a3 law and shape line through the trimmed code and code 15, read at code 9")
     rin = TRUE["rin"]
-    a3 = {code: model.cubic_coefficient(TRUE["a3_nom"], TRUE["a3_exp"], code) for code in (0, 15)}
-    # less current compresses sooner: code 0 carries 0.7 of nominal
-    assert a3[0] == pytest.approx(50.0 * 0.7 ** -0.8)
-    assert a3[0] > a3[15]
-    levels = {15: cubic_levels(a3[15], rin, gain=7.0), 0: cubic_levels(a3[0], rin, gain=5.0)}
-    a3_nom, a3_exp, fitted = model.fit_compression(levels, rin)
-    assert a3_nom == pytest.approx(50.0, rel=1e-9)
-    assert a3_exp == pytest.approx(-0.8, rel=1e-9)
-    assert fitted[0] == pytest.approx(a3[0], rel=1e-9)
-    assert model.cubic_coefficient(a3_nom, a3_exp, 7) == pytest.approx(50.0 * 0.98 ** -0.8)
+    a3 = {7: 110.0, 15: 240.0}
+    shape = {7: 60.0, 15: 15.0}
+    levels = {code: law_levels(a3[code], shape[code], rin) for code in (15, 7)}
+    a3_nom, a3_exp, shape_nom, shape_slope, fitted = model.fit_compression(levels, rin)
+    exponent = math.log(240 / 110) / math.log(1.3 / 0.98)
+    assert a3_exp == pytest.approx(exponent, rel=1e-4)
+    assert a3_nom == pytest.approx(110 / 0.98 ** exponent, rel=1e-4)
+    assert shape_slope == pytest.approx(-45 / 0.32, rel=1e-4)
+    assert model.cubic_coefficient(a3_nom, a3_exp, 7) == pytest.approx(110.0, rel=1e-4)
+    assert model.compression_shape(shape_nom, shape_slope, 15) == pytest.approx(15.0, rel=1e-4)
+    # code 9 lies a quarter of the way from 7 to 15
+    assert model.compression_shape(shape_nom, shape_slope, 9) == pytest.approx(48.75, rel=1e-4)
+    assert fitted[7] == pytest.approx((110.0, 60.0), rel=1e-4)
 
-    # the codes swapped give a rising law, not the same one
-    swapped = {15: levels[0], 0: levels[15]}
-    assert model.fit_compression(swapped, rin)[1] == pytest.approx(0.8, rel=1e-9)
+    # the codes swapped give a falling law, not the same one
+    swapped = {15: levels[7], 7: levels[15]}
+    assert model.fit_compression(swapped, rin)[1] == pytest.approx(-exponent, rel=1e-4)
+
+
+def test_shape_never_below_zero():
+    assert model.compression_shape(5.0, -100.0, 15) == 0.0
 
 
 def test_compression_law_needs_two_compressing_codes():
     rin = TRUE["rin"]
     with pytest.raises(ModelError, match="not 2"):
-        model.fit_compression({15: cubic_levels(40.0, rin)}, rin)
+        model.fit_compression({15: law_levels(100.0, 20.0, rin)}, rin)
     emf = np.array([0.02, 0.04, 0.1])
     with pytest.raises(ModelError, match="compress"):
-        model.fit_compression({0: (emf, 3.0 * emf * (1 + emf ** 2)), 15: cubic_levels(40.0, rin)},
-                              rin)
+        model.fit_compression({7: (emf, 3.0 * emf * (1 + emf ** 2)),
+                               15: law_levels(100.0, 20.0, rin)}, rin)
     with pytest.raises(ModelError):
-        model.fit_compression({0: cubic_levels(40.0, rin), 15: ([0.02, float("nan")], [0.1, 0.2])},
-                              rin)
+        model.fit_compression({7: law_levels(100.0, 20.0, rin),
+                               15: ([0.02, 0.04, float("nan")], [0.1, 0.2, 0.3])}, rin)
 
 
-def test_expanding_gain_has_no_cubic():
+def test_law_needs_three_distinct_levels():
+    emf, out = law_levels(100.0, 20.0, 45.0)
+    with pytest.raises(ModelError, match="three levels"):
+        model.fit_saturation(emf[:2], out[:2], 45.0)
+    with pytest.raises(ModelError, match="differ"):
+        model.fit_saturation([emf[0], emf[0], emf[2]], out, 45.0)
+
+
+def test_expanding_gain_has_no_law():
     emf = np.array([0.02, 0.04, 0.1])
     with pytest.raises(ModelError, match="compress"):
-        model.fit_cubic(emf, 3.0 * emf * (1 + emf ** 2), 50.0)
+        model.fit_saturation(emf, 3.0 * emf * (1 + emf ** 2), 50.0)
 
 
 def test_known_square_law():
@@ -137,27 +182,53 @@ def test_output_resistance_and_capacitance():
 
 
 def compression_sweep(a3, rin, levels):
-    """Output amplitudes of the clamped cubic with unit gain, and their EMFs."""
+    """Output amplitudes of a plain cubic with unit gain, and their EMFs."""
     emf = np.array([model.emf_from_dbm(p) for p in levels])
     a_in = emf * rin / (rin + 50)
     return emf, a_in - 0.75 * a3 * a_in ** 3
 
 
-def test_p1db_of_a_known_cubic():
-    rin, a3 = 45.0, 60.0
-    expected = model.p1db_estimate(a3, rin)
+def cubic_p1db(a3, rin):
     # by hand: A^2 = (1 - 10^(-1/20)) / (0.75 a3) across rin
     a_in = math.sqrt((1 - 10 ** (-0.05)) / (0.75 * a3))
-    assert expected == pytest.approx(model.dbm_from_emf(a_in * (rin + 50) / rin))
+    return model.dbm_from_emf(a_in * (rin + 50) / rin)
+
+
+def test_p1db_of_a_known_cubic():
+    rin, a3 = 45.0, 60.0
+    expected = cubic_p1db(a3, rin)
     levels = np.arange(expected - 2, expected + 2.01, 0.2)
     emf, out = compression_sweep(a3, rin, levels)
     ref_emf, ref_out = compression_sweep(a3, rin, [-50])
     assert model.p1db(levels, emf, out, ref_emf[0], ref_out[0]) == pytest.approx(expected, abs=0.02)
 
 
+def test_p1db_estimate_of_the_law():
+    print("model: the law's P1dB against an independent integral")
+    from scipy.integrate import quad
+    from scipy.optimize import brentq
+
+    rin, a3 = 45.0, 60.0
+    # shape 4 makes the law v / sqrt(1 + 2 a3 v^2)
+    def ratio(a):
+        value, _ = quad(lambda t: a * math.cos(t) / math.sqrt(1 + 2 * a3 * (a * math.cos(t)) ** 2)
+                        * math.cos(t), 0, 2 * math.pi)
+        return value / math.pi / a
+    a_in = brentq(lambda a: ratio(a) - 10 ** (-1 / 20), 1e-4, 1.0)
+    expected = model.dbm_from_emf(a_in * (rin + 50) / rin)
+    assert model.p1db_estimate(a3, 4.0, rin) == pytest.approx(expected, abs=0.01)
+    # a stiffer knee compresses sooner, and a cubic sits within 1 dB of the law at shape 10
+    assert model.p1db_estimate(a3, 40.0, rin) < model.p1db_estimate(a3, 4.0, rin)
+    assert model.p1db_estimate(a3, 10.0, rin) == pytest.approx(cubic_p1db(a3, rin), abs=1.0)
+    with pytest.raises(ModelError):
+        model.p1db_estimate(float("nan"), 4.0, rin)
+    with pytest.raises(ModelError):
+        model.p1db_estimate(0.0, 4.0, rin)
+
+
 def test_p1db_outside_the_sweep_fails():
     rin, a3 = 45.0, 60.0
-    expected = model.p1db_estimate(a3, rin)
+    expected = cubic_p1db(a3, rin)
     ref_emf, ref_out = compression_sweep(a3, rin, [-50])
     below = np.arange(expected - 4, expected - 1.9, 0.2)
     with pytest.raises(ModelError, match="not 1 dB"):
@@ -207,7 +278,7 @@ def test_non_finite_inputs_fail(bad):
     with pytest.raises(ModelError):
         model.fit_tank(FREQUENCY, broken, F0, s22)
     with pytest.raises(ModelError):
-        model.fit_cubic([0.02, 0.04, 0.1], [0.1, 0.2, bad], 45.0)
+        model.fit_saturation([0.02, 0.04, 0.1], [0.1, 0.2, bad], 45.0)
     with pytest.raises(ModelError):
         model.fit_square_law([0.06, 0.11], [0.004, bad])
     with pytest.raises(ModelError):
@@ -225,7 +296,7 @@ def test_missing_inputs_fail():
     with pytest.raises(ModelError):
         model.fit_transconductance({0: 5.0}, F0, TRUE, 45.0)
     with pytest.raises(ModelError):
-        model.fit_cubic([0.02, 0.04, 0.1], [0.1, 0.2], 45.0)
+        model.fit_saturation([0.02, 0.04, 0.1], [0.1, 0.2], 45.0)
     with pytest.raises(ModelError):
         model.fit_square_law([0.06, 0.11], [])
     with pytest.raises(ModelError):
@@ -253,3 +324,36 @@ def test_every_fitted_parameter_reaches_the_model():
         assert name in declared, name
         assert name in passed, name
     assert re.search(r"a3\s*=\s*a3_nom\s*\*\s*pow\(ratio,\s*a3_exp\)", source)
+    assert re.search(r"shape\s*=\s*max\(shape_nom\s*\+\s*shape_slope\s*\*\s*\(ratio - 1\),\s*0\)",
+                     source)
+
+
+def stepped_record(stop=18e-9):
+    time = np.arange(0, stop + 1e-15, 20e-12)
+    envelope = np.where(time <= 8e-9, 0.1, np.where(time <= 13e-9, 0.2, 0.4))
+    return time, 0.3 + envelope * np.sin(2 * np.pi * F0 * time + 0.4)
+
+
+def test_stepped_levels_read_each_window():
+    print("model: amplitudes of a stepped CW record, one window a level")
+    from lna.benches import model as model_bench
+
+    time, value = stepped_record()
+    amplitudes = model_bench.level_amplitudes(time, value, [8e-9, 13e-9, 18e-9],
+                                              [4e-9, 2e-9, 2e-9])
+    assert amplitudes == pytest.approx([0.1, 0.2, 0.4], rel=1e-3)
+
+
+def test_stepped_levels_short_or_garbled_record_fails():
+    from lna.benches import model as model_bench
+    from lna.rf import MeasurementError
+
+    stops, windows = [8e-9, 13e-9, 18e-9], [4e-9, 2e-9, 2e-9]
+    with pytest.raises(ModelError, match="ends before"):
+        model_bench.level_amplitudes(*stepped_record(15e-9), stops, windows)
+    time, value = stepped_record()
+    value[500] = float("nan")
+    with pytest.raises(MeasurementError):
+        model_bench.level_amplitudes(time, value, stops, windows)
+    with pytest.raises(MeasurementError):
+        model_bench.level_amplitudes([], [], stops, windows)

@@ -3,20 +3,24 @@
 import math
 import sys
 
+import numpy as np
+
 from .. import bench, model, ngspice, plan, rf, transient
 
 OSDI = ngspice.ROOT / "build" / "lna.osdi"
 DETECTOR_CODE = model.FIT_CODES[-1]
 DETECTOR_LEVELS = ("low", "mid")
 # The compression runs go to the same ngspice session as the detector's, first at
-# the detector's code and then at the other fit code.
-COMPRESSION_RUNS = {"first": model.FIT_CODES[-1], "second": model.FIT_CODES[0]}
-COMPRESSION_LEVELS = ("mid", "high")
+# the detector's code and then at the trimmed code.
+COMPRESSION_RUNS = ("first", "second")
+COMPRESSION_LEVELS = ("first", "second", "third")
 P1DB_SPAN_DB = 2.0
 P1DB_STEP_DB = 0.2
-TONE_BACKOFF_DB = 10.0
-FITTED = ("rin", "gm_nom", "gm_exp", "a3_nom", "a3_exp", "rt", "lt", "ct", "c1", "c2", "rdc",
-          "voff", "kdet", "rdet", "cdet")
+# Two tones 20 dB below the 1 dB point, as make linearity runs the transistors,
+# where the law's fifth-order term moves IIP3 by less than 0.1 dB
+TONE_BACKOFF_DB = 20.0
+FITTED = ("rin", "gm_nom", "gm_exp", "a3_nom", "a3_exp", "shape_nom", "shape_slope", "rt", "lt",
+          "ct", "c1", "c2", "rdc", "voff", "kdet", "rdet", "cdet")
 
 
 # sweep start when no compression law was fitted
@@ -45,19 +49,33 @@ def carrier_index(network):
     return index
 
 
-def compression_raws():
-    return [f"model_cw_{run}_{level}.raw" for run in COMPRESSION_RUNS
-            for level in COMPRESSION_LEVELS]
+def level_amplitudes(time, value, stops, windows):
+    """RFOUT amplitude at each step of a stepped CW run, over the window that ends each step."""
+    time = np.real(np.asarray(time, dtype=complex))
+    value = np.real(np.asarray(value, dtype=complex))
+    if time.size == 0 or time.size != value.size:
+        raise model.ModelError("the stepped run is empty or its vectors differ in length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise model.ModelError("the stepped run holds values that are not numbers")
+    amplitudes = []
+    for stop, window in zip(stops, windows):
+        if time[-1] < stop - 1e-13:
+            raise model.ModelError(f"the stepped run ends before {stop:g} s")
+        inside = (time >= stop - window - 1e-13) & (time <= stop + 1e-13)
+        amplitudes.append(transient.sine_amplitude(time[inside], value[inside], plan.F0))
+    return amplitudes
 
 
-def transistor_cw(ctx):
+def transistor_cw(ctx, code):
     """TEST off, TEST's output impedance and two CW levels in detector test mode, then
-    the compression levels in amplifier mode at both fit codes, in one ngspice session."""
-    raws = [f"model_cw_{level}.raw" for level in DETECTOR_LEVELS] + compression_raws()
+    the stepped compression levels in amplifier mode at the detector's code and at
+    code, in one ngspice session."""
+    raws = [f"model_cw_{level}.raw" for level in DETECTOR_LEVELS]
+    raws += [f"model_cw_{run}.raw" for run in COMPRESSION_RUNS]
     for name in raws:
         (ctx.workdir / name).unlink(missing_ok=True)
     run = ngspice.run(ctx, "model_cw", ngspice.load_deck(
-        ctx, "model_cw", code=DETECTOR_CODE, second_code=COMPRESSION_RUNS["second"]))
+        ctx, "model_cw", code=DETECTOR_CODE, second_code=code))
     result = {"test_off_v": run.figure("test_off_v"),
               "z_test": complex(run.figure("z_test_re"), run.figure("z_test_im")),
               "probe_frequency": run.figure("probe_frequency_hz")}
@@ -70,20 +88,21 @@ def transistor_cw(ctx):
         result[f"test_{level}_v"] = transient.cycle_average(vectors["time"],
                                                             vectors["v(test)"], plan.F0)
 
-    # compression levels at each fit code
+    # compression levels at both codes
     emf = [run.figure(f"emf_{level}_v") for level in COMPRESSION_LEVELS]
+    stops = [run.figure(f"{level}_stop_s") for level in COMPRESSION_LEVELS]
+    windows = [run.figure("first_window_s")] + [run.figure("level_window_s")] * 2
     result["compression"] = {}
-    for name, code in COMPRESSION_RUNS.items():
-        out = []
-        for level in COMPRESSION_LEVELS:
-            vectors = ngspice.read_raw(ctx.workdir / f"model_cw_{name}_{level}.raw")[0]["vectors"]
-            out.append(transient.sine_amplitude(vectors["time"], vectors["v(rfout)"], plan.F0))
-        result["compression"][code] = (emf, out)
+    for name, run_code in zip(COMPRESSION_RUNS, (DETECTOR_CODE, code)):
+        vectors = ngspice.read_raw(ctx.workdir / f"model_cw_{name}.raw")[0]["vectors"]
+        out = level_amplitudes(vectors["time"], vectors["v(rfout)"], stops, windows)
+        result["compression"][run_code] = (emf, out)
     return result
 
 
-def fit(ctx):
-    """Model parameters from block runs of the transistors at the context's corner."""
+def fit(ctx, trimmed):
+    """Model parameters from block runs of the transistors at the context's corner,
+    with the compression law fitted at the trimmed code and at the detector's code."""
     # S-parameters at the two fit codes
     networks = {}
     for code in model.FIT_CODES:
@@ -102,17 +121,17 @@ def fit(ctx):
     gm_nom, gm_exp = model.fit_transconductance(
         {code: float(m[index]) for code, m in magnitudes.items()}, plan.F0, tank, rin)
 
-    # detector at one fit code, compression at both
-    log(f"detector at code {DETECTOR_CODE}, CW levels at codes "
-        + " and ".join(str(code) for code in COMPRESSION_RUNS.values()))
-    cw = transistor_cw(ctx)
+    # detector at one fit code, compression at that code and the trimmed one
+    log(f"detector at code {DETECTOR_CODE}, CW levels at codes {DETECTOR_CODE} and {trimmed}")
+    cw = transistor_cw(ctx, trimmed)
     try:
-        a3_nom, a3_exp, a3 = model.fit_compression(cw["compression"], rin)
+        a3_nom, a3_exp, shape_nom, shape_slope, law = model.fit_compression(cw["compression"], rin)
         compression_error = None
     except model.ModelError as error:
-        # Keep the small-signal figures: the gain law does not use the cubic, so a
-        # circuit that stops compressing at one code still gets its S21 error judged.
-        a3_nom, a3_exp, a3 = 0.0, 0.0, {}
+        # Keep the small-signal figures: the gain law does not use the compression
+        # law, so a circuit that stops compressing at one code still gets its S21
+        # error judged.
+        a3_nom, a3_exp, shape_nom, shape_slope, law = 0.0, 0.0, 10.0, 0.0, {}
         compression_error = str(error)
         log(f"no compression law: {error}; P1dB and IIP3 are not printed")
     kdet = model.fit_square_law([cw[f"rfout_{level}_v"] for level in DETECTOR_LEVELS],
@@ -121,12 +140,12 @@ def fit(ctx):
     rdet, cdet = model.fit_output(cw["z_test"], cw["probe_frequency"])
 
     parameters = {"rin": rin, "gm_nom": gm_nom, "gm_exp": gm_exp, "a3_nom": a3_nom,
-                  "a3_exp": a3_exp, **tank,
+                  "a3_exp": a3_exp, "shape_nom": shape_nom, "shape_slope": shape_slope, **tank,
                   "voff": cw["test_off_v"], "kdet": kdet, "rdet": rdet, "cdet": cdet}
     for name in FITTED:
         model.finite(parameters[name], name)
     parameters["shape_error_db"] = shape_error
-    parameters["fit_a3"] = a3
+    parameters["fit_law"] = law
     parameters["compression_error"] = compression_error
     parameters["fit_s21_db"] = {code: 20 * math.log10(m[index]) for code, m in magnitudes.items()}
     return parameters
@@ -157,7 +176,8 @@ def model_figures(ctx, parameters, code):
     compressing = parameters.get("compression_error") is None
     if compressing:
         a3 = model.cubic_coefficient(values["a3_nom"], values["a3_exp"], code)
-        estimate = model.p1db_estimate(a3, values["rin"])
+        shape = model.compression_shape(values["shape_nom"], values["shape_slope"], code)
+        estimate = model.p1db_estimate(a3, shape, values["rin"])
     else:
         estimate = UNCOMPRESSED_START_DBM
     low, high = model.FIT_CODES
@@ -193,13 +213,13 @@ def transistor_s21_db(ctx, code):
 
 def main():
     ctx = ngspice.context()
-    log(f"fit at {ctx.corner}")
-    parameters = fit(ctx)
-
     log(f"trim at {ctx.corner}")
     code, _ = bench.trimmed_code(ctx, name="model_trim")
     if code in model.FIT_CODES:
-        raise model.ModelError(f"the trim landed on code {code}, which the fit used")
+        raise model.ModelError(f"the trim landed on code {code}, which the gain law uses")
+
+    log(f"fit at {ctx.corner}")
+    parameters = fit(ctx, code)
 
     log(f"model and transistors at code {code}")
     figures = model_figures(ctx, parameters, code)
@@ -222,10 +242,9 @@ def main():
         print(f"fit_error_code{c}_db = {abs(fit_codes[c] - parameters['fit_s21_db'][c]):.4f}")
     print(f"shape_error_db = {parameters['shape_error_db']:.4f}")
     if parameters["compression_error"] is None:
-        for c in model.FIT_CODES:
-            print(f"a3_code{c} = {parameters['fit_a3'][c]:.6g}")
-        print(f"a3_trimmed = "
-              f"{model.cubic_coefficient(parameters['a3_nom'], parameters['a3_exp'], code):.6g}")
+        for c, (a3, shape) in sorted(parameters["fit_law"].items()):
+            print(f"a3_code{c} = {a3:.6g}")
+            print(f"shape_code{c} = {shape:.6g}")
     for name in FITTED:
         print(f"{name} = {parameters[name]:.6g}")
     return 0
