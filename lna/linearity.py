@@ -6,28 +6,33 @@ import math
 import sys
 import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 
 import numpy as np
 
 from . import bench, ngspice, plan, transient
 from .benches import model as model_bench
-from .model import compression_point, current_ratio, dbm_from_amplitude, iip3_side
+from .model import (compression_point, compression_shape, cubic_coefficient, dbm_from_amplitude,
+                    iip3_side)
 from .rf import MeasurementError
 
 ROOT = ngspice.ROOT
-# ff_hot is where the model's P1dB lies nearest its limit
-CORNERS = ("tt", "ff_hot")
+# ff_hot compresses first; ss_cold is the low supply
+CORNERS = ("tt", "ff_hot", "ss_cold")
+# ngspice runs at once, each on one core
+WORKERS = 2
 RECORD = ROOT / "build" / "records" / "linearity"
 DOCUMENT = ROOT / "doc" / "linearity.md"
 PLOT = ROOT / "doc" / "img" / "compression.png"
 COMMAND = "python3 -m lna.linearity"
 
-# CW sweep: a small-signal reference, 2 dB steps, then 0.25 dB steps across the 1 dB point
+# CW sweep: a small-signal reference, 2 dB steps to -16 dBm and 5 dB steps above, then
+# 0.25 dB steps across the 1 dB point. The 2 dB steps place the 1 dB point within
+# 0.1 dB, well inside the fine span of +/-0.5 dB.
 REFERENCE_DBM = -50.0
-COARSE_DBM = np.arange(-34.0, -3.0, 2.0)
+COARSE_DBM = np.concatenate([np.arange(-34.0, -15.0, 2.0), np.arange(-14.0, -3.0, 5.0)])
 FINE_STEP_DB = 0.25
-FINE_POINTS = 9
+FINE_POINTS = 5
 CW_SETTLE_S = 8e-9
 CW_WINDOW_S = 4e-9
 # Gain is taken against a reference run with the same step, so most of the step's
@@ -127,19 +132,23 @@ def two_tone_point(ctx, code, tone_dbm):
     return point
 
 
-def transistor_record(ctx):
-    """Trim, then the CW sweep and the two-tone runs on the transistors."""
+def say(corner, text):
+    print(f"linearity: {corner}: {text}", flush=True)
+
+
+def transistor_sweep(corner):
+    """Trim, then the CW sweep on the transistors, coarse and then fine across the 1 dB point."""
     started = time.monotonic()
-    say = lambda text: print(f"linearity: {ctx.corner}: {text}", flush=True)
-    say("trim")
+    ctx = ngspice.local_context(RECORD / corner, corner)
+    say(corner, "trim")
     code, _ = bench.trimmed_code(ctx)
-    say(f"code {code}")
+    say(corner, f"code {code}")
     points = []
 
     def run_level(level):
         point = cw_point(ctx, code, level)
         points.append(point)
-        say(f"CW {level:+.2f} dBm: gain {point['gain_db']:.3f} dB, "
+        say(corner, f"CW {level:+.2f} dBm: gain {point['gain_db']:.3f} dB, "
             f"output {point['p_out_dbm']:+.2f} dBm")
         return point
 
@@ -158,55 +167,103 @@ def transistor_record(ctx):
     points.sort(key=lambda p: p["p_in_dbm"])
     compression = compression_point([p["p_in_dbm"] for p in points],
                                     [p["gain_db"] for p in points], reference)
-    say(f"input P1dB {compression:.2f} dBm (coarse {coarse:.2f})")
-
-    # two tones below the 1 dB point
-    tones = []
-    for backoff in TONE_BACKOFF_DB:
-        level = round(compression - backoff)
-        say(f"two tones at {level:+.0f} dBm each")
-        tone = two_tone_point(ctx, code, level)
-        tones.append(tone)
-        say(f"IM3 {tone['im3_low_out_dbm']:.2f} and {tone['im3_high_out_dbm']:.2f} dBm out, "
-            f"IIP3 {tone['iip3_dbm']:.2f} dBm")
-    return {"corner": ctx.corner, "code": code, "reference_db": reference,
+    say(corner, f"input P1dB {compression:.2f} dBm (coarse {coarse:.2f})")
+    return {"corner": corner, "code": code, "reference_db": reference,
             "ac_gain_db": points[0]["ac_gain_db"], "cw": points, "p1db_dbm": compression,
-            "two_tone": tones, "iip3_dbm": tones[0]["iip3_dbm"],
             "run_minutes": (time.monotonic() - started) / 60}
+
+
+def transistor_tones(corner, code, level, index):
+    """Two tones at one level on the transistors, in a folder of its own."""
+    started = time.monotonic()
+    ctx = ngspice.local_context(RECORD / f"{corner}_tones_{index}", corner)
+    say(corner, f"two tones at {level:+.0f} dBm each")
+    tone = two_tone_point(ctx, code, level)
+    say(corner, f"IM3 {tone['im3_low_out_dbm']:.2f} and {tone['im3_high_out_dbm']:.2f} dBm "
+        f"out, IIP3 {tone['iip3_dbm']:.2f} dBm")
+    return tone, (time.monotonic() - started) / 60
+
+
+def tone_levels(p1db_dbm):
+    """Tone levels below the 1 dB point, lowest first."""
+    return [round(p1db_dbm - backoff) for backoff in TONE_BACKOFF_DB]
 
 
 def model_record(corner, code):
     """The model's figures and CW sweep at the same corner and code."""
-    print(f"linearity: {corner}: model fit and figures at code {code}", flush=True)
+    say(corner, f"model fit and figures at code {code}")
     ctx = ngspice.local_context(RECORD / f"model_{corner}", corner)
-    parameters = model_bench.fit(ctx)
+    parameters = model_bench.fit(ctx, code)
+    if parameters["compression_error"] is not None:
+        raise MeasurementError(f"{corner}: no compression law: {parameters['compression_error']}")
     figures = model_bench.model_figures(ctx, parameters, code)
     curve = [{"p_in_dbm": point["p_in_dbm"],
               "p_out_dbm": dbm_from_amplitude(point["amplitude_v"]),
               "gain_db": transient.gain_db(point["amplitude_v"],
                                            transient.emf_amplitude(point["p_in_dbm"]))}
              for point in figures["curve"]]
-    a3 = {str(c): float(parameters["fit_a3"][c]) for c in parameters["fit_a3"]}
-    record = {"curve": curve, "a3_nom": float(parameters["a3_nom"]),
-              "a3_exp": float(parameters["a3_exp"]), "a3_fit": a3,
+    law = {str(c): {"a3": float(a3), "shape": float(shape)}
+           for c, (a3, shape) in parameters["fit_law"].items()}
+    record = {"curve": curve, "law": law,
+              **{name: float(parameters[name])
+                 for name in ("a3_nom", "a3_exp", "shape_nom", "shape_slope")},
               **{name: float(figures[name]) for name in ("s21_db", "p1db_dbm", "iip3_dbm")}}
-    print(f"linearity: {corner}: model S21 {record['s21_db']:.2f} dB, "
-          f"P1dB {record['p1db_dbm']:.2f} dBm, IIP3 {record['iip3_dbm']:.2f} dBm", flush=True)
+    say(corner, f"model S21 {record['s21_db']:.2f} dB, P1dB {record['p1db_dbm']:.2f} dBm, "
+        f"IIP3 {record['iip3_dbm']:.2f} dBm")
     return record
 
 
-def corner_record(corner, report_only):
-    """Transistors, then the model at the same corner and code."""
+def kept_record(corner):
     kept = RECORD / f"transistors_{corner}.json"
-    if report_only:
-        if not kept.is_file():
-            raise MeasurementError(f"no kept transistor run {kept}")
-        record = json.loads(kept.read_text())
-    else:
-        ctx = ngspice.local_context(RECORD / corner, corner)
-        record = transistor_record(ctx)
-        kept.write_text(json.dumps(record, indent=1) + "\n")
-    return record, model_record(corner, record["code"])
+    if not kept.is_file():
+        raise MeasurementError(f"no kept transistor run {kept}")
+    return json.loads(kept.read_text())
+
+
+def run_corners(corners, report_only, workers=WORKERS):
+    """Transistor sweeps, their two-tone runs and the model fits, shared among the workers.
+
+    Each corner's two-tone runs and model fit go to the pool as soon as its
+    sweep has given the code and the 1 dB point, so no worker waits for a
+    whole corner. Returns the transistor records and the model records in
+    the order of corners.
+    """
+    records, models, tones = {}, {}, {}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        pending = {}
+        for corner in corners:
+            if report_only:
+                records[corner] = kept_record(corner)
+                pending[pool.submit(model_record, corner, records[corner]["code"])] = (
+                    "model", corner, None)
+            else:
+                pending[pool.submit(transistor_sweep, corner)] = ("sweep", corner, None)
+        while pending:
+            done, _ = wait(pending, return_when=FIRST_COMPLETED)
+            for future in done:
+                kind, corner, index = pending.pop(future)
+                result = future.result()
+                if kind == "sweep":
+                    records[corner] = result
+                    code = result["code"]
+                    for index, level in enumerate(tone_levels(result["p1db_dbm"])):
+                        pending[pool.submit(transistor_tones, corner, code, level, index)] = (
+                            "tones", corner, index)
+                    pending[pool.submit(model_record, corner, code)] = ("model", corner, None)
+                elif kind == "tones":
+                    tones.setdefault(corner, {})[index] = result
+                else:
+                    models[corner] = result
+
+    if not report_only:
+        for corner in corners:
+            runs = [tones[corner][index] for index in sorted(tones[corner])]
+            record = records[corner]
+            record["two_tone"] = [tone for tone, _ in runs]
+            record["iip3_dbm"] = record["two_tone"][0]["iip3_dbm"]
+            record["run_minutes"] += sum(minutes for _, minutes in runs)
+            (RECORD / f"transistors_{corner}.json").write_text(json.dumps(record, indent=1) + "\n")
+    return [records[corner] for corner in corners], [models[corner] for corner in corners]
 
 
 def tone_table(record):
@@ -237,53 +294,63 @@ def sweep_table(record):
     return lines + [""]
 
 
-def write_document(records, models):
+def write_document(records, models, wall_minutes=None):
     corners = [record["corner"] for record in records]
     lines = [
         "# Linearity record", "",
         f"Generated by `{COMMAND}` (`make linearity`). Do not edit, run it again.", "",
         "The transistor figures come from ngspice transients of the extracted core and bias DAC "
         "(detector, test multiplexer and top level as schematic) at "
-        + " and ".join(corners) + ", each at the trim code that the trim chose at that corner, "
-        "in amplifier mode with a 50 ohm source and load. The model column comes from "
-        "`lna.benches.model`, fitted at the same corner and run at the same code, so that its "
-        "compression follows the code through the law fitted at codes 0 and 15.", "",
-        "| Corner | Code | Figure | Transistors | Model | Specification |",
-        "|---|---|---|---|---|---|",
+        + ", ".join(corners[:-1]) + " and " + corners[-1] + ", each at the trim code that the "
+        "trim chose at that corner, in amplifier mode with a 50 ohm source and load. The model "
+        "column comes from `lna.benches.model`, fitted at the same corner and run at the same "
+        "code, with its compression law fitted at that code and at code 15.", "",
+        "| Corner | Code | Figure | Transistors | Model | Model minus transistors "
+        "| Specification |",
+        "|---|---|---|---|---|---|---|",
     ]
     for record, model in zip(records, models):
         head = f"| {record['corner']} | {record['code']} "
         lines += [
             head + f"| S21 at {plan.F0 / 1e9:g} GHz (ac) | {record['ac_gain_db']:.2f} dB "
-            f"| {model['s21_db']:.2f} dB | {least('s21')} |",
+            f"| {model['s21_db']:.2f} dB | {model['s21_db'] - record['ac_gain_db']:+.2f} dB "
+            f"| {least('s21')} |",
             head + f"| Input P1dB | {record['p1db_dbm']:.2f} dBm | {model['p1db_dbm']:.2f} dBm "
+            f"| {model['p1db_dbm'] - record['p1db_dbm']:+.2f} dB "
             f"| {least('p1db')} (stretch, model) |",
             head + f"| IIP3 | {record['iip3_dbm']:.2f} dBm | {model['iip3_dbm']:.2f} dBm "
+            f"| {model['iip3_dbm'] - record['iip3_dbm']:+.2f} dB "
             f"| {least('iip3')} (stretch, model) |",
         ]
-    lines += ["", "The model's cubic coefficient, fitted at each corner:", "",
-              "| Corner | a3 at code 0 (1/V^2) | a3 at code 15 (1/V^2) | a3_nom (1/V^2) "
-              "| a3_exp | a3 at the code above (1/V^2) |",
-              "|---|---|---|---|---|---|"]
+    lines += ["", "The model's compression law, fitted at each corner at the code above and "
+              "at code 15:", "",
+              "| Corner | a3 at the code (1/V^2) | shape at the code | a3 at code 15 (1/V^2) "
+              "| shape at code 15 | a3_exp | shape_slope |",
+              "|---|---|---|---|---|---|---|"]
     for record, model in zip(records, models):
-        at_code = model["a3_nom"] * current_ratio(record["code"]) ** model["a3_exp"]
-        lines.append(f"| {record['corner']} | {model['a3_fit']['0']:.2f} | "
-                     f"{model['a3_fit']['15']:.2f} | {model['a3_nom']:.2f} | "
-                     f"{model['a3_exp']:.3f} | {at_code:.2f} |")
-    minutes = " and ".join(f"{record['run_minutes']:.0f} minutes at {record['corner']}"
-                           for record in records)
+        code = record["code"]
+        a3 = cubic_coefficient(model["a3_nom"], model["a3_exp"], code)
+        shape = compression_shape(model["shape_nom"], model["shape_slope"], code)
+        top = model["law"]["15"]
+        lines.append(f"| {record['corner']} | {a3:.2f} | {shape:.2f} | {top['a3']:.2f} | "
+                     f"{top['shape']:.2f} | {model['a3_exp']:.3f} | {model['shape_slope']:.2f} |")
+    minutes = ", ".join(f"{record['run_minutes']:.0f} minutes at {record['corner']}"
+                        for record in records)
+    if wall_minutes is not None:
+        minutes += f", {wall_minutes:.0f} minutes in all with the model fits on {WORKERS} workers"
     lines += [
         "", "## Method", "",
         f"The compression sweep steps a CW tone at {plan.F0 / 1e9:g} GHz from "
         f"{REFERENCE_DBM:g} dBm, the small-signal reference, through {COARSE_DBM[0]:g} to "
-        f"{COARSE_DBM[-1]:g} dBm in 2 dB steps, then in {FINE_STEP_DB:g} dB steps across the "
+        f"-16 dBm in 2 dB steps and on to {COARSE_DBM[-1]:g} dBm in 5 dB steps, then in "
+        f"{FINE_STEP_DB:g} dB steps across the "
         "1 dB point, which is interpolated linearly between the two levels around it. "
         f"Each level is a transient from the operating point with at most "
         f"{MAX_STEP_S * 1e12:g} ps steps, and the fundamental is fitted over whole cycles "
         f"from {CW_SETTLE_S * 1e9:g} to {(CW_SETTLE_S + CW_WINDOW_S) * 1e9:g} ns. "
         "Gain is the output amplitude over half the source EMF, taken against the reference "
         "run with the same step, so most of the step's own error cancels. The transistor runs "
-        f"took {minutes}, one ngspice process a corner.", "",
+        f"took {minutes}, each ngspice process on one core.", "",
         f"The two-tone runs put tones at {(plan.F0 - plan.TONE_OFFSET) / 1e9:g} and "
         f"{(plan.F0 + plan.TONE_OFFSET) / 1e9:g} GHz, each at the level below, and fit every "
         "tone, IM3 and IM5 frequency over one period of the tone spacing "
@@ -291,6 +358,9 @@ def write_document(records, models):
         "is referred to the input with the small-signal gain at its own frequency (ac run in "
         "the same deck), and IIP3 is the tone level plus half its distance to that product. "
         "The lower of the two sides is reported, at the lower level.", "",
+        "The model's figures come from the model bench's own runs of the compiled model: a CW "
+        f"sweep in {model_bench.P1DB_STEP_DB:g} dB steps around its 1 dB point and two tones "
+        f"{model_bench.TONE_BACKOFF_DB:g} dB below it, at the same spacing.", "",
     ]
     for record in records:
         lines += [f"## Transistors at {record['corner']}, code {record['code']}", "",
@@ -354,15 +424,13 @@ def main(argv=None):
                         help="write the record from the last kept transistor runs")
     args = parser.parse_args(argv)
 
-    # extract once, then one corner a thread
+    # extract once, then share the runs among the workers
+    started = time.monotonic()
     RECORD.mkdir(parents=True, exist_ok=True)
     ngspice.extracted_cells()
-    with ThreadPoolExecutor(max_workers=len(CORNERS)) as pool:
-        results = list(pool.map(lambda corner: corner_record(corner, args.report_only),
-                                CORNERS))
-    records = [record for record, _ in results]
-    models = [model for _, model in results]
-    write_document(records, models)
+    records, models = run_corners(CORNERS, args.report_only)
+    wall = None if args.report_only else (time.monotonic() - started) / 60
+    write_document(records, models, wall)
     plot(records, models)
     return 0
 

@@ -27,6 +27,8 @@ MODEL_PARAMETERS = (
     ("gm_exp", "", "exponent of gm against the bias current"),
     ("a3_nom", "1/V^2", "cubic coefficient of the transconductor at the nominal current"),
     ("a3_exp", "", "exponent of the cubic coefficient against the bias current"),
+    ("shape_nom", "", "shape of the compression knee at the nominal current"),
+    ("shape_slope", "", "change of the shape over the bias current ratio"),
     ("rt", "ohm", "tank resistance"),
     ("lt", "H", "tank inductance (held)"),
     ("ct", "F", "tank capacitance"),

@@ -264,7 +264,7 @@ def test_model_parameters_missing_one_fails(tmp_path):
         results.model_rows(run, MODEL_CASE / "limits.toml")
 
 
-# linearity document at two corners
+# linearity document at three corners
 
 def corner_records(corner, code, p1db):
     cw = [{"p_in_dbm": level, "p_out_dbm": level + 15.0, "gain_db": 15.0 - step}
@@ -278,30 +278,98 @@ def corner_records(corner, code, p1db):
               "run_minutes": 20.0}
     model_curve = [{"p_in_dbm": p["p_in_dbm"], "p_out_dbm": p["p_out_dbm"],
                     "gain_db": p["gain_db"]} for p in cw]
-    fitted = {"curve": model_curve, "a3_nom": 68.0, "a3_exp": -0.5,
-              "a3_fit": {"0": 68.0 * 0.7 ** -0.5, "15": 68.0 * 1.3 ** -0.5},
+    fitted = {"curve": model_curve, "a3_nom": 68.0, "a3_exp": -0.5, "shape_nom": 40.0,
+              "shape_slope": -100.0,
+              "law": {str(code): {"a3": 68.0 * model.current_ratio(code) ** -0.5,
+                                  "shape": 40.0 - 100.0 * (model.current_ratio(code) - 1)},
+                      "15": {"a3": 68.0 * 1.3 ** -0.5, "shape": 10.0}},
               "s21_db": 14.9, "p1db_dbm": p1db - 0.5, "iip3_dbm": -6.5}
     return record, fitted
 
 
-def test_linearity_document_holds_both_corners(tmp_path, monkeypatch):
-    print("linearity: record of tt and ff_hot with the model's law")
+def test_linearity_document_holds_every_corner(tmp_path, monkeypatch):
+    print("linearity: record of tt, ff_hot and ss_cold with the model's law")
     monkeypatch.setattr(linearity, "DOCUMENT", tmp_path / "linearity.md")
     monkeypatch.setattr(linearity, "PLOT", tmp_path / "compression.png")
-    pairs = [corner_records("tt", 7, -15.6), corner_records("ff_hot", 8, -17.0)]
+    pairs = [corner_records("tt", 7, -15.6), corner_records("ff_hot", 8, -17.0),
+             corner_records("ss_cold", 9, -16.0)]
     records, models = [p[0] for p in pairs], [p[1] for p in pairs]
-    linearity.write_document(records, models)
+    linearity.write_document(records, models, 31.0)
     linearity.plot(records, models)
     text = (tmp_path / "linearity.md").read_text()
-    assert "| ff_hot | 8 | Input P1dB | -17.00 dBm | -17.50 dBm |" in text
-    assert "| tt | 7 | IIP3 | -6.00 dBm | -6.50 dBm |" in text
-    # a3 at code 8 is 68 x 1.02^-0.5 through the law
-    assert f"| -0.500 | {68.0 * 1.02 ** -0.5:.2f} |" in text
-    assert "## Transistors at ff_hot, code 8" in text
+    assert "at tt, ff_hot and ss_cold," in text
+    assert "| ff_hot | 8 | Input P1dB | -17.00 dBm | -17.50 dBm | -0.50 dB |" in text
+    assert "| tt | 7 | IIP3 | -6.00 dBm | -6.50 dBm | -0.50 dB |" in text
+    # a3 at code 8 is 68 x 1.02^-0.5 and the shape 40 - 100 x 0.02 through the law
+    assert f"| ff_hot | {68.0 * 1.02 ** -0.5:.2f} | 38.00 | {68.0 * 1.3 ** -0.5:.2f} | 10.00 |" in text
+    assert "## Transistors at ss_cold, code 9" in text
+    assert "31 minutes in all" in text
     assert (tmp_path / "compression.png").stat().st_size > 0
 
 
 def test_linearity_report_without_a_kept_run_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(linearity, "RECORD", tmp_path)
     with pytest.raises(MeasurementError, match="no kept transistor run"):
-        linearity.corner_record("ff_hot", report_only=True)
+        linearity.run_corners(["ff_hot"], report_only=True)
+
+
+def fake_runs(monkeypatch, tmp_path, fail=None):
+    """Stand-ins for the ngspice runs that count how many run at once."""
+    import threading
+    import time
+
+    lock = threading.Lock()
+    state = {"running": 0, "most": 0, "order": []}
+
+    def busy(name):
+        with lock:
+            state["running"] += 1
+            state["most"] = max(state["most"], state["running"])
+            state["order"].append(name)
+        time.sleep(0.02)
+        with lock:
+            state["running"] -= 1
+        if name == fail:
+            raise MeasurementError(f"{name} failed")
+
+    def sweep(corner):
+        busy(f"sweep {corner}")
+        record, _ = corner_records(corner, 7, -20.0)
+        return {key: value for key, value in record.items()
+                if key not in ("two_tone", "iip3_dbm")}
+
+    def tones(corner, code, level, index):
+        busy(f"tones {corner} {level}")
+        return {"p_tone_dbm": level, "iip3_dbm": -9.0 - index}, 1.0
+
+    def fit(corner, code):
+        busy(f"model {corner}")
+        return corner_records(corner, code, -20.0)[1]
+
+    monkeypatch.setattr(linearity, "RECORD", tmp_path)
+    monkeypatch.setattr(linearity, "transistor_sweep", sweep)
+    monkeypatch.setattr(linearity, "transistor_tones", tones)
+    monkeypatch.setattr(linearity, "model_record", fit)
+    return state
+
+
+def test_linearity_runs_share_two_workers(tmp_path, monkeypatch):
+    print("linearity: three corners on two workers, two-tone levels 20 and 15 dB below P1dB")
+    state = fake_runs(monkeypatch, tmp_path)
+    records, models = linearity.run_corners(["tt", "ff_hot", "ss_cold"], report_only=False)
+    assert state["most"] == linearity.WORKERS == 2
+    assert len(state["order"]) == 12
+    assert [r["corner"] for r in records] == ["tt", "ff_hot", "ss_cold"]
+    assert [t["p_tone_dbm"] for t in records[2]["two_tone"]] == [-40, -35]
+    # IIP3 is the lower level's, and the two-tone minutes join the sweep's
+    assert records[0]["iip3_dbm"] == -9.0
+    assert records[0]["run_minutes"] == pytest.approx(22.0)
+    assert json.loads((tmp_path / "transistors_ss_cold.json").read_text())["code"] == 7
+    assert len(models) == 3
+
+
+def test_linearity_failed_run_stops_the_record(tmp_path, monkeypatch):
+    fake_runs(monkeypatch, tmp_path, fail="tones ff_hot -35")
+    with pytest.raises(MeasurementError, match="failed"):
+        linearity.run_corners(["tt", "ff_hot"], report_only=False)
+    assert not (tmp_path / "transistors_ff_hot.json").exists()
