@@ -30,8 +30,22 @@ The three levels of each code are now stepped in one transient. An envelope sour
 
 So the first level has settled 4 ns after the start, and a level 2 ns after its step reads within 0.005 dB of a run of its own. With the chosen levels, the law fitted from the stepped run at tt, code 7, gave an input P1dB of -20.61 dBm and an IIP3 of -9.06 dBm, against -20.61 and -9.13 dBm from three separate runs. The runs now hold 36 ns of transient a corner at 20 ps (two codes of 18 ns) against the 60 ns of the former four runs.
 
+The 20 ps step costs about 0.1 to 0.2 dB of P1dB, on the late side. At tt, code 7 (law fitted with rin = 50 ohm), the stepped fit gives:
+
+| Step, first level's end and window, later levels' length | P1dB | IIP3 from a3 | Transient length over the step, two codes |
+|---|---|---|---|
+| 20 ps, 8 and 4 ns, 5 ns (chosen) | -20.61 dBm | -9.06 dBm | 1800 |
+| 20 ps, 6 and 2 ns, 4 ns | -20.61 dBm | -8.60 dBm | 1400 |
+| 10 ps, 8 and 4 ns, 5 ns | -20.72 dBm | -9.21 dBm | 3600 |
+| 10 ps, 8 and 4 ns, 4 ns | -20.72 dBm | -8.89 dBm | 3200 |
+| Transistors, `make linearity` (5 ps, two tones) | -20.73 dBm | -9.60 dBm | |
+
+At ff_hot the 10 ps fit with 4 ns levels gives -22.85 dBm against -22.97 dBm. The shorter windows cost IIP3 accuracy, because a3 rests on the small change of gain between -34 and -28 dBm. The 10 ps step would take 3200 to 3600 steps of the maximum size against the 3000 of the former four runs, which would lengthen the bench, so the 20 ps step stays.
+
 ## Command
 
 The 20 ps table: the model_cw deck of that revision at tt through a local context, with `compression_step` set to 5, 10 and 20 ps and `detector_stop` to 6 ns, and a3 fitted by the cubic fit of that revision with the tt input resistance of 43.33 ohm.
+
+The step table: the model_cw deck at tt through a local context with `detector_stop=6n`, and `compression_step`, `first_stop`, `first_window` and `level_time` as listed.
 
 The level steps: the linearity_cw deck at tt, code 7, through a local context with `max_step=20p`, its CW source replaced by the envelope source and a 40 ns run, the amplitude fitted with `lna.transient.sine_amplitude` over 2 ns windows. The separate runs are the same deck with `settle=10n` and `window=5n` at each level, and both laws are fitted with `lna.model.fit_saturation`.
