@@ -4,7 +4,7 @@ Model runs: Verilog-A amplifier at one trim code
 * trim code, the fit's codes and the fitted parameters
 .param code=8 fit_low=0 fit_high=15
 .csparam fit_low={fit_low} fit_high={fit_high}
-.param rin=50 gm_nom=50m gm_exp=0.5 a3_nom=0.5 a3_exp=0 shape_nom=10 shape_slope=0
+.param rin=50 gm_nom=50m gm_exp=0.5 a3_nom=0.5 a3_exp=0 knee_nom=10 knee_slope=0
 .param rt=500 lt=6n ct=250f c1=300f c2=1p rdc=1meg
 .param voff=0.35 kdet=2.5 rdet=3k cdet=1p
 
@@ -19,7 +19,7 @@ Model runs: Verilog-A amplifier at one trim code
 
 * The model stands for the amplifier as the fixture presents it, pads included.
 .model lna_model lna_va rin={rin} gm_nom={gm_nom} gm_exp={gm_exp} a3_nom={a3_nom}
-+ a3_exp={a3_exp} shape_nom={shape_nom} shape_slope={shape_slope}
++ a3_exp={a3_exp} knee_nom={knee_nom} knee_slope={knee_slope}
 + rt={rt} lt={lt} ct={ct} c1={c1} c2={c2} rdc={rdc}
 + voff={voff} kdet={kdet} rdet={rdet} cdet={cdet}
 n1 rfin rfout test 0 lna_model code={code}

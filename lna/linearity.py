@@ -12,7 +12,7 @@ import numpy as np
 
 from . import bench, ngspice, plan, transient
 from .benches import model as model_bench
-from .model import (compression_point, compression_shape, cubic_coefficient, dbm_from_amplitude,
+from .model import (compression_point, compression_knee, cubic_coefficient, dbm_from_amplitude,
                     iip3_side)
 from .rf import MeasurementError
 
@@ -202,11 +202,11 @@ def model_record(corner, code):
               "gain_db": transient.gain_db(point["amplitude_v"],
                                            transient.emf_amplitude(point["p_in_dbm"]))}
              for point in figures["curve"]]
-    law = {str(c): {"a3": float(a3), "shape": float(shape)}
-           for c, (a3, shape) in parameters["fit_law"].items()}
+    law = {str(c): {"a3": float(a3), "knee": float(knee)}
+           for c, (a3, knee) in parameters["fit_law"].items()}
     record = {"curve": curve, "law": law,
               **{name: float(parameters[name])
-                 for name in ("a3_nom", "a3_exp", "shape_nom", "shape_slope")},
+                 for name in ("a3_nom", "a3_exp", "knee_nom", "knee_slope")},
               **{name: float(figures[name]) for name in ("s21_db", "p1db_dbm", "iip3_dbm")}}
     say(corner, f"model S21 {record['s21_db']:.2f} dB, P1dB {record['p1db_dbm']:.2f} dBm, "
         f"IIP3 {record['iip3_dbm']:.2f} dBm")
@@ -324,16 +324,16 @@ def write_document(records, models, wall_minutes=None):
         ]
     lines += ["", "The model's compression law, fitted at each corner at the code above and "
               "at code 15:", "",
-              "| Corner | a3 at the code (1/V^2) | shape at the code | a3 at code 15 (1/V^2) "
-              "| shape at code 15 | a3_exp | shape_slope |",
+              "| Corner | a3 at the code (1/V^2) | knee at the code | a3 at code 15 (1/V^2) "
+              "| knee at code 15 | a3_exp | knee_slope |",
               "|---|---|---|---|---|---|---|"]
     for record, model in zip(records, models):
         code = record["code"]
         a3 = cubic_coefficient(model["a3_nom"], model["a3_exp"], code)
-        shape = compression_shape(model["shape_nom"], model["shape_slope"], code)
+        knee = compression_knee(model["knee_nom"], model["knee_slope"], code)
         top = model["law"]["15"]
-        lines.append(f"| {record['corner']} | {a3:.2f} | {shape:.2f} | {top['a3']:.2f} | "
-                     f"{top['shape']:.2f} | {model['a3_exp']:.3f} | {model['shape_slope']:.2f} |")
+        lines.append(f"| {record['corner']} | {a3:.2f} | {knee:.2f} | {top['a3']:.2f} | "
+                     f"{top['knee']:.2f} | {model['a3_exp']:.3f} | {model['knee_slope']:.2f} |")
     minutes = ", ".join(f"{record['run_minutes']:.0f} minutes at {record['corner']}"
                         for record in records)
     if wall_minutes is not None:

@@ -231,35 +231,35 @@ def fit_transconductance(s21_at_carrier, f0, tank, rin, z0=Z0):
 PHASES = np.linspace(0, 2 * np.pi, 64, endpoint=False)
 
 
-def compression_law(v, a3, shape):
-    """Output of the transconductor's law for gm = 1: v / (1 + 4 a3 v^2 + shape a3^2 v^4)^(1/4).
+def compression_law(v, a3, knee):
+    """Output of the transconductor's law for gm = 1: v / (1 + 4 a3 v^2 + knee a3^2 v^4)^(1/4).
 
-    Its series is v - a3 v^3 - (shape - 10)/4 a3^2 v^5, so a3 alone sets the
-    two-tone IM3 at small levels and shape sets how fast the gain falls near
-    the 1 dB point. It rises with v for every a3 and shape of 0 or more and
-    stays bounded for shape above 0.
+    Its series is v - a3 v^3 - (knee - 10)/4 a3^2 v^5, so a3 alone sets the
+    two-tone IM3 at small levels and knee sets how sharply the gain falls
+    near the 1 dB point. It rises with v for every a3 and knee of 0 or more and
+    stays bounded for knee above 0.
     """
     v = np.asarray(v, dtype=float)
-    return v / (1 + 4 * a3 * v ** 2 + shape * a3 ** 2 * v ** 4) ** 0.25
+    return v / (1 + 4 * a3 * v ** 2 + knee * a3 ** 2 * v ** 4) ** 0.25
 
 
-def fundamental(amplitude, a3, shape):
+def fundamental(amplitude, a3, knee):
     """Amplitude of the fundamental of the law's output for a sine of this amplitude."""
     amplitude = np.atleast_1d(np.asarray(amplitude, dtype=float))
     wave = amplitude[:, None] * np.cos(PHASES)[None, :]
-    return 2 * np.mean(compression_law(wave, a3, shape) * np.cos(PHASES), axis=1)
+    return 2 * np.mean(compression_law(wave, a3, knee) * np.cos(PHASES), axis=1)
 
 
-def compression_shape(shape_nom, shape_slope, code):
+def compression_knee(knee_nom, knee_slope, code):
     """Shape of the law at a trim code, linear in the bias current and never below 0."""
-    return max(shape_nom + shape_slope * (current_ratio(code) - 1), 0.0)
+    return max(knee_nom + knee_slope * (current_ratio(code) - 1), 0.0)
 
 
 def fit_saturation(emf_amplitudes, out_amplitudes, rin, z0=Z0):
-    """a3 (1/V^2) and shape of the compression law from three or more CW levels at one code.
+    """a3 (1/V^2) and knee of the compression law from three or more CW levels at one code.
 
     The output amplitude is g times the law's fundamental at the amplitude
-    across the model's input resistance, and g, a3 and shape are fitted to
+    across the model's input resistance, and g, a3 and knee are fitted to
     the levels in relative terms.
     """
     from scipy.optimize import least_squares
@@ -286,10 +286,10 @@ def fit_saturation(emf_amplitudes, out_amplitudes, rin, z0=Z0):
     start = [linear, 4 / 3 * cubic / linear, 10.0]
     result = least_squares(residual, start, bounds=([0, 0, 0], [np.inf, np.inf, np.inf]),
                            x_scale="jac", max_nfev=2000)
-    gain, a3, shape = (float(value) for value in result.x)
+    gain, a3, knee = (float(value) for value in result.x)
     if not result.success or a3 <= 0:
         raise ModelError(f"no compression law through the levels ({result.message})")
-    return finite(a3, "a3"), finite(shape, "shape")
+    return finite(a3, "a3"), finite(knee, "knee")
 
 
 def fit_compression(levels, rin, z0=Z0):
@@ -297,18 +297,18 @@ def fit_compression(levels, rin, z0=Z0):
 
     levels maps each code to its (EMF amplitudes, output amplitudes). The law
     is fitted at each code; a3 = a3_nom * (I/I_nom)^a3_exp and
-    shape = shape_nom + shape_slope * (I/I_nom - 1) pass through both.
-    Returns a3_nom, a3_exp, shape_nom, shape_slope and each code's (a3, shape).
+    knee = knee_nom + knee_slope * (I/I_nom - 1) pass through both.
+    Returns a3_nom, a3_exp, knee_nom, knee_slope and each code's (a3, knee).
     """
     if len(levels) != 2:
         raise ModelError(f"{len(levels)} codes for the compression law, not 2")
     fitted = {code: fit_saturation(emf, out, rin, z0) for code, (emf, out) in levels.items()}
     a3_nom, a3_exp = power_law({code: a3 for code, (a3, _) in fitted.items()}, "a3")
-    (low, (_, shape_low)), (high, (_, shape_high)) = sorted(fitted.items())
-    slope = (shape_high - shape_low) / (current_ratio(high) - current_ratio(low))
-    shape_nom = shape_low - slope * (current_ratio(low) - 1)
-    return (a3_nom, a3_exp, finite(shape_nom, "shape at the nominal current"),
-            finite(slope, "shape slope"), fitted)
+    (low, (_, knee_low)), (high, (_, knee_high)) = sorted(fitted.items())
+    slope = (knee_high - knee_low) / (current_ratio(high) - current_ratio(low))
+    knee_nom = knee_low - slope * (current_ratio(low) - 1)
+    return (a3_nom, a3_exp, finite(knee_nom, "knee at the nominal current"),
+            finite(slope, "knee slope"), fitted)
 
 
 def fit_square_law(rfout_amplitudes, test_steps):
@@ -335,18 +335,18 @@ def fit_output(z_test, frequency):
 
 # Figures of the model
 
-def p1db_estimate(a3, shape, rin, z0=Z0):
+def p1db_estimate(a3, knee, rin, z0=Z0):
     """Input P1dB (dBm) of the compression law, from its fundamental, to place the swept levels."""
     from scipy.optimize import brentq
 
     a3 = positive(a3, "a3")
-    shape = finite(shape, "shape")
+    knee = finite(knee, "knee")
     def compression(a):
-        return fundamental(a, a3, shape)[0] / a - ONE_DB
+        return fundamental(a, a3, knee)[0] / a - ONE_DB
 
     top = 10 / math.sqrt(a3)
     if compression(top) > 0:
-        raise ModelError(f"the law does not compress 1 dB (a3 {a3:g}, shape {shape:g})")
+        raise ModelError(f"the law does not compress 1 dB (a3 {a3:g}, knee {knee:g})")
     a_in = brentq(compression, 1e-3 * top, top)
     return dbm_from_emf(a_in * (rin + z0) / positive(rin, "input resistance"), z0)
 

@@ -21,11 +21,11 @@ module lna_va(rfin, rfout, test, vss);
     parameter real gm_nom = 50m from (0:inf);
     parameter real gm_exp = 0.5;
 
-    // compression, input-referred: cubic coefficient and shape of the knee
+    // compression, input-referred: cubic coefficient and sharpness of the knee
     parameter real a3_nom = 0 from [0:inf);
     parameter real a3_exp = 0;
-    parameter real shape_nom = 10;
-    parameter real shape_slope = 0;
+    parameter real knee_nom = 10;
+    parameter real knee_slope = 0;
 
     // tuned load and capacitive tap
     parameter real rt = 500 from (0:inf);
@@ -41,22 +41,22 @@ module lna_va(rfin, rfout, test, vss);
     parameter real rdet = 3k from (0:inf);
     parameter real cdet = 1p from (0:inf);
 
-    real ratio, gm, a3, shape, vin;
+    real ratio, gm, a3, knee, vin;
 
     analog begin
         // bias current against code
         ratio = 0.70 + 0.04*code;
         gm = gm_nom*pow(ratio, gm_exp);
         a3 = a3_nom*pow(ratio, a3_exp);
-        shape = max(shape_nom + shape_slope*(ratio - 1), 0);
+        knee = max(knee_nom + knee_slope*(ratio - 1), 0);
 
         // input resistance
         I(input_r) <+ V(input_r)/rin;
 
-        // The law expands as vin - a3 vin^3 - (shape - 10)/4 a3^2 vin^5. It rises with
-        // vin and is bounded for any shape above 0, so it needs no clamp.
+        // The law expands as vin - a3 vin^3 - (knee - 10)/4 a3^2 vin^5. It rises with
+        // vin and is bounded for any knee above 0, so it needs no clamp.
         vin = V(input_r);
-        I(drain) <+ gm*vin/pow(1 + 4*a3*vin*vin + shape*a3*a3*pow(vin, 4), 0.25);
+        I(drain) <+ gm*vin/pow(1 + 4*a3*vin*vin + knee*a3*a3*pow(vin, 4), 0.25);
 
         // parallel tank
         I(load_r) <+ V(load_r)/rt;

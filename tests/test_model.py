@@ -71,29 +71,29 @@ def test_input_resistance_from_s11():
 LAW_LEVELS = (-34, -28, -21)
 
 
-def law_levels(a3, shape, rin, gain=6.0, levels=LAW_LEVELS):
+def law_levels(a3, knee, rin, gain=6.0, levels=LAW_LEVELS):
     """EMFs and output amplitudes of the compression law at CW levels."""
     emf = np.array([model.emf_from_dbm(p) for p in levels])
     a_in = emf * rin / (rin + 50)
-    return emf, gain * model.fundamental(a_in, a3, shape)
+    return emf, gain * model.fundamental(a_in, a3, knee)
 
 
 def test_law_series_at_small_levels():
     print("model: the law's fundamental against its cubic term by hand")
-    a3, shape, amplitude = 120.0, 40.0, 2e-3
+    a3, knee, amplitude = 120.0, 40.0, 2e-3
     # fundamental of v - a3 v^3 is A (1 - 3/4 a3 A^2); the fifth-order term is 1e-6 of A here
     expected = amplitude * (1 - 0.75 * a3 * amplitude ** 2)
-    assert model.fundamental(amplitude, a3, shape)[0] == pytest.approx(expected, rel=2e-5)
-    assert model.fundamental(amplitude, 2 * a3, shape)[0] != pytest.approx(expected, rel=2e-5)
+    assert model.fundamental(amplitude, a3, knee)[0] == pytest.approx(expected, rel=2e-5)
+    assert model.fundamental(amplitude, 2 * a3, knee)[0] != pytest.approx(expected, rel=2e-5)
     # the law rises with the input and stays bounded
     v = np.linspace(0, 5, 501)
-    out = model.compression_law(v, a3, shape)
+    out = model.compression_law(v, a3, knee)
     assert np.all(np.diff(out) > 0)
-    assert out[-1] < (shape * a3 ** 2) ** -0.25
+    assert out[-1] < (knee * a3 ** 2) ** -0.25
 
 
 def test_law_fifth_order_term():
-    # the series holds -(shape - 10)/4 a3^2 v^5: shape 10 leaves the cubic alone
+    # the series holds -(knee - 10)/4 a3^2 v^5: knee 10 leaves the cubic alone
     a3, v = 100.0, 5e-3
     cubic = v - a3 * v ** 3
     assert float(model.compression_law(v, a3, 10.0)) == pytest.approx(cubic, rel=1e-6)
@@ -102,33 +102,33 @@ def test_law_fifth_order_term():
 
 
 def test_known_law():
-    print("model: a3 and shape fitted back from three levels")
-    rin, a3, shape = 45.0, 120.0, 40.0
-    emf, out = law_levels(a3, shape, rin)
+    print("model: a3 and knee fitted back from three levels")
+    rin, a3, knee = 45.0, 120.0, 40.0
+    emf, out = law_levels(a3, knee, rin)
     fitted = model.fit_saturation(emf, out, rin)
-    assert fitted == pytest.approx((a3, shape), rel=1e-5)
+    assert fitted == pytest.approx((a3, knee), rel=1e-5)
     # the levels in another order give the same answer
-    assert model.fit_saturation(emf[::-1], out[::-1], rin) == pytest.approx((a3, shape), rel=1e-5)
+    assert model.fit_saturation(emf[::-1], out[::-1], rin) == pytest.approx((a3, knee), rel=1e-5)
     # a softer knee
     emf, out = law_levels(300.0, 3.0, rin)
     assert model.fit_saturation(emf, out, rin) == pytest.approx((300.0, 3.0), rel=1e-4)
 
 
 def test_compression_law_through_two_codes():
-    print("model: a3 law and shape line through the trimmed code and code 15, read at code 9")
+    print("model: a3 law and knee line through the trimmed code and code 15, read at code 9")
     rin = TRUE["rin"]
     a3 = {7: 110.0, 15: 240.0}
-    shape = {7: 60.0, 15: 15.0}
-    levels = {code: law_levels(a3[code], shape[code], rin) for code in (15, 7)}
-    a3_nom, a3_exp, shape_nom, shape_slope, fitted = model.fit_compression(levels, rin)
+    knee = {7: 60.0, 15: 15.0}
+    levels = {code: law_levels(a3[code], knee[code], rin) for code in (15, 7)}
+    a3_nom, a3_exp, knee_nom, knee_slope, fitted = model.fit_compression(levels, rin)
     exponent = math.log(240 / 110) / math.log(1.3 / 0.98)
     assert a3_exp == pytest.approx(exponent, rel=1e-4)
     assert a3_nom == pytest.approx(110 / 0.98 ** exponent, rel=1e-4)
-    assert shape_slope == pytest.approx(-45 / 0.32, rel=1e-4)
+    assert knee_slope == pytest.approx(-45 / 0.32, rel=1e-4)
     assert model.cubic_coefficient(a3_nom, a3_exp, 7) == pytest.approx(110.0, rel=1e-4)
-    assert model.compression_shape(shape_nom, shape_slope, 15) == pytest.approx(15.0, rel=1e-4)
+    assert model.compression_knee(knee_nom, knee_slope, 15) == pytest.approx(15.0, rel=1e-4)
     # code 9 lies a quarter of the way from 7 to 15
-    assert model.compression_shape(shape_nom, shape_slope, 9) == pytest.approx(48.75, rel=1e-4)
+    assert model.compression_knee(knee_nom, knee_slope, 9) == pytest.approx(48.75, rel=1e-4)
     assert fitted[7] == pytest.approx((110.0, 60.0), rel=1e-4)
 
     # the codes swapped give a falling law, not the same one
@@ -137,7 +137,7 @@ def test_compression_law_through_two_codes():
 
 
 def test_shape_never_below_zero():
-    assert model.compression_shape(5.0, -100.0, 15) == 0.0
+    assert model.compression_knee(5.0, -100.0, 15) == 0.0
 
 
 def test_compression_law_needs_two_compressing_codes():
@@ -209,7 +209,7 @@ def test_p1db_estimate_of_the_law():
     from scipy.optimize import brentq
 
     rin, a3 = 45.0, 60.0
-    # shape 4 makes the law v / sqrt(1 + 2 a3 v^2)
+    # knee 4 makes the law v / sqrt(1 + 2 a3 v^2)
     def ratio(a):
         value, _ = quad(lambda t: a * math.cos(t) / math.sqrt(1 + 2 * a3 * (a * math.cos(t)) ** 2)
                         * math.cos(t), 0, 2 * math.pi)
@@ -217,7 +217,7 @@ def test_p1db_estimate_of_the_law():
     a_in = brentq(lambda a: ratio(a) - 10 ** (-1 / 20), 1e-4, 1.0)
     expected = model.dbm_from_emf(a_in * (rin + 50) / rin)
     assert model.p1db_estimate(a3, 4.0, rin) == pytest.approx(expected, abs=0.01)
-    # a stiffer knee compresses sooner, and a cubic sits within 1 dB of the law at shape 10
+    # a stiffer knee compresses sooner, and a cubic sits within 1 dB of the law at knee 10
     assert model.p1db_estimate(a3, 40.0, rin) < model.p1db_estimate(a3, 4.0, rin)
     assert model.p1db_estimate(a3, 10.0, rin) == pytest.approx(cubic_p1db(a3, rin), abs=1.0)
     with pytest.raises(ModelError):
@@ -324,7 +324,7 @@ def test_every_fitted_parameter_reaches_the_model():
         assert name in declared, name
         assert name in passed, name
     assert re.search(r"a3\s*=\s*a3_nom\s*\*\s*pow\(ratio,\s*a3_exp\)", source)
-    assert re.search(r"shape\s*=\s*max\(shape_nom\s*\+\s*shape_slope\s*\*\s*\(ratio - 1\),\s*0\)",
+    assert re.search(r"knee\s*=\s*max\(knee_nom\s*\+\s*knee_slope\s*\*\s*\(ratio - 1\),\s*0\)",
                      source)
 
 

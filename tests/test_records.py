@@ -278,11 +278,11 @@ def corner_records(corner, code, p1db):
               "run_minutes": 20.0}
     model_curve = [{"p_in_dbm": p["p_in_dbm"], "p_out_dbm": p["p_out_dbm"],
                     "gain_db": p["gain_db"]} for p in cw]
-    fitted = {"curve": model_curve, "a3_nom": 68.0, "a3_exp": -0.5, "shape_nom": 40.0,
-              "shape_slope": -100.0,
+    fitted = {"curve": model_curve, "a3_nom": 68.0, "a3_exp": -0.5, "knee_nom": 40.0,
+              "knee_slope": -100.0,
               "law": {str(code): {"a3": 68.0 * model.current_ratio(code) ** -0.5,
-                                  "shape": 40.0 - 100.0 * (model.current_ratio(code) - 1)},
-                      "15": {"a3": 68.0 * 1.3 ** -0.5, "shape": 10.0}},
+                                  "knee": 40.0 - 100.0 * (model.current_ratio(code) - 1)},
+                      "15": {"a3": 68.0 * 1.3 ** -0.5, "knee": 10.0}},
               "s21_db": 14.9, "p1db_dbm": p1db - 0.5, "iip3_dbm": -6.5}
     return record, fitted
 
@@ -300,7 +300,7 @@ def test_linearity_document_holds_every_corner(tmp_path, monkeypatch):
     assert "at tt, ff_hot and ss_cold," in text
     assert "| ff_hot | 8 | Input P1dB | -17.00 dBm | -17.50 dBm | -0.50 dB |" in text
     assert "| tt | 7 | IIP3 | -6.00 dBm | -6.50 dBm | -0.50 dB |" in text
-    # a3 at code 8 is 68 x 1.02^-0.5 and the shape 40 - 100 x 0.02 through the law
+    # a3 at code 8 is 68 x 1.02^-0.5 and the knee 40 - 100 x 0.02 through the law
     assert f"| ff_hot | {68.0 * 1.02 ** -0.5:.2f} | 38.00 | {68.0 * 1.3 ** -0.5:.2f} | 10.00 |" in text
     assert "## Transistors at ss_cold, code 9" in text
     assert "31 minutes in all" in text

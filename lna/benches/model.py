@@ -16,10 +16,9 @@ COMPRESSION_RUNS = ("first", "second")
 COMPRESSION_LEVELS = ("first", "second", "third")
 P1DB_SPAN_DB = 2.0
 P1DB_STEP_DB = 0.2
-# Two tones 20 dB below the 1 dB point, as make linearity runs the transistors,
-# where the law's fifth-order term moves IIP3 by less than 0.1 dB
+# two tones 20 dB below the 1 dB point, as make linearity runs the transistors
 TONE_BACKOFF_DB = 20.0
-FITTED = ("rin", "gm_nom", "gm_exp", "a3_nom", "a3_exp", "shape_nom", "shape_slope", "rt", "lt",
+FITTED = ("rin", "gm_nom", "gm_exp", "a3_nom", "a3_exp", "knee_nom", "knee_slope", "rt", "lt",
           "ct", "c1", "c2", "rdc", "voff", "kdet", "rdet", "cdet")
 
 
@@ -125,13 +124,13 @@ def fit(ctx, trimmed):
     log(f"detector at code {DETECTOR_CODE}, CW levels at codes {DETECTOR_CODE} and {trimmed}")
     cw = transistor_cw(ctx, trimmed)
     try:
-        a3_nom, a3_exp, shape_nom, shape_slope, law = model.fit_compression(cw["compression"], rin)
+        a3_nom, a3_exp, knee_nom, knee_slope, law = model.fit_compression(cw["compression"], rin)
         compression_error = None
     except model.ModelError as error:
         # Keep the small-signal figures: the gain law does not use the compression
         # law, so a circuit that stops compressing at one code still gets its S21
         # error judged.
-        a3_nom, a3_exp, shape_nom, shape_slope, law = 0.0, 0.0, 10.0, 0.0, {}
+        a3_nom, a3_exp, knee_nom, knee_slope, law = 0.0, 0.0, 10.0, 0.0, {}
         compression_error = str(error)
         log(f"no compression law: {error}; P1dB and IIP3 are not printed")
     kdet = model.fit_square_law([cw[f"rfout_{level}_v"] for level in DETECTOR_LEVELS],
@@ -140,7 +139,7 @@ def fit(ctx, trimmed):
     rdet, cdet = model.fit_output(cw["z_test"], cw["probe_frequency"])
 
     parameters = {"rin": rin, "gm_nom": gm_nom, "gm_exp": gm_exp, "a3_nom": a3_nom,
-                  "a3_exp": a3_exp, "shape_nom": shape_nom, "shape_slope": shape_slope, **tank,
+                  "a3_exp": a3_exp, "knee_nom": knee_nom, "knee_slope": knee_slope, **tank,
                   "voff": cw["test_off_v"], "kdet": kdet, "rdet": rdet, "cdet": cdet}
     for name in FITTED:
         model.finite(parameters[name], name)
@@ -176,8 +175,8 @@ def model_figures(ctx, parameters, code):
     compressing = parameters.get("compression_error") is None
     if compressing:
         a3 = model.cubic_coefficient(values["a3_nom"], values["a3_exp"], code)
-        shape = model.compression_shape(values["shape_nom"], values["shape_slope"], code)
-        estimate = model.p1db_estimate(a3, shape, values["rin"])
+        knee = model.compression_knee(values["knee_nom"], values["knee_slope"], code)
+        estimate = model.p1db_estimate(a3, knee, values["rin"])
     else:
         estimate = UNCOMPRESSED_START_DBM
     low, high = model.FIT_CODES
@@ -242,9 +241,9 @@ def main():
         print(f"fit_error_code{c}_db = {abs(fit_codes[c] - parameters['fit_s21_db'][c]):.4f}")
     print(f"shape_error_db = {parameters['shape_error_db']:.4f}")
     if parameters["compression_error"] is None:
-        for c, (a3, shape) in sorted(parameters["fit_law"].items()):
+        for c, (a3, knee) in sorted(parameters["fit_law"].items()):
             print(f"a3_code{c} = {a3:.6g}")
-            print(f"shape_code{c} = {shape:.6g}")
+            print(f"knee_code{c} = {knee:.6g}")
     for name in FITTED:
         print(f"{name} = {parameters[name]:.6g}")
     return 0

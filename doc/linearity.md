@@ -18,7 +18,7 @@ The transistor figures come from ngspice transients of the extracted core and bi
 
 The model's compression law, fitted at each corner at the code above and at code 15:
 
-| Corner | a3 at the code (1/V^2) | shape at the code | a3 at code 15 (1/V^2) | shape at code 15 | a3_exp | shape_slope |
+| Corner | a3 at the code (1/V^2) | knee at the code | a3 at code 15 (1/V^2) | knee at code 15 | a3_exp | knee_slope |
 |---|---|---|---|---|---|---|
 | tt | 105.35 | 61.27 | 235.45 | 15.39 | 2.846 | -143.39 |
 | ff_hot | 311.49 | 11.94 | 698.04 | 0.21 | 2.856 | -36.67 |
@@ -26,7 +26,7 @@ The model's compression law, fitted at each corner at the code above and at code
 
 ## Method
 
-The compression sweep steps a CW tone at 2.44 GHz from -50 dBm, the small-signal reference, through -34 to -16 dBm in 2 dB steps and on to -4 dBm in 5 dB steps, then in 0.25 dB steps across the 1 dB point, which is interpolated linearly between the two levels around it. Each level is a transient from the operating point with at most 5 ps steps, and the fundamental is fitted over whole cycles from 8 to 12 ns. Gain is the output amplitude over half the source EMF, taken against the reference run with the same step, so most of the step's own error cancels. The transistor runs took 6 minutes at tt, 6 minutes at ff_hot, 6 minutes at ss_cold, 10 minutes in all with the model fits on 2 workers, each ngspice process on one core.
+The compression sweep steps a CW tone at 2.44 GHz from -50 dBm, the small-signal reference, through -34 to -16 dBm in 2 dB steps and on to -4 dBm in 5 dB steps, then in 0.25 dB steps across the 1 dB point, which is interpolated linearly between the two levels around it. Each level is a transient from the operating point with at most 5 ps steps, and the fundamental is fitted over whole cycles from 8 to 12 ns. Gain is the output amplitude over half the source EMF, taken against the reference run with the same step, so most of the step's own error cancels. The transistor runs took 6 minutes at tt, 6 minutes at ff_hot, 6 minutes at ss_cold, each ngspice process on one core.
 
 The two-tone runs put tones at 2.43 and 2.45 GHz, each at the level below, and fit every tone, IM3 and IM5 frequency over one period of the tone spacing (100 ns) after 10 ns. Each IM3 product is referred to the input with the small-signal gain at its own frequency (ac run in the same deck), and IIP3 is the tone level plus half its distance to that product. The lower of the two sides is reported, at the lower level.
 

@@ -30,7 +30,7 @@ There are three causes.
 
 ## Fix
 
-The transconductor's law is now gm v / (1 + 4 a3 v² + shape a3² v⁴)^(1/4). Its series is v - a3 v³ - (shape - 10)/4 a3² v⁵, so a3 alone sets the two-tone IM3 at small levels and shape sets how fast the gain falls near the 1 dB point. The current rises with v and is bounded for any shape above 0, so the former clamp is gone. The model bench fits a3 and shape from the fundamental of the law at -34, -28 and -21 dBm, at code 15 and at the trimmed code, which it now finds before the fit. a3 is a power law of the current and shape a straight line through both codes, so the law is exact at the trimmed code.
+The transconductor's law is now gm v / (1 + 4 a3 v² + knee a3² v⁴)^(1/4). Its series is v - a3 v³ - (knee - 10)/4 a3² v⁵, so a3 alone sets the two-tone IM3 at small levels and knee sets how sharply the gain falls near the 1 dB point. The current rises with v and is bounded for any knee above 0, so the former clamp is gone. The model bench fits a3 and knee from the fundamental of the law at -34, -28 and -21 dBm, at code 15 and at the trimmed code, which it now finds before the fit. a3 is a power law of the current and knee a straight line through both codes, so the law is exact at the trimmed code.
 
 The levels were chosen on the sweeps above. At the trimmed code, against the sweep's P1dB and the two-tone IIP3 of `make linearity` (tones 20 dB below the 1 dB point, 5 ps steps):
 
