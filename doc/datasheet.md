@@ -144,9 +144,9 @@ The constant c (volts per milliwatt of output power) is measured once at tt by `
 `models/lna.va` is a Verilog-A model of the amplifier as the fixture presents it, pads included, for your system simulations. It holds an input resistance, a transconductance and a bounded compression law that both follow the trim code, a parallel tank with the tapped-capacitor output, and a square-law detector with its offset and first-order filter on TEST. Build it with `make model`, which runs OpenVAF into `build/lna.osdi`, and load that file in ngspice with `pre_osdi build/lna.osdi` in a `.control` block, or with an `osdi` line in your `.spiceinit`.
 
 ```
-.model lna_model lna_va rin=51.01 gm_nom=84.51m gm_exp=0.09371 a3_nom=111.6 a3_exp=2.846
-+ knee_nom=58.40 knee_slope=-143.4
-+ rt=469.1 lt=6n ct=0.1f c1=943.6f c2=4.015p rdc=1meg voff=0.3379 kdet=2.447 rdet=2.344k cdet=604.5f
+.model lna_model lna_va rin=57.42 gm_nom=61.17m gm_exp=0.2371 a3_nom=61.42 a3_exp=1.045
++ knee_nom=40.50 knee_slope=-2.832
++ rt=695.0 lt=6n ct=0.1f c1=1.046p c2=2.592p rdc=1meg voff=0.3379 kdet=2.422 rdet=2.376k cdet=729.6f
 n1 rfin rfout test 0 lna_model code=7
 ```
 
@@ -179,7 +179,7 @@ The model bench (`model` in the sign-off) first trims as production does, and th
 Note the model's limits before you rely on it:
 
 - The gm law is a power law through codes 0 and 15. With the resonant node the gain changes little with the code (the exponent is 0.01 to 0.12), and the transistors bend away from the law by 0.14 to 0.31 dB at the trimmed code, which is the model's error there.
-- The compression law is fitted at the trimmed code and code 15 only. The transistors' a3 is not a power law of the current (at tt, a3 at code 7 lies 26 % below the power law through codes 0 and 15), so away from the fitted codes the model's IIP3 can be more than 1 dB off (`doc/notes/model-compression-law.md`). At the trimmed code `make linearity` gives the model's P1dB 0.08 to 0.29 dB above the transistors' and its IIP3 within 0.43 dB of theirs at tt, ff_hot and ss_cold (`doc/linearity.md`).
+- The compression law is fitted at the trimmed code and code 15 only. The transistors' a3 is not a power law of the current (on the 17 nH design at tt, a3 at code 7 lay 26 % below the power law through codes 0 and 15), so away from the fitted codes the model's IIP3 can be more than 1 dB off (`doc/notes/model-compression-law.md`). At the trimmed code `make linearity` gives the model's P1dB 0.16 to 0.54 dB above the transistors' and its IIP3 within 0.41 dB of theirs at tt, ff_hot and ss_cold (`doc/linearity.md`), so the model is slightly optimistic about the 1 dB point. About 0.1 to 0.2 dB of that comes from the fit's 20 ps time step (`doc/notes/model-compression-step.md`).
 - The tank's inductance is held at 6 nH and its capacitance and resistance are fitted, so the tank matches S21 and S22 near the band only. Outside 2.04 to 2.84 GHz use the Touchstone files of `make touchstone` instead.
 - The detector fit runs with 2 pF on TEST instead of the tester's 20 pF, which reads the TEST step about 1 % high at tt (`doc/notes/model-detector-load.md`).
 - The model has no noise and no supply pins, and it carries no stability information.

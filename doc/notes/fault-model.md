@@ -20,7 +20,7 @@ Every corner fails model_s21 by far more than 0.5 dB plus the clean error, and n
 
 Since the cubic is fitted at codes 0 and 15 as well, the cubic fit of the patched copy finds no compression at code 0: with the DAC off, the output grows faster from -25 to -16 dBm than the input (a3 of -12.26 /V² at tt and -22.46 /V² at ff_hot). A first version of that fit stopped the bench there with exit 1, which left model_s21 without a figure, and the sign-off counts a bench that stops as no catch. The bench now keeps the small-signal comparison when no compression law can be fitted, because the gain law does not use the cubic: it prints s21_error_db and leaves p1db_dbm and iip3_dbm unprinted, with the reason in its log, so those two rows read "not measured" in such a run. `signoff sim signoff/lna.toml model --corner tt` on a patched copy of the resonant design then gave s21_error_db = 16.08 (model -1.48 dB against 14.60 dB for the transistors at code 8), and p1db and iip3 not measured. The other corners were not run on this copy; the sign-off's faults check runs the row at every corner.
 
-The compression law is now fitted at code 15 and at the trimmed code (see "Model: compression law against the transistors"). On the patched copy the trim lands on code 8, where the DAC is on, so the law is fitted there and the bench prints P1dB and IIP3 again: `signoff sim signoff/lna.toml model --corner tt` on a patched copy of the 17 nH design gave s21_error_db = 16.08 (model -1.48 dB against 14.60 dB at code 8), p1db_dbm = -20.81 and iip3_dbm = -9.66. The bench still prints s21_error_db when no law can be fitted.
+The compression law is now fitted at code 15 and at the trimmed code (see "Model: compression law against the transistors"). On the patched copy the trim lands on code 8, where the DAC is on, so the law is fitted there and the bench prints P1dB and IIP3 again: `signoff sim signoff/lna.toml model --corner tt` on a patched copy of the 17 nH design gave s21_error_db = 16.08 (model -1.48 dB against 14.60 dB at code 8), p1db_dbm = -20.81 and iip3_dbm = -9.66. On a patched copy of the split tank (10 nH with a 0.16 pF MIM at M1's drain) the same command gave s21_error_db = 17.70 (model -2.36 dB against 15.34 dB at code 8), p1db_dbm = -18.17 and iip3_dbm = -7.34. The bench still prints s21_error_db when no law can be fitted: with the law's fit forced to fail on the unpatched split design at tt, it printed s21_error_db = 0.1676, left P1dB and IIP3 unprinted and exited 0.
 
 ## Slips not chosen
 

@@ -44,7 +44,7 @@ The levels were chosen on the sweeps above. At the trimmed code, against the swe
 
 A first level of -34 dBm pins a3 best, because the transistors' compression softens above -30 dBm at ff_hot. With -34, -28 and -21 dBm the law reads the sweep's P1dB within 0.14 dB at all nine codes and corners of the table above, including codes 0 and 15, where the 1 dB point lies up to 3.8 dB away from -21 dBm. The model bench then measures the compiled model's own P1dB and its IIP3 with two tones 20 dB below its 1 dB point, as `make linearity` runs the transistors.
 
-On the design with the 17 nH LM, `make linearity` (extracted core and DAC) gives, model against transistors at the trimmed code: P1dB +0.13 dB at tt, +0.29 dB at ff_hot and +0.08 dB at ss_cold, and IIP3 +0.33, -0.23 and +0.43 dB. About 0.2 dB of the P1dB error comes from the fit's 20 ps steps, since the transistors' sweep at 20 ps gives -20.57 and -22.76 dBm at tt and ff_hot where the record's 5 ps steps give -20.73 and -22.97 dBm.
+On the design with the 17 nH LM, `make linearity` (extracted core and DAC) gives, model against transistors at the trimmed code: P1dB +0.13 dB at tt, +0.29 dB at ff_hot and +0.08 dB at ss_cold, and IIP3 +0.33, -0.23 and +0.43 dB. With the tank split into 10 nH and a 0.16 pF MIM at M1's drain, `make linearity` (extracted core, DAC and test multiplexer) gives the transistors' P1dB as -18.33, -20.48 and -17.43 dBm at tt, ff_hot and ss_cold and their IIP3 as -7.26, -10.38 and -6.10 dBm. The model reads P1dB +0.26, +0.16 and +0.54 dB and IIP3 -0.01, +0.24 and -0.41 dB against them. About 0.2 dB of the P1dB error comes from the fit's 20 ps steps, since the transistors' sweep at 20 ps gives -20.57 and -22.76 dBm at tt and ff_hot where the record's 5 ps steps give -20.73 and -22.97 dBm.
 
 ## Command
 
