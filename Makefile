@@ -4,9 +4,9 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/lna.toml
-CONFIGS := signoff/lna_core.toml signoff/bias_dac.toml signoff/lna.toml
+CONFIGS := signoff/lna_core.toml signoff/bias_dac.toml signoff/detector.toml signoff/lna.toml
 BENCHES := rf bias detector power whole
-LAYOUT_CELLS := lna_core bias_dac
+LAYOUT_CELLS := lna_core bias_dac detector
 # The planted faults of a run share its cores equally; 10 gives each of the three
 # faults of lna.toml 3 cores, so the model fault's five corners run in two rounds.
 SIGNOFF_CORES ?= 10

@@ -124,6 +124,11 @@ cw_vcas vcas VSS 11f
 cw_vcas_gate vcas_gate VSS 1f
 cw_slice slice VSS 11f
 
+* wire estimates, detector output
+* 50 um of 0.5 um met1 from the detector to the multiplexer, 5 fF (25.8 aF/um2 and
+* 40.6 aF/um of edge, the kit's Magic rules)
+cw_det det VSS 5f
+
 * core, bias, detector and test multiplexer
 xcore g1 s1 d1 s2 d2 vcas_gate vb slice VSS lna_core
 xdac VDDA VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 EN TEST_EN vb vcas detb bias_dac

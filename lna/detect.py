@@ -31,6 +31,17 @@ def calibration_constant(delta_v, s21_db, p_in_dbm=P_TEST_DBM):
     return delta_v / 10 ** ((s21_db + p_in_dbm) / 10)
 
 
+def conversion_error_db(delta_v, amplitude_v, c, load_ohm=50.0):
+    """The detector's error in dB at a known sine amplitude on its 50 ohm node."""
+    for name, value in (("delta_v", delta_v), ("amplitude_v", amplitude_v), ("c", c)):
+        if value is None or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasurementError(f"{name} is {value!r}, not a number")
+    if amplitude_v <= 0:
+        raise MeasurementError(f"amplitude {amplitude_v:g} V is not positive")
+    power_mw = amplitude_v ** 2 / (2 * load_ohm) * 1e3
+    return gain_estimate_db(delta_v, c, p_in_dbm=0.0) - 10 * math.log10(power_mw)
+
+
 def load_calibration(path=CALIBRATION):
     path = Path(path)
     if not path.is_file():
