@@ -51,6 +51,8 @@ BENCHES = [
                                   "margin_min_mv"]},
     {"block": "detector and its TEST gate", "config": "signoff/lna.toml",
      "bench": "detector", "figures": ["code", "gain_error_db", "delta_mv", "s21_db"]},
+    {"block": "detector and multiplexer alone", "config": "signoff/lna.toml",
+     "bench": "detector_block", "figures": ["gain_error_db", "signed_error_db", "delta_mv"]},
 ]
 
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -473,7 +475,7 @@ def _cell(text):
     return text.replace("|", "\\|").replace("\n", " ")
 
 
-def write_doc(results, copies, validations, configs, minutes, changed=()):
+def write_doc(results, copies, validations, configs, minutes, changed=(), doc=DOC):
     lines = [
         "# Runs at the crossings of the ranges",
         "",
@@ -547,7 +549,7 @@ def write_doc(results, copies, validations, configs, minutes, changed=()):
                   "again: " + ", ".join(f"`{path}`" for path in changed) + "."]
     lines += ["", f"The {len(results)} runs took {minutes:.1f} minutes, two at a time. The "
               "logs are in `build/crossings/out/`."]
-    (ROOT / DOC).write_text("\n".join(lines) + "\n")
+    (ROOT / doc).write_text("\n".join(lines) + "\n")
 
 
 def main(argv):
@@ -564,8 +566,18 @@ def main(argv):
         if validations[source][0] != 0:
             print(validations[source][1], flush=True)
 
-    jobs = [(entry, case) for entry in BENCHES for case in CROSSINGS]
-    record_path = ROOT / BUILD / "results.json"
+    # --bench NAME runs one bench's cases and leaves doc/crossings.md as it is
+    doc, record_path = DOC, ROOT / BUILD / "results.json"
+    entries = BENCHES
+    if "--bench" in argv:
+        name = argv[argv.index("--bench") + 1] if argv.index("--bench") + 1 < len(argv) else ""
+        entries = [entry for entry in BENCHES if entry["bench"] == name]
+        if not entries:
+            print(f"crossings: no bench {name!r}; choose from "
+                  + ", ".join(entry["bench"] for entry in BENCHES), flush=True)
+            return 2
+        doc, record_path = BUILD / f"{name}.md", ROOT / BUILD / f"results_{name}.json"
+    jobs = [(entry, case) for entry in entries for case in CROSSINGS]
     if "--table" in argv:
         # read the last runs again from their logs and folders
         record = {(r["config"], r["bench"], r["case"]): r
@@ -595,10 +607,10 @@ def main(argv):
             print(f"crossings: {path} changed during the runs", flush=True)
 
     # write the table
-    write_doc(results, copies, validations, configs, minutes, changed)
+    write_doc(results, copies, validations, configs, minutes, changed, doc)
     failed = sum(1 for r in results
                  if not describe(r, configs[r["entry"]["config"]])[3].startswith("pass"))
-    print(f"crossings: wrote {DOC}, {len(results) - failed} of {len(results)} runs passed",
+    print(f"crossings: wrote {doc}, {len(results) - failed} of {len(results)} runs passed",
           flush=True)
     return 1 if failed else 0
 

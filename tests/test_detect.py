@@ -47,3 +47,40 @@ def test_calibration_file_reads(tmp_path):
     path = tmp_path / "calibration.json"
     path.write_text(json.dumps({"c_v_per_mw": 0.25}))
     assert detect.load_calibration(path) == 0.25
+
+
+def test_conversion_error_with_known_amplitude():
+    # 100 mV on 50 ohm is 0.1 mW; 10 mV at c = 0.1 V/mW reads exactly that
+    assert detect.conversion_error_db(0.010, 0.1, 0.1) == pytest.approx(0.0, abs=1e-9)
+    # half the step reads 3.01 dB low
+    assert detect.conversion_error_db(0.005, 0.1, 0.1) == pytest.approx(-3.0103, abs=1e-3)
+
+
+@pytest.mark.parametrize("delta_v, amplitude_v", [(0.01, 0.0), (0.01, float("nan")),
+                                                  (0.0, 0.1), (None, 0.1), (0.01, "0.1")])
+def test_conversion_error_bad_inputs_fail(delta_v, amplitude_v):
+    with pytest.raises(MeasurementError):
+        detect.conversion_error_db(delta_v, amplitude_v, 0.1)
+
+
+def test_block_bench_reads_its_deck_output(tmp_path, monkeypatch, capsys):
+    from lna.benches import detector_block
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(detect, "load_calibration", lambda: 0.1)
+    (tmp_path / "run.log").write_text("delta_mv = 5\nrfout_mv = 100\n")
+    assert detector_block.main() == 0
+    assert "gain_error_db = 3.0103" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("text", [None, "delta_mv = 5\n", "delta_mv = 5\nrfout_mv = nan\n"])
+def test_block_bench_fails_on_missing_output(tmp_path, monkeypatch, text):
+    from lna.benches import detector_block
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(detect, "load_calibration", lambda: 0.1)
+    if text is not None:
+        (tmp_path / "run.log").write_text(text)
+    if text and "nan" in text:
+        with pytest.raises(MeasurementError):
+            detector_block.main()
+    else:
+        assert detector_block.main() == 1
