@@ -1,8 +1,11 @@
 Detector and test multiplexer alone, TEST step at the production test level
 .include benches/rf_plan.spice
 
-* detector test mode
-.param p_rfout_dbm=-10.6 settle=240n window={24/f0} max_step=10p
+* RFOUT level of the production test, -25 dBm into about 14.4 dB of gain
+* The step comes out the same with 10 ps and 20 ps (within 0.02 dB), because the
+* truncation-error control sets the step there; 5 ps and less read 0.1 to 0.3 dB
+* higher and not monotonically, and the calibration is made at 10 ps.
+.param p_rfout_dbm=-10.6 settle=240n window={24/f0} max_step=20p
 .param amplitude={sqrt(100e-3*pwr(10, p_rfout_dbm/10))}
 .csparam start={settle} stop={settle+window} max_step={max_step}
 
@@ -40,7 +43,7 @@ op
 let test_off = v(test)
 set test_off_v = "$&test_off"
 
-* RF on, from the RF-off operating point
+* RF on, from the RF-off operating point; TEST lies within 0.2% of its final step at 240 ns
 tran $&max_step $&stop $&start $&max_step
 meas tran test_on avg v(test) from=$&start to=$&stop
 meas tran rfout_rms rms v(rfout) from=$&start to=$&stop

@@ -27,6 +27,7 @@ def main():
         "delta_v": figures["delta_v"],
         "s21_db": figures["s21_db"],
         "test_off_v": figures["test_off_v"],
+        "rfout_amplitude_v": figures["rfout_amplitude_v"],
     }
     detect.CALIBRATION.write_text(json.dumps(data, indent=2) + "\n")
     print(f"calibrate: wrote {detect.CALIBRATION}", file=sys.stderr)

@@ -38,8 +38,30 @@ def conversion_error_db(delta_v, amplitude_v, c, load_ohm=50.0):
             raise MeasurementError(f"{name} is {value!r}, not a number")
     if amplitude_v <= 0:
         raise MeasurementError(f"amplitude {amplitude_v:g} V is not positive")
-    power_mw = amplitude_v ** 2 / (2 * load_ohm) * 1e3
-    return gain_estimate_db(delta_v, c, p_in_dbm=0.0) - 10 * math.log10(power_mw)
+    return gain_estimate_db(delta_v, c, p_in_dbm=0.0) - 10 * math.log10(
+        rfout_power_mw(amplitude_v, load_ohm))
+
+
+def rfout_power_mw(amplitude_v, load_ohm=50.0):
+    return amplitude_v ** 2 / (2 * load_ohm) * 1e3
+
+
+def load_detector_constant(path=CALIBRATION):
+    """The detector's own constant at the calibration: its step over the power of the
+    sine that the transient put on RFOUT, in V/mW; S21 and the transient gain play no part."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"no calibration file {path}: run make calibrate")
+    try:
+        data = json.loads(path.read_text())
+        delta_v = float(data["delta_v"])
+        amplitude_v = float(data["rfout_amplitude_v"])
+    except (ValueError, KeyError, TypeError) as error:
+        raise MeasurementError(f"{path}: garbled calibration ({error})") from None
+    for name, value in (("delta_v", delta_v), ("rfout_amplitude_v", amplitude_v)):
+        if not math.isfinite(value) or value <= 0:
+            raise MeasurementError(f"{path}: {name} {value} is not positive")
+    return delta_v / rfout_power_mw(amplitude_v)
 
 
 def load_calibration(path=CALIBRATION):

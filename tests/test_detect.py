@@ -66,7 +66,7 @@ def test_conversion_error_bad_inputs_fail(delta_v, amplitude_v):
 def test_block_bench_reads_its_deck_output(tmp_path, monkeypatch, capsys):
     from lna.benches import detector_block
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(detect, "load_calibration", lambda: 0.1)
+    monkeypatch.setattr(detect, "load_detector_constant", lambda: 0.1)
     (tmp_path / "run.log").write_text("delta_mv = 5\nrfout_mv = 100\n")
     assert detector_block.main() == 0
     assert "gain_error_db = 3.0103" in capsys.readouterr().out
@@ -76,7 +76,7 @@ def test_block_bench_reads_its_deck_output(tmp_path, monkeypatch, capsys):
 def test_block_bench_fails_on_missing_output(tmp_path, monkeypatch, text):
     from lna.benches import detector_block
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(detect, "load_calibration", lambda: 0.1)
+    monkeypatch.setattr(detect, "load_detector_constant", lambda: 0.1)
     if text is not None:
         (tmp_path / "run.log").write_text(text)
     if text and "nan" in text:
@@ -84,3 +84,20 @@ def test_block_bench_fails_on_missing_output(tmp_path, monkeypatch, text):
             detector_block.main()
     else:
         assert detector_block.main() == 1
+
+
+def test_detector_constant_from_the_calibration_run(tmp_path):
+    # 8 mV for 100 mV on RFOUT (0.1 mW) is 0.08 V/mW, whatever S21 was
+    path = tmp_path / "calibration.json"
+    path.write_text(json.dumps({"c_v_per_mw": 0.2, "delta_v": 0.008, "rfout_amplitude_v": 0.1,
+                                "s21_db": 14.0}))
+    assert detect.load_detector_constant(path) == pytest.approx(0.08, rel=1e-9)
+
+
+@pytest.mark.parametrize("data", [{"delta_v": 0.008}, {"delta_v": 0.008, "rfout_amplitude_v": 0},
+                                  {"delta_v": "x", "rfout_amplitude_v": 0.1}])
+def test_detector_constant_garbled_fails(tmp_path, data):
+    path = tmp_path / "calibration.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(MeasurementError):
+        detect.load_detector_constant(path)

@@ -1,4 +1,4 @@
-"""Detector block bench: the conversion error against the calibration"""
+"""Detector block bench: the conversion error against the detector's constant at the calibration"""
 
 import os
 import sys
@@ -18,7 +18,7 @@ def main():
         print(f"detector_block: {log} gives no {', '.join(missing)}", file=sys.stderr)
         return 1
     error = detect.conversion_error_db(figures["delta_mv"] * 1e-3, figures["rfout_mv"] * 1e-3,
-                                       detect.load_calibration())
+                                       detect.load_detector_constant())
     print(f"gain_error_db = {abs(error):.4f}")
     print(f"signed_error_db = {error:.4f}")
     return 0
