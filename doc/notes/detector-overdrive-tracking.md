@@ -38,8 +38,35 @@ Steps on the extracted detector, block bench, against tt:
 | ss, 1.62 V, 85 C, low passives | -0.11 |
 | ff, 1.98 V, -20 C, high passives | -0.03 |
 
+With 30 mismatch samples of the detector's own devices at each corner (the row detector_conversion), the block's error against its constant at the calibration stays within 0.61 dB (ff_cold), 0.60 dB (ss_hot), 0.35 dB (ss_cold), 0.31 dB (tt) and 0.25 dB (ff_hot).
+
+In the whole amplifier (extracted core, DAC and detector, one calibration at tt), the gain estimate now meets S21 within:
+
+| Case | Before (dB) | Now (dB) |
+|---|---|---|
+| tt | 0.03 | 0.00 |
+| ss_cold | | 0.14 |
+| ss_hot | | 0.19 |
+| ff_cold | | 0.01 |
+| ff_hot | 1.35 | 0.34 |
+| ss, 1.62 V, -20 C | 0.17 | 0.16 |
+| ff, 1.62 V, 85 C | 0.54 | 0.16 |
+| ss, 1.62 V, 85 C, low passives | 1.83 | 0.39 |
+| ff, 1.98 V, -20 C, high passives | 1.71 | 0.09 |
+| sf, 1.62 V, 85 C, low passives | | 0.52 |
+| fs, 1.62 V, 85 C, low passives | | 0.26 |
+| sf, 1.98 V, -20 C, high passives | | 0.12 |
+| fs, 1.98 V, -20 C, high passives | | 0.13 |
+
+The largest part of what is left comes from the amplifier's side, where the transient gain at RFOUT falls short of S21 by 0.34 dB at tt and by up to 0.78 dB at sf, 1.62 V, 85 C; the detector alone reads within 0.09 dB of tt at the four skewed cases. The "before" column is the sign-off run and the crossings of the earlier detector.
+
+DETB now sits at 1.17 V at tt and 1.25 V at ss_cold, 0.37 V below VDDA, and the DAC's detector leg gives 9.91 uA at tt and 9.75 uA at ss_cold (MD's current, with the whole amplifier in detector mode); the 1.6% loss at ss_cold is inside the figures above.
+
 ## Command
 
     signoff sim signoff/lna.toml detector_block --corner C --samples 0
+    signoff sim -j 1 signoff/lna.toml detector_block
+    signoff sim signoff/lna.toml detector --corner C
+    python3 -m lna.crossings --bench detector
 
-The single-quantity cases (tt at one temperature or with one passive corner) were run with the same deck on a copy of the configuration with those corners.
+The skewed cases (sf and fs) ran the detector bench on a copy of signoff/lna.toml written by lna.crossings' crossing_config with those cases as corners. The single-quantity cases (tt at one temperature or with one passive corner) were run with the same deck on a copy of the configuration with those corners.
