@@ -1,8 +1,8 @@
 Detector alone, output step at the production test level
 .include benches/rf_plan.spice
 
-* RFOUT level of the production test, -25 dBm into about 14.4 dB of gain
-.param p_rfout_dbm=-10.6 settle=240n window={24/f0} max_step=10p
+* RFOUT level of the production test, -25 dBm into about 15 dB of gain
+.param p_rfout_dbm=-9.9 settle=240n window={24/f0} max_step=10p
 .param amplitude={sqrt(100e-3*pwr(10, p_rfout_dbm/10))}
 .csparam start={settle} stop={settle+window} max_step={max_step}
 
