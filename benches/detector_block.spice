@@ -2,10 +2,10 @@ Detector and test multiplexer alone, TEST step at the production test level
 .include benches/rf_plan.spice
 
 * RFOUT level of the production test, -25 dBm into about 15 dB of gain
-* The step comes out the same with 10 ps and 20 ps (within 0.02 dB), because the
+* The step comes out the same with 10 ps to 40 ps (within 0.02 dB), because the
 * truncation-error control sets the step there; 5 ps and less read 0.1 to 0.3 dB
 * higher and not monotonically, and the calibration is made at 10 ps.
-.param p_rfout_dbm=-9.9 settle=240n window={24/f0} max_step=20p
+.param p_rfout_dbm=-9.9 settle=240n window={24/f0} max_step=40p
 .param amplitude={sqrt(100e-3*pwr(10, p_rfout_dbm/10))}
 .csparam start={settle} stop={settle+window} max_step={max_step}
 

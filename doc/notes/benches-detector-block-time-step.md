@@ -2,7 +2,7 @@
 
 ## Seen
 
-The block bench of the detector (TEST step at the RFOUT level of the production test) gave these steps at tt on the extracted detector, with the same 240 ns transient and only the maximum step changed:
+Before the multiplexer was drawn, the block bench of the detector (TEST step at the RFOUT level of the production test, then -10.6 dBm) gave these steps at tt on the extracted detector, with the same 240 ns transient and only the maximum step changed:
 
 | Maximum step | Step (mV) | CPU time of the run (s) |
 |---|---|---|
@@ -21,7 +21,16 @@ At 7 ps and above the truncation-error control, not the maximum step, sets the t
 
 ## Fix
 
-The block bench runs at 20 ps. It matches 10 ps within 0.02 dB at tt, ss_hot and ff_cold, and 10 ps is what the calibration and the detector bench use, so the block bench's error against the calibration carries the same numerical offset as the calibration itself and the offset cancels. The run costs 3 s of CPU instead of 8 s, which keeps the 30 mismatch samples at five corners within the time of CI.
+The block bench runs at 40 ps. It matches 10 ps within 0.02 dB at tt, ss_hot and ff_cold, and 10 ps is what the calibration and the detector bench use, so the block bench's error against the calibration carries the same numerical offset as the calibration itself and the offset cancels. With the drawn multiplexer (50 devices in its extraction) the 155 runs of the mismatch row took 738 s of CPU at 20 ps, over the 600 s that CI can spare for it; at 40 ps a run costs about two thirds of that. After the merge with the drawn multiplexer, at -9.9 dBm on RFOUT:
+
+| Maximum step | tt (mV) | ss_hot (mV) | ff_cold (mV) |
+|---|---|---|---|
+| 10 ps | | | 10.988 |
+| 20 ps | 10.256 | 9.548 | |
+| 30 ps | 10.257 | 9.548 | |
+| 40 ps | 10.259 | 9.548 | 10.996 |
+
+Leaving out the voltmeter's 20 pF would shorten the settling to a few ns, but it read 0.06 dB higher than the run with the meter at tt, so the meter stays.
 
 ## Command
 
