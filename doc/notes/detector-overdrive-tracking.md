@@ -38,7 +38,7 @@ Steps on the extracted detector, block bench at -10.6 dBm on RFOUT with the mult
 | ss, 1.62 V, 85 C, low passives | -0.11 |
 | ff, 1.98 V, -20 C, high passives | -0.03 |
 
-On the split-tank core with the drawn multiplexer, calibrated again at tt, the block bench at -9.9 dBm reads within 0.16 dB of its constant at the four crossings of lna.crossings, and with 30 mismatch samples of the detector's own devices at each corner (the row detector_conversion) MISMATCH_FIGURES.
+On the split-tank core with the drawn multiplexer, calibrated again at tt, the block bench at -9.9 dBm reads within 0.16 dB of its constant at the four crossings of lna.crossings, and with 30 mismatch samples of the detector's own devices at each corner (the row detector_conversion) the error stays within 0.61 dB (ff_cold, sample 15), 0.60 dB (ss_hot), 0.35 dB (ss_cold), 0.30 dB (tt) and 0.24 dB (ff_hot). The 155 runs of that row took 403 s of CPU with `-j 1`.
 
 In the whole amplifier (extracted core, DAC, multiplexer and detector, one calibration at tt), the gain estimate meets S21 within:
 
