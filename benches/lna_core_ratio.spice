@@ -1,5 +1,5 @@
 LNA core slice-to-core current ratio
-.param ls=2.5n lm=17n ld=8n vcas=1.3
+.param ls=2.5n lm=10n ld=8n vcas=1.3
 
 * supplies
 vsupply vdd 0 {vdd}
