@@ -101,7 +101,8 @@ def netlist_label(run, config):
             raise ResultsError(f"{path} is not an extracted netlist")
     if not drawn:
         return "schematic"
-    return "extracted " + " and ".join(drawn) + " with the other blocks as schematic"
+    names = drawn[0] if len(drawn) == 1 else ", ".join(drawn[:-1]) + " and " + drawn[-1]
+    return f"extracted {names} with the other blocks as schematic"
 
 
 def limit_text(spec):
@@ -133,18 +134,21 @@ def typical(name, values, unit, corners):
 
 
 def rows(run=RUN, limits=LIMITS, config=CONFIG):
-    """The table's lines, one for each row of the limits file."""
+    """The table's lines, one for each row of the limits file, then the project's own rows."""
     report, values = read_report(run)
     limits_table = tomllib.loads(Path(limits).read_text())
-    label = netlist_label(run, tomllib.loads(Path(config).read_text()))
+    config_table = tomllib.loads(Path(config).read_text())
+    label = netlist_label(run, config_table)
     corner_names = [corner["name"] for corner in limits_table.get("corner", [])]
     states = row_states(report)
     figures = report.get("figures", {})
     lines = list(HEADER)
-    for spec in limits_table.get("spec", []):
+    own = [dict(spec, own=True) for spec in config_table.get("spec", [])]
+    for spec in limits_table.get("spec", []) + own:
         name = spec["name"]
         unit = spec.get("unit", "")
-        title = spec["about"] + (" (stretch)" if spec.get("stretch") else "")
+        title = (spec["about"] + (" (stretch)" if spec.get("stretch") else "")
+                 + (" (the project's own row)" if spec.get("own") else ""))
         if name not in states:
             raise ResultsError(f"row {name} is not in the report")
         state = states[name]

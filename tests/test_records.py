@@ -86,6 +86,18 @@ def test_results_table_from_a_small_report(cases, tmp_path):
     assert "| |" not in "\n".join(lines)
 
 
+def test_results_table_adds_the_project_rows(cases, tmp_path):
+    print("results: a row of the configuration after the locked rows")
+    folder = run_folder(cases, tmp_path)
+    config = folder / "config.toml"
+    config.write_text(config.read_text() + '\n[[spec]]\nname = "s21"\nfigure = "rf.s21_db"\n'
+                      'min = 10\nunit = "dB"\nabout = "S21 again"\n')
+    lines = table(folder)
+    own = [line for line in lines if "(the project's own row)" in line]
+    assert len(own) == 1 and own[0].startswith("| S21 again") and "14.19 dB" in own[0]
+    assert lines.index(own[0]) == len(lines) - 1
+
+
 def test_results_table_fails_on_a_missing_tt_value(cases, tmp_path):
     folder = run_folder(cases, tmp_path)
     values = folder / "spec" / "values.csv"
