@@ -22,7 +22,7 @@ xrfeed g1 vb VSS sky130_fd_pr__res_high_po w=0.69 l=13
 * middle inductor
 * With M2's source near 1/gm2, LM resonates mainly with the capacitance at M1's drain.
 * The tank is split between LM and a MIM there: 17 nH alone put 730 ohm on M1's drain
-* and drove it into triode at -18 dBm; 10 nH with 0.16 pF halves that and keeps the
+* and drove it into triode at -18 dBm; 10 nH with 0.16 pF brings that to 435 ohm and keeps the
 * measured peak of the current transfer from M1's drain to M2's drain near 2.48 GHz
 * on the extracted core at tt (the rf bench's lm_resonance_ghz)
 xlm d1 s2 ind_q10 l=10n

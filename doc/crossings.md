@@ -17,30 +17,34 @@ The sign-off corners put slow devices at low supply with high resistors and capa
 
 | Block | Bench | Case | Figures | Rows (signoff's verdict, figure, limit) | Outcome |
 |---|---|---|---|---|---|
-| lna_core (drawn) | ratio | slow_cold | ratio_error_pct = 0.2161<br>core_ma = 2.496<br>slice_ua = 100 | slice_ratio: met (0.21614 %, layout, limit at most 2 %) | pass |
-| lna_core (drawn) | ratio | fast_hot_low_supply | ratio_error_pct = 0.3493<br>core_ma = 2.512<br>slice_ua = 100.1 | slice_ratio: met (0.34934 %, layout, limit at most 2 %) | pass |
-| lna_core (drawn) | ratio | slow_devices_fast_passives | ratio_error_pct = 1.312<br>core_ma = 2.469<br>slice_ua = 100.1 | slice_ratio: met (1.312 %, layout, limit at most 2 %) | pass |
-| lna_core (drawn) | ratio | fast_devices_slow_passives | ratio_error_pct = 1.883<br>core_ma = 2.549<br>slice_ua = 100.1 | slice_ratio: met (1.8831 %, layout, limit at most 2 %) | pass |
+| lna_core (drawn) | ratio | slow_cold | ratio_error_pct = 0.2532<br>core_ma = 2.495<br>slice_ua = 100 | slice_ratio: met (0.2532 %, layout, limit at most 2 %) | pass |
+| lna_core (drawn) | ratio | fast_hot_low_supply | ratio_error_pct = 0.2795<br>core_ma = 2.51<br>slice_ua = 100.1 | slice_ratio: met (0.27948 %, layout, limit at most 2 %) | pass |
+| lna_core (drawn) | ratio | slow_devices_fast_passives | ratio_error_pct = 1.271<br>core_ma = 2.47<br>slice_ua = 100.1 | slice_ratio: met (1.2713 %, layout, limit at most 2 %) | pass |
+| lna_core (drawn) | ratio | fast_devices_slow_passives | ratio_error_pct = 1.732<br>core_ma = 2.545<br>slice_ua = 100.1 | slice_ratio: met (1.7323 %, layout, limit at most 2 %) | pass |
 | bias_dac (drawn) | codes | slow_cold | ib_code0_ua = 69.98<br>ib_code8_ua = 102<br>ib_code15_ua = 130 | ib_code0: met (69.979 uA, layout, limit at least 66.5, at most 73.5 uA)<br>ib_code15: met (129.96 uA, layout, limit at least 123.5, at most 136.5 uA) | pass |
 | bias_dac (drawn) | codes | fast_hot_low_supply | ib_code0_ua = 70.4<br>ib_code8_ua = 102.5<br>ib_code15_ua = 130.6 | ib_code0: met (70.399 uA, layout, limit at least 66.5, at most 73.5 uA)<br>ib_code15: met (130.64 uA, layout, limit at least 123.5, at most 136.5 uA) | pass |
 | bias_dac (drawn) | codes | slow_devices_fast_passives | ib_code0_ua = 70.34<br>ib_code8_ua = 102.5<br>ib_code15_ua = 130.6 | ib_code0: met (70.338 uA, layout, limit at least 66.5, at most 73.5 uA)<br>ib_code15: met (130.62 uA, layout, limit at least 123.5, at most 136.5 uA) | pass |
 | bias_dac (drawn) | codes | fast_devices_slow_passives | ib_code0_ua = 70.92<br>ib_code8_ua = 103.3<br>ib_code15_ua = 131.7 | ib_code0: met (70.925 uA, layout, limit at least 66.5, at most 73.5 uA)<br>ib_code15: met (131.72 uA, layout, limit at least 123.5, at most 136.5 uA) | pass |
-| amplifier core, matches and top level | rf | slow_cold | code = 8<br>s21_db = 14.72<br>nf_max_db = 2.487<br>s11_max_db = -14.54<br>k_min = 3.875 | s21: met on the schematic (14.718 dB, limit at least 10 dB)<br>nf: met on the schematic (2.4867 dB, limit at most 5 dB)<br>s11: met on the schematic (-14.538 dB, limit at most -8 dB)<br>k: met on the schematic (3.8751, limit at least 1) | pass |
-| amplifier core, matches and top level | rf | fast_hot_low_supply | code = 7<br>s21_db = 14.25<br>nf_max_db = 3.561<br>s11_max_db = -16.16<br>k_min = 3.626 | s21: met on the schematic (14.254 dB, limit at least 10 dB)<br>nf: met on the schematic (3.5606 dB, limit at most 5 dB)<br>s11: met on the schematic (-16.164 dB, limit at most -8 dB)<br>k: met on the schematic (3.6264, limit at least 1) | pass |
-| amplifier core, matches and top level | rf | slow_devices_fast_passives | code = 7<br>s21_db = 13.73<br>nf_max_db = 3.715<br>s11_max_db = -15.23<br>k_min = 4.281 | s21: met on the schematic (13.727 dB, limit at least 10 dB)<br>nf: met on the schematic (3.7145 dB, limit at most 5 dB)<br>s11: met on the schematic (-15.235 dB, limit at most -8 dB)<br>k: met on the schematic (4.2815, limit at least 1) | pass |
-| amplifier core, matches and top level | rf | fast_devices_slow_passives | code = 7<br>s21_db = 14.69<br>nf_max_db = 2.399<br>s11_max_db = -14.76<br>k_min = 3.33 | s21: met on the schematic (14.688 dB, limit at least 10 dB)<br>nf: met on the schematic (2.3989 dB, limit at most 5 dB)<br>s11: met on the schematic (-14.762 dB, limit at most -8 dB)<br>k: met on the schematic (3.3296, limit at least 1) | pass |
-| bias, trim and slice path through test_mux | bias | slow_cold | code = 8<br>core_ma = 2.524<br>untrimmed_ma = 2.524<br>slice_ua = 101.3<br>margin_min_mv = 198.3 | core_current: met on the schematic (2.5237 mA, limit at least 2.2, at most 2.8 mA)<br>core_untrimmed: met on the schematic (stretch) (2.5237 mA, limit at least 2.2, at most 2.8 mA) | pass |
-| bias, trim and slice path through test_mux | bias | fast_hot_low_supply | code = 7<br>core_ma = 2.462<br>untrimmed_ma = 2.562<br>slice_ua = 98.21<br>margin_min_mv = 179.8 | core_current: met on the schematic (2.4615 mA, limit at least 2.2, at most 2.8 mA)<br>core_untrimmed: met on the schematic (stretch) (2.5616 mA, limit at least 2.2, at most 2.8 mA) | pass |
-| bias, trim and slice path through test_mux | bias | slow_devices_fast_passives | code = 7<br>core_ma = 2.417<br>untrimmed_ma = 2.515<br>slice_ua = 98.02<br>margin_min_mv = 125.4 | core_current: met on the schematic (2.4173 mA, limit at least 2.2, at most 2.8 mA)<br>core_untrimmed: met on the schematic (stretch) (2.5148 mA, limit at least 2.2, at most 2.8 mA) | pass |
-| bias, trim and slice path through test_mux | bias | fast_devices_slow_passives | code = 7<br>core_ma = 2.513<br>untrimmed_ma = 2.616<br>slice_ua = 98.98<br>margin_min_mv = 258.1 | core_current: met on the schematic (2.5134 mA, limit at least 2.2, at most 2.8 mA)<br>core_untrimmed: met on the schematic (stretch) (2.6163 mA, limit at least 2.2, at most 2.8 mA) | pass |
-| detector and its TEST gate | detector | slow_cold | code = 8<br>gain_error_db = 0.1684<br>delta_mv = 10.9<br>s21_db = 14.72 | detector_gain: met on the schematic (0.1684 dB, limit at most 2 dB) | pass |
-| detector and its TEST gate | detector | fast_hot_low_supply | code = 7<br>gain_error_db = 0.5357<br>delta_mv = 8.327<br>s21_db = 14.25 | detector_gain: met on the schematic (0.5357 dB, limit at most 2 dB) | pass |
-| detector and its TEST gate | detector | slow_devices_fast_passives | code = 7<br>gain_error_db = 1.826<br>delta_mv = 5.481<br>s21_db = 13.73 | detector_gain: met on the schematic (1.8258 dB, limit at most 2 dB) | pass |
-| detector and its TEST gate | detector | fast_devices_slow_passives | code = 7<br>gain_error_db = 1.71<br>delta_mv = 15.43<br>s21_db = 14.69 | detector_gain: met on the schematic (1.7098 dB, limit at most 2 dB) | pass |
+| amplifier core, matches and top level | rf | slow_cold | code = 8<br>s21_db = 15.57<br>nf_max_db = 2.614<br>s11_max_db = -17.27<br>k_min = 3.2 | s21: met (15.568 dB, configured, limit at least 10 dB)<br>nf: met (2.6143 dB, configured, limit at most 5 dB)<br>s11: met (-17.271 dB, configured, limit at most -8 dB)<br>k: met (3.1995, configured, limit at least 1) | pass |
+| amplifier core, matches and top level | rf | fast_hot_low_supply | code = 7<br>s21_db = 14.85<br>nf_max_db = 3.751<br>s11_max_db = -21.91<br>k_min = 3.094 | s21: met (14.848 dB, configured, limit at least 10 dB)<br>nf: met (3.7511 dB, configured, limit at most 5 dB)<br>s11: met (-21.914 dB, configured, limit at most -8 dB)<br>k: met (3.0936, configured, limit at least 1) | pass |
+| amplifier core, matches and top level | rf | slow_devices_fast_passives | code = 7<br>s21_db = 14.89<br>nf_max_db = 3.927<br>s11_max_db = -20.75<br>k_min = 3.411 | s21: met (14.888 dB, configured, limit at least 10 dB)<br>nf: met (3.9266 dB, configured, limit at most 5 dB)<br>s11: met (-20.747 dB, configured, limit at most -8 dB)<br>k: met (3.4107, configured, limit at least 1) | pass |
+| amplifier core, matches and top level | rf | fast_devices_slow_passives | code = 7<br>s21_db = 15.16<br>nf_max_db = 2.528<br>s11_max_db = -17.63<br>k_min = 2.906 | s21: met (15.165 dB, configured, limit at least 10 dB)<br>nf: met (2.5278 dB, configured, limit at most 5 dB)<br>s11: met (-17.634 dB, configured, limit at most -8 dB)<br>k: met (2.9059, configured, limit at least 1) | pass |
+| bias, trim and slice path through test_mux | bias | slow_cold | code = 8<br>core_ma = 2.524<br>untrimmed_ma = 2.524<br>slice_ua = 101.3<br>margin_min_mv = 216.8 | core_current: met (2.5237 mA, configured, limit at least 2.2, at most 2.8 mA)<br>core_untrimmed: met (stretch) (2.5237 mA, configured, limit at least 2.2, at most 2.8 mA) | pass |
+| bias, trim and slice path through test_mux | bias | fast_hot_low_supply | code = 7<br>core_ma = 2.46<br>untrimmed_ma = 2.56<br>slice_ua = 98.2<br>margin_min_mv = 193.2 | core_current: met (2.4604 mA, configured, limit at least 2.2, at most 2.8 mA)<br>core_untrimmed: met (stretch) (2.5604 mA, configured, limit at least 2.2, at most 2.8 mA) | pass |
+| bias, trim and slice path through test_mux | bias | slow_devices_fast_passives | code = 7<br>core_ma = 2.419<br>untrimmed_ma = 2.516<br>slice_ua = 98.02<br>margin_min_mv = 136.3 | core_current: met (2.4187 mA, configured, limit at least 2.2, at most 2.8 mA)<br>core_untrimmed: met (stretch) (2.5164 mA, configured, limit at least 2.2, at most 2.8 mA) | pass |
+| bias, trim and slice path through test_mux | bias | fast_devices_slow_passives | code = 7<br>core_ma = 2.512<br>untrimmed_ma = 2.614<br>slice_ua = 98.97<br>margin_min_mv = 285.1 | core_current: met (2.5116 mA, configured, limit at least 2.2, at most 2.8 mA)<br>core_untrimmed: met (stretch) (2.6143 mA, configured, limit at least 2.2, at most 2.8 mA) | pass |
+| detector and its TEST gate | detector | slow_cold | code = 8<br>gain_error_db = 0.209<br>delta_mv = 11.57<br>s21_db = 15.57 | detector_gain: met (0.209 dB, configured, limit at most 2 dB) | pass |
+| detector and its TEST gate | detector | fast_hot_low_supply | code = 7<br>gain_error_db = 0.131<br>delta_mv = 9.065<br>s21_db = 14.85 | detector_gain: met (0.131 dB, configured, limit at most 2 dB) | pass |
+| detector and its TEST gate | detector | slow_devices_fast_passives | code = 7<br>gain_error_db = 0.2588<br>delta_mv = 8.885<br>s21_db = 14.89 | detector_gain: met (0.2588 dB, configured, limit at most 2 dB) | pass |
+| detector and its TEST gate | detector | fast_devices_slow_passives | code = 7<br>gain_error_db = 0.0192<br>delta_mv = 10.1<br>s21_db = 15.16 | detector_gain: met (0.0192 dB, configured, limit at most 2 dB) | pass |
+| detector and multiplexer alone | detector_block | slow_cold | gain_error_db = 0.163<br>signed_error_db = 0.163<br>delta_mv = 10.65 | detector_conversion: met (0.163 dB, configured, limit at most 1 dB) | pass |
+| detector and multiplexer alone | detector_block | fast_hot_low_supply | gain_error_db = 0.1479<br>signed_error_db = -0.1479<br>delta_mv = 9.917 | detector_conversion: met (0.1479 dB, configured, limit at most 1 dB) | pass |
+| detector and multiplexer alone | detector_block | slow_devices_fast_passives | gain_error_db = 0.1322<br>signed_error_db = -0.1322<br>delta_mv = 9.953 | detector_conversion: met (0.1322 dB, configured, limit at most 1 dB) | pass |
+| detector and multiplexer alone | detector_block | fast_devices_slow_passives | gain_error_db = 0.0128<br>signed_error_db = -0.0128<br>delta_mv = 10.23 | detector_conversion: met (0.0128 dB, configured, limit at most 1 dB) | pass |
 
 ## Failures
 
-Every one of the 20 runs met its rows.
+Every one of the 24 runs met its rows.
 
 ## Configuration copies
 
@@ -50,4 +54,4 @@ Every one of the 20 runs met its rows.
 | signoff/bias_dac.toml | build/crossings/bias_dac.toml | valid | tt (signoff requires a typical corner) | none |
 | signoff/lna.toml | build/crossings/lna.toml | valid | none | power (judged at tt only)<br>function_tt (judged at tt only) |
 
-The 20 runs took 12.5 minutes, two at a time. The logs are in `build/crossings/out/`.
+The 24 runs took 5.3 minutes, two at a time. The logs are in `build/crossings/out/`.

@@ -1,8 +1,8 @@
 # 2.44 GHz low-noise amplifier for SKY130: datasheet
 
-The IP is the low-noise amplifier of a Bluetooth Low Energy receiver for 2.40 to 2.48 GHz. It is a single-stage cascode of nfet_01v8 with inductive source degeneration, and a middle inductor (LM) between the input device M1 and the cascode M2 resonates the cascode node at 2.44 GHz, so that the signal current of M1 reaches M2 instead of charging the node's capacitance. It gives 13.5 dB of gain or more and a noise figure under 3.7 dB at every corner from a 1.62 to 1.98 V supply. A 4-bit bias DAC sets the core current, and a test pin lets a production tester trim that current and check the gain with a CW source and DC meters.
+The IP is the low-noise amplifier of a Bluetooth Low Energy receiver for 2.40 to 2.48 GHz. It is a single-stage cascode of nfet_01v8 with inductive source degeneration, and a middle inductor (LM) between the input device M1 and the cascode M2 resonates the cascode node at 2.44 GHz, so that the signal current of M1 reaches M2 instead of charging the node's capacitance. It gives 13.7 dB of gain or more and a noise figure of 3.96 dB or less at every corner from a 1.62 to 1.98 V supply. A 4-bit bias DAC sets the core current, and a test pin lets a production tester trim that current and check the gain with a CW source and DC meters.
 
-The core (M1, M2, the 1:25 slice and the replica) and the bias DAC are drawn and extracted. The detector, the test multiplexer and the top level are schematic with estimated wire loads. All inductors are lumped models with a Q of 10 at 2.44 GHz and sit outside the drawn core.
+The core (M1, M2, the 1:25 slice and the replica), the bias DAC, the detector and the test multiplexer are drawn and extracted. The top level, which holds the inductors, the large MIMs and the wiring between the blocks, is schematic with estimated wire loads. All inductors are lumped models with a Q of 10 at 2.44 GHz and sit outside the drawn core.
 
 ## Block diagram
 
@@ -16,14 +16,19 @@ The core (M1, M2, the 1:25 slice and the replica) and the bias DAC are drawn and
      Ccas      |                                |  | code, VCAS      +-- VCAS
               LM                                |  +-----------------+
                |                MS --- MSC -----+--- test_mux --- TEST
- RFIN - Cin -+- Lg - M1 (gate fed from VB through Rfeed)
-             Cm      |
-            VSS      Ls --- VSS
+               +--- Cmid --- VSS
+ RFIN - Cin - Lg - M1 (gate fed from VB through Rfeed)
+                    |
+                    Ls --- VSS
 ```
 
-The middle inductor is 17 nH. With M2's source held near 1/gm2 by the cascode, LM resonates mainly with the capacitance at M1's drain, and the current transfer from M1's drain to M2's drain peaks at 2.40 GHz at tt and at 2.36 to 2.44 GHz at the other corners, where 2.46 to 2.76 times M1's signal current reaches M2 (rf bench, extracted core). The input is an L-match: a 0.22 pF MIM (Cm) on the source side of Lg, with the RFIN pad, and Lg (4.5 nH) as its series arm, because the Miller capacitance of the resonant drain holds the gate's own input resistance near 30 ohm. Ls is 2.5 nH. A 45 ohm resistor (Rg) in series with the cascode gate keeps the output stable from 10 to 30 GHz, where M2's capacitive source would otherwise give its drain a negative conductance.
+The cascode node's tank is split between the middle inductor (10 nH) and a 0.16 pF MIM (Cmid) from M1's drain to ground. With M2's source held near 1/gm2 by the cascode, LM resonates mainly with the capacitance at M1's drain, and the current transfer from M1's drain to M2's drain peaks at 2.467 GHz at tt and at 2.366 to 2.568 GHz at the other corners, where 2.48 to 2.78 times M1's signal current reaches M2 and M1's drain sits at 397 to 444 ohm at the carrier (rf bench, extracted core). LM alone would need 17 nH and would put about 710 ohm on M1's drain, enough to swing it into triode near -20 dBm, so the split was chosen for linearity as well as for the resonance. Lg (4.5 nH) and Ls (2.5 nH) match the input. A 45 ohm resistor (Rg) in series with the cascode gate keeps the output stable from 10 to 30 GHz, where M2's capacitive source would otherwise give its drain a negative conductance.
 
-The replica MR copies M1's bias conditions at 1:25 and sets M1's gate through Rfeed. The slice MS with its cascode MSC carries 1/25 of the core current, and in slice test mode that current leaves through TEST. The detector is a source follower on RFOUT whose output rises with the RF power at RFOUT.
+The replica MR copies M1's bias conditions at 1:25 and sets M1's gate through Rfeed. The slice MS with its cascode MSC carries 1/25 of the core current, and in slice test mode that current leaves through TEST.
+
+The detector is an NMOS source follower (5/0.3 um) coupled to RFOUT through a 63 fF MIM, with a 1 pF filter at its output. Its sink runs at a set overdrive instead of a set current: the DAC's 10 uA DETB flows through a resistor ladder into a diode, and the sink, which has the follower's W/L, has its gate on the lower resistor's drop above that diode. The sink's current therefore follows the mobility, and the follower's overdrive stays near 0.15 V over process and temperature. Because the square-law step goes as 1/Vov, one calibration at tt holds at every corner. The detector draws 41 to 57 uA in detector test mode, DETB included (`signoff run signoff/detector.toml`, extracted).
+
+The test multiplexer's transmission gates put the detector or the slice on TEST. Its slice gate drops 10.1 mV at tt and 138.1 mV at worst (ss_cold) at 130 uA with TEST held at 0.9 V, and in detector test mode the off slice gate leaks 0.47 nA into TEST at tt and 382 nA at worst (ff_hot) (`signoff run signoff/test_mux.toml`, extracted).
 
 ## Pins
 
@@ -58,46 +63,47 @@ The DAC gives 70 % + 4 % x code of the nominal bias current, so code 0 is 70 % a
 The table is the last sign-off run at the five corners of the specification (tt at 1.80 V and 27 C, ss_cold at 1.62 V and -20 C, ss_hot at 1.62 V and 85 C, ff_cold at 1.98 V and -20 C, ff_hot at 1.98 V and 85 C, with slow or fast resistors and capacitors to match). Every figure is taken at the code that the production trim picks at that corner and sample, unless the row says otherwise.
 
 <!-- results table: generated by python3 -m lna.results (make results) from the last signoff run; do not edit -->
-From the last `signoff run signoff/lna.toml` (verdict PASS), on the extracted lna_core and bias_dac with the other blocks as schematic. Worst is over the row's corners and mismatch samples.
+From the last `signoff run signoff/lna.toml` (verdict PASS), on the extracted lna_core, bias_dac, test_mux and detector with the other blocks as schematic. Worst is over the row's corners and mismatch samples.
 
 | Row | Limit | Worst | Corner | Typical (tt) | Run |
 |---|---|---|---|---|---|
-| S21 at 2.44 GHz, after trim | at least 10 dB | 13.57 dB | ss_hot | 14.57 dB | rf bench, `rf.s21_db` |
-| Noise figure across 2.40 to 2.48 GHz, after trim (.noise) | at most 5 dB | 3.681 dB | ss_hot | 2.978 dB | rf bench, `rf.nf_max_db` |
-| S11 across 2.40 to 2.48 GHz | at most -8 dB | -12.94 dB | ff_cold | -15.77 dB | rf bench, `rf.s11_max_db` |
-| Rollett K above 1 from 0.1 to 10 GHz | at least 1 | 3.689 | ss_cold | 3.714 | rf bench, `rf.k_min` |
-| Core current within 12% of 2.5 mA after trim, mismatch included | 2.2 to 2.8 mA | 2.718 mA (2.332 to 2.718 over 150 samples) | ss_cold sample 28 | 2.362 to 2.643 mA (30 samples) | bias bench, `bias.core_ma` |
-| Core current at mid-scale code 8 before trim, mismatch included (reported) (stretch) | 2.2 to 2.8 mA | 2.714 mA (2.396 to 2.714 over 150 samples) | ss_hot sample 4 | 2.443 to 2.698 mA (30 samples) | bias bench, `bias.untrimmed_ma` |
-| Gain from the detector on-off difference at -25 dBm input, one calibration at typical, against S21 | at most 2 dB | 1.353 dB | ff_hot | 0.0292 dB | detector bench, `detector.gain_error_db` |
-| Supply power | at most 10 mW | 6.616 mW | tt | 6.616 mW | power bench, `power.supply_mw` |
-| Whole circuit from power-up, transient gain at 2.44 GHz, typical | at least 10 dB | 14.53 dB | tt | 14.53 dB | whole bench, `whole.gain_db` |
-| Whole circuit from power-up, transient gain at 2.44 GHz | at least 10 dB | 13.42 dB | ss_hot | 14.53 dB | whole bench, `whole.gain_db` |
-| Verilog-A model S21 at 2.44 GHz against the transistors, same corner and trim code | at most 0.5 dB | 0.3076 dB | ff_hot | 0.1742 dB | model bench, `model.s21_error_db` |
-| Input P1dB (model) (stretch) | at least -18 dBm | -20.25 dBm, MISSED ON THE SCHEMATIC | ff_cold | -19.63 dBm | model bench, `model.p1db_dbm` |
-| IIP3 (model) (stretch) | at least -8 dBm | -10.62 dBm, MISSED ON THE SCHEMATIC | ff_cold | -9.999 dBm | model bench, `model.iip3_dbm` |
+| S21 at 2.44 GHz, after trim | at least 10 dB | 13.74 dB | ss_hot | 15.26 dB | rf bench, `rf.s21_db` |
+| Noise figure across 2.40 to 2.48 GHz, after trim (.noise) | at most 5 dB | 3.961 dB | ss_hot | 3.136 dB | rf bench, `rf.nf_max_db` |
+| S11 across 2.40 to 2.48 GHz | at most -8 dB | -15.29 dB | ss_cold | -19.32 dB | rf bench, `rf.s11_max_db` |
+| Rollett K above 1 from 0.1 to 10 GHz | at least 1 | 2.875 | ff_cold | 3.127 | rf bench, `rf.k_min` |
+| Core current within 12% of 2.5 mA after trim, mismatch included | 2.2 to 2.8 mA | 2.674 mA (2.349 to 2.674 over 150 samples) | ss_cold sample 30 | 2.443 to 2.616 mA (30 samples) | bias bench, `bias.core_ma` |
+| Core current at mid-scale code 8 before trim, mismatch included (reported) (stretch) | 2.2 to 2.8 mA | 2.719 mA (2.412 to 2.719 over 150 samples), MET | ss_hot sample 9 | 2.454 to 2.706 mA (30 samples) | bias bench, `bias.untrimmed_ma` |
+| Gain from the detector on-off difference at -25 dBm input, one calibration at typical, against S21 | at most 2 dB | 0.2207 dB | ss_hot | 0 dB | detector bench, `detector.gain_error_db` |
+| Supply power | at most 10 mW | 6.612 mW | tt | 6.612 mW | power bench, `power.supply_mw` |
+| Whole circuit from power-up, transient gain at 2.44 GHz, typical | at least 10 dB | 15.19 dB | tt | 15.19 dB | whole bench, `whole.gain_db` |
+| Whole circuit from power-up, transient gain at 2.44 GHz | at least 10 dB | 13.67 dB | ss_hot | 15.19 dB | whole bench, `whole.gain_db` |
+| Verilog-A model S21 at 2.44 GHz against the transistors, same corner and trim code | at most 0.5 dB | 0.2561 dB | ff_hot | 0.1676 dB | model bench, `model.s21_error_db` |
+| Input P1dB (model) (stretch) | at least -18 dBm | -20.33 dBm, MISSED | ff_cold | -18.06 dBm | model bench, `model.p1db_dbm` |
+| IIP3 (model) (stretch) | at least -8 dBm | -10.15 dBm, MISSED | ff_hot | -7.269 dBm | model bench, `model.iip3_dbm` |
+| Detector conversion at the RFOUT level of the -25 dBm test against the calibration at typical, mismatch included (the project's own row) | at most 1 dB | 0.6085 dB (0.0002 to 0.6085 over 150 samples) | ff_cold sample 15 | 0.002 to 0.2979 dB (30 samples) | detector_block bench, `detector_block.gain_error_db` |
 <!-- end of results table -->
 
-The mismatch record in `doc/mismatch.md` (`make mismatch`) extends the bias rows to 300 fixed-seed samples at tt and at ss_cold, on the extracted core and DAC. No sample lies outside 2.2 to 2.8 mA, after trim or at code 8:
+The mismatch record in `doc/mismatch.md` (`make mismatch`) extends the bias rows to 300 fixed-seed samples at tt and at ss_cold, on the extracted core and DAC. It was made on the former design with LM of 17 nH alone and was not run again after the tank split, which changed the core's LM copies and VCAS; on the split design, the sign-off's 150 samples above are the mismatch figures. On the former design no sample lay outside 2.2 to 2.8 mA, after trim or at code 8:
 
 | Corner | After trim: mean, sigma, range | Code 8: mean, sigma, range |
 |---|---|---|
 | tt | 2.494 mA, 59 uA, 2.345 to 2.655 mA | 2.565 mA, 70 uA, 2.352 to 2.737 mA |
 | ss_cold | 2.531 mA, 62 uA, 2.354 to 2.718 mA | 2.569 mA, 75 uA, 2.340 to 2.752 mA |
 
-Compression and intermodulation are recorded at tt and ff_hot, each at its trimmed code (7 at both), by `make linearity` (`doc/linearity.md`), on the transistors of the extracted core and DAC and on the Verilog-A model fitted at the same corner:
+Compression and intermodulation are recorded at tt, ff_hot and ss_cold, each at its trimmed code, by `make linearity` (`doc/linearity.md`), on the transistors of the extracted blocks and on the Verilog-A model fitted at the same corner:
 
-| Figure | tt, transistors | tt, model | ff_hot, transistors | ff_hot, model |
-|---|---|---|---|---|
-| Input P1dB | -20.7 dBm | -19.6 dBm | -23.0 dBm | -19.9 dBm |
-| IIP3 (tones at 2.43 and 2.45 GHz) | -9.6 dBm | -10.0 dBm | -13.0 dBm | -10.3 dBm |
+| Figure | tt, transistors | tt, model | ff_hot, transistors | ff_hot, model | ss_cold, transistors | ss_cold, model |
+|---|---|---|---|---|---|---|
+| Input P1dB | -18.33 dBm | -18.06 dBm | -20.48 dBm | -20.32 dBm | -17.43 dBm | -16.89 dBm |
+| IIP3 (tones at 2.43 and 2.45 GHz) | -7.26 dBm | -7.27 dBm | -10.38 dBm | -10.14 dBm | -6.10 dBm | -6.51 dBm |
 
-The resonant design compresses about 5 dB earlier than the 7 nH design did (-15.6 dBm at tt), so the specification's stretch rows of P1dB (-18 dBm) and IIP3 (-8 dBm) are missed at every corner and stand in the open items (`doc/notes/core-resonant-compression.md`).
+The tank split gains 2.5 dB of P1dB at ff_hot over 17 nH alone (-22.97 dBm), but the specification's stretch rows of P1dB (-18 dBm) and IIP3 (-8 dBm) are still missed at the fast corners, and P1dB at tt by 0.06 dB on the model. Near the 1 dB point the tank drives M2's signal current down to its bias current, and the three attempts recorded in `doc/notes/core-tank-split-compression.md` reach the limits only when the noise figure at ss_hot comes within 0.1 dB of the binding 5 dB row.
 
 ## Typical curves
 
-Every curve below comes from ngspice on the extracted core and bias DAC with the detector, the test multiplexer and the top level as schematic (`make plots`, except where noted).
+Every curve below comes from ngspice on the extracted core, bias DAC, detector and test multiplexer with the top level as schematic (`make plots`, except where noted). The mismatch curve is of the former 17 nH design.
 
-![Cascode node current transfer for LM shorted, 7 nH and 17 nH at tt (make middle-inductor)](img/middle_inductor_transfer.png)
+![Cascode node current transfer for LM shorted, 17 nH alone and the split design at tt (make middle-inductor)](img/middle_inductor_transfer.png)
 
 ![S-parameters and noise figure at every corner](img/sparameters_corners.png)
 
@@ -137,7 +143,7 @@ Then check the gain at the trimmed code:
 2. Turn on the -25 dBm tone and read TEST again after at least 250 ns, by which time it lies within 0.5 % of its final value.
 3. Take the difference dV (on minus off), and estimate the gain as G = 10 log10(dV / c) + 25 dB.
 
-The constant c (volts per milliwatt of output power) is measured once at tt by `make calibrate`, which runs the detector bench on the extracted core and DAC and sets c so that the estimate equals S21 there. It is kept in `lna/calibration.json` with the code, level and S21 of that run, and `lna.detect.gain_estimate_db` applies it. The detector gain row of the table above gives the estimate's error against S21 at every corner.
+The constant c (volts per milliwatt of output power) is measured once at tt by `make calibrate`, which runs the detector bench on the extracted blocks and sets c so that the estimate equals S21 there. It is kept in `lna/calibration.json` with the code, level and S21 of that run, and `lna.detect.gain_estimate_db` applies it. The detector gain row of the table above gives the estimate's error against S21 at every corner.
 
 ## Using the model
 
@@ -157,23 +163,25 @@ The model bench (`model` in the sign-off) first trims as production does, and th
 <!-- model parameters: generated by python3 -m lna.results (make results) from the last signoff run; do not edit -->
 | Parameter | Unit | Meaning | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| `rin` | ohm | input resistance | 51.01 | 56.43 | 56.23 | 43.06 | 44.34 |
-| `gm_nom` | S | transconductance at the nominal current | 0.08451 | 1.954 | 1.817 | 0.07626 | 0.06712 |
-| `gm_exp` |  | exponent of gm against the bias current | 0.09371 | 0.1124 | 0.1234 | 0.03391 | 0.00873 |
-| `a3_nom` | 1/V^2 | cubic coefficient of the transconductor at the nominal current | 131.4 | 117 | 105.8 | 179.6 | 160.4 |
-| `a3_exp` |  | exponent of the cubic coefficient against the bias current | 0.2295 | 0.219 | 0.3365 | 0.04018 | 0.03959 |
-| `rt` | ohm | tank resistance | 469.1 | 357 | 351.2 | 523.4 | 534.9 |
+| `rin` | ohm | input resistance | 57.43 | 65.98 | 64.09 | 46.36 | 46.9 |
+| `gm_nom` | S | transconductance at the nominal current | 0.06116 | 0.06864 | 0.05961 | 0.07529 | 0.06715 |
+| `gm_exp` |  | exponent of gm against the bias current | 0.237 | 0.2466 | 0.2785 | 0.1804 | 0.1945 |
+| `a3_nom` | 1/V^2 | cubic coefficient of the transconductor at the nominal current | 61.38 | 44.72 | 46.03 | 130.2 | 149.9 |
+| `a3_exp` |  | exponent of the cubic coefficient against the bias current | 1.045 | 0.3274 | 0.5109 | 2.268 | 2.376 |
+| `knee_nom` |  | sharpness of the compression knee at the nominal current | 40.53 | 27.59 | 19.58 | 39.73 | 23.7 |
+| `knee_slope` |  | change of the knee's sharpness over the bias current ratio | -2.857 | 46.97 | 30.97 | -85.48 | -56.79 |
+| `rt` | ohm | tank resistance | 694.5 | 585.4 | 621.8 | 613 | 618.7 |
 | `lt` | H | tank inductance (held) | 6e-09 | 6e-09 | 6e-09 | 6e-09 | 6e-09 |
-| `ct` | F | tank capacitance | 1e-16 | 1e-16 | 1.002e-16 | 1e-16 | 1e-16 |
-| `c1` | F | tap, series capacitor to RFOUT | 9.436e-13 | 8.383e-13 | 8.401e-13 | 8.875e-13 | 8.931e-13 |
-| `c2` | F | tap, shunt capacitor on RFOUT | 4.015e-12 | 1e-10 | 1e-10 | 3.154e-12 | 3.066e-12 |
+| `ct` | F | tank capacitance | 1e-16 | 1e-16 | 1e-16 | 3.535e-13 | 3.527e-13 |
+| `c1` | F | tap, series capacitor to RFOUT | 1.045e-12 | 1.112e-12 | 1.134e-12 | 4.359e-13 | 4.396e-13 |
+| `c2` | F | tap, shunt capacitor on RFOUT | 2.594e-12 | 3.137e-12 | 2.957e-12 | 9.245e-13 | 9.286e-13 |
 | `rdc` | ohm | RFOUT DC path | 1e+06 | 1e+06 | 1e+06 | 1e+06 | 1e+06 |
-| `voff` | V | detector offset, RF off | 0.3378 | 0.3321 | 0.351 | 0.3365 | 0.3473 |
-| `kdet` | 1/V | detector square-law gain | 2.447 | 2.969 | 2.307 | 2.668 | 1.926 |
-| `rdet` | ohm | TEST output resistance | 2344 | 2186 | 2857 | 1883 | 2602 |
-| `cdet` | F | detector filter capacitance | 6.045e-13 | 5.626e-13 | 6.605e-13 | 5.315e-13 | 6.199e-13 |
+| `voff` | V | detector offset, RF off | 0.3437 | 0.3625 | 0.3859 | 0.3 | 0.32 |
+| `kdet` | 1/V | detector square-law gain | 2.053 | 2.105 | 1.952 | 2.174 | 2.021 |
+| `rdet` | ohm | TEST output resistance | 1864 | 1698 | 2272 | 1625 | 2202 |
+| `cdet` | F | detector filter capacitance | 6.92e-13 | 6.21e-13 | 7.22e-13 | 6.45e-13 | 7.312e-13 |
 | `code` |  | trimmed code of the comparison | 7 | 8 | 7 | 7 | 7 |
-| `s21_error_db` | dB | S21 against the transistors at that code | 0.1742 | 0.136 | 0.1885 | 0.2007 | 0.3076 |
+| `s21_error_db` | dB | S21 against the transistors at that code | 0.1676 | 0.133 | 0.1751 | 0.1773 | 0.2561 |
 <!-- end of model parameters -->
 
 Note the model's limits before you rely on it:
@@ -188,12 +196,12 @@ Note the model's limits before you rely on it:
 
 These items are open in the sign-off and are printed with every run:
 
-- The stretch rows of input P1dB (at least -18 dBm) and IIP3 (at least -8 dBm) on the model are missed at every corner: the model gives -19.1 to -20.2 dBm and -9.5 to -10.6 dBm. On the transistors the input P1dB is -20.7 dBm at tt and -23.0 dBm at ff_hot, because the resonant drain of M1 swings below its Vdsat near the 1 dB point (`doc/notes/core-resonant-compression.md`).
-- The extraction of the drawn core books the whole source diffusion of S1 and S2 on one end dummy as well as on every finger, so those nets carry about twice their drawn junction area (79.0 against 40.6 um² on S1, 63.2 against 32.5 um² on S2). Every extracted figure carries that double count, which makes S21 and K pessimistic and lowers the measured LM resonance (on the former 7 nH design, S21 read 0.17 dB low at tt and the cascode node 41 fF high). `make junctions` prints the drawn and extracted sums of each net (`doc/notes/layout-lna_core-junction-bookkeeping.md`).
+- The stretch rows of input P1dB (at least -18 dBm) and IIP3 (at least -8 dBm) on the model are missed at ff_cold and ff_hot (P1dB -20.33 dBm, IIP3 -9.57 and -10.15 dBm), and P1dB at tt by 0.06 dB. The cause is the cascode's class-A bias current, which the resonant tank's current transfer drives to cut-off near the 1 dB point (`doc/notes/core-tank-split-compression.md`).
 
 Other limits of what was simulated:
 
-- Only lna_core and bias_dac are drawn. The detector, the test multiplexer and the top level are schematic with estimated wire loads, and every inductor is a lumped model with a Q of 10 and no coupling, so the figures above are not those of a drawn chip.
-- The inductor models have a fixed series resistance and no self-resonance. Above the band a real inductor loses more and turns capacitive above its self-resonance, so the gain, mu and |S22| figures from 10 to 30 GHz are optimistic, and stability there rests on lumped models that are least accurate where it matters. The cascode gate resistor leaves mu at 1.003 or more up to 30 GHz in these models.
-- The crossings of the ranges (`doc/crossings.md`, `make crossings`) hold every row. The detector's gain error reaches 1.83 dB at a crossing of the passive corners, inside the 2 dB limit, and the core's slice ratio reaches 1.88 % at fast devices with slow passives, inside its own 2 % budget.
+- The core, the DAC, the detector and the test multiplexer are drawn, but the top level, with the inductors, the large MIMs and the wiring between the blocks, is schematic with estimated wire loads, and every inductor is a lumped model with a Q of 10 and no coupling, so the figures above are not those of a drawn chip.
+- The inductor models have a fixed series resistance and no self-resonance. Above the band a real inductor loses more and turns capacitive above its self-resonance, so the gain, mu and |S22| figures from 10 to 30 GHz are optimistic, and stability there rests on lumped models that are least accurate where it matters. The cascode gate resistor leaves mu at 1.0034 or more up to 30 GHz in these models.
+- The MIM at M1's drain moves the cascode node's resonance with the capacitor corners: 2.37 GHz at ss_hot and 2.57 GHz at ff_cold, against 2.47 GHz at tt. The noise figure at ss_hot (3.96 dB) carries that shift.
+- The crossings of the ranges (`doc/crossings.md`, `make crossings`) hold every row, with a noise figure of 3.93 dB at worst (slow devices at 85 C and 1.62 V with fast passives), a detector gain error of 0.26 dB at worst and a slice ratio of 1.73 % at worst (fast devices with slow passives), inside the core's own 2 % budget.
 - ngspice has no periodic noise analysis, so the noise figure is the small-signal `.noise` figure at the operating point.

@@ -27,14 +27,14 @@ There is no MIM at M1's drain, and Lg, the L-match MIM and C1 are matched again;
 | S21 at 2.44 GHz (dB) | 11.97 | 13.72 | 15.09 | 15.81 | 15.53 | 14.76 | 15.26 |
 | Gain compression at -18 dBm (dB) | 0.10 | 0.22 | 0.63 | 1.42 | 1.89 | 2.12 | 1.09 |
 | NF, worst in band (dB) | 4.23 | 3.67 | 3.25 | 3.09 | 3.08 | 3.45 | 3.14 |
-| S11, worst in band (dB) | -12.78 | -21.43 | -19.76 | -19.15 | -21.06 | -15.16 | -19.33 |
-| S22, worst in band (dB) | -11.84 | -13.15 | -14.63 | -15.19 | -14.69 | -16.54 | -12.73 |
-| K, least from 0.1 to 10 GHz | 0.79 | 1.04 | 1.68 | 2.40 | 3.15 | 3.58 | 3.13 |
-| K, least from 0.1 to 10 GHz at ff_cold (input's C1) | 0.65 | 0.95 | 1.55 | 2.27 | 3.06 | 3.57 | 2.87 |
+| S11, worst in band (dB) | -12.78 | -21.43 | -19.77 | -19.16 | -21.07 | -15.17 | -19.32 |
+| S22, worst in band (dB) | -11.83 | -13.13 | -14.60 | -15.15 | -14.69 | -16.55 | -12.72 |
+| K, least from 0.1 to 10 GHz | 0.85 | 1.05 | 1.69 | 2.41 | 3.15 | 3.58 | 3.13 |
+| K, least from 0.1 to 10 GHz at ff_cold (input's C1) | 0.71 | 0.96 | 1.56 | 2.28 | 3.07 | 3.57 | 2.87 |
 | Some Ls of the grid reaches K of 1.5 at ff_cold | no, most stable taken | no, most stable taken | yes | yes | yes | yes | yes |
-| mu, least from 0.1 to 10 GHz | 0.9982 | 1.0015 | 1.0046 | 1.0046 | 1.0046 | 1.0046 | 1.0046 |
-| mu, least from 10 to 30 GHz | 1.0011 | 1.0036 | 1.0035 | 1.0034 | 1.0035 | 1.0035 | 1.0036 |
-| Re{Zin} at 2.44 GHz (ohm) | 74.7 | 55.8 | 44.8 | 45.9 | 48.3 | 40.3 | 58.0 |
+| mu, least from 0.1 to 10 GHz | 0.9987 | 1.0022 | 1.0049 | 1.0049 | 1.0050 | 1.0050 | 1.0050 |
+| mu, least from 10 to 30 GHz | 1.0015 | 1.0038 | 1.0037 | 1.0036 | 1.0037 | 1.0037 | 1.0038 |
+| Re{Zin} at 2.44 GHz (ohm) | 74.7 | 55.8 | 44.8 | 45.9 | 48.4 | 40.3 | 58.0 |
 | Core current (mA) | 2.462 | 2.462 | 2.462 | 2.460 | 2.461 | 2.461 | 2.461 |
 | Reference current (uA) | 9.92 | 9.95 | 9.98 | 10.00 | 10.03 | 10.06 | 10.00 |
 | M1 over Vdsat, tt, code 15 (mV) | 293 | 277 | 261 | 245 | 229 | 215 | 247 |
@@ -55,14 +55,14 @@ There is no MIM at M1's drain, and Lg, the L-match MIM and C1 are matched again;
 | S21 at 2.44 GHz (dB) | 14.23 | 16.08 | 15.09 | 15.81 | 15.53 | 14.76 | 15.26 |
 | Gain compression at -18 dBm (dB) | 0.16 | 0.51 | 0.63 | 1.42 | 1.89 | 2.12 | 1.09 |
 | NF, worst in band (dB) | 3.26 | 3.16 | 3.25 | 3.09 | 3.08 | 3.45 | 3.14 |
-| S11, worst in band (dB) | -16.57 | -16.62 | -19.76 | -19.15 | -21.06 | -15.16 | -19.33 |
-| S22, worst in band (dB) | -11.90 | -14.08 | -14.63 | -15.19 | -14.69 | -16.54 | -12.73 |
-| K, least from 0.1 to 10 GHz | 0.83 | 1.39 | 1.68 | 2.40 | 3.15 | 3.58 | 3.13 |
-| K, least from 0.1 to 10 GHz at ff_cold (input's C1) | 0.70 | 1.25 | 1.55 | 2.27 | 3.06 | 3.57 | 2.87 |
+| S11, worst in band (dB) | -16.57 | -16.62 | -19.77 | -19.16 | -21.07 | -15.17 | -19.32 |
+| S22, worst in band (dB) | -11.88 | -14.05 | -14.60 | -15.15 | -14.69 | -16.55 | -12.72 |
+| K, least from 0.1 to 10 GHz | 0.88 | 1.41 | 1.69 | 2.41 | 3.15 | 3.58 | 3.13 |
+| K, least from 0.1 to 10 GHz at ff_cold (input's C1) | 0.75 | 1.26 | 1.56 | 2.28 | 3.07 | 3.57 | 2.87 |
 | Some Ls of the grid reaches K of 1.5 at ff_cold | no, most stable taken | no, most stable taken | yes | yes | yes | yes | yes |
-| mu, least from 0.1 to 10 GHz | 0.9986 | 1.0046 | 1.0046 | 1.0046 | 1.0046 | 1.0046 | 1.0046 |
-| mu, least from 10 to 30 GHz | 1.0006 | 1.0036 | 1.0035 | 1.0034 | 1.0035 | 1.0035 | 1.0036 |
-| Re{Zin} at 2.44 GHz (ohm) | 48.2 | 41.2 | 44.8 | 45.9 | 48.3 | 40.3 | 58.0 |
+| mu, least from 0.1 to 10 GHz | 0.9990 | 1.0049 | 1.0049 | 1.0049 | 1.0050 | 1.0050 | 1.0050 |
+| mu, least from 10 to 30 GHz | 1.0009 | 1.0037 | 1.0037 | 1.0036 | 1.0037 | 1.0037 | 1.0038 |
+| Re{Zin} at 2.44 GHz (ohm) | 48.1 | 41.2 | 44.8 | 45.9 | 48.4 | 40.3 | 58.0 |
 | Core current (mA) | 2.461 | 2.461 | 2.462 | 2.460 | 2.461 | 2.461 | 2.461 |
 | Reference current (uA) | 9.47 | 9.50 | 9.98 | 10.00 | 10.03 | 10.06 | 10.00 |
 | M1 over Vdsat, tt, code 15 (mV) | 275 | 258 | 261 | 245 | 229 | 215 | 247 |
@@ -82,16 +82,16 @@ Each pair keeps the measured resonance near the carrier, and the input and outpu
 | Measured resonance (GHz) | 2.392 | 2.439 | 2.467 | 2.498 | 2.502 | 2.467 |
 | Transfer at 2.44 GHz | 2.66 | 2.76 | 2.72 | 2.63 | 2.47 | 2.72 |
 | Impedance at M1's drain at 2.44 GHz (ohm) | 710 | 611 | 435 | 360 | 282 | 435 |
-| S21 at 2.44 GHz (dB) | 14.76 | 15.18 | 15.35 | 15.31 | 14.90 | 15.26 |
-| Gain compression at -18 dBm (dB) | 2.12 | 1.72 | 1.11 | 0.99 | 0.75 | 1.09 |
+| S21 at 2.44 GHz (dB) | 14.76 | 15.18 | 15.35 | 15.30 | 14.89 | 15.26 |
+| Gain compression at -18 dBm (dB) | 2.12 | 1.72 | 1.11 | 0.99 | 0.76 | 1.09 |
 | NF, worst in band (dB) | 3.45 | 3.22 | 3.33 | 3.38 | 3.53 | 3.14 |
-| S11, worst in band (dB) | -15.16 | -15.35 | -16.80 | -17.04 | -12.86 | -19.33 |
-| S22, worst in band (dB) | -16.54 | -15.05 | -12.16 | -12.52 | -11.19 | -12.73 |
+| S11, worst in band (dB) | -15.17 | -15.36 | -16.80 | -17.03 | -12.85 | -19.32 |
+| S22, worst in band (dB) | -16.55 | -15.05 | -12.16 | -12.50 | -11.17 | -12.72 |
 | K, least from 0.1 to 10 GHz | 3.58 | 3.27 | 3.02 | 2.99 | 3.10 | 3.13 |
-| K, least from 0.1 to 10 GHz at ff_cold (input's C1) | 3.57 | 3.16 | 2.77 | 2.69 | 2.73 | 2.87 |
+| K, least from 0.1 to 10 GHz at ff_cold (input's C1) | 3.57 | 3.16 | 2.78 | 2.69 | 2.73 | 2.87 |
 | Some Ls of the grid reaches K of 1.5 at ff_cold | yes | yes | yes | yes | yes | yes |
-| mu, least from 0.1 to 10 GHz | 1.0046 | 1.0046 | 1.0046 | 1.0046 | 1.0046 | 1.0046 |
-| mu, least from 10 to 30 GHz | 1.0035 | 1.0035 | 1.0036 | 1.0034 | 1.0035 | 1.0036 |
+| mu, least from 0.1 to 10 GHz | 1.0050 | 1.0050 | 1.0050 | 1.0049 | 1.0049 | 1.0050 |
+| mu, least from 10 to 30 GHz | 1.0037 | 1.0037 | 1.0038 | 1.0037 | 1.0037 | 1.0038 |
 | Re{Zin} at 2.44 GHz (ohm) | 40.3 | 40.1 | 49.5 | 57.8 | 72.9 | 58.0 |
 | Core current (mA) | 2.461 | 2.461 | 2.461 | 2.461 | 2.462 | 2.461 |
 | Reference current (uA) | 10.06 | 10.03 | 10.00 | 9.99 | 9.98 | 10.00 |
@@ -100,12 +100,12 @@ Each pair keeps the measured resonance near the carrier, and the input and outpu
 
 ## What the resonant middle inductor buys and costs
 
-Alone, LM must be about 17 nH to resonate the cascode node in the band (2.39 GHz); 7 nH peaks at 3.75 GHz. At the design's resonance of 2.47 GHz, the current reaching M2's drain at 2.44 GHz is 2.72 times the current that M1 delivers, against 0.97 with a short: the loss of signal current into the node's capacitance is gone. With Ls held and the rest matched again at the same current, the design adds 3.29 dB of S21 against a short and changes the worst in-band noise figure by -1.09 dB. The least K at ff_cold is 0.65 with LM shorted and 2.87 for the design. With a short, M1's drain capacitance sits on M2's source, and that capacitive source gives M2's drain a negative conductance a few GHz above the band; above its resonance the middle inductor parts the two nodes.
+Alone, LM must be about 17 nH to resonate the cascode node in the band (2.39 GHz); 7 nH peaks at 3.75 GHz. At the design's resonance of 2.47 GHz, the current reaching M2's drain at 2.44 GHz is 2.72 times the current that M1 delivers, against 0.97 with a short: the loss of signal current into the node's capacitance is gone. With Ls held and the rest matched again at the same current, the design adds 3.29 dB of S21 against a short and changes the worst in-band noise figure by -1.09 dB. The least K at ff_cold is 0.71 with LM shorted and 2.87 for the design. With a short, M1's drain capacitance sits on M2's source, and that capacitive source gives M2's drain a negative conductance a few GHz above the band; above its resonance the middle inductor parts the two nodes.
 
 When Ls may change as well, the most S21 at tt among the stable matches of LM alone comes from 3.5 nH with Ls 1.5 nH: 16.08 dB. The Ls that each LM takes is in the second table; the rows of the specification at the other corners are not checked in this study.
 
 ## What the tank's split buys and costs
 
-17 nH alone puts 710 ohm on M1's drain at the carrier, and at -18 dBm the gain is compressed by 2.12 dB, because the drain's swing takes M1 into triode. The design's 10 nH with a MIM of 8.5 um puts 435 ohm there and compresses by 1.09 dB, while its transfer at the carrier stays at 2.72 against 2.66. Against 17 nH alone, it adds 0.50 dB of S21 and changes the worst in-band NF by -0.31 dB. The least compression of the pairs, 0.75 dB, comes with 7 nH + 12 um (282 ohm, NF 3.53 dB). Below about 10 nH the compression falls only slowly, because it is then set by M2: the tank passes more than twice M1's signal current into M2's source, and near the 1 dB point that current swings down to M2's own bias current (doc/notes/core-tank-split-compression.md). A smaller LM also takes noise figure, since the cascode and its gate resistor weigh more behind a lower transfer, and it spreads the resonance wider over the MIM corners.
+17 nH alone puts 710 ohm on M1's drain at the carrier, and at -18 dBm the gain is compressed by 2.12 dB, because the drain's swing takes M1 into triode. The design's 10 nH with a MIM of 8.5 um puts 435 ohm there and compresses by 1.09 dB, while its transfer at the carrier stays at 2.72 against 2.66. Against 17 nH alone, it adds 0.50 dB of S21 and changes the worst in-band NF by -0.31 dB. The least compression of the pairs, 0.76 dB, comes with 7 nH + 12 um (282 ohm, NF 3.53 dB). Below about 10 nH the compression falls only slowly, because it is then set by M2: the tank passes more than twice M1's signal current into M2's source, and near the 1 dB point that current swings down to M2's own bias current (doc/notes/core-tank-split-compression.md). A smaller LM also takes noise figure, since the cascode and its gate resistor weigh more behind a lower transfer, and it spreads the resonance wider over the MIM corners.
 
 The split gives M1 32 mV of headroom at ff_hot and code 15 against 17 nH alone; the smaller LM's 15.3 ohm series resistance (Q of 10 at the carrier) drops less than 17 nH's, and the cascode bias follows it down. The slice and replica copies of that resistance shrink with it.

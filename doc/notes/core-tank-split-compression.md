@@ -2,7 +2,7 @@
 
 ## Seen
 
-With LM at 17 nH alone, M1's drain sat at about 710 ohm at the carrier and swung into triode near the 1 dB point, so the input P1dB was -20.7 dBm at tt and -23.0 dBm at ff_hot on the transistors (`doc/notes/core-resonant-compression.md`). Splitting the tank between a smaller LM and a MIM from M1's drain to ground brings that impedance down while the measured resonance stays near the carrier. The middle-inductor study (`make middle-inductor`, tt) shows the compression at -18 dBm falling from 2.12 dB at 17 nH to 1.11 dB at 10 nH, and then only to 0.99 dB at 8.5 nH and 0.75 dB at 7 nH, although the drain impedance keeps falling (435, 360 and 282 ohm).
+With LM at 17 nH alone, M1's drain sat at about 710 ohm at the carrier and swung into triode near the 1 dB point, so the input P1dB was -20.7 dBm at tt and -23.0 dBm at ff_hot on the transistors (`doc/notes/core-resonant-compression.md`). Splitting the tank between a smaller LM and a MIM from M1's drain to ground brings that impedance down while the measured resonance stays near the carrier. The middle-inductor study (`make middle-inductor`, tt) shows the compression at -18 dBm falling from 2.12 dB at 17 nH to 1.11 dB at 10 nH, and then only to 0.99 dB at 8.5 nH and 0.76 dB at 7 nH, although the drain impedance keeps falling (435, 360 and 282 ohm).
 
 ## Cause
 
