@@ -1,5 +1,8 @@
 # Bias DAC layout
 
+# Shared drawing primitives, read before the script leaves the repository root
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
 # Device sizes, equal to cells/bias_dac.spice: w per finger, l and fingers for MOS;
 # w, total l and series bars for resistors; the unit devices are single fingers
 set unit_mirror  {w 3 l 1 nf 1}
@@ -84,55 +87,12 @@ file delete -force ../../gds/bias_dac.gds
 load bias_dac
 catch {cellname delete (UNNAMED)}
 
-proc on_grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
-    paint $layer
-}
-
-# Vias: metal below runs along the riser, metal above along the track
-proc via1 {x y} {
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    rect m2 [expr {$x - 0.18}] [expr {$y - 0.14}] [expr {$x + 0.18}] [expr {$y + 0.14}]
-}
-
-proc via2 {x y} {
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect m2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
-    rect m3 [expr {$x - 0.165}] [expr {$y - 0.19}] [expr {$x + 0.165}] [expr {$y + 0.19}]
-}
-
-proc via3 {x y} {
-    box [on_grid [expr {$x - 0.16}]]um [on_grid [expr {$y - 0.16}]]um [on_grid [expr {$x + 0.16}]]um [on_grid [expr {$y + 0.16}]]um
-    sky130::via3_draw
-}
-
-# Draw each generator cell once and reuse it
-proc device_cell {generator params} {
-    global cell_cache
-    set key "$generator $params"
-    if {![info exists cell_cache($key)]} {
-        set cell_cache($key) [magic::gencell_makecell sky130::$generator {*}$params]
-    }
-    return $cell_cache($key)
-}
-
 proc place {cell x y} {
     box 0 0 0 0
     getcell $cell child 0 0 parent [on_grid $x]um [on_grid $y]um
 }
 
 # MOS geometry of a generator cell drawn with topc 1 botc 0 (measured on the kit's generator)
-proc mos_pitch {size} {
-    set l [dict get $size l]
-    if {[dict get $size nf] == 1} {return [expr {$l + 0.29}]}
-    return [expr {max($l, 0.185) + 0.29}]
-}
-
 proc mos_half {size} {
     return [expr {[dict get $size nf] * [mos_pitch $size] / 2.0}]
 }
@@ -190,11 +150,6 @@ proc place_mos {row type size x base stripe_nets gate side} {
         rect m1 $first_pad [expr {$pad_y - 0.115}] [expr {$riser_x + 0.115}] [expr {$pad_y + 0.115}]
     }
     lappend risers($row) [list $riser_x [expr {$pad_y + 0.115}] $gate]
-}
-
-proc mos_height {type size} {
-    set pad_offset [expr {$type eq "p" ? 0.32 : 0.275}]
-    return [expr {[dict get $size w] + $pad_offset + 0.2}]
 }
 
 # Unit: mirror with its gate riser on the left, switch beside it; a dummy has every node on VDDA
@@ -500,11 +455,6 @@ sky130::guard_ring [expr {$nring_right - $nring_left}] [expr {$nring_top - $nrin
 
 # Tap strip under each bus, joined to its ring by local interconnect; every diffusion
 # must lie within 15 um of a tap (LU.2, LU.3)
-proc tap_strip {diff contact x1 x2 y} {
-    rect $diff $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
-    rect $contact [expr {$x1 + 0.5}] [expr {$y - 0.085}] [expr {$x2 - 0.5}] [expr {$y + 0.085}]
-    rect li $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
-}
 foreach row $rows {
     if {$row eq "nfet"} {
         tap_strip psd psc $pring_left $pring_right $tap_y($row)

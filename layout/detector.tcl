@@ -1,5 +1,8 @@
 # Detector layout
 
+# Shared drawing primitives, read before the script leaves the repository root
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
 # Device sizes, equal to cells/detector.spice: w per finger, l and fingers for MOS;
 # w, total l and series bars for resistors
 set follower  {w 5 l 0.3 nf 1}
@@ -54,55 +57,12 @@ file delete -force ../../gds/detector.gds
 load detector
 catch {cellname delete (UNNAMED)}
 
-proc on_grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
-    paint $layer
-}
-
-# Vias: metal below runs along the riser, metal above along the track
-proc via1 {x y} {
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    rect m2 [expr {$x - 0.18}] [expr {$y - 0.14}] [expr {$x + 0.18}] [expr {$y + 0.14}]
-}
-
-proc via2 {x y} {
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect m2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
-    rect m3 [expr {$x - 0.165}] [expr {$y - 0.19}] [expr {$x + 0.165}] [expr {$y + 0.19}]
-}
-
-proc via3 {x y} {
-    box [on_grid [expr {$x - 0.16}]]um [on_grid [expr {$y - 0.16}]]um [on_grid [expr {$x + 0.16}]]um [on_grid [expr {$y + 0.16}]]um
-    sky130::via3_draw
-}
-
-# Draw each generator cell once and reuse it
-proc device_cell {generator params} {
-    global cell_cache
-    set key "$generator $params"
-    if {![info exists cell_cache($key)]} {
-        set cell_cache($key) [magic::gencell_makecell sky130::$generator {*}$params]
-    }
-    return $cell_cache($key)
-}
-
 proc place {cell x y} {
     box 0 0 0 0
     getcell $cell child 0 0 parent [on_grid $x]um [on_grid $y]um
 }
 
 # MOS geometry of a generator cell drawn with topc 1 botc 0 (measured on the kit's generator)
-proc mos_pitch {size} {
-    set l [dict get $size l]
-    if {[dict get $size nf] == 1} {return [expr {$l + 0.29}]}
-    return [expr {max($l, 0.185) + 0.29}]
-}
-
 proc mos_half {size} {
     return [expr {[dict get $size nf] * [mos_pitch $size] / 2.0}]
 }

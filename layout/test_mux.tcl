@@ -1,5 +1,8 @@
 # Test multiplexer layout
 
+# Shared drawing primitives, read before the script leaves the repository root
+source [file join [file dirname [file normalize [info script]]] draw.tcl]
+
 # Read every MOSFET of cells/test_mux.spice: nets, w, l and fingers
 set schematic [file join [file dirname [file normalize [info script]]] .. cells test_mux.spice]
 proc read_devices {path} {
@@ -44,38 +47,6 @@ file delete -force ../../gds/test_mux.gds
 load test_mux
 catch {cellname delete (UNNAMED)}
 
-proc on_grid {value} {
-    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
-    paint $layer
-}
-
-# Vias: metal below runs along the riser, metal above along the track
-proc via1 {x y} {
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    rect m1 [expr {$x - 0.13}] [expr {$y - 0.18}] [expr {$x + 0.13}] [expr {$y + 0.18}]
-    rect m2 [expr {$x - 0.18}] [expr {$y - 0.14}] [expr {$x + 0.18}] [expr {$y + 0.14}]
-}
-
-proc via2 {x y} {
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    rect m2 [expr {$x - 0.19}] [expr {$y - 0.14}] [expr {$x + 0.19}] [expr {$y + 0.14}]
-    rect m3 [expr {$x - 0.165}] [expr {$y - 0.19}] [expr {$x + 0.165}] [expr {$y + 0.19}]
-}
-
-# Draw each generator cell once and reuse it
-proc device_cell {generator params} {
-    global cell_cache
-    set key "$generator $params"
-    if {![info exists cell_cache($key)]} {
-        set cell_cache($key) [magic::gencell_makecell sky130::$generator {*}$params]
-    }
-    return $cell_cache($key)
-}
-
 proc place {cell x y name} {
     box 0 0 0 0
     getcell $cell child 0 0 parent [on_grid $x]um [on_grid $y]um
@@ -91,11 +62,6 @@ proc mos_reach {size} {
     global gate_offset
     set half [mos_half $size]
     return [list [expr {$half + 0.145}] [expr {$half + $gate_offset + 0.13}]]
-}
-
-proc mos_height {type size} {
-    set pad_offset [expr {$type eq "p" ? 0.32 : 0.275}]
-    return [expr {[dict get $size w] + $pad_offset + 0.2}]
 }
 
 # Place one finger with stripe bottoms at base; stripes and the gate riser go down to
@@ -230,11 +196,6 @@ sky130::guard_ring [expr {$nring_right - $nring_left}] [expr {$nring_top - $nrin
 
 # Tap strip under each bus, joined to its ring by local interconnect; every diffusion
 # must lie within 15 um of a tap (LU.2, LU.3)
-proc tap_strip {diff contact x1 x2 y} {
-    rect $diff $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
-    rect $contact [expr {$x1 + 0.5}] [expr {$y - 0.085}] [expr {$x2 - 0.5}] [expr {$y + 0.085}]
-    rect li $x1 [expr {$y - 0.085}] $x2 [expr {$y + 0.085}]
-}
 tap_strip psd psc $pring_left $pring_right $tap_y(nfet)
 tap_strip nsd nsc $nring_left $nring_right $tap_y(pfet)
 

@@ -171,7 +171,7 @@ Every planted fault is caught:
 | Folder | Contents |
 |---|---|
 | `cells/` | lna_core, bias_dac, detector, test_mux and lna_top |
-| `layout/` | Magic scripts of the drawn core, DAC, detector and test multiplexer, the layout plot script and the junction comparison |
+| `layout/` | Magic scripts of the drawn core, DAC, detector and test multiplexer with their shared drawing primitives (`draw.tcl`), the layout plot script and the junction comparison |
 | `models/` | the Q = 10 inductor model and the Verilog-A model of the amplifier |
 | `benches/` | the fixture, the RF test plan and every bench deck, with the decks of the drawn blocks' own sign-off |
 | `lna/` | ngspice runs, measurement, trim, sizing, studies; `lna/benches/` holds the command benches |
