@@ -47,15 +47,7 @@ set trunk_pitch 0.7
 set ring_margin 1.5
 set mim_gap 3.0
 
-# Start from an empty cell in build/mag/detector
-drc off
-crashbackups stop
-locking disable
-file mkdir build/mag/detector build/gds
-cd build/mag/detector
-file delete -force ../../gds/detector.gds
-load detector
-catch {cellname delete (UNNAMED)}
+start_cell detector
 
 proc place {cell x y} {
     box 0 0 0 0
@@ -268,18 +260,7 @@ via1 $pring_left $y
 set xs [lsort -real $track_xs(VSS)]
 rect m2 [expr {$pring_left - 0.18}] [expr {$y - 0.14}] [lindex $xs 0] [expr {$y + 0.14}]
 
-# Port labels on the trunks, in the order of the subcircuit
-foreach net $ports {
-    set ys [lsort -real $trunk_ys($net)]
-    set y [expr {([lindex $ys 0] + [lindex $ys end]) / 2.0}]
-    box [on_grid [expr {$trunk_x($net) - 0.05}]]um [on_grid [expr {$y - 0.05}]]um [on_grid [expr {$trunk_x($net) + 0.05}]]um [on_grid [expr {$y + 0.05}]]um
-    label $net c m3
-    port make
-}
+label_ports $ports
 
-# Write the cell and the GDS
-select top cell
-puts "detector: [format %.2f [expr {$pring_right - $pring_left + 0.5}]] x [format %.2f [expr {$pring_top - $pring_bottom + 0.5}]] um"
-writeall force
-gds write ../../gds/detector.gds
+write_cell detector
 quit -noprompt

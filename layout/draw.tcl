@@ -53,3 +53,36 @@ proc mos_height {type size} {
     set pad_offset [expr {$type eq "p" ? 0.32 : 0.275}]
     return [expr {[dict get $size w] + $pad_offset + 0.2}]
 }
+
+# Start from an empty cell in build/mag/NAME
+proc start_cell {name} {
+    drc off
+    crashbackups stop
+    locking disable
+    file mkdir build/mag/$name build/gds
+    cd build/mag/$name
+    file delete -force ../../gds/$name.gds
+    load $name
+    catch {cellname delete (UNNAMED)}
+}
+
+# Port labels on the trunks, in the order of the subcircuit
+proc label_ports {ports} {
+    global trunk_x trunk_ys
+    foreach net $ports {
+        set ys [lsort -real $trunk_ys($net)]
+        set y [expr {([lindex $ys 0] + [lindex $ys end]) / 2.0}]
+        box [on_grid [expr {$trunk_x($net) - 0.05}]]um [on_grid [expr {$y - 0.05}]]um [on_grid [expr {$trunk_x($net) + 0.05}]]um [on_grid [expr {$y + 0.05}]]um
+        label $net c m3
+        port make
+    }
+}
+
+# Write the cell and its GDS, and report its size inside the tap ring
+proc write_cell {name} {
+    global pring_left pring_right pring_top pring_bottom
+    select top cell
+    puts "$name: [format %.2f [expr {$pring_right - $pring_left + 0.5}]] x [format %.2f [expr {$pring_top - $pring_bottom + 0.5}]] um"
+    writeall force
+    gds write ../../gds/$name.gds
+}

@@ -37,15 +37,7 @@ set ring_margin 1.5
 set ring_gap 2.5
 set trunk_pitch 0.7
 
-# Start from an empty cell in build/mag/test_mux
-drc off
-crashbackups stop
-locking disable
-file mkdir build/mag/test_mux build/gds
-cd build/mag/test_mux
-file delete -force ../../gds/test_mux.gds
-load test_mux
-catch {cellname delete (UNNAMED)}
+start_cell test_mux
 
 proc place {cell x y name} {
     box 0 0 0 0
@@ -239,19 +231,8 @@ via1 $pring_left $y
 set xs [lsort -real $track_xs(nfet,VSS)]
 rect m2 [expr {$pring_left - 0.18}] [expr {$y - 0.14}] [lindex $xs 0] [expr {$y + 0.14}]
 
-# Port labels on the trunks, in the order of the subcircuit
-foreach net $ports {
-    set ys [lsort -real $trunk_ys($net)]
-    set y [expr {([lindex $ys 0] + [lindex $ys end]) / 2.0}]
-    box [on_grid [expr {$trunk_x($net) - 0.05}]]um [on_grid [expr {$y - 0.05}]]um [on_grid [expr {$trunk_x($net) + 0.05}]]um [on_grid [expr {$y + 0.05}]]um
-    label $net c m3
-    port make
-}
+label_ports $ports
 
-# Write the cell and the GDS
-select top cell
-puts "test_mux: [format %.2f [expr {$pring_right - $pring_left + 0.5}]] x [format %.2f [expr {$pring_top - $pring_bottom + 0.5}]] um"
-writeall force
-gds write ../../gds/test_mux.gds
+write_cell test_mux
 puts "test_mux: wrote build/gds/test_mux.gds"
 quit -noprompt
