@@ -12,19 +12,21 @@ iref iref 0 10u
 rref iref 0 10meg
 cref iref 0 2p
 
-* trim, enable and test-enable pins through 1 kohm
+* trim, enable, test-enable and low-power pins through 1 kohm
 vtrim0 trim0_s 0 dc {vdd*b0}
 vtrim1 trim1_s 0 dc {vdd*b1}
 vtrim2 trim2_s 0 dc {vdd*b2}
 vtrim3 trim3_s 0 dc {vdd*b3}
 ven en_s 0 dc {vdd}
 vtest_en test_en_s 0 dc {vdd}
+vlow_power low_power_s 0 dc 0
 rtrim0 trim0_s trim0 1k
 rtrim1 trim1_s trim1 1k
 rtrim2 trim2_s trim2 1k
 rtrim3 trim3_s trim3 1k
 ren en_s en 1k
 rtest_en test_en_s test_en 1k
+rlow_power low_power_s low_power 1k
 
 * replica in place
 * 0.6 V, near the replica's own level; the legs only need their drain there
@@ -35,7 +37,7 @@ vvb vb 0 0.6
 ccas vcas 0 9p
 vdetb detb 0 0.45
 
-xdac vdda 0 iref trim0 trim1 trim2 trim3 en test_en vb vcas detb bias_dac
+xdac vdda 0 iref trim0 trim1 trim2 trim3 en test_en low_power vb vcas detb bias_dac
 
 .control
 set num_threads=1

@@ -1,6 +1,9 @@
 * Bench fixture
 
 * trim code to pin levels; the including deck sets code, en, test_en, test_sel and tramp
+* A deck of the low-power mode sets low_power=1 after this file: ngspice keeps the
+* last value of a parameter.
+.param low_power=0
 .param b0={code-2*floor(code/2)} b1={floor(code/2)-2*floor(code/4)} b2={floor(code/4)-2*floor(code/8)} b3={floor(code/8)}
 
 * pin and forcing levels for alter lines in .control
@@ -30,6 +33,7 @@ vtrim3 trim3_s 0 dc {vdd*b3} pwl(0 0 {tramp} 0 {tramp+1n} {vdd*b3})
 ven en_s 0 dc {vdd*en} pwl(0 0 {tramp} 0 {tramp+1n} {vdd*en})
 vtest_en test_en_s 0 dc {vdd*test_en} pwl(0 0 {tramp} 0 {tramp+1n} {vdd*test_en})
 vtest_sel test_sel_s 0 dc {vdd*test_sel} pwl(0 0 {tramp} 0 {tramp+1n} {vdd*test_sel})
+vlow_power low_power_s 0 dc {vdd*low_power} pwl(0 0 {tramp} 0 {tramp+1n} {vdd*low_power})
 rtrim0 trim0_s trim0 1k
 rtrim1 trim1_s trim1 1k
 rtrim2 trim2_s trim2 1k
@@ -37,6 +41,7 @@ rtrim3 trim3_s trim3 1k
 ren en_s en 1k
 rtest_en test_en_s test_en 1k
 rtest_sel test_sel_s test_sel 1k
+rlow_power low_power_s low_power 1k
 
 * tester on TEST: voltmeter, and 0.9 V forced through 10 ohm in slice mode
 .param rforce={en*test_en*test_sel > 0.5 ? slice_force : 1e12}
@@ -50,4 +55,4 @@ cpad_in rfin 0 250f
 cpad_out rfout 0 250f
 
 * amplifier
-xlna rfin rfout vdd vdda 0 iref trim0 trim1 trim2 trim3 en test_en test_sel test lna_top
+xlna rfin rfout vdd vdda 0 iref trim0 trim1 trim2 trim3 en test_en test_sel low_power test lna_top

@@ -1,4 +1,4 @@
-rf noise across the band at one code
+rf noise across the band at one code, full and low power
 .include cells/lna_top.spice
 .include benches/fixture.spice
 .include benches/rf_plan.spice
@@ -23,5 +23,11 @@ echo noise_points = $&noise_points
 noise v(rfout) vsrc lin $&noise_points $&f_lo $&f_hi
 setplot noise1
 write noise.raw inoise_spectrum
+
+* low-power mode
+alter vlow_power dc = logic_high
+noise v(rfout) vsrc lin $&noise_points $&f_lo $&f_hi
+setplot noise3
+write noise_lp.raw inoise_spectrum
 .endc
 .end

@@ -11,7 +11,7 @@ xsw s ON VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.
 xm D PG s VDDA sky130_fd_pr__pfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0
 .ends bias_dac_unit
 
-.subckt bias_dac VDDA VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 EN TEST_EN VB VCAS DETB
+.subckt bias_dac VDDA VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 EN TEST_EN LOW_POWER VB VCAS DETB
 
 * reference diode
 * 5 units for the 10 uA drawn out of IREF
@@ -20,6 +20,18 @@ xref1 VDDA IREF VSS IREF bias_dac_unit
 xref2 VDDA IREF VSS IREF bias_dac_unit
 xref3 VDDA IREF VSS IREF bias_dac_unit
 xref4 VDDA IREF VSS IREF bias_dac_unit
+
+* low-power reference
+* Five more diode units beside the five above halve every unit's current, and with it
+* the core legs; the cascode leg and the kick switch in as many units again, so they
+* keep their full current and VCAS does not move.
+xlpinv_p lpb LOW_POWER VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
+xlpinv_n lpb LOW_POWER VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0
+xreflp0 VDDA IREF lpb IREF bias_dac_unit
+xreflp1 VDDA IREF lpb IREF bias_dac_unit
+xreflp2 VDDA IREF lpb IREF bias_dac_unit
+xreflp3 VDDA IREF lpb IREF bias_dac_unit
+xreflp4 VDDA IREF lpb IREF bias_dac_unit
 
 * enable inverter
 xeninv_p enb EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
@@ -137,6 +149,17 @@ xcas6 VDDA pg VSS VCAS bias_dac_unit
 xcas7 VDDA pg VSS VCAS bias_dac_unit
 xcas8 VDDA pg VSS VCAS bias_dac_unit
 xcas9 VDDA pg VSS VCAS bias_dac_unit
+* the same 20 uA in low-power mode
+xcaslp0 VDDA pg lpb VCAS bias_dac_unit
+xcaslp1 VDDA pg lpb VCAS bias_dac_unit
+xcaslp2 VDDA pg lpb VCAS bias_dac_unit
+xcaslp3 VDDA pg lpb VCAS bias_dac_unit
+xcaslp4 VDDA pg lpb VCAS bias_dac_unit
+xcaslp5 VDDA pg lpb VCAS bias_dac_unit
+xcaslp6 VDDA pg lpb VCAS bias_dac_unit
+xcaslp7 VDDA pg lpb VCAS bias_dac_unit
+xcaslp8 VDDA pg lpb VCAS bias_dac_unit
+xcaslp9 VDDA pg lpb VCAS bias_dac_unit
 xmcas VCAS VCAS vcas_r VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0
 * 23.6 kohm as the four bars that the layout draws, heads included
 xrcas1 vcas_r rcas1 VSS sky130_fd_pr__res_high_po w=1 l=17
@@ -155,6 +178,11 @@ xkick0 VDDA pg VSS kick bias_dac_unit
 xkick1 VDDA pg VSS kick bias_dac_unit
 xkick2 VDDA pg VSS kick bias_dac_unit
 xkick3 VDDA pg VSS kick bias_dac_unit
+* the same 8 uA in low-power mode
+xkicklp0 VDDA pg lpb kick bias_dac_unit
+xkicklp1 VDDA pg lpb kick bias_dac_unit
+xkicklp2 VDDA pg lpb kick bias_dac_unit
+xkicklp3 VDDA pg lpb kick bias_dac_unit
 xmdet kick VCAS kick_r VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0 nrs=0
 xrdet1 kick_r rdet1 VSS sky130_fd_pr__res_high_po w=0.5 l=17
 xrdet2 rdet1 rdet2 VSS sky130_fd_pr__res_high_po w=0.5 l=17

@@ -1,5 +1,5 @@
 * LNA top level
-.subckt lna_top RFIN RFOUT VDD VDDA VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 EN TEST_EN TEST_SEL TEST
+.subckt lna_top RFIN RFOUT VDD VDDA VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 EN TEST_EN TEST_SEL LOW_POWER TEST
 
 * input match
 * With the middle inductor's tank split, M1's drain sits near 440 ohm at the carrier
@@ -33,6 +33,15 @@ xcmid d1 VSS sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 * a negative conductance above 10 GHz. About 45 ohm in series with Cgs2 turns that load
 * lossy there; in band it is small against Cgs2's 300 ohm.
 xrgcas vcas vcas_gate sky130_fd_pr__res_generic_po w=2 l=1.8
+
+* in-band bypass of the cascode gate resistor
+* The resistor's noise reaches the output through M2, 8% of it at ss_hot in low-power
+* mode. A series 2 nH and 2.1 pF across it resonates at 2.44 GHz and shorts it in the
+* band (3 ohm of coil loss), while from 10 to 30 GHz the branch is over 100 ohm and
+* the resistor still damps M2's source load. NF falls by 0.36 dB at full power and
+* 0.42 dB in low-power mode at ss_hot.
+xlbypass vcas vcas_bypass ind_q10 l=2n
+xcbypass vcas_bypass vcas_gate sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * cascode gate ground, 9 pF
 xccas1 vcas VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -136,7 +145,7 @@ cw_det det VSS 5f
 
 * core, bias, detector and test multiplexer
 xcore g1 s1 d1 s2 d2 vcas_gate vb slice VSS lna_core
-xdac VDDA VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 EN TEST_EN vb vcas detb bias_dac
+xdac VDDA VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 EN TEST_EN LOW_POWER vb vcas detb bias_dac
 xdet RFOUT det VDDA VSS detb detector
 xmux det slice TEST VDDA VSS EN TEST_EN TEST_SEL test_mux
 .ends lna_top
