@@ -1,4 +1,4 @@
-bias operating points, amplifier then slice test mode
+bias operating points, amplifier then slice test mode, full and low power
 .include cells/lna_top.spice
 .include benches/fixture.spice
 .include benches/rf_plan.spice
@@ -97,5 +97,51 @@ let margin = 1000 * ({$mr_probe}[vds] - {$mr_probe}[vdsat])
 echo mr_margin_slice_mv = $&margin
 let margin = 1000 * ({$msc_probe}[vds] - {$msc_probe}[vdsat])
 echo msc_margin_slice_mv = $&margin
+
+* low-power mode: headroom at full scale in slice mode
+alter vlow_power dc = logic_high
+op
+let margin = 1000 * ({$m1_probe}[vds] - {$m1_probe}[vdsat])
+echo lp_m1_margin_slice_mv = $&margin
+let margin = 1000 * ({$ms_probe}[vds] - {$ms_probe}[vdsat])
+echo lp_ms_margin_slice_mv = $&margin
+let margin = 1000 * ({$mr_probe}[vds] - {$mr_probe}[vdsat])
+echo lp_mr_margin_slice_mv = $&margin
+let margin = 1000 * ({$msc_probe}[vds] - {$msc_probe}[vdsat])
+echo lp_msc_margin_slice_mv = $&margin
+
+* low-power slice at the trimmed code
+let setting = trim_code
+alter vtrim0 dc = logic_high * (setting - 2*floor(setting/2))
+alter vtrim1 dc = logic_high * (floor(setting/2) - 2*floor(setting/4))
+alter vtrim2 dc = logic_high * (floor(setting/4) - 2*floor(setting/8))
+alter vtrim3 dc = logic_high * floor(setting/8)
+op
+let islice = -i(vforce)
+echo lp_slice_trim = $&islice
+
+* low-power amplifier mode at the trimmed code
+alter vtest_en dc = 0
+alter vtest_sel dc = 0
+alter rforce = 1e12
+op
+let icore = -i(vsupply)
+echo lp_core_trim = $&icore
+
+* low-power headroom at full scale
+let setting = full_code
+alter vtrim0 dc = logic_high * (setting - 2*floor(setting/2))
+alter vtrim1 dc = logic_high * (floor(setting/2) - 2*floor(setting/4))
+alter vtrim2 dc = logic_high * (floor(setting/4) - 2*floor(setting/8))
+alter vtrim3 dc = logic_high * floor(setting/8)
+op
+let margin = 1000 * ({$m1_probe}[vds] - {$m1_probe}[vdsat])
+echo lp_m1_margin_amp_mv = $&margin
+let margin = 1000 * ({$ms_probe}[vds] - {$ms_probe}[vdsat])
+echo lp_ms_margin_amp_mv = $&margin
+let margin = 1000 * ({$mr_probe}[vds] - {$mr_probe}[vdsat])
+echo lp_mr_margin_amp_mv = $&margin
+let margin = 1000 * ({$msc_probe}[vds] - {$msc_probe}[vdsat])
+echo lp_msc_margin_amp_mv = $&margin
 .endc
 .end

@@ -147,6 +147,7 @@ def figures(net, f0=F0, band=BAND, sweep=SWEEP, below=BELOW_BAND):
         "s21_low_peaks": peaks_above(db(s[below_band, 1, 0]), 0.0),
         "k_min": float(np.min(k[in_sweep])),
         "mu_min": float(np.min(mu[in_sweep])),
+        "s22_sweep_max": float(np.max(np.abs(s[in_sweep, 1, 1]))),
         "re_zin_min_ohm": float(np.min(np.real(zin[in_sweep]))),
         "re_zin_f0_ohm": float(at_frequency(f, np.real(zin), f0)),
     }

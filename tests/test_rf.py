@@ -140,6 +140,15 @@ def test_nan_in_network_fails():
         rf.figures(rf.network(F, s))
 
 
+@pytest.mark.parametrize("index", [0, F.size - 1])
+def test_largest_s22_in_the_k_window_first_and_last(index):
+    s = two_port()
+    s[index, 1, 1] = 0.9
+    figures = rf.figures(rf.network(F, s))
+    assert figures["s22_sweep_max"] == pytest.approx(0.9, abs=1e-12)
+    assert figures["s22_max_db"] == pytest.approx(20 * math.log10(0.3), abs=1e-9)
+
+
 @pytest.mark.parametrize("index", [0, 1])
 def test_highest_s21_below_band_first_and_last(index):
     s = two_port(s21=0.1)

@@ -49,10 +49,25 @@ def measure(ctx):
     figures.update(margin_min_mv=min(headroom.values()), vdda_ma=vdda * 1e3,
                    vdda_bias_ma=(vdda - abs(run.figure("slice_amp_mid"))) * 1e3,
                    step_min_pct=min(steps), step_max_pct=max(steps))
+
+    # low-power mode at the same code
+    core_low = run.figure("lp_core_trim")
+    slice_low = run.figure("lp_slice_trim")
+    if slice_low <= 0:
+        raise ngspice.SimulationError(f"low-power slice current {slice_low:g} A is not positive")
+    headroom_low = {f"lp_{name}_margin_{mode}_mv": run.figure(f"lp_{name}_margin_{mode}_mv")
+                    for name in bench.CORE_DEVICES for mode in MODES}
+    figures.update(lp_core_ma=core_low * 1e3, lp_core_ratio=core_low / core,
+                   lp_slice_ua=slice_low * 1e6,
+                   lp_ratio_error_pct=abs(core_low / (RATIO * slice_low) - 1) * 100)
+    figures.update(headroom_low)
+    figures["lp_margin_min_mv"] = min(headroom_low.values())
     return figures
 
 
 FORMATS = {"core_ma": ".5f", "untrimmed_ma": ".5f", "code": "d", "slice_ua": ".4f",
+           "lp_core_ma": ".5f", "lp_core_ratio": ".5f", "lp_slice_ua": ".4f",
+           "lp_ratio_error_pct": ".4f",
            "ratio_error_pct": ".4f", "vdda_ma": ".5f", "vdda_bias_ma": ".5f",
            "step_min_pct": ".4f", "step_max_pct": ".4f"}
 

@@ -7,9 +7,10 @@ import numpy as np
 from .. import bench, ngspice, plan, rf
 
 SUFFIXES = ("c0", "c15", "trim")
+LOW_POWER_SUFFIXES = tuple(f"lp_{suffix}" for suffix in SUFFIXES)
 PER_CODE = ("s21_db", "s11_max_db", "s22_max_db", "s12_max_db", "k_min", "mu_min",
-            "re_zin_min_ohm", "re_zin_f0_ohm", "s21_low_max_db", "s21_low_peaks",
-            "mu_high_min", "s11_high_max", "s22_high_max")
+            "s22_sweep_max", "re_zin_min_ohm", "re_zin_f0_ohm", "s21_low_max_db",
+            "s21_low_peaks", "mu_high_min", "s11_high_max", "s22_high_max")
 
 
 def sweep(ctx, name, raw, vector, count, top=None, **params):
@@ -40,10 +41,19 @@ def cascode_node(ctx, code, top=None):
 
 
 def noise_figure(ctx, code, top=None):
-    """Noise figure in dB at each point of the noise deck's band sweep."""
+    """Noise figure in dB at each point of the noise deck's band sweep, at full power
+    and in low-power mode (one ngspice session)."""
     vectors = sweep(ctx, "rf_noise", "noise.raw", "inoise_spectrum", "noise_points", top=top,
                     code=code, dtemp=rf.source_dtemp(ctx.temp))
-    return rf.noise_figure_db(np.real(vectors["inoise_spectrum"]))
+    low_power = ngspice.read_raw(ctx.workdir / "noise_lp.raw")
+    if not low_power or "inoise_spectrum" not in low_power[0]["vectors"]:
+        raise ngspice.SimulationError("no inoise_spectrum in noise_lp.raw")
+    low_power = low_power[0]["vectors"]["inoise_spectrum"]
+    if low_power.size != vectors["inoise_spectrum"].size:
+        raise ngspice.SimulationError(f"{low_power.size} points in noise_lp.raw, "
+                                      f"not {vectors['inoise_spectrum'].size}")
+    return (rf.noise_figure_db(np.real(vectors["inoise_spectrum"])),
+            rf.noise_figure_db(np.real(low_power)))
 
 
 def measure(ctx, trimmed, top=None, node=True):
@@ -55,14 +65,15 @@ def measure(ctx, trimmed, top=None, node=True):
     figures = {"code": trimmed}
 
     # remove outputs of an earlier run, so that a file ngspice did not write is missed
-    for name in ([f"sp_{suffix}.s2p" for suffix in SUFFIXES]
-                 + [f"sp_{suffix}_high.s2p" for suffix in SUFFIXES] + ["noise.raw"]):
+    for name in ([f"sp_{suffix}.s2p" for suffix in SUFFIXES + LOW_POWER_SUFFIXES]
+                 + [f"sp_{suffix}_high.s2p" for suffix in SUFFIXES + LOW_POWER_SUFFIXES]
+                 + ["noise.raw", "noise_lp.raw"]):
         (ctx.workdir / name).unlink(missing_ok=True)
 
-    # S-parameters at codes 0, 15 and trimmed
-    print(f"rf: S-parameters at codes 0, 15 and {trimmed}", file=sys.stderr)
+    # S-parameters at codes 0, 15 and trimmed, full and low power
+    print(f"rf: S-parameters at codes 0, 15 and {trimmed}, full and low power", file=sys.stderr)
     ngspice.run(ctx, "rf_sp", ngspice.load_deck(ctx, "rf_sp", top=top, code=trimmed))
-    for suffix in SUFFIXES:
+    for suffix in SUFFIXES + LOW_POWER_SUFFIXES:
         network = rf.read_touchstone(ctx.workdir / f"sp_{suffix}.s2p")
         values = rf.figures(network)
         high = rf.read_touchstone(ctx.workdir / f"sp_{suffix}_high.s2p")
@@ -74,8 +85,8 @@ def measure(ctx, trimmed, top=None, node=True):
             figures[f"{name}_{suffix}"] = values[name]
 
     # noise figure in band at the trimmed code
-    print(f"rf: noise at code {trimmed}", file=sys.stderr)
-    nf = noise_figure(ctx, trimmed, top)
+    print(f"rf: noise at code {trimmed}, full and low power", file=sys.stderr)
+    nf, nf_low_power = noise_figure(ctx, trimmed, top)
 
     # middle inductor against the cascode node at the trimmed code
     if node:
@@ -91,6 +102,21 @@ def measure(ctx, trimmed, top=None, node=True):
     figures["mu_high_min"] = min(figures[f"mu_high_min_{suffix}"] for suffix in SUFFIXES)
     for name in ("s11_high_max", "s22_high_max"):
         figures[name] = max(figures[f"{name}_{suffix}"] for suffix in SUFFIXES)
+    figures["mu_min"] = min(figures[f"mu_min_{suffix}"] for suffix in SUFFIXES)
+    figures["s22_sweep_max"] = max(figures[f"s22_sweep_max_{suffix}"] for suffix in SUFFIXES)
+
+    # low-power mode at the code of the full-power trim
+    figures["lp_s21_db"] = figures["s21_db_lp_trim"]
+    figures["lp_s11_max_db"] = figures["s11_max_db_lp_trim"]
+    figures["lp_nf_max_db"] = float(np.max(nf_low_power))
+    figures["lp_k_min"] = min(figures[f"k_min_{suffix}"] for suffix in LOW_POWER_SUFFIXES)
+    figures["lp_mu_min"] = min(figures[f"mu_min_{suffix}"] for suffix in LOW_POWER_SUFFIXES)
+    figures["lp_s22_sweep_max"] = max(figures[f"s22_sweep_max_{suffix}"]
+                                      for suffix in LOW_POWER_SUFFIXES)
+    figures["lp_mu_high_min"] = min(figures[f"mu_high_min_{suffix}"]
+                                    for suffix in LOW_POWER_SUFFIXES)
+    figures["lp_s22_high_max"] = max(figures[f"s22_high_max_{suffix}"]
+                                     for suffix in LOW_POWER_SUFFIXES)
     return figures
 
 
@@ -99,11 +125,13 @@ def main():
     print(f"rf: trim at {ctx.corner}", file=sys.stderr)
     code, _ = bench.trimmed_code(ctx)
     figures = measure(ctx, code)
-    for name in ("s21_db", "s11_max_db", "nf_max_db", "k_min", "code", "lm_resonance_ghz",
-                 "z_d1_ohm", "lm_transfer", "lm_transfer_peak", "mu_high_min", "s11_high_max",
-                 "s22_high_max", "s21_low_max_db", "s21_low_peaks"):
+    for name in ("s21_db", "s11_max_db", "nf_max_db", "k_min", "mu_min", "s22_sweep_max", "code",
+                 "lm_resonance_ghz", "z_d1_ohm", "lm_transfer", "lm_transfer_peak",
+                 "mu_high_min", "s11_high_max", "s22_high_max", "s21_low_max_db",
+                 "s21_low_peaks", "lp_s21_db", "lp_s11_max_db", "lp_nf_max_db", "lp_k_min",
+                 "lp_mu_min", "lp_s22_sweep_max", "lp_mu_high_min", "lp_s22_high_max"):
         print(f"{name} = {figures[name]:.6g}")
-    for suffix in SUFFIXES:
+    for suffix in SUFFIXES + LOW_POWER_SUFFIXES:
         for name in PER_CODE:
             print(f"{name}_{suffix} = {figures[f'{name}_{suffix}']:.6g}")
     return 0
