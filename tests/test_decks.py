@@ -102,7 +102,7 @@ def test_trim_alters_set_the_bits_of_the_code(path):
 def test_load_deck_sets_a_parameter_and_makes_includes_absolute(context):
     text = ngspice.load_deck(context, "rf_noise", code=11, dtemp=-68.15)
     lines = text.splitlines()
-    assert lines[0] == "rf noise across the band at one code"
+    assert lines[0] == "rf noise across the band at one code, full and low power"
     assert lines[1:3] == [f".include {context.header}", f".include {context.netlist}"]
     assert ".param code=11 en=1 test_en=0 test_sel=0 tramp=1n" in lines
     assert ".param dtemp=-68.15" in lines
