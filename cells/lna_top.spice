@@ -132,6 +132,8 @@ cw_vb vb VSS 11f
 cw_vcas vcas VSS 11f
 * 20 um of 1 um met2 from the gate resistor to the core, 1 fF
 cw_vcas_gate vcas_gate VSS 1f
+* 40 um of 1 um met2 around the bypass coil and capacitor, 2 fF
+cw_vcas_bypass vcas_bypass VSS 2f
 cw_slice slice VSS 11f
 
 * wire estimate, test multiplexer to its pad
