@@ -17,19 +17,28 @@ set rdet         {w 0.5 l 68 bars 4}
 set ccas         {w 10 l 10}
 
 # Unit groups: units, mirror gate, switch gate, drain
+# The array holds exactly the 108 units, so no spare dummy sits inside it. Every
+# group fills positions in pairs that mirror each other through the array's centre.
+# The four odd groups leave one unit each, and these go to the two innermost pairs:
+# ref with reflp, then fix with det. The ten reference units of the low-power
+# diode are then centred exactly, and each odd group misses the centre by a fifth of
+# the innermost pair's offset or less.
 set groups {
-    ref  5  IREF VSS     IREF
-    fix  35 pg   VSS     VB
-    b0   2  pg   trimb0  VB
-    b1   4  pg   trimb1  VB
-    b2   8  pg   trimb2  VB
-    b3   16 pg   trimb3  VB
-    cas  10 pg   VSS     VCAS
-    kick 4  pg   VSS     kick
-    det  5  pg   det_off DETB
+    ref    5  IREF VSS     IREF
+    reflp  5  IREF lpb     IREF
+    fix    35 pg   VSS     VB
+    det    5  pg   det_off DETB
+    b0     2  pg   trimb0  VB
+    b1     4  pg   trimb1  VB
+    b2     8  pg   trimb2  VB
+    b3     16 pg   trimb3  VB
+    cas    10 pg   VSS     VCAS
+    caslp  10 pg   lpb     VCAS
+    kick   4  pg   VSS     kick
+    kicklp 4  pg   lpb     kick
 }
 set array_rows 6
-set array_cols 15
+set array_cols 18
 
 # Logic rows: name, size, source, drain, gate
 set nfet_row {
@@ -42,6 +51,7 @@ set nfet_row {
     inv1_n    inverter_n VSS    trimb1  TRIM1
     inv2_n    inverter_n VSS    trimb2  TRIM2
     inv3_n    inverter_n VSS    trimb3  TRIM3
+    lpinv_n   inverter_n VSS    lpb     LOW_POWER
     kickinv_n inverter_n VSS    kickb   kick
     nand_na   logic_n    nand_m det_off EN
     nand_nb   logic_n    VSS    nand_m  TEST_EN
@@ -56,6 +66,7 @@ set pfet_row {
     inv1_p    logic_p VDDA trimb1  TRIM1
     inv2_p    logic_p VDDA trimb2  TRIM2
     inv3_p    logic_p VDDA trimb3  TRIM3
+    lpinv_p   logic_p VDDA lpb     LOW_POWER
     kickinv_p logic_p VDDA kickb   kick
     mkick     logic_p VDDA VCAS    kickb
     nand_pa   logic_p VDDA det_off EN
@@ -66,7 +77,7 @@ set resistors {
     rcas vcas_r VSS
     rdet kick_r VSS
 }
-set ports {VDDA VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 EN TEST_EN VB VCAS DETB}
+set ports {VDDA VSS IREF TRIM0 TRIM1 TRIM2 TRIM3 EN TEST_EN LOW_POWER VB VCAS DETB}
 
 # Wiring pitches (um)
 set track_pitch 0.42
@@ -206,8 +217,16 @@ proc place_resistor {row size x base first second} {
     }
 }
 
-# Pair every array position with its mirror about the centre, nearest pairs first;
-# 9.6 um is an estimate of the row pitch, used only to rank the distances
+# Nets on the bus of an array row
+set inner_nets {VDDA}
+foreach {group count gate on drain} $groups {
+    foreach net [list $gate $on $drain] {
+        if {[lsearch -exact $inner_nets $net] < 0} {lappend inner_nets $net}
+    }
+}
+
+# Pair every array position with its mirror about the centre, nearest pairs first
+set row_pitch [expr {[llength $inner_nets] * $track_pitch + 1.6 + [mos_height p $unit_mirror]}]
 set unit_pitch [expr {[lindex [mos_reach $unit_mirror l] 0] + [unit_offset] + [lindex [mos_reach $unit_switch r] 1] + $tile_gap}]
 set pairs {}
 set centre_cell {}
@@ -215,7 +234,7 @@ for {set r 0} {$r < $array_rows} {incr r} {
     for {set c 0} {$c < $array_cols} {incr c} {
         set index [expr {$r * $array_cols + $c}]
         set mirror [expr {($array_rows - 1 - $r) * $array_cols + ($array_cols - 1 - $c)}]
-        set distance [expr {hypot(($c - ($array_cols - 1) / 2.0) * $unit_pitch, ($r - ($array_rows - 1) / 2.0) * 9.6)}]
+        set distance [expr {hypot(($c - ($array_cols - 1) / 2.0) * $unit_pitch, ($r - ($array_rows - 1) / 2.0) * $row_pitch)}]
         if {$index < $mirror} {
             lappend pairs [list $distance $r $c]
         } elseif {$index == $mirror} {
@@ -274,8 +293,23 @@ foreach pair $remaining {
 puts "bias_dac: unit map, top row first"
 for {set r [expr {$array_rows - 1}]} {$r >= 0} {incr r -1} {
     set line ""
-    for {set c 0} {$c < $array_cols} {incr c} {append line [format " %-5s" $map($r,$c)]}
+    for {set c 0} {$c < $array_cols} {incr c} {append line [format " %-6s" $map($r,$c)]}
     puts "  $line"
+}
+
+# Print each group's centroid, in columns and rows from the array's centre
+foreach {group count gate on drain} $groups {
+    set sum_c 0.0
+    set sum_r 0.0
+    for {set r 0} {$r < $array_rows} {incr r} {
+        for {set c 0} {$c < $array_cols} {incr c} {
+            if {$map($r,$c) ne $group} continue
+            set sum_c [expr {$sum_c + $c - ($array_cols - 1) / 2.0}]
+            set sum_r [expr {$sum_r + $r - ($array_rows - 1) / 2.0}]
+        }
+    }
+    puts [format "bias_dac: %-6s %2d units, centroid at %+.2f columns, %+.2f rows" $group $count \
+        [expr {$sum_c / $count}] [expr {$sum_r / $count}]]
 }
 
 foreach {group count gate on drain} $groups {
@@ -283,13 +317,7 @@ foreach {group count gate on drain} $groups {
 }
 set unit_nets(dummy) {VDDA VDDA VDDA}
 
-# Nets on each row's bus
-set inner_nets {VDDA}
-foreach {group count gate on drain} $groups {
-    foreach net [list $gate $on $drain] {
-        if {[lsearch -exact $inner_nets $net] < 0} {lappend inner_nets $net}
-    }
-}
+# Nets on the buses of the logic rows
 set nfet_nets {VSS}
 foreach {name size source drain gate} $nfet_row {
     foreach net [list $source $drain $gate] {
@@ -354,6 +382,8 @@ foreach row $rows {
     set risers($row) {}
 }
 set nring_top [expr {$y + $ring_margin - 0.3}]
+puts [format "bias_dac: unit pitch %.3f um, row pitch %.3f um (ranked with %.3f um)" \
+    $unit_pitch [expr {$base(unit2) - $base(unit1)}] $row_pitch]
 
 # Place the logic nfets, then the resistors
 set x $x0
