@@ -1,9 +1,9 @@
-Model fit: transistor S-parameters around the band
+Model fit: transistor S-parameters around the band at full and low power
 .include cells/lna_top.spice
 .include benches/fixture.spice
 .include benches/rf_plan.spice
 
-* amplifier mode at one code
+* amplifier mode; the control block sweeps each code of its two lists
 .param code=15 en=1 test_en=0 test_sel=0 tramp=1n
 
 * sweep around the band, one point on 2.44 GHz
@@ -17,7 +17,35 @@ vrfout rfout 0 dc 0 ac 1 portnum 2 z0 50
 
 .control
 set num_threads=1
-sp lin $&sweep_points $&sweep_low $&sweep_high
-let Rbase = 50
-wrs2p model_sp.s2p
+
+* codes at full power, then codes in low-power mode
+set codes = ( 15 )
+set low_power_codes = ( )
+
+* full power
+foreach listed $codes
+  let setting = $listed
+  alter vtrim0 dc = logic_high * (setting - 2*floor(setting/2))
+  alter vtrim1 dc = logic_high * (floor(setting/2) - 2*floor(setting/4))
+  alter vtrim2 dc = logic_high * (floor(setting/4) - 2*floor(setting/8))
+  alter vtrim3 dc = logic_high * floor(setting/8)
+  sp lin $&sweep_points $&sweep_low $&sweep_high
+  let Rbase = 50
+  wrs2p model_sp_{$listed}.s2p
+  destroy all
+end
+
+* low-power mode
+alter vlow_power dc = logic_high
+foreach listed $low_power_codes
+  let setting = $listed
+  alter vtrim0 dc = logic_high * (setting - 2*floor(setting/2))
+  alter vtrim1 dc = logic_high * (floor(setting/2) - 2*floor(setting/4))
+  alter vtrim2 dc = logic_high * (floor(setting/4) - 2*floor(setting/8))
+  alter vtrim3 dc = logic_high * floor(setting/8)
+  sp lin $&sweep_points $&sweep_low $&sweep_high
+  let Rbase = 50
+  wrs2p model_sp_lp_{$listed}.s2p
+  destroy all
+end
 .endc

@@ -1,10 +1,10 @@
 Model runs: Verilog-A amplifier at one trim code
 .include benches/rf_plan.spice
 
-* trim code, the fit's codes and the fitted parameters
-.param code=8 fit_low=0 fit_high=15
-.csparam fit_low={fit_low} fit_high={fit_high}
-.param rin=50 gm_nom=50m gm_exp=0.5 a3_nom=0.5 a3_exp=0 knee_nom=10 knee_slope=0
+* trim code and the fitted parameters
+.param code=8
+.csparam trimmed_code={code}
+.param rin=50 gm_nom=50m gm_exp=0.5 gm_bend=0 a3_nom=0.5 a3_exp=0 knee_nom=10 knee_slope=0
 .param rt=500 lt=6n ct=250f c1=300f c2=1p rdc=1meg
 .param voff=0.35 kdet=2.5 rdet=3k cdet=1p
 
@@ -18,8 +18,8 @@ Model runs: Verilog-A amplifier at one trim code
 .csparam cw_stop={settle+cycles/f0} tone_stop={settle+1/tone_offset}
 
 * The model stands for the amplifier as the fixture presents it, pads included.
-.model lna_model lna_va rin={rin} gm_nom={gm_nom} gm_exp={gm_exp} a3_nom={a3_nom}
-+ a3_exp={a3_exp} knee_nom={knee_nom} knee_slope={knee_slope}
+.model lna_model lna_va rin={rin} gm_nom={gm_nom} gm_exp={gm_exp} gm_bend={gm_bend}
++ a3_nom={a3_nom} a3_exp={a3_exp} knee_nom={knee_nom} knee_slope={knee_slope}
 + rt={rt} lt={lt} ct={ct} c1={c1} c2={c2} rdc={rdc}
 + voff={voff} kdet={kdet} rdet={rdet} cdet={cdet}
 n1 rfin rfout test 0 lna_model code={code}
@@ -109,12 +109,18 @@ echo im3_high_amplitude_v = $&amplitude
 echo tone_level_dbm = $&p_tone
 
 * small-signal gain at the fit's codes
-alter n1 code = $&fit_low
+set fit_codes = ( 0 15 )
+foreach setting $fit_codes
+  alter n1 code = $setting
+  ac lin 1 $&f0 $&f0
+  let s21_db = db(2*v(rfout))
+  echo s21_fit_code{$setting}_db = $&s21_db
+end
+
+* small-signal gain in low-power mode at the trim code
+alter n1 code = $&trimmed_code
+alter n1 low_power = 1
 ac lin 1 $&f0 $&f0
 let s21_db = db(2*v(rfout))
-echo s21_fit_low_db = $&s21_db
-alter n1 code = $&fit_high
-ac lin 1 $&f0 $&f0
-let s21_db = db(2*v(rfout))
-echo s21_fit_high_db = $&s21_db
+echo s21_low_power_db = $&s21_db
 .endc

@@ -8,9 +8,13 @@ from . import transient
 from .rf import MeasurementError
 
 Z0 = 50.0
-FIT_CODES = (0, 15)
+# The gain law bends, so it takes three codes. The third sits in the lower half of
+# the span, where the exponent changes fastest, and away from the trimmed codes.
+FIT_CODES = (0, 4, 15)
 DAC_BASE = 0.70
 DAC_STEP = 0.04
+# LOW_POWER halves the core legs of the DAC at every code
+LOW_POWER_SHARE = 0.5
 
 # The tank inductance is held, because S21 and S22 leave the elements free along
 # a line. At 8 nH the tank's own capacitance fell to nothing at the slow corners.
@@ -57,18 +61,23 @@ def positive(value, name):
     return number
 
 
-def current_ratio(code):
-    """Bias current at a trim code over the nominal current."""
-    return DAC_BASE + DAC_STEP * code
+def current_ratio(code, low_power=False):
+    """Bias current at a trim code over the nominal current, halved in low-power mode."""
+    if low_power not in (False, True):
+        raise ModelError(f"low_power is {low_power!r}, not a pin level")
+    return (DAC_BASE + DAC_STEP * code) * (LOW_POWER_SHARE if low_power else 1.0)
 
 
-def transconductance(gm_nom, gm_exp, code):
-    return gm_nom * current_ratio(code) ** gm_exp
+def transconductance(gm_nom, gm_exp, gm_bend, code, low_power=False):
+    """gm at a trim code: its exponent against the current is gm_exp at the nominal
+    current and changes by gm_bend for each neper of current."""
+    log_ratio = math.log(current_ratio(code, low_power))
+    return gm_nom * math.exp(gm_exp * log_ratio + 0.5 * gm_bend * log_ratio ** 2)
 
 
-def cubic_coefficient(a3_nom, a3_exp, code):
+def cubic_coefficient(a3_nom, a3_exp, code, low_power=False):
     """Input-referred cubic coefficient (1/V^2) at a trim code."""
-    return a3_nom * current_ratio(code) ** a3_exp
+    return a3_nom * current_ratio(code, low_power) ** a3_exp
 
 
 def power_law(values, name):
@@ -114,10 +123,10 @@ def tank_transimpedance(frequency, rt, lt, ct, c1, c2, rdc=DC_PATH_OHM, z0=Z0):
     return divider / y_tank
 
 
-def s21(frequency, parameters, code, z0=Z0):
+def s21(frequency, parameters, code, z0=Z0, low_power=False):
     """S21 of the model at a trim code, between ports of z0."""
     p = parameters
-    gm = transconductance(p["gm_nom"], p["gm_exp"], code)
+    gm = transconductance(p["gm_nom"], p["gm_exp"], p["gm_bend"], code, low_power)
     z_t = tank_transimpedance(frequency, p["rt"], p["lt"], p["ct"], p["c1"], p["c2"],
                               p.get("rdc", DC_PATH_OHM), z0)
     return -2 * gm * p["rin"] / (p["rin"] + z0) * z_t
@@ -209,19 +218,35 @@ def fit_tank(frequency, magnitudes, f0, s22, lt=TANK_INDUCTANCE, rdc=DC_PATH_OHM
     return tank, worst
 
 
-def fit_transconductance(s21_at_carrier, f0, tank, rin, z0=Z0):
-    """gm_nom and the power-law exponent from |S21| at the carrier at two codes.
+def bent_power_law(values, name):
+    """Nominal value, exponent at the nominal current and the exponent's change for each
+    neper of current, of a value whose logarithm is a parabola in the logarithm of the
+    current, through three codes."""
+    if len(values) != 3:
+        raise ModelError(f"{len(values)} codes for the {name} law, not 3")
+    codes = sorted(values)
+    if len(set(codes)) != 3:
+        raise ModelError(f"the {name} law needs three different codes")
+    x = np.log([current_ratio(code) for code in codes])
+    y = np.log([positive(values[code], f"{name} at code {code}") for code in codes])
+    half_bend, exponent, log_nominal = np.linalg.solve(np.vander(x, 3), y)
+    return (finite(math.exp(log_nominal), f"{name} at the nominal current"),
+            finite(exponent, f"{name} exponent"), finite(2 * half_bend, f"{name} bend"))
 
-    s21_at_carrier maps two codes to |S21| at f0. gm at each code is set so
-    that the model meets that value exactly, and gm = gm_nom * (I/I_nom)^n
-    through both.
+
+def fit_transconductance(s21_at_carrier, f0, tank, rin, z0=Z0):
+    """gm_nom, gm_exp and gm_bend from |S21| at the carrier at three codes.
+
+    s21_at_carrier maps three codes to |S21| at f0. gm at each code is set so
+    that the model meets that value exactly, and the bent power law of
+    transconductance() goes through all three.
     """
     z_t = abs(complex(tank_transimpedance(f0, tank["rt"], tank["lt"], tank["ct"], tank["c1"],
                                           tank["c2"], tank.get("rdc", DC_PATH_OHM), z0)))
     scale = 2 * positive(rin, "input resistance") / (rin + z0) * z_t
     gm = {code: positive(value, f"|S21| at code {code}") / scale
           for code, value in s21_at_carrier.items()}
-    return power_law(gm, "gm")
+    return bent_power_law(gm, "gm")
 
 
 # Fit of compression and the detector
@@ -250,9 +275,9 @@ def fundamental(amplitude, a3, knee):
     return 2 * np.mean(compression_law(wave, a3, knee) * np.cos(PHASES), axis=1)
 
 
-def compression_knee(knee_nom, knee_slope, code):
+def compression_knee(knee_nom, knee_slope, code, low_power=False):
     """Shape of the law at a trim code, linear in the bias current and never below 0."""
-    return max(knee_nom + knee_slope * (current_ratio(code) - 1), 0.0)
+    return max(knee_nom + knee_slope * (current_ratio(code, low_power) - 1), 0.0)
 
 
 def fit_saturation(emf_amplitudes, out_amplitudes, rin, z0=Z0):

@@ -13,13 +13,15 @@ module lna_va(rfin, rfout, test, vss);
     branch (rfout, vss) tap_c2, bleed;
     branch (test, vss) detector_r, detector_c;
 
-    // trim code of the bias DAC
+    // trim code of the bias DAC, and the LOW_POWER pin
     (*type="instance"*) parameter real code = 8 from [0:15];
+    (*type="instance"*) parameter integer low_power = 0 from [0:1];
 
     // input and transconductance
     parameter real rin = 50 from (0:inf);
     parameter real gm_nom = 50m from (0:inf);
     parameter real gm_exp = 0.5;
+    parameter real gm_bend = 0;
 
     // compression, input-referred: cubic coefficient and sharpness of the knee
     parameter real a3_nom = 0 from [0:inf);
@@ -44,9 +46,12 @@ module lna_va(rfin, rfout, test, vss);
     real ratio, gm, a3, knee, vin;
 
     analog begin
-        // bias current against code
-        ratio = 0.70 + 0.04*code;
-        gm = gm_nom*pow(ratio, gm_exp);
+        // bias current against code, halved in low-power mode
+        ratio = (0.70 + 0.04*code)*(low_power ? 0.5 : 1.0);
+
+        // gm's exponent against the current is gm_exp at the nominal current and
+        // changes by gm_bend for each neper of current
+        gm = gm_nom*pow(ratio, gm_exp + 0.5*gm_bend*ln(ratio));
         a3 = a3_nom*pow(ratio, a3_exp);
         knee = max(knee_nom + knee_slope*(ratio - 1), 0);
 

@@ -10,19 +10,23 @@ from lna.model import ModelError
 
 F0 = 2.44e9
 FREQUENCY = np.linspace(2.04e9, 2.84e9, 81)
-TRUE = {"rin": 45.0, "gm_nom": 0.06, "gm_exp": 0.4,
+TRUE = {"rin": 45.0, "gm_nom": 0.06, "gm_exp": 0.4, "gm_bend": -0.5,
         "rt": 900.0, "lt": 8e-9,
         "ct": 1.3e-13, "c1": 5e-13, "c2": 1.2e-12, "rdc": 1e6}
 
 
-def synthetic_sweeps(parameters=TRUE, codes=(0, 15)):
+def synthetic_sweeps(parameters=TRUE, codes=(0, 4, 15)):
     magnitudes = {code: np.abs(model.s21(FREQUENCY, parameters, code)) for code in codes}
     s22 = complex(model.output_reflection(F0, parameters["rt"], parameters["lt"], parameters["ct"],
                                           parameters["c1"], parameters["c2"], parameters["rdc"]))
     return magnitudes, s22
 
 
-def test_tank_and_gm_law_from_two_codes():
+TANK = {name: TRUE[name] for name in ("rt", "lt", "ct", "c1", "c2", "rdc")}
+
+
+def test_tank_and_gm_law_from_three_codes():
+    print("model: tank and bent gm law fitted back from codes 0, 4 and 15")
     magnitudes, s22 = synthetic_sweeps()
     tank, worst = model.fit_tank(FREQUENCY, magnitudes, F0, s22, lt=TRUE["lt"])
     assert worst < 1e-3
@@ -30,36 +34,79 @@ def test_tank_and_gm_law_from_two_codes():
         assert tank[name] == pytest.approx(TRUE[name], rel=1e-3)
 
     index = int(np.argmin(abs(FREQUENCY - F0)))
-    gm_nom, gm_exp = model.fit_transconductance(
+    gm_nom, gm_exp, gm_bend = model.fit_transconductance(
         {code: m[index] for code, m in magnitudes.items()}, F0, tank, TRUE["rin"])
-    assert gm_exp == pytest.approx(0.4, rel=1e-3)
-    assert gm_nom == pytest.approx(0.06, rel=1e-3)
+    assert (gm_nom, gm_exp, gm_bend) == pytest.approx((0.06, 0.4, -0.5), rel=1e-3)
 
-    # a code between the two that the fit never saw
-    fitted = {**TRUE, **tank, "gm_nom": gm_nom, "gm_exp": gm_exp}
-    assert abs(model.s21(F0, fitted, 7)) == pytest.approx(abs(model.s21(F0, TRUE, 7)), rel=1e-4)
+    # a code that the fit never saw, at full power and in low-power mode
+    fitted = {**TRUE, **tank, "gm_nom": gm_nom, "gm_exp": gm_exp, "gm_bend": gm_bend}
+    for low_power in (False, True):
+        assert abs(model.s21(F0, fitted, 7, low_power=low_power)) == pytest.approx(
+            abs(model.s21(F0, TRUE, 7, low_power=low_power)), rel=1e-4)
 
 
-def test_gm_law_reads_codes_in_either_order():
-    tank = {name: TRUE[name] for name in ("rt", "lt", "ct", "c1", "c2", "rdc")}
-    high = abs(complex(model.s21(F0, TRUE, 15)))
-    low = abs(complex(model.s21(F0, TRUE, 0)))
-    for readings in ({0: low, 15: high}, {15: high, 0: low}):
-        _, gm_exp = model.fit_transconductance(readings, F0, tank, TRUE["rin"])
-        assert gm_exp == pytest.approx(0.4, rel=1e-9)
+def test_gm_law_reads_codes_in_any_order():
+    readings = {code: abs(complex(model.s21(F0, TRUE, code))) for code in (0, 4, 15)}
+    for order in ((0, 4, 15), (15, 0, 4), (4, 15, 0)):
+        law = model.fit_transconductance({code: readings[code] for code in order}, F0, TANK,
+                                         TRUE["rin"])
+        assert law == pytest.approx((0.06, 0.4, -0.5), rel=1e-9)
 
 
 def test_gm_law_of_a_falling_gain_is_negative():
-    tank = {name: TRUE[name] for name in ("rt", "lt", "ct", "c1", "c2", "rdc")}
-    _, gm_exp = model.fit_transconductance({0: 2.0, 15: 1.0}, F0, tank, 50.0)
-    assert gm_exp == pytest.approx(math.log(0.5) / math.log(1.3 / 0.7))
+    # gm halves from code 0 to code 15 as a plain power law, so the bend is zero
+    exponent = math.log(0.5) / math.log(1.3 / 0.7)
+    readings = {code: 2.0 * (model.current_ratio(code) / 0.7) ** exponent for code in (0, 4, 15)}
+    _, gm_exp, gm_bend = model.fit_transconductance(readings, F0, TANK, 50.0)
+    assert gm_exp == pytest.approx(exponent)
+    assert gm_bend == pytest.approx(0.0, abs=1e-9)
+
+
+def test_bent_law_by_hand():
+    print("model: bent power law through three codes against its parabola by hand")
+    # ln(v) = ln 2 + 0.3 x - 0.2 x^2 with x = ln(I/I_nom): exponent 0.3, bend -0.4
+    values = {code: 2.0 * math.exp(0.3 * math.log(model.current_ratio(code))
+                                   - 0.2 * math.log(model.current_ratio(code)) ** 2)
+              for code in (0, 4, 15)}
+    assert model.bent_power_law(values, "v") == pytest.approx((2.0, 0.3, -0.4), rel=1e-9)
+    # with a negative bend the exponent is larger between codes 0 and 4 than between 4 and 15
+    def exponent(first, second):
+        return (math.log(model.transconductance(1.0, 0.3, -0.4, second)
+                         / model.transconductance(1.0, 0.3, -0.4, first))
+                / math.log(model.current_ratio(second) / model.current_ratio(first)))
+    assert exponent(0, 4) > 0.3 + 0.05 > exponent(4, 15)
+
+
+def test_bent_law_needs_three_different_codes():
+    with pytest.raises(ModelError, match="not 3"):
+        model.bent_power_law({0: 1.0, 15: 2.0}, "gm")
+    with pytest.raises(ModelError, match="not 3"):
+        model.bent_power_law({0: 1.0, 4: 1.5, 8: 1.7, 15: 2.0}, "gm")
+    with pytest.raises(ModelError, match="not positive"):
+        model.bent_power_law({0: 1.0, 4: -1.5, 15: 2.0}, "gm")
 
 
 def test_power_law_through_the_dac_ratio():
     # 0.70 + 0.04 x code: code 15 carries 1.3/0.7 of code 0's current
     assert model.current_ratio(0) == pytest.approx(0.70)
     assert model.current_ratio(15) == pytest.approx(1.30)
-    assert model.transconductance(0.05, 1.0, 15) == pytest.approx(0.065)
+    assert model.transconductance(0.05, 1.0, 0.0, 15) == pytest.approx(0.065)
+
+
+def test_low_power_halves_the_current():
+    print("model: low-power mode at code 7 against half of full power")
+    assert model.current_ratio(7, low_power=True) == pytest.approx(0.49)
+    assert model.current_ratio(0, low_power=True) == pytest.approx(0.35)
+    # gm_exp 0.4 and no bend: S21 falls by 20 x 0.4 x log10(2) = 2.408 dB
+    plain = {**TRUE, "gm_bend": 0.0}
+    full = abs(complex(model.s21(F0, plain, 7)))
+    low = abs(complex(model.s21(F0, plain, 7, low_power=True)))
+    assert 20 * math.log10(full / low) == pytest.approx(8 * math.log10(2), abs=1e-9)
+    # a negative bend steepens the law below the nominal current
+    assert abs(complex(model.s21(F0, TRUE, 7, low_power=True))) < low
+    for level in (2, 0.5, "1", None):
+        with pytest.raises(ModelError, match="pin level"):
+            model.current_ratio(7, low_power=level)
 
 
 def test_input_resistance_from_s11():
@@ -282,7 +329,7 @@ def test_non_finite_inputs_fail(bad):
     with pytest.raises(ModelError):
         model.fit_square_law([0.06, 0.11], [0.004, bad])
     with pytest.raises(ModelError):
-        model.fit_transconductance({0: 5.0, 15: bad}, F0, TRUE, 45.0)
+        model.fit_transconductance({0: 5.0, 4: 5.5, 15: bad}, F0, TRUE, 45.0)
     with pytest.raises(ModelError):
         model.iip3(-26, [1e-5, bad], [15.0, 15.0])
 
@@ -294,7 +341,7 @@ def test_missing_inputs_fail():
     with pytest.raises(ModelError):
         model.fit_tank(FREQUENCY, {}, F0, s22)
     with pytest.raises(ModelError):
-        model.fit_transconductance({0: 5.0}, F0, TRUE, 45.0)
+        model.fit_transconductance({0: 5.0, 15: 6.0}, F0, TRUE, 45.0)
     with pytest.raises(ModelError):
         model.fit_saturation([0.02, 0.04, 0.1], [0.1, 0.2], 45.0)
     with pytest.raises(ModelError):
@@ -323,6 +370,10 @@ def test_every_fitted_parameter_reaches_the_model():
     for name in model_bench.FITTED:
         assert name in declared, name
         assert name in passed, name
+    assert re.search(r"ratio\s*=\s*\(0\.70 \+ 0\.04\*code\)\*\(low_power \? 0\.5 : 1\.0\)",
+                     source)
+    assert re.search(r"gm\s*=\s*gm_nom\*pow\(ratio,\s*gm_exp \+ 0\.5\*gm_bend\*ln\(ratio\)\)",
+                     source)
     assert re.search(r"a3\s*=\s*a3_nom\s*\*\s*pow\(ratio,\s*a3_exp\)", source)
     assert re.search(r"knee\s*=\s*max\(knee_nom\s*\+\s*knee_slope\s*\*\s*\(ratio - 1\),\s*0\)",
                      source)
@@ -357,3 +408,54 @@ def test_stepped_levels_short_or_garbled_record_fails():
         model_bench.level_amplitudes(time, value, stops, windows)
     with pytest.raises(MeasurementError):
         model_bench.level_amplitudes([], [], stops, windows)
+
+
+def carrier_network(s21, frequency=(2.43e9, 2.44e9, 2.45e9)):
+    from lna import rf
+
+    s = np.zeros((len(frequency), 2, 2), dtype=complex)
+    s[:, 1, 0] = s21
+    s[:, 0, 0] = s[:, 1, 1] = 0.1
+    return rf.network(frequency, s)
+
+
+def test_carrier_s21_by_hand():
+    print("model: S21 on the carrier of a known network")
+    from lna.benches import model as model_bench
+
+    network = carrier_network([1.0, -5.0j, 2.0])
+    assert model_bench.carrier_s21_db(network) == pytest.approx(20 * math.log10(5.0))
+    with pytest.raises(ModelError, match="no point"):
+        model_bench.carrier_s21_db(carrier_network([1.0, 2.0], frequency=(2.40e9, 2.48e9)))
+    with pytest.raises(ModelError, match="zero"):
+        model_bench.carrier_s21_db(carrier_network([1.0, 0.0, 2.0]))
+
+
+def test_code_lists_for_the_decks():
+    from lna.benches import model as model_bench
+
+    assert model_bench.code_list((0, 4, 15)) == "( 0 4 15 )"
+    assert model_bench.code_list(()) == "(  )"
+    for bad in (16, -1, 2.5):
+        with pytest.raises(ValueError):
+            model_bench.code_list((0, bad))
+
+
+def test_missing_low_power_sweep_fails(tmp_path, monkeypatch):
+    print("model: a run that writes the full-power sweep only must fail")
+    from lna import ngspice
+    from lna.benches import model as model_bench
+    from lna.rf import MeasurementError
+
+    source = tmp_path / "source.s2p"
+    carrier_network([1.0, 5.0, 2.0]).write_touchstone(str(source.with_suffix("")))
+
+    def full_power_only(ctx, name, text):
+        assert "set codes = ( 7 )" in text and "set low_power_codes = ( 7 )" in text
+        (ctx.workdir / "model_sp_7.s2p").write_text(source.read_text())
+
+    monkeypatch.setattr(ngspice, "run", full_power_only)
+    ctx = ngspice.Context(header=tmp_path / "h", netlist=tmp_path / "n", workdir=tmp_path,
+                          corner="tt", vdd=1.8, temp=27)
+    with pytest.raises(MeasurementError, match="model_sp_lp_7"):
+        model_bench.transistor_s21_db(ctx, 7)

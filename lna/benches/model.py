@@ -18,8 +18,8 @@ P1DB_SPAN_DB = 2.0
 P1DB_STEP_DB = 0.2
 # two tones 20 dB below the 1 dB point, as make linearity runs the transistors
 TONE_BACKOFF_DB = 20.0
-FITTED = ("rin", "gm_nom", "gm_exp", "a3_nom", "a3_exp", "knee_nom", "knee_slope", "rt", "lt",
-          "ct", "c1", "c2", "rdc", "voff", "kdet", "rdet", "cdet")
+FITTED = ("rin", "gm_nom", "gm_exp", "gm_bend", "a3_nom", "a3_exp", "knee_nom", "knee_slope",
+          "rt", "lt", "ct", "c1", "c2", "rdc", "voff", "kdet", "rdet", "cdet")
 
 
 # sweep start when no compression law was fitted
@@ -30,15 +30,29 @@ def log(text):
     print(f"model: {text}", file=sys.stderr)
 
 
-def transistor_sp(ctx, code):
-    """Transistor S-parameters around the band at one code, amplifier mode."""
-    path = ctx.workdir / "model_sp.s2p"
-    path.unlink(missing_ok=True)
-    ngspice.run(ctx, f"model_sp_{code}", ngspice.load_deck(ctx, "model_sp", code=code))
-    network = rf.read_touchstone(path)
-    kept = ctx.workdir / f"model_sp_{code}.s2p"
-    path.replace(kept)
-    return network
+def code_list(codes):
+    """A list of trim codes as a deck's control block reads it."""
+    for code in codes:
+        bench.bits(code)
+    return "( " + " ".join(str(int(code)) for code in codes) + " )"
+
+
+def transistor_sp(ctx, name, codes, low_power_codes=()):
+    """Transistor S-parameters around the band in amplifier mode, in one ngspice run:
+    each code at full power, then each of low_power_codes in low-power mode.
+
+    Returns a dict from (code, low_power) to the network.
+    """
+    paths = {(int(code), False): ctx.workdir / f"model_sp_{int(code)}.s2p" for code in codes}
+    paths.update({(int(code), True): ctx.workdir / f"model_sp_lp_{int(code)}.s2p"
+                  for code in low_power_codes})
+    if not paths:
+        raise model.ModelError("no codes to sweep")
+    for path in paths.values():
+        path.unlink(missing_ok=True)
+    ngspice.run(ctx, name, ngspice.load_deck(ctx, "model_sp", codes=code_list(codes),
+                                             low_power_codes=code_list(low_power_codes)))
+    return {key: rf.read_touchstone(path) for key, path in paths.items()}
 
 
 def carrier_index(network):
@@ -46,6 +60,14 @@ def carrier_index(network):
     if abs(network.f[index] - plan.F0) > 1.0:
         raise model.ModelError(f"no point on {plan.F0:g} Hz in the S-parameter sweep")
     return index
+
+
+def carrier_s21_db(network):
+    """|S21| at 2.44 GHz in dB."""
+    magnitude = abs(complex(network.s[carrier_index(network), 1, 0]))
+    if not magnitude > 0:
+        raise model.ModelError("S21 on the carrier is zero or not a number")
+    return 20 * math.log10(magnitude)
 
 
 def level_amplitudes(time, value, stops, windows):
@@ -102,11 +124,10 @@ def transistor_cw(ctx, code):
 def fit(ctx, trimmed):
     """Model parameters from block runs of the transistors at the context's corner,
     with the compression law fitted at the trimmed code and at the detector's code."""
-    # S-parameters at the two fit codes
-    networks = {}
-    for code in model.FIT_CODES:
-        log(f"S-parameters at code {code}")
-        networks[code] = transistor_sp(ctx, code)
+    # S-parameters at the fit codes
+    log("S-parameters at codes " + ", ".join(str(code) for code in model.FIT_CODES))
+    swept = transistor_sp(ctx, "model_sp_fit", model.FIT_CODES)
+    networks = {code: swept[code, False] for code in model.FIT_CODES}
     frequency = networks[model.FIT_CODES[0]].f
     index = carrier_index(networks[model.FIT_CODES[0]])
     for code, network in networks.items():
@@ -117,7 +138,7 @@ def fit(ctx, trimmed):
     magnitudes = {code: abs(n.s[:, 1, 0]) for code, n in networks.items()}
     s22 = sum(n.s[index, 1, 1] for n in networks.values()) / len(networks)
     tank, shape_error = model.fit_tank(frequency, magnitudes, plan.F0, s22)
-    gm_nom, gm_exp = model.fit_transconductance(
+    gm_nom, gm_exp, gm_bend = model.fit_transconductance(
         {code: float(m[index]) for code, m in magnitudes.items()}, plan.F0, tank, rin)
 
     # detector at one fit code, compression at that code and the trimmed one
@@ -138,8 +159,9 @@ def fit(ctx, trimmed):
                                  for level in DETECTOR_LEVELS])
     rdet, cdet = model.fit_output(cw["z_test"], cw["probe_frequency"])
 
-    parameters = {"rin": rin, "gm_nom": gm_nom, "gm_exp": gm_exp, "a3_nom": a3_nom,
-                  "a3_exp": a3_exp, "knee_nom": knee_nom, "knee_slope": knee_slope, **tank,
+    parameters = {"rin": rin, "gm_nom": gm_nom, "gm_exp": gm_exp, "gm_bend": gm_bend,
+                  "a3_nom": a3_nom, "a3_exp": a3_exp, "knee_nom": knee_nom,
+                  "knee_slope": knee_slope, **tank,
                   "voff": cw["test_off_v"], "kdet": kdet, "rdet": rdet, "cdet": cdet}
     for name in FITTED:
         model.finite(parameters[name], name)
@@ -179,16 +201,18 @@ def model_figures(ctx, parameters, code):
         estimate = model.p1db_estimate(a3, knee, values["rin"])
     else:
         estimate = UNCOMPRESSED_START_DBM
-    low, high = model.FIT_CODES
     count = int(round(2 * P1DB_SPAN_DB / P1DB_STEP_DB)) + 1
     p_tone = estimate - TONE_BACKOFF_DB
     run = ngspice.run(ctx, f"model_va_{code}", ngspice.load_deck(
-        ctx, "model_va", code=code, fit_low=low, fit_high=high, p_start=estimate - P1DB_SPAN_DB, p_step=P1DB_STEP_DB,
-        p_count=count, p_tone=p_tone, **values))
+        ctx, "model_va", code=code, fit_codes=code_list(model.FIT_CODES),
+        p_start=estimate - P1DB_SPAN_DB, p_step=P1DB_STEP_DB, p_count=count, p_tone=p_tone,
+        **values))
 
-    s21_fit = {low: run.figure("s21_fit_low_db"), high: run.figure("s21_fit_high_db")}
+    s21_fit = {c: run.figure(f"s21_fit_code{c}_db") for c in model.FIT_CODES}
+    s21_low_power = run.figure("s21_low_power_db")
     if not compressing:
-        return {"s21_db": run.figure("s21_db"), "s21_fit_db": s21_fit, "curve": []}
+        return {"s21_db": run.figure("s21_db"), "s21_fit_db": s21_fit,
+                "s21_low_power_db": s21_low_power, "curve": []}
 
     levels = [run.figure(f"level_{k}") for k in range(count)]
     amplitudes = [run.figure(f"amplitude_{k}") for k in range(count)]
@@ -201,13 +225,14 @@ def model_figures(ctx, parameters, code):
                       [run.figure("gain_im3_low_db"), run.figure("gain_im3_high_db")])
     curve = [(model.dbm_from_emf(reference_emf), reference_amplitude), *zip(levels, amplitudes)]
     return {"s21_db": run.figure("s21_db"), "p1db_dbm": p1db, "iip3_dbm": iip3,
-            "s21_fit_db": s21_fit,
+            "s21_fit_db": s21_fit, "s21_low_power_db": s21_low_power,
             "curve": [{"p_in_dbm": level, "amplitude_v": amplitude} for level, amplitude in curve]}
 
 
 def transistor_s21_db(ctx, code):
-    network = transistor_sp(ctx, code)
-    return 20 * math.log10(abs(network.s[carrier_index(network), 1, 0]))
+    """Transistor S21 at 2.44 GHz at one code, at full power and in low-power mode."""
+    swept = transistor_sp(ctx, f"model_sp_{code}", [code], [code])
+    return carrier_s21_db(swept[code, False]), carrier_s21_db(swept[code, True])
 
 
 def main():
@@ -220,15 +245,20 @@ def main():
     log(f"fit at {ctx.corner}")
     parameters = fit(ctx, code)
 
-    log(f"model and transistors at code {code}")
+    # The low-power gain is a prediction: the fit saw full-power runs only.
+    log(f"model and transistors at code {code}, full power and low-power mode")
     figures = model_figures(ctx, parameters, code)
-    transistor = transistor_s21_db(ctx, code)
+    transistor, transistor_lp = transistor_s21_db(ctx, code)
 
     # The fit set gm to meet the transistors at its own codes, so the compiled model
-    # misses them there only if it differs from the fit's equations.
+    # misses them there only if it differs from the fit's equations. The same holds for
+    # the equations' low-power S21.
     fit_codes = figures["s21_fit_db"]
+    lp_equations = 20 * math.log10(abs(complex(model.s21(plan.F0, parameters, code,
+                                                         low_power=True))))
 
     print(f"s21_error_db = {abs(figures['s21_db'] - transistor):.4f}")
+    print(f"lp_s21_error_db = {abs(figures['s21_low_power_db'] - transistor_lp):.4f}")
     if parameters["compression_error"] is None:
         print(f"p1db_dbm = {figures['p1db_dbm']:.3f}")
         print(f"iip3_dbm = {figures['iip3_dbm']:.3f}")
@@ -237,8 +267,11 @@ def main():
     print(f"code = {code}")
     print(f"s21_model_db = {figures['s21_db']:.4f}")
     print(f"s21_transistor_db = {transistor:.4f}")
+    print(f"lp_s21_model_db = {figures['s21_low_power_db']:.4f}")
+    print(f"lp_s21_transistor_db = {transistor_lp:.4f}")
     for c in model.FIT_CODES:
         print(f"fit_error_code{c}_db = {abs(fit_codes[c] - parameters['fit_s21_db'][c]):.4f}")
+    print(f"lp_equation_error_db = {abs(figures['s21_low_power_db'] - lp_equations):.4f}")
     print(f"shape_error_db = {parameters['shape_error_db']:.4f}")
     if parameters["compression_error"] is None:
         for c, (a3, knee) in sorted(parameters["fit_law"].items()):
