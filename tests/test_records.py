@@ -94,8 +94,10 @@ def test_results_table_adds_the_project_rows(cases, tmp_path):
                       'min = 10\nunit = "dB"\nabout = "S21 again"\n')
     lines = table(folder)
     own = [line for line in lines if "(the project's own row)" in line]
-    assert len(own) == 1 and own[0].startswith("| S21 again") and "14.19 dB" in own[0]
-    assert lines.index(own[0]) == len(lines) - 1
+    assert len(own) == 4 and own[-1].startswith("| S21 again") and "14.19 dB" in own[-1]
+    assert lines.index(own[-1]) == len(lines) - 1
+    assert "| Supply current with EN low (the project's own row) | at most 1 uA | 0.6 uA" \
+        in own[0]
 
 
 def test_results_table_fails_on_a_missing_tt_value(cases, tmp_path):

@@ -1,6 +1,7 @@
 # Limits of the results-table test
 [[corner]]
 name = "tt"
+vdd = 1.8
 
 [[corner]]
 name = "ss_hot"
@@ -24,6 +25,14 @@ unit = "mA"
 about = "Core current after trim, mismatch included"
 samples = 2
 corners = ["tt", "ff_cold"]
+
+[[spec]]
+name = "power"
+figure = "power.supply_mw"
+max = 10
+unit = "mW"
+about = "Supply power"
+corners = ["tt"]
 
 [[spec]]
 name = "model_s21"

@@ -118,16 +118,20 @@ To run one deck at a code and a corner, use `python3 -m lna.deck NAME --code N -
 | VSS | ground | |
 | IREF | reference | 10 uA drawn out of the pin by the tester or the receiver |
 | TRIM0 to TRIM3 | trim code | binary, TRIM0 is the least significant bit |
-| EN | enable | low: no bias current, M1's gate pulled to VSS |
+| EN | enable | low: power-down, no bias current, M1's gate pulled to VSS |
 | TEST_EN, TEST_SEL | test mode | see the mode table |
+| LOW_POWER | low-power mode | high: the core runs at half its current from the same trim code |
 | TEST | analog test pin | detector voltage or slice current |
 
-| EN | TEST_EN | TEST_SEL | Mode | TEST |
-|---|---|---|---|---|
-| 0 | x | x | off | high impedance |
-| 1 | 0 | x | amplifier, detector off, slice current to VDDA | high impedance |
-| 1 | 1 | 0 | detector test | detector voltage (voltmeter of 10 Mohm or more) |
-| 1 | 1 | 1 | slice test | slice current, with TEST held at 0.9 V |
+| EN | TEST_EN | TEST_SEL | LOW_POWER | Mode | TEST |
+|---|---|---|---|---|---|
+| 0 | x | x | x | power-down | high impedance |
+| 1 | 0 | x | 0 | amplifier at full power, detector off, slice current to VDDA | high impedance |
+| 1 | 0 | x | 1 | amplifier in low-power mode, core at half current | high impedance |
+| 1 | 1 | 0 | 0 | detector test | detector voltage (voltmeter of 10 Mohm or more) |
+| 1 | 1 | 1 | 0 | slice test | slice current, with TEST held at 0.9 V |
+
+Power-down (EN low) draws at most 1 uA from VDD and VDDA together, and after EN rises the core current and gain settle within 2 us, so you can enable the amplifier just before each receive window. LOW_POWER halves the current of the DAC's core legs while the cascode bias keeps its full current, so the core runs at half its current from the code that the full-power trim chose. Trim once at full power, and run the test modes with LOW_POWER low. The datasheet's tables "By mode" and "Power-down and wake-up", generated from the sign-off run, give the figures of each mode, and its section on a BLE connection works out the average current.
 
 The DAC gives 70 % + 4 % x code of the nominal bias, so code 0 is 70 % and code 15 is 130 %. Code 8 is the untrimmed reference.
 

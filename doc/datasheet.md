@@ -1,6 +1,6 @@
 # 2.44 GHz low-noise amplifier for SKY130: datasheet
 
-The IP is the low-noise amplifier of a Bluetooth Low Energy receiver for 2.40 to 2.48 GHz. It is a single-stage cascode of nfet_01v8 with inductive source degeneration, and a middle inductor (LM) between the input device M1 and the cascode M2 resonates the cascode node at 2.44 GHz, so that the signal current of M1 reaches M2 instead of charging the node's capacitance. It gives 13.7 dB of gain or more and a noise figure of 3.96 dB or less at every corner from a 1.62 to 1.98 V supply. A 4-bit bias DAC sets the core current, and a test pin lets a production tester trim that current and check the gain with a CW source and DC meters.
+The IP is the low-noise amplifier of a Bluetooth Low Energy receiver for 2.40 to 2.48 GHz. It is a single-stage cascode of nfet_01v8 with inductive source degeneration, and a middle inductor (LM) between the input device M1 and the cascode M2 resonates the cascode node at 2.44 GHz, so that the signal current of M1 reaches M2 instead of charging the node's capacitance. It gives 13.7 dB of gain or more and a noise figure of 3.96 dB or less at every corner from a 1.62 to 1.98 V supply. A 4-bit bias DAC sets the core current, and a test pin lets a production tester trim that current and check the gain with a CW source and DC meters. For a duty-cycled receiver, EN powers the amplifier down between receive windows, and a LOW_POWER pin runs the core at half its current from the same trim code.
 
 The core (M1, M2, the 1:25 slice and the replica), the bias DAC, the detector and the test multiplexer are drawn and extracted. The top level, which holds the inductors, the large MIMs and the wiring between the blocks, is schematic with estimated wire loads. All inductors are lumped models with a Q of 10 at 2.44 GHz and sit outside the drawn core.
 
@@ -41,22 +41,34 @@ The test multiplexer's transmission gates put the detector or the slice on TEST.
 | VSS | ground | |
 | IREF | reference | 10 uA drawn out of the pin |
 | TRIM0 to TRIM3 | digital input | trim code, binary, TRIM0 is the least significant bit |
-| EN | digital input | enable |
+| EN | digital input | enable, low for power-down |
 | TEST_EN, TEST_SEL | digital input | test mode select |
+| LOW_POWER | digital input | halves the core current |
 | TEST | analog | detector voltage or slice current |
 
 The digital inputs take 0 V or the supply level. Every characterization run drives them through 1 kohm with 1 ns edges, and both supplies through 1 nH and 0.1 ohm.
 
 ## Modes
 
-| EN | TEST_EN | TEST_SEL | Mode | TEST |
-|---|---|---|---|---|
-| 0 | x | x | off: no bias current, M1's gate pulled to VSS | high impedance |
-| 1 | 0 | x | amplifier: detector off, slice current steered to VDDA | high impedance |
-| 1 | 1 | 0 | detector test | detector voltage |
-| 1 | 1 | 1 | slice test | slice current, with TEST held at 0.9 V |
+| EN | TEST_EN | TEST_SEL | LOW_POWER | Mode | TEST |
+|---|---|---|---|---|---|
+| 0 | x | x | x | power-down: no bias current, M1's gate pulled to VSS | high impedance |
+| 1 | 0 | x | 0 | amplifier at full power: detector off, slice current steered to VDDA | high impedance |
+| 1 | 0 | x | 1 | amplifier in low-power mode: core at half current | high impedance |
+| 1 | 1 | 0 | 0 | detector test | detector voltage |
+| 1 | 1 | 1 | 0 | slice test | slice current, with TEST held at 0.9 V |
 
 The DAC gives 70 % + 4 % x code of the nominal bias current, so code 0 is 70 % and code 15 is 130 %. Code 8 is the untrimmed reference, and the nominal 2.5 mA lies between codes 7 and 8 at every corner.
+
+In the amplifier mode at full power the core runs at the current that the production trim set, and every row of the specification applies.
+
+LOW_POWER halves the current of the DAC's core legs, so the core runs at half its current from the same trim code, with less gain and more noise. The cascode bias and the start-up kick keep their full current, so VCAS does not move and the core keeps its headroom. The tester trims once, at full power, and that code serves both modes. The table "By mode" under Electrical characteristics gives both modes side by side.
+
+With EN low the amplifier is powered down and draws at most 1 uA from VDD and VDDA together, apart from what flows out through IREF and TEST. LOW_POWER and the trim pins may stay at any level. The table "Power-down and wake-up" under Electrical characteristics gives the measured current and the leakage of TEST.
+
+After EN rises, the core current settles within 2 % and the gain within 1 dB of their final values in at most 2 us. Raise EN at least that long before the receive window opens. The same table gives the measured wake-up time at every corner.
+
+Run the test modes with LOW_POWER low. The trim target and the detector's calibration hold at full power only, and the slice would carry half its current in low-power mode.
 
 ## Electrical characteristics
 
@@ -83,6 +95,22 @@ From the last `signoff run signoff/lna.toml` (verdict PASS), on the extracted ln
 | Detector conversion at the RFOUT level of the -25 dBm test against the calibration at typical, mismatch included (the project's own row) | at most 1 dB | 0.6085 dB (0.0002 to 0.6085 over 150 samples) | ff_cold sample 15 | 0.002 to 0.2979 dB (30 samples) | detector_block bench, `detector_block.gain_error_db` |
 <!-- end of results table -->
 
+### By mode
+
+The same run gives the main figures of the two amplifier modes. S21, noise figure, S11 and K come from the rf bench's S-parameters and .noise at the trimmed code, the core current from the bias bench's mismatch samples, and the supply power from the power bench at full power and the whole bench in low-power mode.
+
+<!-- electrical characteristics by mode: generated by python3 -m lna.results (make results) from the last signoff run; do not edit -->
+Not generated yet: the last sign-off run predates the low-power and power-down figures, and `make results` writes this table from the next one.
+<!-- end of electrical characteristics by mode -->
+
+### Power-down and wake-up
+
+The whole bench runs the bias alone through power-down and wake-up in nanosecond steps, with the tester holding TEST at 0 V and then at VDDA while EN is low. The gain at the wake-up time is S21 with the bias held where the transient had brought it then, against S21 with the bias settled.
+
+<!-- power-down and wake-up: generated by python3 -m lna.results (make results) from the last signoff run; do not edit -->
+Not generated yet: the last sign-off run predates the low-power and power-down figures, and `make results` writes this table from the next one.
+<!-- end of power-down and wake-up -->
+
 The mismatch record in `doc/mismatch.md` (`make mismatch`) extends the bias rows to 300 fixed-seed samples at tt and at ss_cold, on the extracted core and DAC. It was made on the former design with LM of 17 nH alone and was not run again after the tank split, which changed the core's LM copies and VCAS; on the split design, the sign-off's 150 samples above are the mismatch figures. On the former design no sample lay outside 2.2 to 2.8 mA, after trim or at code 8:
 
 | Corner | After trim: mean, sigma, range | Code 8: mean, sigma, range |
@@ -98,6 +126,14 @@ Compression and intermodulation are recorded at tt, ff_hot and ss_cold, each at 
 | IIP3 (tones at 2.43 and 2.45 GHz) | -7.26 dBm | -7.27 dBm | -10.38 dBm | -10.14 dBm | -6.10 dBm | -6.51 dBm |
 
 The tank split gains 2.5 dB of P1dB at ff_hot over 17 nH alone (-22.97 dBm), but the specification's stretch rows of P1dB (-18 dBm) and IIP3 (-8 dBm) are still missed at the fast corners, and P1dB at tt by 0.06 dB on the model. Near the 1 dB point the tank drives M2's signal current down to its bias current, and the three attempts recorded in `doc/notes/core-tank-split-compression.md` reach the limits only when the noise figure at ss_hot comes within 0.1 dB of the binding 5 dB row.
+
+## Average current in a BLE connection
+
+A receiver that listens once in each connection interval spends most of its time powered down, so its average current is set by the length of the receive window, the current during it and the power-down current. The example below works this out from the run's figures at tt for both amplifier modes, with the full-power supply current taken at the specification's supply-power condition (code 15 with the detector on), which bounds the trimmed amplifier's own draw from above.
+
+<!-- BLE connection example: generated by python3 -m lna.results (make results) from the last signoff run; do not edit -->
+Not generated yet: the last sign-off run predates the low-power and power-down figures, and `make results` writes this table from the next one.
+<!-- end of BLE connection example -->
 
 ## Typical curves
 
@@ -149,16 +185,13 @@ The constant c (volts per milliwatt of output power) is measured once at tt by `
 
 `models/lna.va` is a Verilog-A model of the amplifier as the fixture presents it, pads included, for your system simulations. It holds an input resistance, a transconductance and a bounded compression law that both follow the trim code, a parallel tank with the tapped-capacitor output, and a square-law detector with its offset and first-order filter on TEST. Build it with `make model`, which runs OpenVAF into `build/lna.osdi`, and load that file in ngspice with `pre_osdi build/lna.osdi` in a `.control` block, or with an `osdi` line in your `.spiceinit`.
 
-```
-.model lna_model lna_va rin=57.42 gm_nom=61.17m gm_exp=0.2371 a3_nom=61.42 a3_exp=1.045
-+ knee_nom=40.50 knee_slope=-2.832
-+ rt=695.0 lt=6n ct=0.1f c1=1.046p c2=2.592p rdc=1meg voff=0.3379 kdet=2.422 rdet=2.376k cdet=729.6f
-n1 rfin rfout test 0 lna_model code=7
-```
+<!-- model card: generated by python3 -m lna.results (make results) from the last signoff run; do not edit -->
+Not generated yet: the last sign-off run predates the gm_bend parameter, and `make results` writes the tt card from the next one.
+<!-- end of model card -->
 
-The instance must begin with N, and `code` (0 to 15) is its only instance parameter. The model's bias current is (0.70 + 0.04 × code) of nominal, and gm follows it as gm_nom × (0.70 + 0.04 × code)^gm_exp. The transconductor's current is gm × v / (1 + 4 × a3 × v² + knee × a3² × v⁴)^(1/4), with v the voltage across rin. Its series begins v − a3 × v³, so a3 alone sets IIP3 at small levels (an input amplitude of (4 / (3 × a3))^(1/2) across rin), and knee sets how sharply the gain falls near the 1 dB point: at 10 the law has no fifth-order term, and a larger value compresses sooner. The current rises with v and stays bounded. a3 follows the bias current as a3_nom × (0.70 + 0.04 × code)^a3_exp, and knee as knee_nom + knee_slope × (0.04 × code − 0.30), never below 0. The card above is the tt fit. Take the card of your corner from the table below, which the model bench fitted in the last sign-off run.
+The instance must begin with N. Its two instance parameters are `code` (0 to 15) and `low_power` (0 or 1, the LOW_POWER pin). The model's bias current is (0.70 + 0.04 × code) of nominal at full power and half that in low-power mode. gm follows the bias current ratio r as gm_nom × r^(gm_exp + gm_bend × ln(r) / 2), so its exponent against the current is gm_exp at the nominal current and changes by gm_bend for each neper of current. The transconductor's current is gm × v / (1 + 4 × a3 × v² + knee × a3² × v⁴)^(1/4), with v the voltage across rin. Its series begins v − a3 × v³, so a3 alone sets IIP3 at small levels (an input amplitude of (4 / (3 × a3))^(1/2) across rin), and knee sets how sharply the gain falls near the 1 dB point: at 10 the law has no fifth-order term, and a larger value compresses sooner. The current rises with v and stays bounded. a3 follows the bias current ratio as a3_nom × r^a3_exp, and knee as knee_nom + knee_slope × (r − 1), never below 0. The card above is the tt fit. Take the card of your corner from the table below, which the model bench fitted in the last sign-off run.
 
-The model bench (`model` in the sign-off) first trims as production does, and then fits the parameters at each corner from runs of the transistors there: S-parameters from 2.04 to 2.84 GHz at codes 0 and 15, the detector at -30 and -25 dBm at code 15, and the amplifier at -34, -28 and -21 dBm, stepped in one transient, at code 15 and at the trimmed code. a3 and knee are fitted at each of those two codes and their laws drawn through both, so at the trimmed code the model uses that code's own fit. The bench compares the model's S21 with the transistors' at the trimmed code, which the gain law never used, and the locked row model_s21 holds that error to 0.5 dB. P1dB and IIP3 are the model's own figures, from its CW sweep in 0.2 dB steps and two tones 20 dB below its 1 dB point.
+The model bench (`model` in the sign-off) first trims as production does, and then fits the parameters at each corner from runs of the transistors there: S-parameters from 2.04 to 2.84 GHz at codes 0, 4 and 15 in one ngspice run, the detector at -30 and -25 dBm at code 15, and the amplifier at -34, -28 and -21 dBm, stepped in one transient, at code 15 and at the trimmed code. a3 and knee are fitted at each of those two codes and their laws drawn through both, so at the trimmed code the model uses that code's own fit. The bench compares the model's S21 with the transistors' at the trimmed code, which the gain law never used, and the locked row model_s21 holds that error to 0.5 dB. It then compares them in low-power mode at the same code. Every run of the fit is at full power, so the model's low-power S21 is a prediction, and the project's row model_lp_s21 holds its error to 0.5 dB as well. P1dB and IIP3 are the model's own figures, from its CW sweep in 0.2 dB steps and two tones 20 dB below its 1 dB point.
 
 <!-- model parameters: generated by python3 -m lna.results (make results) from the last signoff run; do not edit -->
 | Parameter | Unit | Meaning | tt | ss_cold | ss_hot | ff_cold | ff_hot |
@@ -184,9 +217,16 @@ The model bench (`model` in the sign-off) first trims as production does, and th
 | `s21_error_db` | dB | S21 against the transistors at that code | 0.1676 | 0.133 | 0.1751 | 0.1773 | 0.2561 |
 <!-- end of model parameters -->
 
+The model's S21 in low-power mode against the transistors, from the same run:
+
+<!-- model in low-power mode: generated by python3 -m lna.results (make results) from the last signoff run; do not edit -->
+Not generated yet: the last sign-off run predates the low-power and power-down figures, and `make results` writes this table from the next one.
+<!-- end of model in low-power mode -->
+
 Note the model's limits before you rely on it:
 
-- The gm law is a power law through codes 0 and 15. With the resonant node the gain changes little with the code (the exponent is 0.01 to 0.12), and the transistors bend away from the law by 0.14 to 0.31 dB at the trimmed code, which is the model's error there.
+- The gm law is drawn through codes 0, 4 and 15 at full power. A plain power law through codes 0 and 15 missed the transistors in low-power mode by up to 0.75 dB in runs on the schematics of every block, because the gain's exponent against the current rises as the current falls (`doc/notes/model-low-power-gain.md`). The bend follows that trend, and the low-power comparison above checks it at half current. Below half of the nominal current the model is an extrapolation.
+- In low-power mode a3 and knee follow their laws to half current, outside the codes where they were fitted. The model's P1dB and IIP3 in that mode were not compared with the transistors.
 - The compression law is fitted at the trimmed code and code 15 only. The transistors' a3 is not a power law of the current (on the 17 nH design at tt, a3 at code 7 lay 26 % below the power law through codes 0 and 15), so away from the fitted codes the model's IIP3 can be more than 1 dB off (`doc/notes/model-compression-law.md`). At the trimmed code `make linearity` gives the model's P1dB 0.16 to 0.54 dB above the transistors' and its IIP3 within 0.41 dB of theirs at tt, ff_hot and ss_cold (`doc/linearity.md`), so the model is slightly optimistic about the 1 dB point. About 0.1 to 0.2 dB of that comes from the fit's 20 ps time step (`doc/notes/model-compression-step.md`).
 - The tank's inductance is held at 6 nH and its capacitance and resistance are fitted, so the tank matches S21 and S22 near the band only. Outside 2.04 to 2.84 GHz use the Touchstone files of `make touchstone` instead.
 - The detector fit runs with 2 pF on TEST instead of the tester's 20 pF, which reads the TEST step about 1 % high at tt (`doc/notes/model-detector-load.md`).
