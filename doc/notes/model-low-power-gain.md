@@ -36,10 +36,14 @@ gm's exponent now changes linearly with the logarithm of the current, ln(gm / gm
 | ff_cold | 7 | 13.858 / 13.832 | 0.027 | 0.004 |
 | ff_hot | 7 | 12.692 / 12.604 | 0.089 | 0.011 |
 
+With the core, the detector and the test multiplexer extracted and the DAC from its schematic (its drawing has no low-power units yet), the low-power error was 0.011, 0.005, 0.016, 0.030 and 0.092 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot (transistors 13.652, 13.757, 12.587, 14.060 and 12.967 dB), and the full-power error 0.011 dB at most.
+
 The same runs with EN and TRIM3 exchanged at the DAC's instance, on a patched copy, gave s21_error_db of 52.2 to 65.8 dB at the five corners, so the model fault is still caught.
 
 ## Command
 
     signoff sim signoff/lna.toml model --corner tt --schematic --out build/sim_model_tt --samples 0
+
+and, for the extracted blocks with the DAC as schematic, the same command on a copy of signoff/lna.toml whose bias_dac entry has no layout key.
 
 and the transistors at more codes with `python3 -m lna.deck model_sp --corner tt --schematic --set "codes=( 0 4 8 12 15 )" --set "low_power_codes=( 0 4 8 12 15 )"`.
