@@ -10,7 +10,7 @@ The transistors' S21 rises by 2.5 dB per neper of bias current between codes 0 a
 
 ## Fix
 
-None: the power law is the model's stated form, and the error stays under 0.15 dB against the 0.5 dB of the specification's model row. A fault that bends the gain law between codes 0 and 15 shows up in the same figure (see "Planted fault: EN and TRIM3 exchanged at the bias DAC").
+None at first: the error stayed under 0.15 dB against the 0.5 dB of the specification's model row. The low-power mode later needed the gain at half current, where the same chord misses by up to 0.75 dB, and the law gained a bend in the logarithm of the current, fitted through codes 0, 4 and 15 (see "Model: gain in low-power mode"). A fault that bends the gain law between codes 0 and 15 shows up in the same figure (see "Planted fault: EN and TRIM3 exchanged at the bias DAC").
 
 ## Command
 
