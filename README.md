@@ -146,7 +146,7 @@ LM sits between M1's drain and M2's source. Because M2's source is held near 1/g
 
 The tank is split between LM (10 nH) and a 0.16 pF MIM (Cmid, 8.5 um) from M1's drain to ground. The peak lies at 2.467 GHz at tt and 2.366 to 2.568 GHz at the other corners, 2.48 to 2.78 times M1's signal current reaches M2's drain at 2.44 GHz, against 0.97 with LM shorted, and M1's drain sits at 435 ohm at the carrier (397 to 444 ohm over the corners). LM alone would need 17 nH to resonate there, and then put 710 ohm on M1's drain, which swings it into triode near -20 dBm (`doc/img/middle_inductor_transfer.png`). With the drain near 435 ohm, the Miller capacitance of Cgd1 no longer holds the gate branch near 30 ohm, so Lg (4.5 nH) and Ls (2.5 nH) match the input without a shunt arm. The slice and the replica carry res_high_po copies of 25 times LM's 15.3 ohm (383 ohm), and the cascode-bias resistor is 68 um, following LM's smaller DC drop; M1, MS, MR and MSC keep 123 mV or more over Vdsat at code 15 in both modes over every corner and sample.
 
-M2's drain sees a negative conductance above the band, from the 43 fF that the extraction puts between its drain and source with a capacitive source load, mostly Cgs2. A 45 ohm res_generic_po in series with the cascode gate makes that source load lossy above the band, and mu from 10 to 30 GHz is 1.0034 or more at every corner and code (`doc/notes/core-cascode-gate-resistor.md`). The inductor models are lumped with a fixed series resistance, which is optimistic above the band.
+M2's drain sees a negative conductance above the band, from the 43 fF that the extraction puts between its drain and source with a capacitive source load, mostly Cgs2. A 45 ohm res_generic_po in series with the cascode gate makes that source load lossy above the band (`doc/notes/core-cascode-gate-resistor.md`). In the band its noise would reach the output through M2, whose source the tank holds at a high impedance, so a series 2 nH coil and 2.1 pF MIM across it resonate at 2.44 GHz and short it there; from 10 to 30 GHz the branch is over 100 ohm and the resistor still damps (`doc/notes/core-low-power-noise-and-stability.md`). The inductor models are lumped with a fixed series resistance, which is optimistic above the band.
 
 `make middle-inductor` compares LM alone from a short to 17 nH, and the tank split at a fixed resonance from 17 nH alone down to 7 nH with a 12 um MIM, at the same core current and each with the input and output matched again (`doc/middle_inductor.md`, extracted core at tt). What the resonant node and its split buy and cost there:
 
