@@ -25,12 +25,15 @@ iref iref 0 10u
 rref iref 0 10meg
 cref iref 0 2p
 
+* EN rises en_delay after the supply ramp
+.param en_delay=0
+
 * logic pins, 0 or vdd through 1 kohm with 1 ns edges after the supply ramp
 vtrim0 trim0_s 0 dc {vdd*b0} pwl(0 0 {tramp} 0 {tramp+1n} {vdd*b0})
 vtrim1 trim1_s 0 dc {vdd*b1} pwl(0 0 {tramp} 0 {tramp+1n} {vdd*b1})
 vtrim2 trim2_s 0 dc {vdd*b2} pwl(0 0 {tramp} 0 {tramp+1n} {vdd*b2})
 vtrim3 trim3_s 0 dc {vdd*b3} pwl(0 0 {tramp} 0 {tramp+1n} {vdd*b3})
-ven en_s 0 dc {vdd*en} pwl(0 0 {tramp} 0 {tramp+1n} {vdd*en})
+ven en_s 0 dc {vdd*en} pwl(0 0 {tramp+en_delay} 0 {tramp+en_delay+1n} {vdd*en})
 vtest_en test_en_s 0 dc {vdd*test_en} pwl(0 0 {tramp} 0 {tramp+1n} {vdd*test_en})
 vtest_sel test_sel_s 0 dc {vdd*test_sel} pwl(0 0 {tramp} 0 {tramp+1n} {vdd*test_sel})
 vlow_power low_power_s 0 dc {vdd*low_power} pwl(0 0 {tramp} 0 {tramp+1n} {vdd*low_power})
