@@ -14,12 +14,14 @@ rload rfout 0 50
 set num_threads=1
 save i(vsupply) i(vsupplya) vsupply vsupplya
 
-* average over the last 100 ns, well after power-up
-tran 0.5n 400n
-meas tran idd avg i(vsupply) from=300n to=400n
-meas tran idda avg i(vsupplya) from=300n to=400n
-meas tran vdd_v avg v(vsupply) from=300n to=400n
-meas tran vdda_v avg v(vsupplya) from=300n to=400n
+* average over 1.8 to 2 us, once the cascode bias has settled
+* VCAS settles with about 270 ns after the start-up kick releases, so the current at
+* 300 to 400 ns is 0.6% high at tt. A 2 ns step gives the same figure as 0.1 ns.
+tran 2n 2u
+meas tran idd avg i(vsupply) from=1.8u to=2u
+meas tran idda avg i(vsupplya) from=1.8u to=2u
+meas tran vdd_v avg v(vsupply) from=1.8u to=2u
+meas tran vdda_v avg v(vsupplya) from=1.8u to=2u
 
 * both supplies, sources counted positive
 let supply_mw = -1000 * (vdd_v * idd + vdda_v * idda)
