@@ -150,9 +150,9 @@ M2's drain sees a negative conductance above the band, from the 43 fF that the e
 
 `make middle-inductor` compares LM alone from a short to 17 nH, and the tank split at a fixed resonance from 17 nH alone down to 7 nH with a 12 um MIM, at the same core current and each with the input and output matched again (`doc/middle_inductor.md`, extracted core at tt). What the resonant node and its split buy and cost there:
 
-- Against LM shorted, with Ls held at 2.5 nH, the design adds 3.3 dB of S21 and takes 1.1 dB off the worst in-band NF, and the least K at ff_cold rises from 0.71 to 2.87.
-- Against 17 nH alone, the split lowers the drain impedance from 710 to 435 ohm, cuts the gain compression at -18 dBm from 2.12 to 1.09 dB at tt, adds 0.5 dB of S21, and gives M1 32 mV more headroom at ff_hot. The current transfer stays at 2.72.
-- It costs noise figure as the split goes further, because the cascode and its 45 ohm gate resistor weigh more behind a lower transfer (the gate resistor's share of the output noise at tt is 2.5 % with 17 nH alone, 5.0 % with the design and 9.4 % with 7 nH and Ls of 3 nH), and the MIM's corners spread the resonance wider (2.37 to 2.57 GHz against 2.36 to 2.44 GHz).
+- Against LM shorted, with Ls held at 2.5 nH, the design adds 4.4 dB of S21 and takes 1.2 dB off the worst in-band NF, and the least K at ff_cold rises from -0.13 to 3.86.
+- Against 17 nH alone, the split lowers the drain impedance from 710 to 429 ohm, cuts the gain compression at -18 dBm from 2.09 to 1.09 dB at tt, adds 0.65 dB of S21, and gives M1 31 mV more headroom at ff_hot. The current transfer stays at 2.73 against 2.68.
+- It costs noise figure as the split goes further, because the cascode weighs more behind a lower transfer (NF 2.99 dB with the design's pair against 3.14 dB with 7 nH and a 12 um MIM), and the MIM's corners spread the resonance wider. Before the gate resistor's in-band bypass, that resistor's share of the output noise at tt was 2.5 % with 17 nH alone, 5.0 % with the design and 9.4 % with 7 nH and Ls of 3 nH (`doc/notes/core-tank-split-compression.md`); the bypass now shorts it in the band.
 - Below about 10 nH the compression falls only slowly, because it is then set by M2: the tank passes about 2.7 times M1's signal current into M2's source, and near the 1 dB point that current swings down to M2's own bias current (`doc/notes/core-tank-split-compression.md`).
 
 The transistors' input P1dB at the trimmed code is -18.33 dBm at tt, -17.43 dBm at ss_cold (1.62 V, -20 C) and -20.48 dBm at ff_hot, and their IIP3 -7.26, -6.10 and -10.38 dBm (`make linearity`, `doc/linearity.md`). The Verilog-A model follows them within 0.54 dB. The stretch rows, judged on the model, are missed at the fast corners, and P1dB at tt by 0.06 dB.

@@ -17,56 +17,56 @@ There is no MIM at M1's drain, and Lg, the L-match MIM and C1 are matched again;
 | Figure | shorted | 3.5 nH | 7 nH | 10.5 nH | 14 nH | 17 nH | design |
 |---|---|---|---|---|---|---|---|
 | MIM at M1's drain, side (um) | 0 | 0 | 0 | 0 | 0 | 0 | 8.5 |
-| Lg (nH) | 9 | 8 | 7 | 6 | 5 | 3.5 | 4.5 |
+| Lg (nH) | 9 | 8 | 7 | 6 | 5 | 4 | 4.5 |
 | Ls (nH) | 2.5 | 2.5 | 2.5 | 2.5 | 2.5 | 2.5 | 2.5 |
-| L-match MIM side (um, 0 = none) | 0 | 0 | 8 | 14 | 14 | 14 | 0 |
-| C1 side (um) | 13.25 | 13.25 | 13.25 | 13.25 | 14 | 14 | 14 |
-| Measured resonance (GHz) | none | 5.287 | 3.752 | 3.060 | 2.643 | 2.392 | 2.467 |
-| Transfer at 2.44 GHz | 0.97 | 1.20 | 1.53 | 2.03 | 2.59 | 2.66 | 2.72 |
-| Impedance at M1's drain at 2.44 GHz (ohm) | 27 | 75 | 175 | 340 | 574 | 710 | 435 |
-| S21 at 2.44 GHz (dB) | 11.97 | 13.72 | 15.09 | 15.81 | 15.53 | 14.76 | 15.26 |
-| Gain compression at -18 dBm (dB) | 0.10 | 0.22 | 0.63 | 1.42 | 1.89 | 2.12 | 1.09 |
-| NF, worst in band (dB) | 4.23 | 3.67 | 3.25 | 3.09 | 3.08 | 3.45 | 3.14 |
-| S11, worst in band (dB) | -12.78 | -21.43 | -19.77 | -19.16 | -21.07 | -15.17 | -19.32 |
-| S22, worst in band (dB) | -11.83 | -13.13 | -14.60 | -15.15 | -14.69 | -16.55 | -12.72 |
-| K, least from 0.1 to 10 GHz | 0.85 | 1.05 | 1.69 | 2.41 | 3.15 | 3.58 | 3.13 |
-| K, least from 0.1 to 10 GHz at ff_cold (input's C1) | 0.71 | 0.96 | 1.56 | 2.28 | 3.07 | 3.57 | 2.87 |
-| Some Ls of the grid reaches K of 1.5 at ff_cold | no, most stable taken | no, most stable taken | yes | yes | yes | yes | yes |
-| mu, least from 0.1 to 10 GHz | 0.9987 | 1.0022 | 1.0049 | 1.0049 | 1.0050 | 1.0050 | 1.0050 |
-| mu, least from 10 to 30 GHz | 1.0015 | 1.0038 | 1.0037 | 1.0036 | 1.0037 | 1.0037 | 1.0038 |
-| Re{Zin} at 2.44 GHz (ohm) | 74.7 | 55.8 | 44.8 | 45.9 | 48.4 | 40.3 | 58.0 |
+| L-match MIM side (um, 0 = none) | 0 | 0 | 0 | 12 | 14 | 14 | 0 |
+| C1 side (um) | 14 | 14 | 14 | 14 | 14 | 14 | 14 |
+| Measured resonance (GHz) | none | 5.324 | 3.797 | 3.094 | 2.668 | 2.410 | 2.499 |
+| Transfer at 2.44 GHz | 0.96 | 1.18 | 1.51 | 2.00 | 2.58 | 2.68 | 2.73 |
+| Impedance at M1's drain at 2.44 GHz (ohm) | 26 | 71 | 168 | 330 | 564 | 710 | 429 |
+| S21 at 2.44 GHz (dB) | 11.43 | 13.20 | 14.72 | 15.69 | 15.81 | 15.15 | 15.81 |
+| Gain compression at -18 dBm (dB) | 0.08 | 0.15 | 0.41 | 1.00 | 1.73 | 2.09 | 1.09 |
+| NF, worst in band (dB) | 4.09 | 3.53 | 3.08 | 2.88 | 2.95 | 3.15 | 2.91 |
+| S11, worst in band (dB) | -11.37 | -16.45 | -19.32 | -15.60 | -16.66 | -16.95 | -22.43 |
+| S22, worst in band (dB) | -16.04 | -16.37 | -17.31 | -18.55 | -19.45 | -17.39 | -17.91 |
+| K, least from 0.1 to 10 GHz | -0.31 | 0.51 | 1.66 | 3.74 | 4.76 | 4.80 | 4.53 |
+| K, least from 0.1 to 10 GHz at ff_cold (input's C1) | -0.13 | 0.55 | 1.49 | 3.14 | 4.25 | 4.45 | 3.86 |
+| Some Ls of the grid reaches K of 1.5 at ff_cold | no, most stable taken | no, most stable taken | no, most stable taken | yes | yes | yes | yes |
+| mu, least from 0.1 to 10 GHz | 0.9883 | 0.9808 | 1.0049 | 1.0045 | 1.0040 | 1.0038 | 1.0045 |
+| mu, least from 10 to 30 GHz | 0.9935 | 1.0042 | 1.0036 | 1.0033 | 1.0031 | 1.0030 | 1.0033 |
+| Re{Zin} at 2.44 GHz (ohm) | 79.6 | 59.9 | 44.9 | 39.9 | 41.3 | 42.0 | 49.9 |
 | Core current (mA) | 2.462 | 2.462 | 2.462 | 2.460 | 2.461 | 2.461 | 2.461 |
 | Reference current (uA) | 9.92 | 9.95 | 9.98 | 10.00 | 10.03 | 10.06 | 10.00 |
 | M1 over Vdsat, tt, code 15 (mV) | 293 | 277 | 261 | 245 | 229 | 215 | 247 |
-| M1 over Vdsat, ff_hot, code 15 (mV) | 216 | 200 | 184 | 168 | 152 | 139 | 170 |
+| M1 over Vdsat, ff_hot, code 15 (mV) | 217 | 200 | 184 | 168 | 152 | 139 | 170 |
 
 ## LM alone, Ls chosen with the match
 
 | Figure | shorted | 3.5 nH | 7 nH | 10.5 nH | 14 nH | 17 nH | design |
 |---|---|---|---|---|---|---|---|
 | MIM at M1's drain, side (um) | 0 | 0 | 0 | 0 | 0 | 0 | 8.5 |
-| Lg (nH) | 7 | 7 | 7 | 6 | 5 | 3.5 | 4.5 |
-| Ls (nH) | 1.5 | 1.5 | 2.5 | 2.5 | 2.5 | 2.5 | 2.5 |
-| L-match MIM side (um, 0 = none) | 0 | 10 | 8 | 14 | 14 | 14 | 0 |
-| C1 side (um) | 13.25 | 13.25 | 13.25 | 13.25 | 14 | 14 | 14 |
-| Measured resonance (GHz) | none | 5.274 | 3.752 | 3.060 | 2.643 | 2.392 | 2.467 |
-| Transfer at 2.44 GHz | 0.97 | 1.20 | 1.53 | 2.03 | 2.59 | 2.66 | 2.72 |
-| Impedance at M1's drain at 2.44 GHz (ohm) | 27 | 75 | 175 | 340 | 574 | 710 | 435 |
-| S21 at 2.44 GHz (dB) | 14.23 | 16.08 | 15.09 | 15.81 | 15.53 | 14.76 | 15.26 |
-| Gain compression at -18 dBm (dB) | 0.16 | 0.51 | 0.63 | 1.42 | 1.89 | 2.12 | 1.09 |
-| NF, worst in band (dB) | 3.26 | 3.16 | 3.25 | 3.09 | 3.08 | 3.45 | 3.14 |
-| S11, worst in band (dB) | -16.57 | -16.62 | -19.77 | -19.16 | -21.07 | -15.17 | -19.32 |
-| S22, worst in band (dB) | -11.88 | -14.05 | -14.60 | -15.15 | -14.69 | -16.55 | -12.72 |
-| K, least from 0.1 to 10 GHz | 0.88 | 1.41 | 1.69 | 2.41 | 3.15 | 3.58 | 3.13 |
-| K, least from 0.1 to 10 GHz at ff_cold (input's C1) | 0.75 | 1.26 | 1.56 | 2.28 | 3.07 | 3.57 | 2.87 |
+| Lg (nH) | 7 | 7 | 7 | 6 | 5 | 4 | 4.5 |
+| Ls (nH) | 1.5 | 1.5 | 1.5 | 2.5 | 2.5 | 2.5 | 2.5 |
+| L-match MIM side (um, 0 = none) | 0 | 0 | 14 | 12 | 14 | 14 | 0 |
+| C1 side (um) | 14 | 14 | 14 | 14 | 14 | 14 | 14 |
+| Measured resonance (GHz) | none | 5.311 | 3.787 | 3.094 | 2.668 | 2.410 | 2.499 |
+| Transfer at 2.44 GHz | 0.96 | 1.18 | 1.51 | 2.00 | 2.58 | 2.68 | 2.73 |
+| Impedance at M1's drain at 2.44 GHz (ohm) | 26 | 71 | 168 | 330 | 564 | 710 | 429 |
+| S21 at 2.44 GHz (dB) | 13.61 | 15.47 | 17.06 | 15.69 | 15.81 | 15.15 | 15.81 |
+| Gain compression at -18 dBm (dB) | 0.13 | 0.33 | 1.12 | 1.00 | 1.73 | 2.09 | 1.09 |
+| NF, worst in band (dB) | 3.15 | 3.01 | 3.00 | 2.88 | 2.95 | 3.15 | 2.91 |
+| S11, worst in band (dB) | -15.86 | -18.56 | -19.06 | -15.60 | -16.66 | -16.95 | -22.43 |
+| S22, worst in band (dB) | -15.64 | -16.20 | -17.27 | -18.55 | -19.45 | -17.39 | -17.91 |
+| K, least from 0.1 to 10 GHz | -0.18 | 0.83 | 2.80 | 3.74 | 4.76 | 4.80 | 4.53 |
+| K, least from 0.1 to 10 GHz at ff_cold (input's C1) | 0.06 | 0.84 | 2.45 | 3.14 | 4.25 | 4.45 | 3.86 |
 | Some Ls of the grid reaches K of 1.5 at ff_cold | no, most stable taken | no, most stable taken | yes | yes | yes | yes | yes |
-| mu, least from 0.1 to 10 GHz | 0.9990 | 1.0049 | 1.0049 | 1.0049 | 1.0050 | 1.0050 | 1.0050 |
-| mu, least from 10 to 30 GHz | 1.0009 | 1.0037 | 1.0037 | 1.0036 | 1.0037 | 1.0037 | 1.0038 |
-| Re{Zin} at 2.44 GHz (ohm) | 48.1 | 41.2 | 44.8 | 45.9 | 48.4 | 40.3 | 58.0 |
-| Core current (mA) | 2.461 | 2.461 | 2.462 | 2.460 | 2.461 | 2.461 | 2.461 |
-| Reference current (uA) | 9.47 | 9.50 | 9.98 | 10.00 | 10.03 | 10.06 | 10.00 |
-| M1 over Vdsat, tt, code 15 (mV) | 275 | 258 | 261 | 245 | 229 | 215 | 247 |
-| M1 over Vdsat, ff_hot, code 15 (mV) | 200 | 183 | 184 | 168 | 152 | 139 | 170 |
+| mu, least from 0.1 to 10 GHz | 0.9891 | 0.9950 | 1.0049 | 1.0045 | 1.0040 | 1.0038 | 1.0045 |
+| mu, least from 10 to 30 GHz | 0.9934 | 1.0042 | 1.0035 | 1.0033 | 1.0031 | 1.0030 | 1.0033 |
+| Re{Zin} at 2.44 GHz (ohm) | 53.1 | 42.1 | 47.0 | 39.9 | 41.3 | 42.0 | 49.9 |
+| Core current (mA) | 2.461 | 2.461 | 2.461 | 2.460 | 2.461 | 2.461 | 2.461 |
+| Reference current (uA) | 9.47 | 9.50 | 9.53 | 10.00 | 10.03 | 10.06 | 10.00 |
+| M1 over Vdsat, tt, code 15 (mV) | 275 | 258 | 242 | 245 | 229 | 215 | 247 |
+| M1 over Vdsat, ff_hot, code 15 (mV) | 200 | 184 | 167 | 168 | 152 | 139 | 170 |
 
 ## The tank split between LM and a MIM at M1's drain, Ls held at 2.5 nH
 
@@ -75,24 +75,24 @@ Each pair keeps the measured resonance near the carrier, and the input and outpu
 | Figure | 17 nH | 14 nH + 4.5 um | 10 nH + 8.5 um | 8.5 nH + 10 um | 7 nH + 12 um | design |
 |---|---|---|---|---|---|---|
 | MIM at M1's drain, side (um) | 0 | 4.5 | 8.5 | 10 | 12 | 8.5 |
-| Lg (nH) | 3.5 | 3.5 | 3.5 | 4 | 5 | 4.5 |
+| Lg (nH) | 4 | 4 | 4 | 4.5 | 5 | 4.5 |
 | Ls (nH) | 2.5 | 2.5 | 2.5 | 2.5 | 2.5 | 2.5 |
-| L-match MIM side (um, 0 = none) | 14 | 8 | 0 | 0 | 0 | 0 |
-| C1 side (um) | 14 | 14 | 14 | 13.25 | 13.25 | 14 |
-| Measured resonance (GHz) | 2.392 | 2.439 | 2.467 | 2.498 | 2.502 | 2.467 |
-| Transfer at 2.44 GHz | 2.66 | 2.76 | 2.72 | 2.63 | 2.47 | 2.72 |
-| Impedance at M1's drain at 2.44 GHz (ohm) | 710 | 611 | 435 | 360 | 282 | 435 |
-| S21 at 2.44 GHz (dB) | 14.76 | 15.18 | 15.35 | 15.30 | 14.89 | 15.26 |
-| Gain compression at -18 dBm (dB) | 2.12 | 1.72 | 1.11 | 0.99 | 0.76 | 1.09 |
-| NF, worst in band (dB) | 3.45 | 3.22 | 3.33 | 3.38 | 3.53 | 3.14 |
-| S11, worst in band (dB) | -15.17 | -15.36 | -16.80 | -17.03 | -12.85 | -19.32 |
-| S22, worst in band (dB) | -16.55 | -15.05 | -12.16 | -12.50 | -11.17 | -12.72 |
-| K, least from 0.1 to 10 GHz | 3.58 | 3.27 | 3.02 | 2.99 | 3.10 | 3.13 |
-| K, least from 0.1 to 10 GHz at ff_cold (input's C1) | 3.57 | 3.16 | 2.78 | 2.69 | 2.73 | 2.87 |
+| L-match MIM side (um, 0 = none) | 14 | 10 | 0 | 0 | 0 | 0 |
+| C1 side (um) | 14 | 14 | 14 | 14 | 14 | 14 |
+| Measured resonance (GHz) | 2.410 | 2.461 | 2.499 | 2.537 | 2.551 | 2.499 |
+| Transfer at 2.44 GHz | 2.68 | 2.78 | 2.73 | 2.63 | 2.46 | 2.73 |
+| Impedance at M1's drain at 2.44 GHz (ohm) | 710 | 607 | 429 | 353 | 275 | 429 |
+| S21 at 2.44 GHz (dB) | 15.15 | 15.58 | 15.82 | 15.76 | 15.44 | 15.81 |
+| Gain compression at -18 dBm (dB) | 2.09 | 1.67 | 1.09 | 0.93 | 0.77 | 1.09 |
+| NF, worst in band (dB) | 3.15 | 3.02 | 2.99 | 3.02 | 3.14 | 2.91 |
+| S11, worst in band (dB) | -16.95 | -15.68 | -16.18 | -17.07 | -15.23 | -22.43 |
+| S22, worst in band (dB) | -17.39 | -18.10 | -18.43 | -17.55 | -15.94 | -17.91 |
+| K, least from 0.1 to 10 GHz | 4.80 | 4.62 | 4.44 | 4.49 | 4.66 | 4.53 |
+| K, least from 0.1 to 10 GHz at ff_cold (input's C1) | 4.45 | 4.12 | 3.79 | 3.77 | 3.82 | 3.86 |
 | Some Ls of the grid reaches K of 1.5 at ff_cold | yes | yes | yes | yes | yes | yes |
-| mu, least from 0.1 to 10 GHz | 1.0050 | 1.0050 | 1.0050 | 1.0049 | 1.0049 | 1.0050 |
-| mu, least from 10 to 30 GHz | 1.0037 | 1.0037 | 1.0038 | 1.0037 | 1.0037 | 1.0038 |
-| Re{Zin} at 2.44 GHz (ohm) | 40.3 | 40.1 | 49.5 | 57.8 | 72.9 | 58.0 |
+| mu, least from 0.1 to 10 GHz | 1.0038 | 1.0040 | 1.0045 | 1.0048 | 1.0049 | 1.0045 |
+| mu, least from 10 to 30 GHz | 1.0030 | 1.0031 | 1.0033 | 1.0034 | 1.0036 | 1.0033 |
+| Re{Zin} at 2.44 GHz (ohm) | 42.0 | 40.1 | 46.1 | 52.2 | 60.0 | 49.9 |
 | Core current (mA) | 2.461 | 2.461 | 2.461 | 2.461 | 2.462 | 2.461 |
 | Reference current (uA) | 10.06 | 10.03 | 10.00 | 9.99 | 9.98 | 10.00 |
 | M1 over Vdsat, tt, code 15 (mV) | 215 | 229 | 247 | 254 | 261 | 247 |
@@ -100,12 +100,12 @@ Each pair keeps the measured resonance near the carrier, and the input and outpu
 
 ## What the resonant middle inductor buys and costs
 
-Alone, LM must be about 17 nH to resonate the cascode node in the band (2.39 GHz); 7 nH peaks at 3.75 GHz. At the design's resonance of 2.47 GHz, the current reaching M2's drain at 2.44 GHz is 2.72 times the current that M1 delivers, against 0.97 with a short: the loss of signal current into the node's capacitance is gone. With Ls held and the rest matched again at the same current, the design adds 3.29 dB of S21 against a short and changes the worst in-band noise figure by -1.09 dB. The least K at ff_cold is 0.71 with LM shorted and 2.87 for the design. With a short, M1's drain capacitance sits on M2's source, and that capacitive source gives M2's drain a negative conductance a few GHz above the band; above its resonance the middle inductor parts the two nodes.
+Alone, LM must be about 17 nH to resonate the cascode node in the band (2.41 GHz); 7 nH peaks at 3.80 GHz. At the design's resonance of 2.50 GHz, the current reaching M2's drain at 2.44 GHz is 2.73 times the current that M1 delivers, against 0.96 with a short: the loss of signal current into the node's capacitance is gone. With Ls held and the rest matched again at the same current, the design adds 4.37 dB of S21 against a short and changes the worst in-band noise figure by -1.18 dB. The least K at ff_cold is -0.13 with LM shorted and 3.86 for the design. With a short, M1's drain capacitance sits on M2's source, and that capacitive source gives M2's drain a negative conductance a few GHz above the band; above its resonance the middle inductor parts the two nodes.
 
-When Ls may change as well, the most S21 at tt among the stable matches of LM alone comes from 3.5 nH with Ls 1.5 nH: 16.08 dB. The Ls that each LM takes is in the second table; the rows of the specification at the other corners are not checked in this study.
+When Ls may change as well, the most S21 at tt among the stable matches of LM alone comes from 7 nH with Ls 1.5 nH: 17.06 dB. The Ls that each LM takes is in the second table; the rows of the specification at the other corners are not checked in this study.
 
 ## What the tank's split buys and costs
 
-17 nH alone puts 710 ohm on M1's drain at the carrier, and at -18 dBm the gain is compressed by 2.12 dB, because the drain's swing takes M1 into triode. The design's 10 nH with a MIM of 8.5 um puts 435 ohm there and compresses by 1.09 dB, while its transfer at the carrier stays at 2.72 against 2.66. Against 17 nH alone, it adds 0.50 dB of S21 and changes the worst in-band NF by -0.31 dB. The least compression of the pairs, 0.76 dB, comes with 7 nH + 12 um (282 ohm, NF 3.53 dB). Below about 10 nH the compression falls only slowly, because it is then set by M2: the tank passes more than twice M1's signal current into M2's source, and near the 1 dB point that current swings down to M2's own bias current (doc/notes/core-tank-split-compression.md). A smaller LM also takes noise figure, since the cascode and its gate resistor weigh more behind a lower transfer, and it spreads the resonance wider over the MIM corners.
+17 nH alone puts 710 ohm on M1's drain at the carrier, and at -18 dBm the gain is compressed by 2.09 dB, because the drain's swing takes M1 into triode. The design's 10 nH with a MIM of 8.5 um puts 429 ohm there and compresses by 1.09 dB, while its transfer at the carrier stays at 2.73 against 2.68. Against 17 nH alone, it adds 0.65 dB of S21 and changes the worst in-band NF by -0.24 dB. The least compression of the pairs, 0.77 dB, comes with 7 nH + 12 um (275 ohm, NF 3.14 dB). Below about 10 nH the compression falls only slowly, because it is then set by M2: the tank passes more than twice M1's signal current into M2's source, and near the 1 dB point that current swings down to M2's own bias current (doc/notes/core-tank-split-compression.md). A smaller LM also takes noise figure, since the cascode and its gate resistor weigh more behind a lower transfer, and it spreads the resonance wider over the MIM corners.
 
 The split gives M1 32 mV of headroom at ff_hot and code 15 against 17 nH alone; the smaller LM's 15.3 ohm series resistance (Q of 10 at the carrier) drops less than 17 nH's, and the cascode bias follows it down. The slice and replica copies of that resistance shrink with it.
