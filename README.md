@@ -93,16 +93,16 @@ Every simulation is a plain ngspice deck in `benches/` that you can open and run
 
 | Deck | Contents |
 |---|---|
-| `rf_sp` | S-parameters from 0.1 to 10 GHz and from 10 to 30 GHz at codes 0, 15 and the trimmed code, one Touchstone file each |
-| `rf_noise` | input-referred noise across the band, source at 290 K (`noise.raw`) |
+| `rf_sp` | S-parameters from 0.1 to 10 GHz and from 10 to 30 GHz at codes 0, 15 and the trimmed code, at full power and then in low-power mode, one Touchstone file each |
+| `rf_noise` | input-referred noise across the band, source at 290 K, at full power (`noise.raw`) and in low-power mode (`noise_lp.raw`) |
 | `rf_node` | current transfer of the cascode node, from M1's drain to M2's drain, 0.5 to 10 GHz |
 | `rf_band` | S-parameters across the band at one code (detector bench, middle-inductor study) |
 | `slice` | slice current and core current at every code in slice test mode, the trim's readings |
-| `bias` | operating points in amplifier and slice test mode, and the headroom of M1, MS, MR and MSC |
+| `bias` | operating points in amplifier and slice test mode at full power and in low-power mode, and the headroom of M1, MS, MR and MSC at code 15 in each |
 | `detector` | TEST with RF off, then with the test tone on |
 | `detector_block` | the detector alone with the multiplexer and the tester's voltmeter, driven at RFOUT through 50 ohm, for the detector's own mismatch |
-| `whole` | the whole circuit from power-up, then a CW tone |
-| `power` | supply power at code 15 (a deck bench of the sign-off) |
+| `whole` | the whole circuit from power-up with a CW tone, then in the same run a transient without RF at 1 ns steps: power-down with TEST forced to 0 V and to VDDA, wake-up, sleep, and wake-up in low-power mode; then S-parameters with the slow bias nets held at their values at the wake-up time |
+| `power` | supply power at code 15 in detector test mode, settled (a deck bench of the sign-off) |
 | `nfet_table` | gm/ID table of nfet_01v8 (`make sizing`) |
 
 To run one deck at a code and a corner, use `python3 -m lna.deck NAME --code N --corner C`, for example `python3 -m lna.deck rf_sp --code 7 --corner ss_hot`. It writes the corner's model header into `build/deck/NAME_C/`, sets the code, the noise source's temperature and the core's device probes where the deck has them, runs ngspice there and prints the deck's figures, with S21, S11 and K of every Touchstone file that the run wrote. It simulates the drawn blocks as last extracted into `build/extracted/`. Add `--schematic` for the schematics in `cells/`, `--seed N` for a mismatch sample, and `--set NAME=VALUE` for any other `.param` or control variable of the deck. The deck that ngspice ran is kept in the same folder as `NAME.spice`, so you can edit it and run it again there with `SPICE_USERINIT_DIR=spice ngspice -b NAME.spice`, which reads the kit's ngspice start-up file as the run did.
