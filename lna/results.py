@@ -233,8 +233,8 @@ MODE_ROWS = (
     ("S11, worst across 2.40 to 2.48 GHz", "dB", "rf.s11_max_db", "rf.lp_s11_max_db", "max"),
     ("Rollett K, least from 0.1 to 10 GHz", "", "rf.k_min", "rf.lp_k_min", "min"),
     ("Core current, mismatch included", "mA", "bias.core_ma", "bias.lp_core_ma", "span"),
-    ("Supply power (full power at code 15 in detector test mode, low power in amplifier mode)",
-     "mW", "power.supply_mw", "whole.lp_supply_mw", "max"),
+    ("Supply power in amplifier mode, settled", "mW", "whole.supply_mw", "whole.lp_supply_mw",
+     "max"),
 )
 
 # label, unit, figure, worst ("max" or "abs")
@@ -458,7 +458,7 @@ def ble_rows(figures):
     vdd = figures.corner_vdd()
     core, core_count = figures.typical("bias.core_ma")
     core_lp, core_lp_count = figures.typical("bias.lp_core_ma")
-    supply = figures.typical("power.supply_mw")[0] / vdd
+    supply = figures.typical("whole.supply_mw")[0] / vdd
     supply_lp = figures.typical("whole.lp_supply_mw")[0] / vdd
     off = figures.typical("whole.off_current_ua")[0]
     wake = figures.typical("whole.wake_up_us")[0]
@@ -475,8 +475,8 @@ def ble_rows(figures):
              f"{core_lp:.4g} mA (mean of {core_lp_count} samples) | bias bench, `bias.core_ma`, "
              "`bias.lp_core_ma` |",
              f"| Supply current during the window, supply power over {vdd:g} V | "
-             f"{supply:.4g} mA (code 15, detector on) | {supply_lp:.4g} mA | power bench, "
-             "`power.supply_mw`; whole bench, `whole.lp_supply_mw` |",
+             f"{supply:.4g} mA | {supply_lp:.4g} mA | whole bench, "
+             "`whole.supply_mw`, `whole.lp_supply_mw` |",
              f"| Supply current between windows (EN low) | {off:.4g} uA | {off:.4g} uA | "
              "whole bench, `whole.off_current_ua` |",
              f"| Wake-up time, counted at the full current | {wake:.4g} us | {wake:.4g} us | "

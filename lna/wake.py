@@ -151,6 +151,8 @@ def bias_figures(vectors):
     core_at = float(np.interp(at, time, vector(vectors, "core_current")))
     figures["wake_up_us"] = wake * 1e6
     figures["settled_core_ma"] = final["core_current"] * 1e3
+    figures["supply_mw"] = settled(time, vector(vectors, "supply_power"), edges["sleep"],
+                                   "full-power supply power") * 1e3
     figures["wake_core_error_pct"] = abs(core_at / final["core_current"] - 1) * 100
 
     # sleep: off current within 1 uA of zero

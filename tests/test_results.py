@@ -49,7 +49,7 @@ def test_mode_table_of_the_small_run(run):
                                          "2.299 to 2.636 mA (4 samples)",
                                          "1.25 to 1.27 mA (2 samples)",
                                          "1.15 to 1.33 mA (4 samples)"]
-    assert cells(lines, "Supply")[1:5] == ["6.3 mW", "run at tt only", "2.7 mW",
+    assert cells(lines, "Supply")[1:5] == ["6.3 mW", "6.6 mW at ff_cold", "2.7 mW",
                                            "2.9 mW at ff_cold"]
     assert "| |" not in "\n".join(lines)
 
@@ -116,8 +116,7 @@ def test_ble_example_of_the_small_run(run):
     assert "1 Mb/s" in lines[0] and "328 us" in lines[0]
     assert cells(lines, "Core current during")[1:3] == ["2.503 mA (mean of 2 samples)",
                                                         "1.26 mA (mean of 2 samples)"]
-    assert cells(lines, "Supply current during")[1:3] == ["3.5 mA (code 15, detector on)",
-                                                          "1.5 mA"]
+    assert cells(lines, "Supply current during")[1:3] == ["3.5 mA", "1.5 mA"]
     assert cells(lines, "Window")[1] == "401 us"
     # 7.5 ms: 5.35 % of 2.503, 3.5, 1.26 and 1.5 mA, and 0.2 uA for the rest
     assert cells(lines, "7.5 ms") == ["7.5 ms", "5.35 %", "134 uA", "187 uA", "67.6 uA",
@@ -164,9 +163,9 @@ def test_bench_log_missing_fails(run):
 def test_bench_that_no_row_runs_fails(run):
     limits = run / "limits.toml"
     text = limits.read_text()
-    start = text.index('[[spec]]\nname = "power"')
+    start = text.index('[[spec]]\nname = "core_current"')
     limits.write_text(text[:start] + text[text.index("[[spec]]", start + 1):])
-    with pytest.raises(ResultsError, match="no row of the configuration runs the power bench"):
+    with pytest.raises(ResultsError, match="no row of the configuration runs the bias bench"):
         results.mode_rows(figures(run))
 
 

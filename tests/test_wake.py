@@ -87,6 +87,7 @@ def test_sleep_leakage_and_low_power():
     assert figures["test_leak_0v_na"] == pytest.approx(3.0, rel=1e-6)
     assert figures["test_leak_vdda_na"] == pytest.approx(-0.5, rel=1e-6)
     assert figures["lp_supply_mw"] == pytest.approx(2.4, rel=1e-6)
+    assert figures["supply_mw"] == pytest.approx(4.8, rel=1e-6)
     assert figures["lp_core_ma"] == pytest.approx(1.25, rel=1e-6)
     assert figures["settled_core_ma"] == pytest.approx(2.5, rel=1e-6)
 

@@ -11,7 +11,7 @@ FORMATS = {"code": "d", "out_amplitude_mv": ".4f", "gain_db": ".4f", "window_cor
            "wake_core_us": ".5f", "wake_vb_us": ".5f", "wake_vcas_us": ".5f",
            "wake_core_error_pct": ".4f", "wake_s21_db": ".4f", "settled_s21_db": ".4f",
            "wake_gain_error_db": ".5f", "hold_error_pct": ".4f", "sleep_us": ".5f",
-           "lp_wake_up_us": ".5f", "lp_core_ma": ".5f", "lp_supply_mw": ".5f"}
+           "lp_wake_up_us": ".5f", "lp_core_ma": ".5f", "lp_supply_mw": ".5f", "supply_mw": ".5f"}
 
 
 def rf_figures(vectors, settled_core):
