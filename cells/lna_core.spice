@@ -2,8 +2,10 @@
 .subckt lna_core G1 S1 D1 S2 D2 VCAS VB SLICE VSS
 
 * input device
-* Cgs tunes with Lg under 8 nH, L = 0.35 um for slice matching
-xm1 D1 G1 S1 VSS sky130_fd_pr__nfet_01v8 w=250 l=0.35 nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.1
+* Cgs tunes with Lg under 8 nH. L = 0.4 um, one length with MS and MR, for slice
+* matching: 0.35 um left a 2.8% ratio sigma at ss_cold and one of 150 samples over
+* 2.8 mA after trim; 0.4 um costs 0.2 dB of NF at ss_hot
+xm1 D1 G1 S1 VSS sky130_fd_pr__nfet_01v8 w=250 l=0.4 nf=50 ad=36.25 as=37.7 pd=264.5 ps=275.1
 
 * cascode
 * M1's finger count, L = 0.2 um so that its copies hold the drain voltage
@@ -11,7 +13,7 @@ xm2 D2 VCAS S2 VSS sky130_fd_pr__nfet_01v8 w=200 l=0.2 nf=50 ad=29 as=30.16 pd=2
 
 * slice
 * 2 of M1's 50 fingers, cascoded by 2 of M2's
-xms ms_d VB ms_s VSS sky130_fd_pr__nfet_01v8 w=10 l=0.35 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xms ms_d VB ms_s VSS sky130_fd_pr__nfet_01v8 w=10 l=0.4 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 xmsc SLICE VCAS msc_s VSS sky130_fd_pr__nfet_01v8 w=8 l=0.2 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * slice copies of the inductor resistance
@@ -24,7 +26,7 @@ xrm_ms ms_d msc_s VSS sky130_fd_pr__res_high_po w=2.85 l=2.1
 
 * replica
 * the slice again, diode-connected through its cascode
-xmr mr_d VB mr_s VSS sky130_fd_pr__nfet_01v8 w=10 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xmr mr_d VB mr_s VSS sky130_fd_pr__nfet_01v8 w=10 l=0.4 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xmrc VB VCAS mrc_s VSS sky130_fd_pr__nfet_01v8 w=8 l=0.2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * replica copies of the inductor resistance
