@@ -31,20 +31,29 @@ From the last `signoff run signoff/lna.toml` (verdict PASS), on the extracted ln
 
 | Row | Limit | Worst | Corner | Typical (tt) | Run |
 |---|---|---|---|---|---|
-| S21 at 2.44 GHz, after trim | at least 10 dB | 13.74 dB | ss_hot | 15.26 dB | rf bench, `rf.s21_db` |
-| Noise figure across 2.40 to 2.48 GHz, after trim (.noise) | at most 5 dB | 3.961 dB | ss_hot | 3.136 dB | rf bench, `rf.nf_max_db` |
-| S11 across 2.40 to 2.48 GHz | at most -8 dB | -15.29 dB | ss_cold | -19.32 dB | rf bench, `rf.s11_max_db` |
-| Rollett K above 1 from 0.1 to 10 GHz | at least 1 | 2.875 | ff_cold | 3.127 | rf bench, `rf.k_min` |
-| Core current within 12% of 2.5 mA after trim, mismatch included | 2.2 to 2.8 mA | 2.674 mA (2.349 to 2.674 over 150 samples) | ss_cold sample 30 | 2.443 to 2.616 mA (30 samples) | bias bench, `bias.core_ma` |
-| Core current at mid-scale code 8 before trim, mismatch included (reported) (stretch) | 2.2 to 2.8 mA | 2.719 mA (2.412 to 2.719 over 150 samples), MET | ss_hot sample 9 | 2.454 to 2.706 mA (30 samples) | bias bench, `bias.untrimmed_ma` |
-| Gain from the detector on-off difference at -25 dBm input, one calibration at typical, against S21 | at most 2 dB | 0.2207 dB | ss_hot | 0 dB | detector bench, `detector.gain_error_db` |
-| Supply power | at most 10 mW | 6.612 mW | tt | 6.612 mW | power bench, `power.supply_mw` |
-| Whole circuit from power-up, transient gain at 2.44 GHz, typical | at least 10 dB | 15.19 dB | tt | 15.19 dB | whole bench, `whole.gain_db` |
-| Whole circuit from power-up, transient gain at 2.44 GHz | at least 10 dB | 13.67 dB | ss_hot | 15.19 dB | whole bench, `whole.gain_db` |
-| Verilog-A model S21 at 2.44 GHz against the transistors, same corner and trim code | at most 0.5 dB | 0.2561 dB | ff_hot | 0.1676 dB | model bench, `model.s21_error_db` |
-| Input P1dB (model) (stretch) | at least -18 dBm | -20.33 dBm, MISSED | ff_cold | -18.06 dBm | model bench, `model.p1db_dbm` |
-| IIP3 (model) (stretch) | at least -8 dBm | -10.15 dBm, MISSED | ff_hot | -7.269 dBm | model bench, `model.iip3_dbm` |
+| S21 at 2.44 GHz, after trim | at least 10 dB | 14.63 dB | ss_hot | 15.48 dB | rf bench, `rf.s21_db` |
+| Noise figure across 2.40 to 2.48 GHz, after trim (.noise) | at most 5 dB | 3.747 dB | ss_hot | 3.064 dB | rf bench, `rf.nf_max_db` |
+| S11 across 2.40 to 2.48 GHz | at most -8 dB | -19.56 dB | ff_hot | -27.94 dB | rf bench, `rf.s11_max_db` |
+| Rollett K above 1 from 0.1 to 10 GHz | at least 1 | 4.029 | ff_cold | 4.767 | rf bench, `rf.k_min` |
+| Core current within 12% of 2.5 mA after trim, mismatch included | 2.2 to 2.8 mA | 2.307 mA (2.307 to 2.689 over 150 samples) | ff_cold sample 6 | 2.375 to 2.663 mA (30 samples) | bias bench, `bias.core_ma` |
+| Core current at mid-scale code 8 before trim, mismatch included (reported) (stretch) | 2.2 to 2.8 mA | 2.732 mA (2.413 to 2.732 over 150 samples), MET | ss_cold sample 15 | 2.454 to 2.721 mA (30 samples) | bias bench, `bias.untrimmed_ma` |
+| Gain from the detector on-off difference at -25 dBm input, one calibration at typical, against S21 | at most 2 dB | 0.2366 dB | ff_cold | 0.0351 dB | detector bench, `detector.gain_error_db` |
+| Supply power | at most 10 mW | 6.492 mW | tt | 6.492 mW | power bench, `power.supply_mw` |
+| Whole circuit from power-up, transient gain at 2.44 GHz, typical | at least 10 dB | 15.47 dB | tt | 15.47 dB | whole bench, `whole.gain_db` |
+| Whole circuit from power-up, transient gain at 2.44 GHz | at least 10 dB | 14.57 dB | ss_hot | 15.47 dB | whole bench, `whole.gain_db` |
+| Verilog-A model S21 at 2.44 GHz against the transistors, same corner and trim code | at most 0.5 dB | 0.0163 dB | ff_hot | 0.0042 dB | model bench, `model.s21_error_db` |
+| Input P1dB (model) (stretch) | at least -18 dBm | -19.66 dBm, MISSED | ff_hot | -18.15 dBm | model bench, `model.p1db_dbm` |
+| IIP3 (model) (stretch) | at least -8 dBm | -9.422 dBm, MISSED | ff_hot | -7.244 dBm | model bench, `model.iip3_dbm` |
+| Low-power mode: S21 at 2.44 GHz at the full-power trim code (the project's own row) | at least 10 dB | 12.27 dB | ss_hot | 13.34 dB | rf bench, `rf.lp_s21_db` |
+| Low-power mode: noise figure across 2.40 to 2.48 GHz at the full-power trim code (.noise) (the project's own row) | at most 5 dB | 4.706 dB | ss_hot | 3.861 dB | rf bench, `rf.lp_nf_max_db` |
+| Low-power mode: S11 across 2.40 to 2.48 GHz at the full-power trim code (the project's own row) | at most -8 dB | -17.06 dB | ff_hot | -19.22 dB | rf bench, `rf.lp_s11_max_db` |
+| Low-power mode: Rollett K above 1 from 0.1 to 10 GHz at codes 0, 15 and the full-power trim code (the project's own row) | at least 1 | 4.943 | ff_cold | 6.005 | rf bench, `rf.lp_k_min` |
+| Low-power mode: core current within 12% of 1.25 mA at the full-power trim code, mismatch included (the project's own row) | 1.1 to 1.4 mA | 1.355 mA (1.157 to 1.355 over 150 samples) | ss_hot sample 4 | 1.205 to 1.349 mA (30 samples) | bias bench, `bias.lp_core_ma` |
 | Detector conversion at the RFOUT level of the -25 dBm test against the calibration at typical, mismatch included (the project's own row) | at most 1 dB | 0.6085 dB (0.0002 to 0.6085 over 150 samples) | ff_cold sample 15 | 0.002 to 0.2979 dB (30 samples) | detector_block bench, `detector_block.gain_error_db` |
+| Verilog-A model S21 at 2.44 GHz in low-power mode against the transistors at the trimmed code, predicted by a fit on full-power runs only; the third fit code (4) was chosen with this comparison in view (the project's own row) | at most 0.5 dB | 0.1368 dB | ff_hot | 0.0274 dB | model bench, `model.lp_s21_error_db` |
+| Supply current with EN low, VDD and VDDA together, less the currents that IREF and TEST pass to the bench, settled (the project's own row) | at most 1 uA | 0.5724 uA | ff_hot | 0.0107 uA | whole bench, `whole.off_current_ua` |
+| Wake-up from EN rising to the core current within 2% and the gain within 1 dB of settled, trimmed code (the project's own row) | at most 2 us | 1.043 us | tt | 1.043 us | whole bench, `whole.wake_up_us` |
+| Supply power in low-power mode at the trimmed code (the project's own row) | at most 3 mW | 2.472 mW | tt | 2.472 mW | whole bench, `whole.lp_supply_mw` |
 <!-- end of results table -->
 
 The rf and bias benches also print figures that no row of the specification holds. From the same run, on the extracted blocks:
@@ -165,9 +174,10 @@ Every planted fault is caught:
 
 | Fault | Caught by |
 |---|---|
-| Lg and Ls exchanged (`tests/faults/input_inductors_swapped.patch`) | K, -19.5 at ss_cold and below 1 at three corners, because the input turns negative-resistance from about 7 to 10 GHz; the trim still works and S21 stays above 11 dB (`doc/notes/fault-input-after-tank-split.md`, with the other candidates that were run) |
-| C1 and C2 exchanged (`tests/faults/tapped_cap_swapped.patch`) | S21, 9.35 dB at ff_hot (10.15 dB at ff_cold) (`doc/notes/fault-tapped-cap-swap.md`) |
-| EN and TRIM3 exchanged at the DAC's instance (`tests/faults/dac_enable_trim3_swapped.patch`) | the model's S21 error, 17.4 to 18.0 dB at every corner, because the DAC is off at codes 0 to 7 (`doc/notes/fault-model.md`) |
+| Lg and Ls exchanged (`tests/faults/input_inductors_swapped.patch`) | K, -10.8 at ss_cold and below 1 at three corners, because the input turns negative-resistance from about 7 to 10 GHz; the trim still works (`doc/notes/fault-input-after-tank-split.md`, with the other candidates that were run) |
+| C1 and C2 exchanged (`tests/faults/tapped_cap_swapped.patch`) | S21, 8.27 dB at ff_hot and below 10 dB at two corners (`doc/notes/fault-tapped-cap-swap.md`) |
+| EN and TRIM3 exchanged at the DAC's instance (`tests/faults/dac_enable_trim3_swapped.patch`) | the model's S21 error, 32.8 to 35.1 dB at every corner, because the DAC is off at codes 0 to 7 (`doc/notes/fault-model.md`) |
+| the low-power reference units switched by LOW_POWER instead of its complement, in the DAC's schematic and layout alike (`tests/faults/dac_low_power_polarity.patch`, in `signoff/bias_dac.toml`) | the DAC's low-power ratio at code 0, 1.99 to 2.00 against 0.475 to 0.525 at every corner, because the DAC runs at half current at full power and at full current in low-power mode |
 | the slice gate tied to M1's gate net in the layout (`tests/faults/slice_gate_on_input.patch`) | LVS of the core |
 
 ## Layout of the repository

@@ -6,7 +6,7 @@ The model fault is a pin-order slip in the top level: at the instance of bias_da
 
 ## Result
 
-The slice reads 0.04 to 0.09 µA at codes 0 to 7 and 102% to 130% of its target at codes 8 to 15, so the trim still finds a code (8 at every corner). The fit still returns numbers: S21 at code 0 is -27.3 to -29.7 dB against 14.9 to 15.6 dB at code 15, so the gm law takes an exponent near 8, and the model at code 8 lies about 16 dB below the transistors. With the bent gain law through codes 0, 4 and 15 (see "Model: gain in low-power mode"), the same exchange gave s21_error_db of 52.2 to 65.8 dB at the five corners. The model bench on the patched copy (local contexts, extracted core and DAC) reads:
+The slice reads 0.04 to 0.09 µA at codes 0 to 7 and 102% to 130% of its target at codes 8 to 15, so the trim still finds a code (8 at every corner). The fit still returns numbers: S21 at code 0 is -27.3 to -29.7 dB against 14.9 to 15.6 dB at code 15, so the gm law takes an exponent near 8, and the model at code 8 lies about 16 dB below the transistors. With the bent gain law through codes 0, 4 and 15 (see "Model: gain in low-power mode"), the same exchange gave s21_error_db of 52.2 to 65.8 dB at the five corners on the schematic, and the sign-off's fault check on the extracted blocks 32.8 to 35.1 dB. The model bench on the patched copy (local contexts, extracted core and DAC) reads:
 
 | Corner | Clean code | Clean s21_error_db | Fault code | Fault S21, model / transistors (dB) | Fault s21_error_db |
 |---|---|---|---|---|---|
