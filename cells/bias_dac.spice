@@ -137,8 +137,8 @@ xb3_15 VDDA pg trimb3 VB bias_dac_unit
 
 * cascode bias
 * 20 uA into a diode at the cascode's current density (12.5 uA/um, l = 0.2) over
-* 23.6 kohm puts M1's drain near 0.5 V at tt and keeps M1, MS and MR 100 mV over
-* Vdsat at ff_hot with the middle inductor's drop
+* 24.9 kohm puts M1's drain near 0.5 V at tt and keeps M1, MS and MR 100 mV over
+* Vdsat at ff_hot with the middle inductor's drop and the 0.4 um input length
 xcas0 VDDA pg VSS VCAS bias_dac_unit
 xcas1 VDDA pg VSS VCAS bias_dac_unit
 xcas2 VDDA pg VSS VCAS bias_dac_unit
@@ -161,11 +161,11 @@ xcaslp7 VDDA pg lpb VCAS bias_dac_unit
 xcaslp8 VDDA pg lpb VCAS bias_dac_unit
 xcaslp9 VDDA pg lpb VCAS bias_dac_unit
 xmcas VCAS VCAS vcas_r VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0 nrs=0
-* 23.6 kohm as the four bars that the layout draws, heads included
-xrcas1 vcas_r rcas1 VSS sky130_fd_pr__res_high_po w=1 l=17
-xrcas2 rcas1 rcas2 VSS sky130_fd_pr__res_high_po w=1 l=17
-xrcas3 rcas2 rcas3 VSS sky130_fd_pr__res_high_po w=1 l=17
-xrcas4 rcas3 VSS VSS sky130_fd_pr__res_high_po w=1 l=17
+* 24.9 kohm as the four bars that the layout draws, heads included
+xrcas1 vcas_r rcas1 VSS sky130_fd_pr__res_high_po w=1 l=18
+xrcas2 rcas1 rcas2 VSS sky130_fd_pr__res_high_po w=1 l=18
+xrcas3 rcas2 rcas3 VSS sky130_fd_pr__res_high_po w=1 l=18
+xrcas4 rcas3 VSS VSS sky130_fd_pr__res_high_po w=1 l=18
 * local decoupling, 0.2 pF; the cascode gate capacitor in the top level is the RF ground
 xccas VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
@@ -184,10 +184,10 @@ xkicklp1 VDDA pg lpb kick bias_dac_unit
 xkicklp2 VDDA pg lpb kick bias_dac_unit
 xkicklp3 VDDA pg lpb kick bias_dac_unit
 xmdet kick VCAS kick_r VSS sky130_fd_pr__nfet_01v8 w=0.8 l=0.2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 nrd=0 nrs=0
-xrdet1 kick_r rdet1 VSS sky130_fd_pr__res_high_po w=0.5 l=17
-xrdet2 rdet1 rdet2 VSS sky130_fd_pr__res_high_po w=0.5 l=17
-xrdet3 rdet2 rdet3 VSS sky130_fd_pr__res_high_po w=0.5 l=17
-xrdet4 rdet3 VSS VSS sky130_fd_pr__res_high_po w=0.5 l=17
+xrdet1 kick_r rdet1 VSS sky130_fd_pr__res_high_po w=0.5 l=18
+xrdet2 rdet1 rdet2 VSS sky130_fd_pr__res_high_po w=0.5 l=18
+xrdet3 rdet2 rdet3 VSS sky130_fd_pr__res_high_po w=0.5 l=18
+xrdet4 rdet3 VSS VSS sky130_fd_pr__res_high_po w=0.5 l=18
 xkickinv_p kickb kick VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0
 xkickinv_n kickb kick VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0
 * 0.1 to 0.2 mA into VCAS at mid-swing while on

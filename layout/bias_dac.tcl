@@ -12,8 +12,8 @@ set logic_n      {w 1 l 0.15 nf 1}
 set inverter_n   {w 0.5 l 0.15 nf 1}
 set vcas_diode   {w 1.6 l 0.2 nf 1}
 set kick_copy    {w 0.8 l 0.2 nf 1}
-set rcas         {w 1 l 68 bars 4}
-set rdet         {w 0.5 l 68 bars 4}
+set rcas         {w 1 l 72 bars 4}
+set rdet         {w 0.5 l 72 bars 4}
 set ccas         {w 10 l 10}
 
 # Unit groups: units, mirror gate, switch gate, drain
