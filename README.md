@@ -31,28 +31,28 @@ From the last `signoff run signoff/lna.toml` (verdict PASS), on the extracted ln
 
 | Row | Limit | Worst | Corner | Typical (tt) | Run |
 |---|---|---|---|---|---|
-| S21 at 2.44 GHz, after trim | at least 10 dB | 14.63 dB | ss_hot | 15.48 dB | rf bench, `rf.s21_db` |
-| Noise figure across 2.40 to 2.48 GHz, after trim (.noise) | at most 5 dB | 3.747 dB | ss_hot | 3.064 dB | rf bench, `rf.nf_max_db` |
-| S11 across 2.40 to 2.48 GHz | at most -8 dB | -19.56 dB | ff_hot | -27.94 dB | rf bench, `rf.s11_max_db` |
-| Rollett K above 1 from 0.1 to 10 GHz | at least 1 | 4.029 | ff_cold | 4.767 | rf bench, `rf.k_min` |
-| Core current within 12% of 2.5 mA after trim, mismatch included | 2.2 to 2.8 mA | 2.307 mA (2.307 to 2.689 over 150 samples) | ff_cold sample 6 | 2.375 to 2.663 mA (30 samples) | bias bench, `bias.core_ma` |
-| Core current at mid-scale code 8 before trim, mismatch included (reported) (stretch) | 2.2 to 2.8 mA | 2.732 mA (2.413 to 2.732 over 150 samples), MET | ss_cold sample 15 | 2.454 to 2.721 mA (30 samples) | bias bench, `bias.untrimmed_ma` |
-| Gain from the detector on-off difference at -25 dBm input, one calibration at typical, against S21 | at most 2 dB | 0.2366 dB | ff_cold | 0.0351 dB | detector bench, `detector.gain_error_db` |
-| Supply power | at most 10 mW | 6.492 mW | tt | 6.492 mW | power bench, `power.supply_mw` |
-| Whole circuit from power-up, transient gain at 2.44 GHz, typical | at least 10 dB | 15.47 dB | tt | 15.47 dB | whole bench, `whole.gain_db` |
-| Whole circuit from power-up, transient gain at 2.44 GHz | at least 10 dB | 14.57 dB | ss_hot | 15.47 dB | whole bench, `whole.gain_db` |
-| Verilog-A model S21 at 2.44 GHz against the transistors, same corner and trim code | at most 0.5 dB | 0.0163 dB | ff_hot | 0.0042 dB | model bench, `model.s21_error_db` |
-| Input P1dB (model) (stretch) | at least -18 dBm | -19.66 dBm, MISSED | ff_hot | -18.15 dBm | model bench, `model.p1db_dbm` |
-| IIP3 (model) (stretch) | at least -8 dBm | -9.422 dBm, MISSED | ff_hot | -7.244 dBm | model bench, `model.iip3_dbm` |
-| Low-power mode: S21 at 2.44 GHz at the full-power trim code (the project's own row) | at least 10 dB | 12.27 dB | ss_hot | 13.34 dB | rf bench, `rf.lp_s21_db` |
-| Low-power mode: noise figure across 2.40 to 2.48 GHz at the full-power trim code (.noise) (the project's own row) | at most 5 dB | 4.706 dB | ss_hot | 3.861 dB | rf bench, `rf.lp_nf_max_db` |
-| Low-power mode: S11 across 2.40 to 2.48 GHz at the full-power trim code (the project's own row) | at most -8 dB | -17.06 dB | ff_hot | -19.22 dB | rf bench, `rf.lp_s11_max_db` |
-| Low-power mode: Rollett K above 1 from 0.1 to 10 GHz at codes 0, 15 and the full-power trim code (the project's own row) | at least 1 | 4.943 | ff_cold | 6.005 | rf bench, `rf.lp_k_min` |
-| Low-power mode: core current within 12% of 1.25 mA at the full-power trim code, mismatch included (the project's own row) | 1.1 to 1.4 mA | 1.355 mA (1.157 to 1.355 over 150 samples) | ss_hot sample 4 | 1.205 to 1.349 mA (30 samples) | bias bench, `bias.lp_core_ma` |
+| S21 at 2.44 GHz, after trim | at least 10 dB | 14.67 dB | ss_hot | 15.52 dB | rf bench, `rf.s21_db` |
+| Noise figure across 2.40 to 2.48 GHz, after trim (.noise) | at most 5 dB | 3.745 dB | ss_hot | 3.062 dB | rf bench, `rf.nf_max_db` |
+| S11 across 2.40 to 2.48 GHz | at most -8 dB | -19.44 dB | ff_hot | -28.39 dB | rf bench, `rf.s11_max_db` |
+| Rollett K above 1 from 0.1 to 10 GHz | at least 1 | 4.005 | ff_cold | 4.744 | rf bench, `rf.k_min` |
+| Core current within 12% of 2.5 mA after trim, mismatch included | 2.2 to 2.8 mA | 2.704 mA (2.309 to 2.704 over 150 samples) | ss_cold sample 4 | 2.359 to 2.602 mA (30 samples) | bias bench, `bias.core_ma` |
+| Core current at mid-scale code 8 before trim, mismatch included (reported) (stretch) | 2.2 to 2.8 mA | 2.712 mA (2.427 to 2.712 over 150 samples), MET | ss_hot sample 21 | 2.467 to 2.701 mA (30 samples) | bias bench, `bias.untrimmed_ma` |
+| Gain from the detector on-off difference at -25 dBm input, one calibration at typical, against S21 | at most 2 dB | 0.2766 dB | ff_cold | 0.055 dB | detector bench, `detector.gain_error_db` |
+| Supply power | at most 10 mW | 6.489 mW | tt | 6.489 mW | power bench, `power.supply_mw` |
+| Whole circuit from power-up, transient gain at 2.44 GHz, typical | at least 10 dB | 15.49 dB | tt | 15.49 dB | whole bench, `whole.gain_db` |
+| Whole circuit from power-up, transient gain at 2.44 GHz | at least 10 dB | 14.59 dB | ss_hot | 15.49 dB | whole bench, `whole.gain_db` |
+| Verilog-A model S21 at 2.44 GHz against the transistors, same corner and trim code | at most 0.5 dB | 0.0112 dB | ff_hot | 0.0025 dB | model bench, `model.s21_error_db` |
+| Input P1dB (model) (stretch) | at least -18 dBm | -19.08 dBm, MISSED | ff_hot | -17.64 dBm | model bench, `model.p1db_dbm` |
+| IIP3 (model) (stretch) | at least -8 dBm | -8.622 dBm, MISSED | ff_hot | -7.074 dBm | model bench, `model.iip3_dbm` |
+| Low-power mode: S21 at 2.44 GHz at the full-power trim code (the project's own row) | at least 10 dB | 12.28 dB | ss_hot | 13.36 dB | rf bench, `rf.lp_s21_db` |
+| Low-power mode: noise figure across 2.40 to 2.48 GHz at the full-power trim code (.noise) (the project's own row) | at most 5 dB | 4.704 dB | ss_hot | 3.859 dB | rf bench, `rf.lp_nf_max_db` |
+| Low-power mode: S11 across 2.40 to 2.48 GHz at the full-power trim code (the project's own row) | at most -8 dB | -16.97 dB | ff_hot | -19.13 dB | rf bench, `rf.lp_s11_max_db` |
+| Low-power mode: Rollett K above 1 from 0.1 to 10 GHz at codes 0, 15 and the full-power trim code (the project's own row) | at least 1 | 4.927 | ff_cold | 5.985 | rf bench, `rf.lp_k_min` |
+| Low-power mode: core current within 12% of 1.25 mA at the full-power trim code, mismatch included (the project's own row) | 1.1 to 1.4 mA | 1.137 mA (1.137 to 1.333 over 150 samples) | ff_cold sample 9 | 1.188 to 1.315 mA (30 samples) | bias bench, `bias.lp_core_ma` |
 | Detector conversion at the RFOUT level of the -25 dBm test against the calibration at typical, mismatch included (the project's own row) | at most 1 dB | 0.6085 dB (0.0002 to 0.6085 over 150 samples) | ff_cold sample 15 | 0.002 to 0.2979 dB (30 samples) | detector_block bench, `detector_block.gain_error_db` |
-| Verilog-A model S21 at 2.44 GHz in low-power mode against the transistors at the trimmed code, predicted by a fit on full-power runs only; the third fit code (4) was chosen with this comparison in view (the project's own row) | at most 0.5 dB | 0.1368 dB | ff_hot | 0.0274 dB | model bench, `model.lp_s21_error_db` |
+| Verilog-A model S21 at 2.44 GHz in low-power mode against the transistors at the trimmed code, predicted by a fit on full-power runs only; the third fit code (4) was chosen with this comparison in view (the project's own row) | at most 0.5 dB | 0.0935 dB | ff_hot | 0.0122 dB | model bench, `model.lp_s21_error_db` |
 | Supply current with EN low, VDD and VDDA together, less the currents that IREF and TEST pass to the bench, settled (the project's own row) | at most 1 uA | 0.5724 uA | ff_hot | 0.0107 uA | whole bench, `whole.off_current_ua` |
-| Wake-up from EN rising to the core current within 2% and the gain within 1 dB of settled, trimmed code (the project's own row) | at most 2 us | 1.043 us | tt | 1.043 us | whole bench, `whole.wake_up_us` |
+| Wake-up from EN rising to the core current within 2% and the gain within 1 dB of settled, trimmed code (the project's own row) | at most 2 us | 1.064 us | tt | 1.064 us | whole bench, `whole.wake_up_us` |
 | Supply power in low-power mode at the trimmed code (the project's own row) | at most 3 mW | 2.472 mW | tt | 2.472 mW | whole bench, `whole.lp_supply_mw` |
 <!-- end of results table -->
 
@@ -60,16 +60,18 @@ The rf and bias benches also print figures that no row of the specification hold
 
 | Figure | Aim | tt | Other corners |
 |---|---|---|---|
-| Measured LM resonance, peak of the current transfer from M1's drain to M2's drain | 2.3 to 2.6 GHz at tt | 2.467 GHz | 2.366 to 2.568 GHz |
-| Impedance at M1's drain at 2.44 GHz | reported | 435 ohm | 397 to 444 ohm |
-| That current transfer at 2.44 GHz | reported | 2.72 | 2.48 to 2.78 |
-| Worst in-band S22 at the trimmed code | -8 dB at tt | -12.7 dB | -11.3 to -8.67 dB (-8.48 dB at code 0, ss_hot) |
-| Least mu and largest abs(S22) from 10 to 30 GHz, codes 0, 15 and trimmed | mu above 1, abs(S22) below 1 | 1.0038, 0.9962 | mu 1.0034 or more, abs(S22) 0.9966 or less |
-| Worst in-band S11 at codes 0 and 15 | -10 dB | -19.6 and -18.3 dB | -14.8 dB at worst (code 15, ss_cold) |
-| Least Re{Zin}, 0.1 to 10 GHz, codes 0, 15 and trimmed | above 0 | 0.42 ohm (at 10 GHz, where the pad dominates) | 0.29 ohm or more |
+| Measured LM resonance, peak of the current transfer from M1's drain to M2's drain | 2.3 to 2.6 GHz at tt | 2.503 GHz | 2.409 to 2.598 GHz |
+| Impedance at M1's drain at 2.44 GHz | reported | 449 ohm | 407 to 464 ohm |
+| That current transfer at 2.44 GHz | reported | 2.86 | 2.59 to 2.96 |
+| Worst in-band S22 at the trimmed code | -8 dB at tt | -17.9 dB | -11.5 to -8.56 dB (-8.30 dB at code 15, ff_cold) |
+| Least mu and largest abs(S22) from 10 to 30 GHz, codes 0, 15 and trimmed | mu above 1, abs(S22) below 1 | 1.0033, 0.9967 | mu 1.0026 or more, abs(S22) 0.9974 or less |
+| The same in low-power mode, and from 0.1 to 10 GHz beside K | mu above 1, abs(S22) below 1 | 1.0044, 0.9955 | mu 1.0037 or more, abs(S22) 0.9963 or less |
+| Worst in-band S11 at codes 0 and 15 | -10 dB | -23.7 and -23.6 dB | -18.4 dB at worst (code 15, ff_hot) |
+| Least Re{Zin}, 0.1 to 10 GHz, codes 0, 15 and trimmed | above 0 | 0.43 ohm (at 10 GHz, where the pad dominates) | 0.31 ohm or more |
 | S21 peaks above 0 dB below 1.5 GHz | none | none | none |
-| Highest S21 below 1.5 GHz (the pass band's skirt at 1.5 GHz) | reported | 1.32 dB | 3.50 dB at most (ss_cold) |
-| M1, MS, MR and MSC over Vdsat at code 15, both modes, 30 samples | 100 mV | 199 mV | 123 mV at least (MR, ff_hot) |
+| Highest S21 below 1.5 GHz (the pass band's skirt at 1.5 GHz) | reported | 0.98 dB | 3.14 dB at most (ss_cold) |
+| M1, MS, MR and MSC over Vdsat at code 15, both modes, 30 samples | 100 mV | 206 mV | 125 mV at least (MR, ff_hot) |
+| The same in low-power mode | 100 mV | 247 mV | 128 mV at least (MSC in slice mode, ss_cold) |
 
 The drawn blocks pass their own sign-off (`signoff run` on `signoff/lna_core.toml`, `signoff/bias_dac.toml`, `signoff/detector.toml` and `signoff/test_mux.toml`, each SIGNOFF PASS in the same `make check`): zero DRC errors, LVS matched, and their rows met on the extracted netlists at every corner. The core's slice-to-core ratio error is 1.72 % at worst (ff_cold), within its own 2 %; the DAC gives 69.98 to 71.29 uA at code 0 and 129.96 to 132.30 uA at code 15; the detector's output step at the -25 dBm level is 9.97 to 11.51 mV from 41 to 57 uA; the multiplexer's slice gate drops 138 mV at worst (ss_cold) and its off slice gate leaks 382 nA at worst (ff_hot). The runs at the crossings of the ranges are in `doc/crossings.md` (`make crossings`). The curves at tt are in `doc/img/rf_tt.png` (`make plots`, extracted blocks), and the layouts in `doc/img/lna_core_layout.png`, `bias_dac_layout.png`, `detector_layout.png` and `test_mux_layout.png` (`make layout-plots`). In the core, the slice and the replica are single fingers on M1's centroid (M1, MS, MR, MR, MS, M1 along the input row), and their cascodes sit the same way on M2's. The end dummies of both rows stand on their own diffusion, tied to VSS, so the extraction books the source junctions of M1 and M2 once (`make junctions`). The detector's diode, sink and follower share one centroid in one row.
 
@@ -153,7 +155,7 @@ The DAC gives 70 % + 4 % x code of the nominal bias, so code 0 is 70 % and code 
 
 LM sits between M1's drain and M2's source. Because M2's source is held near 1/gm2 by the cascode, LM and the capacitance at M1's drain form a pi network whose current transfer into M2 peaks at resonance. The rf bench measures that transfer with 1 A injected at M1's drain and M1's gate and source and M2's drain at AC ground (`benches/rf_node.spice`), and prints the frequency of its peak, its value at 2.44 GHz and the impedance at M1's drain at 2.44 GHz. A sum of the two node capacitances gives the wrong resonance for a series inductor: a 7 nH LM reads 2.44 GHz that way but peaks at 3.75 GHz.
 
-The tank is split between LM (10 nH) and a 0.16 pF MIM (Cmid, 8.5 um) from M1's drain to ground. The peak lies at 2.467 GHz at tt and 2.366 to 2.568 GHz at the other corners, 2.48 to 2.78 times M1's signal current reaches M2's drain at 2.44 GHz, against 0.97 with LM shorted, and M1's drain sits at 435 ohm at the carrier (397 to 444 ohm over the corners). LM alone would need 17 nH to resonate there, and then put 710 ohm on M1's drain, which swings it into triode near -20 dBm (`doc/img/middle_inductor_transfer.png`). With the drain near 435 ohm, the Miller capacitance of Cgd1 no longer holds the gate branch near 30 ohm, so Lg (4.5 nH) and Ls (2.5 nH) match the input without a shunt arm. The slice and the replica carry res_high_po copies of 25 times LM's 15.3 ohm (383 ohm), and the cascode-bias resistor is 68 um, following LM's smaller DC drop; M1, MS, MR and MSC keep 123 mV or more over Vdsat at code 15 in both modes over every corner and sample.
+The tank is split between LM (10 nH) and a 0.16 pF MIM (Cmid, 8.5 um) from M1's drain to ground. The peak lies at 2.503 GHz at tt and 2.409 to 2.598 GHz at the other corners, 2.59 to 2.96 times M1's signal current reaches M2's drain at 2.44 GHz, against 0.96 with LM shorted, and M1's drain sits at 449 ohm at the carrier (407 to 464 ohm over the corners). LM alone would need 17 nH to resonate there, and then put 710 ohm on M1's drain, which swings it into triode near -20 dBm (`doc/img/middle_inductor_transfer.png`). With the drain near 450 ohm, the Miller capacitance of Cgd1 no longer holds the gate branch near 30 ohm, so Lg (4.5 nH) and Ls (2.5 nH) match the input without a shunt arm. The slice and the replica carry res_high_po copies of 25 times LM's 15.3 ohm (383 ohm), and the cascode-bias resistor is 72 um, following LM's smaller DC drop and the 0.4 um input length; M1, MS, MR and MSC keep 125 mV or more over Vdsat at code 15 in both modes over every corner and sample, and 128 mV or more in low-power mode.
 
 M2's drain sees a negative conductance above the band, from the 43 fF that the extraction puts between its drain and source with a capacitive source load, mostly Cgs2. A 45 ohm res_generic_po in series with the cascode gate makes that source load lossy above the band (`doc/notes/core-cascode-gate-resistor.md`). In the band its noise would reach the output through M2, whose source the tank holds at a high impedance, so a series 2 nH coil and 2.1 pF MIM across it resonate at 2.44 GHz and short it there; from 10 to 30 GHz the branch is over 100 ohm and the resistor still damps (`doc/notes/core-low-power-noise-and-stability.md`). The inductor models are lumped with a fixed series resistance, which is optimistic above the band.
 

@@ -1,6 +1,6 @@
 # 2.44 GHz low-noise amplifier for SKY130: datasheet
 
-The IP is the low-noise amplifier of a Bluetooth Low Energy receiver for 2.40 to 2.48 GHz. It is a single-stage cascode of nfet_01v8 with inductive source degeneration, and a middle inductor (LM) between the input device M1 and the cascode M2 resonates the cascode node at 2.44 GHz, so that the signal current of M1 reaches M2 instead of charging the node's capacitance. It gives 13.7 dB of gain or more and a noise figure of 3.96 dB or less at every corner from a 1.62 to 1.98 V supply. A 4-bit bias DAC sets the core current, and a test pin lets a production tester trim that current and check the gain with a CW source and DC meters. For a duty-cycled receiver, EN powers the amplifier down between receive windows, and a LOW_POWER pin runs the core at half its current from the same trim code.
+The IP is the low-noise amplifier of a Bluetooth Low Energy receiver for 2.40 to 2.48 GHz. It is a single-stage cascode of nfet_01v8 with inductive source degeneration, and a middle inductor (LM) between the input device M1 and the cascode M2 resonates the cascode node at 2.44 GHz, so that the signal current of M1 reaches M2 instead of charging the node's capacitance. It gives 14.6 dB of gain or more and a noise figure of 3.75 dB or less at every corner from a 1.62 to 1.98 V supply. A 4-bit bias DAC sets the core current, and a test pin lets a production tester trim that current and check the gain with a CW source and DC meters. For a duty-cycled receiver, EN powers the amplifier down between receive windows, and a LOW_POWER pin runs the core at half its current from the same trim code.
 
 The core (M1, M2, the 1:25 slice and the replica), the bias DAC, the detector and the test multiplexer are drawn and extracted. The top level, which holds the inductors, the large MIMs and the wiring between the blocks, is schematic with estimated wire loads. All inductors are lumped models with a Q of 10 at 2.44 GHz and sit outside the drawn core.
 
@@ -22,7 +22,7 @@ The core (M1, M2, the 1:25 slice and the replica), the bias DAC, the detector an
                     Ls --- VSS
 ```
 
-The cascode node's tank is split between the middle inductor (10 nH) and a 0.16 pF MIM (Cmid) from M1's drain to ground. With M2's source held near 1/gm2 by the cascode, LM resonates mainly with the capacitance at M1's drain, and the current transfer from M1's drain to M2's drain peaks at 2.467 GHz at tt and at 2.366 to 2.568 GHz at the other corners, where 2.48 to 2.78 times M1's signal current reaches M2 and M1's drain sits at 397 to 444 ohm at the carrier (rf bench, extracted core). LM alone would need 17 nH and would put about 710 ohm on M1's drain, enough to swing it into triode near -20 dBm, so the split was chosen for linearity as well as for the resonance. Lg (4.5 nH) and Ls (2.5 nH) match the input. A 45 ohm resistor (Rg) in series with the cascode gate keeps the output stable from 10 to 30 GHz, where M2's capacitive source would otherwise give its drain a negative conductance. A series 2 nH coil and 2.1 pF MIM (Lb, Cb) across Rg resonate at 2.44 GHz and short it in the band, so its noise does not reach the output through M2, while from 10 to 30 GHz the branch is over 100 ohm and Rg still damps. The bypass took 0.36 dB off the noise figure at ss_hot at full power and 0.42 dB in low-power mode (code 7, extracted core, scratch runs recorded in the note "Core: noise and stability in low-power mode").
+The cascode node's tank is split between the middle inductor (10 nH) and a 0.16 pF MIM (Cmid) from M1's drain to ground. With M2's source held near 1/gm2 by the cascode, LM resonates mainly with the capacitance at M1's drain, and the current transfer from M1's drain to M2's drain peaks at 2.503 GHz at tt and at 2.409 to 2.598 GHz at the other corners, where 2.59 to 2.96 times M1's signal current reaches M2 and M1's drain sits at 407 to 464 ohm at the carrier (rf bench in the sign-off run, extracted core). LM alone would need 17 nH and would put about 710 ohm on M1's drain, enough to swing it into triode near -20 dBm, so the split was chosen for linearity as well as for the resonance. Lg (4.5 nH) and Ls (2.5 nH) match the input. A 45 ohm resistor (Rg) in series with the cascode gate keeps the output stable from 10 to 30 GHz, where M2's capacitive source would otherwise give its drain a negative conductance. A series 2 nH coil and 2.1 pF MIM (Lb, Cb) across Rg resonate at 2.44 GHz and short it in the band, so its noise does not reach the output through M2, while from 10 to 30 GHz the branch is over 100 ohm and Rg still damps. The bypass took 0.36 dB off the noise figure at ss_hot at full power and 0.42 dB in low-power mode (code 7, extracted core, scratch runs recorded in the note "Core: noise and stability in low-power mode").
 
 The replica MR copies M1's bias conditions at 1:25 and sets M1's gate through Rfeed. The slice MS with its cascode MSC carries 1/25 of the core current, and in slice test mode that current leaves through TEST.
 
@@ -79,28 +79,28 @@ From the last `signoff run signoff/lna.toml` (verdict PASS), on the extracted ln
 
 | Row | Limit | Worst | Corner | Typical (tt) | Run |
 |---|---|---|---|---|---|
-| S21 at 2.44 GHz, after trim | at least 10 dB | 14.63 dB | ss_hot | 15.48 dB | rf bench, `rf.s21_db` |
-| Noise figure across 2.40 to 2.48 GHz, after trim (.noise) | at most 5 dB | 3.747 dB | ss_hot | 3.064 dB | rf bench, `rf.nf_max_db` |
-| S11 across 2.40 to 2.48 GHz | at most -8 dB | -19.56 dB | ff_hot | -27.94 dB | rf bench, `rf.s11_max_db` |
-| Rollett K above 1 from 0.1 to 10 GHz | at least 1 | 4.029 | ff_cold | 4.767 | rf bench, `rf.k_min` |
-| Core current within 12% of 2.5 mA after trim, mismatch included | 2.2 to 2.8 mA | 2.307 mA (2.307 to 2.689 over 150 samples) | ff_cold sample 6 | 2.375 to 2.663 mA (30 samples) | bias bench, `bias.core_ma` |
-| Core current at mid-scale code 8 before trim, mismatch included (reported) (stretch) | 2.2 to 2.8 mA | 2.732 mA (2.413 to 2.732 over 150 samples), MET | ss_cold sample 15 | 2.454 to 2.721 mA (30 samples) | bias bench, `bias.untrimmed_ma` |
-| Gain from the detector on-off difference at -25 dBm input, one calibration at typical, against S21 | at most 2 dB | 0.2366 dB | ff_cold | 0.0351 dB | detector bench, `detector.gain_error_db` |
-| Supply power | at most 10 mW | 6.492 mW | tt | 6.492 mW | power bench, `power.supply_mw` |
-| Whole circuit from power-up, transient gain at 2.44 GHz, typical | at least 10 dB | 15.47 dB | tt | 15.47 dB | whole bench, `whole.gain_db` |
-| Whole circuit from power-up, transient gain at 2.44 GHz | at least 10 dB | 14.57 dB | ss_hot | 15.47 dB | whole bench, `whole.gain_db` |
-| Verilog-A model S21 at 2.44 GHz against the transistors, same corner and trim code | at most 0.5 dB | 0.0163 dB | ff_hot | 0.0042 dB | model bench, `model.s21_error_db` |
-| Input P1dB (model) (stretch) | at least -18 dBm | -19.66 dBm, MISSED | ff_hot | -18.15 dBm | model bench, `model.p1db_dbm` |
-| IIP3 (model) (stretch) | at least -8 dBm | -9.422 dBm, MISSED | ff_hot | -7.244 dBm | model bench, `model.iip3_dbm` |
-| Low-power mode: S21 at 2.44 GHz at the full-power trim code (the project's own row) | at least 10 dB | 12.27 dB | ss_hot | 13.34 dB | rf bench, `rf.lp_s21_db` |
-| Low-power mode: noise figure across 2.40 to 2.48 GHz at the full-power trim code (.noise) (the project's own row) | at most 5 dB | 4.706 dB | ss_hot | 3.861 dB | rf bench, `rf.lp_nf_max_db` |
-| Low-power mode: S11 across 2.40 to 2.48 GHz at the full-power trim code (the project's own row) | at most -8 dB | -17.06 dB | ff_hot | -19.22 dB | rf bench, `rf.lp_s11_max_db` |
-| Low-power mode: Rollett K above 1 from 0.1 to 10 GHz at codes 0, 15 and the full-power trim code (the project's own row) | at least 1 | 4.943 | ff_cold | 6.005 | rf bench, `rf.lp_k_min` |
-| Low-power mode: core current within 12% of 1.25 mA at the full-power trim code, mismatch included (the project's own row) | 1.1 to 1.4 mA | 1.355 mA (1.157 to 1.355 over 150 samples) | ss_hot sample 4 | 1.205 to 1.349 mA (30 samples) | bias bench, `bias.lp_core_ma` |
+| S21 at 2.44 GHz, after trim | at least 10 dB | 14.67 dB | ss_hot | 15.52 dB | rf bench, `rf.s21_db` |
+| Noise figure across 2.40 to 2.48 GHz, after trim (.noise) | at most 5 dB | 3.745 dB | ss_hot | 3.062 dB | rf bench, `rf.nf_max_db` |
+| S11 across 2.40 to 2.48 GHz | at most -8 dB | -19.44 dB | ff_hot | -28.39 dB | rf bench, `rf.s11_max_db` |
+| Rollett K above 1 from 0.1 to 10 GHz | at least 1 | 4.005 | ff_cold | 4.744 | rf bench, `rf.k_min` |
+| Core current within 12% of 2.5 mA after trim, mismatch included | 2.2 to 2.8 mA | 2.704 mA (2.309 to 2.704 over 150 samples) | ss_cold sample 4 | 2.359 to 2.602 mA (30 samples) | bias bench, `bias.core_ma` |
+| Core current at mid-scale code 8 before trim, mismatch included (reported) (stretch) | 2.2 to 2.8 mA | 2.712 mA (2.427 to 2.712 over 150 samples), MET | ss_hot sample 21 | 2.467 to 2.701 mA (30 samples) | bias bench, `bias.untrimmed_ma` |
+| Gain from the detector on-off difference at -25 dBm input, one calibration at typical, against S21 | at most 2 dB | 0.2766 dB | ff_cold | 0.055 dB | detector bench, `detector.gain_error_db` |
+| Supply power | at most 10 mW | 6.489 mW | tt | 6.489 mW | power bench, `power.supply_mw` |
+| Whole circuit from power-up, transient gain at 2.44 GHz, typical | at least 10 dB | 15.49 dB | tt | 15.49 dB | whole bench, `whole.gain_db` |
+| Whole circuit from power-up, transient gain at 2.44 GHz | at least 10 dB | 14.59 dB | ss_hot | 15.49 dB | whole bench, `whole.gain_db` |
+| Verilog-A model S21 at 2.44 GHz against the transistors, same corner and trim code | at most 0.5 dB | 0.0112 dB | ff_hot | 0.0025 dB | model bench, `model.s21_error_db` |
+| Input P1dB (model) (stretch) | at least -18 dBm | -19.08 dBm, MISSED | ff_hot | -17.64 dBm | model bench, `model.p1db_dbm` |
+| IIP3 (model) (stretch) | at least -8 dBm | -8.622 dBm, MISSED | ff_hot | -7.074 dBm | model bench, `model.iip3_dbm` |
+| Low-power mode: S21 at 2.44 GHz at the full-power trim code (the project's own row) | at least 10 dB | 12.28 dB | ss_hot | 13.36 dB | rf bench, `rf.lp_s21_db` |
+| Low-power mode: noise figure across 2.40 to 2.48 GHz at the full-power trim code (.noise) (the project's own row) | at most 5 dB | 4.704 dB | ss_hot | 3.859 dB | rf bench, `rf.lp_nf_max_db` |
+| Low-power mode: S11 across 2.40 to 2.48 GHz at the full-power trim code (the project's own row) | at most -8 dB | -16.97 dB | ff_hot | -19.13 dB | rf bench, `rf.lp_s11_max_db` |
+| Low-power mode: Rollett K above 1 from 0.1 to 10 GHz at codes 0, 15 and the full-power trim code (the project's own row) | at least 1 | 4.927 | ff_cold | 5.985 | rf bench, `rf.lp_k_min` |
+| Low-power mode: core current within 12% of 1.25 mA at the full-power trim code, mismatch included (the project's own row) | 1.1 to 1.4 mA | 1.137 mA (1.137 to 1.333 over 150 samples) | ff_cold sample 9 | 1.188 to 1.315 mA (30 samples) | bias bench, `bias.lp_core_ma` |
 | Detector conversion at the RFOUT level of the -25 dBm test against the calibration at typical, mismatch included (the project's own row) | at most 1 dB | 0.6085 dB (0.0002 to 0.6085 over 150 samples) | ff_cold sample 15 | 0.002 to 0.2979 dB (30 samples) | detector_block bench, `detector_block.gain_error_db` |
-| Verilog-A model S21 at 2.44 GHz in low-power mode against the transistors at the trimmed code, predicted by a fit on full-power runs only; the third fit code (4) was chosen with this comparison in view (the project's own row) | at most 0.5 dB | 0.1368 dB | ff_hot | 0.0274 dB | model bench, `model.lp_s21_error_db` |
+| Verilog-A model S21 at 2.44 GHz in low-power mode against the transistors at the trimmed code, predicted by a fit on full-power runs only; the third fit code (4) was chosen with this comparison in view (the project's own row) | at most 0.5 dB | 0.0935 dB | ff_hot | 0.0122 dB | model bench, `model.lp_s21_error_db` |
 | Supply current with EN low, VDD and VDDA together, less the currents that IREF and TEST pass to the bench, settled (the project's own row) | at most 1 uA | 0.5724 uA | ff_hot | 0.0107 uA | whole bench, `whole.off_current_ua` |
-| Wake-up from EN rising to the core current within 2% and the gain within 1 dB of settled, trimmed code (the project's own row) | at most 2 us | 1.043 us | tt | 1.043 us | whole bench, `whole.wake_up_us` |
+| Wake-up from EN rising to the core current within 2% and the gain within 1 dB of settled, trimmed code (the project's own row) | at most 2 us | 1.064 us | tt | 1.064 us | whole bench, `whole.wake_up_us` |
 | Supply power in low-power mode at the trimmed code (the project's own row) | at most 3 mW | 2.472 mW | tt | 2.472 mW | whole bench, `whole.lp_supply_mw` |
 <!-- end of results table -->
 
@@ -113,12 +113,12 @@ From the last `signoff run signoff/lna.toml` (verdict PASS), transistor-level ru
 
 | Figure | Full power, tt | Full power, worst | Low power, tt | Low power, worst | Run |
 |---|---|---|---|---|---|
-| S21 at 2.44 GHz | 15.48 dB | 14.63 dB at ss_hot | 13.34 dB | 12.27 dB at ss_hot | rf bench, `rf.s21_db`, `rf.lp_s21_db` |
-| Noise figure, worst across 2.40 to 2.48 GHz (.noise) | 3.064 dB | 3.747 dB at ss_hot | 3.861 dB | 4.706 dB at ss_hot | rf bench, `rf.nf_max_db`, `rf.lp_nf_max_db` |
-| S11, worst across 2.40 to 2.48 GHz | -27.94 dB | -19.56 dB at ff_hot | -19.22 dB | -17.06 dB at ff_hot | rf bench, `rf.s11_max_db`, `rf.lp_s11_max_db` |
-| Rollett K, least from 0.1 to 10 GHz | 4.767 | 4.029 at ff_cold | 6.005 | 4.943 at ff_cold | rf bench, `rf.k_min`, `rf.lp_k_min` |
-| Core current, mismatch included | 2.375 to 2.663 mA (30 samples) | 2.307 to 2.689 mA (150 samples) | 1.205 to 1.349 mA (30 samples) | 1.157 to 1.355 mA (150 samples) | bias bench, `bias.core_ma`, `bias.lp_core_ma` |
-| Supply power in amplifier mode, settled | 4.851 mW | 5.345 mW at ff_hot | 2.472 mW | 2.738 mW at ff_hot | whole bench, `whole.supply_mw`, `whole.lp_supply_mw` |
+| S21 at 2.44 GHz | 15.52 dB | 14.67 dB at ss_hot | 13.36 dB | 12.28 dB at ss_hot | rf bench, `rf.s21_db`, `rf.lp_s21_db` |
+| Noise figure, worst across 2.40 to 2.48 GHz (.noise) | 3.062 dB | 3.745 dB at ss_hot | 3.859 dB | 4.704 dB at ss_hot | rf bench, `rf.nf_max_db`, `rf.lp_nf_max_db` |
+| S11, worst across 2.40 to 2.48 GHz | -28.39 dB | -19.44 dB at ff_hot | -19.13 dB | -16.97 dB at ff_hot | rf bench, `rf.s11_max_db`, `rf.lp_s11_max_db` |
+| Rollett K, least from 0.1 to 10 GHz | 4.744 | 4.005 at ff_cold | 5.985 | 4.927 at ff_cold | rf bench, `rf.k_min`, `rf.lp_k_min` |
+| Core current, mismatch included | 2.359 to 2.602 mA (30 samples) | 2.309 to 2.704 mA (150 samples) | 1.188 to 1.315 mA (30 samples) | 1.137 to 1.333 mA (150 samples) | bias bench, `bias.core_ma`, `bias.lp_core_ma` |
+| Supply power in amplifier mode, settled | 4.85 mW | 5.343 mW at ff_hot | 2.472 mW | 2.738 mW at ff_hot | whole bench, `whole.supply_mw`, `whole.lp_supply_mw` |
 <!-- end of electrical characteristics by mode -->
 
 ### Power-down and wake-up
@@ -133,10 +133,10 @@ From the last `signoff run signoff/lna.toml` (verdict PASS), transistor-level ru
 | Supply current with EN low, VDD and VDDA together, less what IREF and TEST pass | at most 1 uA (row power_down) | 0.0107 uA | 0.5724 uA at ff_hot | whole bench, `whole.off_current_ua` |
 | TEST current with EN low, TEST held at 0 V | reported | 3.478 nA | 1288 nA at ff_hot | whole bench, `whole.test_leak_0v_na` |
 | TEST current with EN low, TEST held at VDDA | reported | -0.5385 nA | -117.2 nA at ff_hot | whole bench, `whole.test_leak_vdda_na` |
-| Wake-up: EN rising to the core current within 2 % and VB and VCAS within 1 % of settled | at most 2 us (row wake_up) | 1.043 us | 1.043 us at tt | whole bench, `whole.wake_up_us` |
-| Gain at the wake-up time against settled (S21 at the bias reached then) | reported | 0.0213 dB | 0.041 dB at ff_hot | whole bench, `whole.wake_gain_error_db` |
-| Power-down: EN falling to the supply current within 1 uA of zero | reported | 0.04624 us | 0.07089 us at ss_hot | whole bench, `whole.sleep_us` |
-| Core current in the whole bench's RF window against settled | reported | 0.2181 % | 5.589 % at ss_cold | whole bench, `whole.core_error_pct` |
+| Wake-up: EN rising to the core current within 2 % and VB and VCAS within 1 % of settled | at most 2 us (row wake_up) | 1.064 us | 1.064 us at tt | whole bench, `whole.wake_up_us` |
+| Gain at the wake-up time against settled (S21 at the bias reached then) | reported | 0.0174 dB | 0.0325 dB at ff_hot | whole bench, `whole.wake_gain_error_db` |
+| Power-down: EN falling to the supply current within 1 uA of zero | reported | 0.04682 us | 0.07164 us at ss_hot | whole bench, `whole.sleep_us` |
+| Core current in the whole bench's RF window against settled | reported | 0.0952 % | 5.663 % at ss_cold | whole bench, `whole.core_error_pct` |
 <!-- end of power-down and wake-up -->
 
 The mismatch record in `doc/mismatch.md` (`make mismatch`) extends the bias rows to 300 fixed-seed samples at tt and at ss_cold, on the extracted core and DAC. It was made on the former design with LM of 17 nH alone and was not run again after the tank split, which changed the core's LM copies and VCAS; on the split design, the sign-off's 150 samples above are the mismatch figures. On the former design no sample lay outside 2.2 to 2.8 mA, after trim or at code 8:
@@ -166,19 +166,19 @@ From the last `signoff run signoff/lna.toml` (verdict PASS), transistor-level ru
 
 | Input | Full power | Low power | Run |
 |---|---|---|---|
-| Core current during the window | 2.506 mA (mean of 30 samples) | 1.259 mA (mean of 30 samples) | bias bench, `bias.core_ma`, `bias.lp_core_ma` |
-| Supply current during the window, supply power over 1.8 V | 2.695 mA | 1.373 mA | whole bench, `whole.supply_mw`, `whole.lp_supply_mw` |
+| Core current during the window | 2.493 mA (mean of 30 samples) | 1.248 mA (mean of 30 samples) | bias bench, `bias.core_ma`, `bias.lp_core_ma` |
+| Supply current during the window, supply power over 1.8 V | 2.694 mA | 1.373 mA | whole bench, `whole.supply_mw`, `whole.lp_supply_mw` |
 | Supply current between windows (EN low) | 0.0107 uA | 0.0107 uA | whole bench, `whole.off_current_ua` |
-| Wake-up time, counted at the full current | 1.043 us | 1.043 us | whole bench, `whole.wake_up_us` |
-| Window: wake-up and 400 us of listening | 401 us | 401 us | the two rows above |
+| Wake-up time, counted at the full current | 1.064 us | 1.064 us | whole bench, `whole.wake_up_us` |
+| Window: wake-up and 400 us of listening | 401.1 us | 401.1 us | the two rows above |
 
 | Connection interval | Share of time enabled | Full power, core | Full power, supply | Low power, core | Low power, supply |
 |---|---|---|---|---|---|
-| 7.5 ms | 5.35 % | 134 uA | 144 uA | 67.3 uA | 73.4 uA |
-| 30 ms | 1.34 % | 33.5 uA | 36 uA | 16.8 uA | 18.4 uA |
-| 100 ms | 0.401 % | 10.1 uA | 10.8 uA | 5.06 uA | 5.52 uA |
-| 1 s | 0.0401 % | 1.02 uA | 1.09 uA | 0.515 uA | 0.561 uA |
-| 4 s | 0.01 % | 0.262 uA | 0.281 uA | 0.137 uA | 0.148 uA |
+| 7.5 ms | 5.35 % | 133 uA | 144 uA | 66.7 uA | 73.4 uA |
+| 30 ms | 1.34 % | 33.3 uA | 36 uA | 16.7 uA | 18.4 uA |
+| 100 ms | 0.401 % | 10 uA | 10.8 uA | 5.02 uA | 5.52 uA |
+| 1 s | 0.0401 % | 1.01 uA | 1.09 uA | 0.511 uA | 0.561 uA |
+| 4 s | 0.01 % | 0.261 uA | 0.281 uA | 0.136 uA | 0.148 uA |
 <!-- end of BLE connection example -->
 
 ## Typical curves
@@ -233,9 +233,9 @@ The constant c (volts per milliwatt of output power) is measured once at tt by `
 
 <!-- model card: generated by python3 -m lna.results (make results) from the last signoff run; do not edit -->
 ```
-.model lna_model lna_va rin=49.55 gm_nom=0.08007 gm_exp=0.2072 gm_bend=-0.4147 a3_nom=70.1 a3_exp=1.265
-+ knee_nom=44.55 knee_slope=-28.92 rt=507.3 lt=6e-09 ct=1e-16 c1=9.367e-13
-+ c2=2.992e-12 rdc=1e+06 voff=0.3437 kdet=2.06 rdet=1864 cdet=6.919e-13
+.model lna_model lna_va rin=49.48 gm_nom=0.07944 gm_exp=0.2196 gm_bend=-0.388 a3_nom=67.54 a3_exp=0.8128
++ knee_nom=34.23 knee_slope=6.604 rt=514.8 lt=6e-09 ct=1e-16 c1=9.389e-13
++ c2=2.943e-12 rdc=1e+06 voff=0.3437 kdet=2.061 rdet=1864 cdet=6.919e-13
 n1 rfin rfout test 0 lna_model code=7 low_power=0
 ```
 <!-- end of model card -->
@@ -247,26 +247,26 @@ The model bench (`model` in the sign-off) first trims as production does, and th
 <!-- model parameters: generated by python3 -m lna.results (make results) from the last signoff run; do not edit -->
 | Parameter | Unit | Meaning | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| `rin` | ohm | input resistance | 49.55 | 55.36 | 53.8 | 43.92 | 43.53 |
-| `gm_nom` | S | transconductance at the nominal current | 0.08007 | 2.4 | 2.214 | 0.08202 | 0.07385 |
-| `gm_exp` |  | exponent of gm against the bias current, at the nominal current | 0.2072 | 0.2274 | 0.2497 | 0.1491 | 0.1412 |
-| `gm_bend` |  | change of that exponent for each neper of bias current | -0.4147 | -0.354 | -0.4524 | -0.4196 | -0.6128 |
-| `a3_nom` | 1/V^2 | cubic coefficient of the transconductor at the nominal current | 70.1 | 53.98 | 58.02 | 122.8 | 137.2 |
-| `a3_exp` |  | exponent of the cubic coefficient against the bias current | 1.265 | 0.6053 | 0.9811 | 1.96 | 2.427 |
-| `knee_nom` |  | sharpness of the compression knee at the nominal current | 44.55 | 51.48 | 33.94 | 33.4 | 24.96 |
-| `knee_slope` |  | change of the knee's sharpness over the bias current ratio | -28.92 | 10.19 | -9.219 | -56.35 | -60.86 |
-| `rt` | ohm | tank resistance | 507.3 | 323.1 | 319.3 | 547.1 | 559.9 |
+| `rin` | ohm | input resistance | 49.48 | 55.26 | 53.73 | 43.86 | 43.46 |
+| `gm_nom` | S | transconductance at the nominal current | 0.07944 | 2.411 | 2.226 | 0.08226 | 0.07421 |
+| `gm_exp` |  | exponent of gm against the bias current, at the nominal current | 0.2196 | 0.2332 | 0.2579 | 0.1661 | 0.1711 |
+| `gm_bend` |  | change of that exponent for each neper of bias current | -0.388 | -0.3425 | -0.4342 | -0.3833 | -0.5417 |
+| `a3_nom` | 1/V^2 | cubic coefficient of the transconductor at the nominal current | 67.54 | 49.54 | 55.06 | 101.3 | 113 |
+| `a3_exp` |  | exponent of the cubic coefficient against the bias current | 0.8128 | 0.4675 | 0.7346 | 1.671 | 2.149 |
+| `knee_nom` |  | sharpness of the compression knee at the nominal current | 34.23 | 58.85 | 34.4 | 40.62 | 30.73 |
+| `knee_slope` |  | change of the knee's sharpness over the bias current ratio | 6.604 | 1.901 | -3.05 | -47.64 | -58.99 |
+| `rt` | ohm | tank resistance | 514.8 | 322.5 | 318.8 | 550.4 | 565 |
 | `lt` | H | tank inductance (held) | 6e-09 | 6e-09 | 6e-09 | 6e-09 | 6e-09 |
-| `ct` | F | tank capacitance | 1e-16 | 1.009e-16 | 1.001e-16 | 3.053e-13 | 3.075e-13 |
-| `c1` | F | tap, series capacitor to RFOUT | 9.367e-13 | 8.045e-13 | 8.032e-13 | 4.5e-13 | 4.463e-13 |
-| `c2` | F | tap, shunt capacitor on RFOUT | 2.992e-12 | 1e-10 | 1e-10 | 1.057e-12 | 1.031e-12 |
+| `ct` | F | tank capacitance | 1e-16 | 1.006e-16 | 1.004e-16 | 3.104e-13 | 3.137e-13 |
+| `c1` | F | tap, series capacitor to RFOUT | 9.389e-13 | 8.041e-13 | 8.028e-13 | 4.423e-13 | 4.369e-13 |
+| `c2` | F | tap, shunt capacitor on RFOUT | 2.943e-12 | 1e-10 | 1e-10 | 1.009e-12 | 9.72e-13 |
 | `rdc` | ohm | RFOUT DC path | 1e+06 | 1e+06 | 1e+06 | 1e+06 | 1e+06 |
 | `voff` | V | detector offset, RF off | 0.3437 | 0.3625 | 0.3859 | 0.3 | 0.3197 |
-| `kdet` | 1/V | detector square-law gain | 2.06 | 2.116 | 1.955 | 2.176 | 2.025 |
+| `kdet` | 1/V | detector square-law gain | 2.061 | 2.116 | 1.958 | 2.176 | 2.025 |
 | `rdet` | ohm | TEST output resistance | 1864 | 1698 | 2272 | 1625 | 2204 |
 | `cdet` | F | detector filter capacitance | 6.919e-13 | 6.208e-13 | 7.219e-13 | 6.45e-13 | 7.316e-13 |
 | `code` |  | trimmed code of the comparison | 7 | 8 | 8 | 7 | 7 |
-| `s21_error_db` | dB | S21 against the transistors at that code | 0.0042 | 0.0019 | 0.0057 | 0.0068 | 0.0163 |
+| `s21_error_db` | dB | S21 against the transistors at that code | 0.0025 | 0.0011 | 0.0041 | 0.0045 | 0.0112 |
 <!-- end of model parameters -->
 
 The model's S21 in low-power mode against the transistors, from the same run:
@@ -277,9 +277,9 @@ From the last `signoff run signoff/lna.toml` (verdict PASS), transistor-level ru
 | Figure | Unit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Run |
 |---|---|---|---|---|---|---|---|
 | Trimmed code, full-power trim |  | 7 | 8 | 8 | 7 | 7 | model bench, `model.code` |
-| Transistors' S21 at 2.44 GHz in low-power mode | dB | 13.34 | 13.46 | 12.27 | 13.77 | 12.65 | model bench, `model.lp_s21_transistor_db` |
-| Model's S21 with low_power=1 | dB | 13.31 | 13.46 | 12.23 | 13.71 | 12.51 | model bench, `model.lp_s21_model_db` |
-| Model against transistors | dB | 0.0274 | 0.0031 | 0.0311 | 0.0507 | 0.1368 | model bench, `model.lp_s21_error_db` |
+| Transistors' S21 at 2.44 GHz in low-power mode | dB | 13.36 | 13.47 | 12.28 | 13.78 | 12.67 | model bench, `model.lp_s21_transistor_db` |
+| Model's S21 with low_power=1 | dB | 13.34 | 13.47 | 12.26 | 13.75 | 12.58 | model bench, `model.lp_s21_model_db` |
+| Model against transistors | dB | 0.0122 | 0.0007 | 0.0245 | 0.03 | 0.0935 | model bench, `model.lp_s21_error_db` |
 <!-- end of model in low-power mode -->
 
 Note the model's limits before you rely on it:
@@ -300,7 +300,7 @@ These items are open in the sign-off and are printed with every run:
 Other limits of what was simulated:
 
 - The core, the DAC, the detector and the test multiplexer are drawn, but the top level, with the inductors, the large MIMs and the wiring between the blocks, is schematic with estimated wire loads, and every inductor is a lumped model with a Q of 10 and no coupling, so the figures above are not those of a drawn chip.
-- The inductor models have a fixed series resistance and no self-resonance. Above the band a real inductor loses more and turns capacitive above its self-resonance, so the gain, mu and |S22| figures from 10 to 30 GHz are optimistic, and stability there rests on lumped models that are least accurate where it matters. The cascode gate resistor leaves mu at 1.0034 or more up to 30 GHz in these models.
-- The MIM at M1's drain moves the cascode node's resonance with the capacitor corners: 2.37 GHz at ss_hot and 2.57 GHz at ff_cold, against 2.47 GHz at tt. The noise figure at ss_hot (3.96 dB) carries that shift.
+- The inductor models have a fixed series resistance and no self-resonance. Above the band a real inductor loses more and turns capacitive above its self-resonance, so the gain, mu and |S22| figures from 10 to 30 GHz are optimistic, and stability there rests on lumped models that are least accurate where it matters. The cascode gate resistor leaves mu at 1.0026 or more up to 30 GHz in these models (1.0037 or more in low-power mode), and its in-band bypass coil is modelled the same way.
+- The MIM at M1's drain moves the cascode node's resonance with the capacitor corners: 2.41 GHz at ss_hot and 2.60 GHz at ff_cold, against 2.50 GHz at tt. The noise figure at ss_hot (3.75 dB at full power, 4.70 dB in low-power mode) carries that shift.
 - The crossings of the ranges (`doc/crossings.md`, `make crossings`) hold every row, with a noise figure of 3.93 dB at worst (slow devices at 85 C and 1.62 V with fast passives), a detector gain error of 0.26 dB at worst and a slice ratio of 1.73 % at worst (fast devices with slow passives), inside the core's own 2 % budget.
 - ngspice has no periodic noise analysis, so the noise figure is the small-signal `.noise` figure at the operating point.
