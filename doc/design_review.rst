@@ -16,12 +16,12 @@ The plan of the amplifier was reviewed before design work by reviewers who had n
      - A middle inductor sized only to resonate the cascode node makes the drain load of M1 inductive, so Cgd1 reflects a negative resistance into the gate and Re{Zin} falls below zero between 0.4 and 2.9 GHz.
      - high
      - The first core sized LM for a resistive drain load (0.375 nH), which left out the resonance (row 9). The present core resonates the cascode node by measurement (row 19) with its tank split between LM and a MIM at M1's drain (row 29), and Lg (4.5 nH) and Ls (2.5 nH) match the input.
-     - rf bench prints ``re_zin_min_ohm`` and ``k_min`` at codes 0, 15 and the trimmed code at every corner: on the extracted core the least Re{Zin} is 0.29 ohm, at 10 GHz where the RFIN pad dominates, and the least K is 3.86. ``make middle-inductor`` compares LM resonant and shorted, each matched again.
+     - rf bench prints ``re_zin_min_ohm`` and ``k_min`` at codes 0, 15 and the trimmed code at every corner: on the extracted core the least Re{Zin} is 0.29 ohm, at 10 GHz where the RFIN pad dominates, and the least K is 4.01. ``make middle-inductor`` compares LM resonant and shorted, each matched again.
    * - 2
      - A 1:25 slice at L = 0.15 um has a slice-to-core ratio sigma of 3 to 5 %, so one of 30 samples can take the core current below 2.2 mA.
      - high
      - One channel length for M1, MS and MR, chosen from the gm/ID tables so that the slice sigma is at most 3 %.
-     - bias bench, 30 fixed-seed samples at every corner, printing ``ratio_error_pct`` per sample. M1, MS and MR are at L = 0.35 um, and ``python3 -m lna.sizing --mismatch`` gives a slice-to-core ratio sigma of 2.6 % at tt (30 samples, worst 7.0 %), within the 3 % aim.
+     - bias bench, 30 fixed-seed samples at every corner, printing ``ratio_error_pct`` per sample. ``python3 -m lna.sizing --mismatch`` first gave L = 0.35 um, with a slice-to-core ratio sigma of 2.6 % at tt (30 samples, worst 7.0 %). The sign-off's 150 samples later showed 2.8 % at ss_cold and one sample at 2.806 mA, so M1, MS and MR are now at L = 0.4 um (2.3 % at ss_cold, core current 2.309 to 2.704 mA over the 150 samples; ``doc/notes/core-slice-ratio-length.md``).
    * - 3
      - The series resistance of Ls and LM shifts M1 against the slice by 3 to 6 %, beyond the systematic allowance of 2 %.
      - high
@@ -90,7 +90,7 @@ The plan of the amplifier was reviewed before design work by reviewers who had n
    * - 16
      - The resonant LM's drop cuts the headroom of M1, MS and MR at ff_hot and code 15 below 100 mV.
      - high
-     - The cascode-bias resistor goes from 58 to 68 um, drawn and written as four bars, and the kick's copy follows, which raises VCAS by about 70 mV. With the 17 nH LM both went to 72 um, and with the split tank's smaller drop they are back at 68 um.
+     - The cascode-bias resistor goes from 58 to 68 um, drawn and written as four bars, and the kick's copy follows, which raises VCAS by about 70 mV. With the 17 nH LM both went to 72 um, with the split tank's smaller drop they went back to 68 um, and with the 0.4 um input length of row 2 they are at 72 um again.
      - The bias bench prints the margins of M1, MS, MR and MSC at code 15 in both modes at every corner (least 123 mV over the 150 samples of the sign-off run, MR at ff_hot, extracted core).
    * - 17
      - Wire loads written into the schematics of drawn cells would fail LVS and vanish from simulation.
@@ -106,7 +106,7 @@ The plan of the amplifier was reviewed before design work by reviewers who had n
      - The LM resonance was computed as 1/(2 pi sqrt(LM (C_d1 + C_s2))), which adds the capacitance at both ends of a series inductor. Measured as the peak of the current transfer from M1's drain to M2's drain, the 7 nH LM resonates at 3.85 GHz, not at 2.44 GHz.
      - high
      - The rf bench measures the transfer from 0.5 to 10 GHz with M1's gate and source and M2's drain at AC ground, and a peak on either end of the sweep stops it. LM was first made 17 nH, with an L-match at the input; the tank is now split between LM (10 nH) and a MIM at M1's drain (row 29), and the slice and replica copies follow R_LM and R_Ls.
-     - The rf bench prints ``lm_resonance_ghz``, ``z_d1_ohm``, ``lm_transfer`` and ``lm_transfer_peak`` at every corner (2.499 GHz and 429 ohm at tt, 2.407 to 2.594 GHz and 389 to 444 ohm at the other corners, extracted core). ``test_rf`` checks the measurement against the closed form of an ideal pi network, in Python and through ngspice, and a peak on the sweep's edge. ``make middle-inductor`` compares LM alone from a short to 17 nH, and the tank split from 17 nH alone to 7 nH with a MIM, each matched again.
+     - The rf bench prints ``lm_resonance_ghz``, ``z_d1_ohm``, ``lm_transfer`` and ``lm_transfer_peak`` at every corner (2.503 GHz and 449 ohm at tt, 2.409 to 2.598 GHz and 407 to 464 ohm at the other corners, extracted core). ``test_rf`` checks the measurement against the closed form of an ideal pi network, in Python and through ngspice, and a peak on the sweep's edge. ``make middle-inductor`` compares LM alone from a short to 17 nH, and the tank split from 17 nH alone to 7 nH with a MIM, each matched again.
    * - 20
      - The slice and the replica were not common-centroid with M1: each sat as a two-finger diffusion about 1.6 um to one side of M1's centre.
      - medium
@@ -126,27 +126,27 @@ The plan of the amplifier was reviewed before design work by reviewers who had n
      - VCAS settles with a time constant of about 270 ns after the start-up kick releases, so the power deck and the whole bench read before the bias has settled.
      - low
      - The power deck averages the supply from 1.8 to 2 us, after the bias has settled (a 2 ns step, which reads as 0.1 ns within 1 uW). The whole bench keeps its RF window at 410 to 450 ns and prints the core current there against the settled current of its own bias-only run, and the settling is now the measured wake-up time of the power-down mode (row 27).
-     - The power bench at tt (6.495 mW, extracted blocks); the whole bench's ``core_error_pct`` at every corner; ``doc/notes/benches-power-settling.md``.
+     - The power bench at tt (6.489 mW, extracted blocks); the whole bench's ``core_error_pct`` at every corner; ``doc/notes/benches-power-settling.md``.
    * - 24
      - LOW_POWER as first planned halved the cascode-bias leg too, which took about 230 mV off VCAS and left M1 46 mV, MS 25 mV and MR 21 mV over Vdsat at ff_hot and code 15, with S21 at 8.59 dB at code 15.
      - high
      - LOW_POWER switches five more reference units in beside the five that carry IREF, so the DAC's core legs halve, while the cascode-bias leg and the start-up kick switch in as many units again and keep 20 uA and 8 uA. VCAS moves by 8 mV or less between the modes. The units are drawn in the DAC's common-centroid array.
-     - The bias bench prints the headroom of M1, MS, MR and MSC at code 15 in both modes in low-power mode at every corner and sample (144.9 mV at least, MSC in slice mode at ss_cold, against 117.5 mV at full power); the DAC's lp_ratio rows (0.5007 to 0.5023 at every corner) and its VCAS shift; the project's low-power rows in ``signoff/lna.toml``.
+     - The bias bench prints the headroom of M1, MS, MR and MSC at code 15 in both modes in low-power mode at every corner and sample (128.0 mV at least, MSC in slice mode at ss_cold, against 125.4 mV at full power, MR at ff_hot); the DAC's lp_ratio rows (0.5007 to 0.5023 at every corner) and its VCAS shift; the project's low-power rows in ``signoff/lna.toml``.
    * - 25
      - With a resonant LM, the Miller capacitance of Cgd1 holds the gate near 30 ohm whatever Ls, so S11 reached -8.66 dB at ff_cold and code 15.
      - high
      - First an L-match (a 0.22 pF MIM on the source side of Lg with the 250 fF pad, and Lg as the series arm), chosen at ss_hot (noise) and ff_cold (S11) together. With the tank split (row 29), M1's drain sits near 435 ohm, the gate branch is near 50 ohm again, and Lg and Ls match the input without the shunt arm. The output match was centred again (C2 two 7.5 um MIMs).
-     - The rf bench prints S11 and Re{Zin} at codes 0, 15 and trimmed at every corner (worst in-band S11 at the trimmed code -17.9 dB at ff_hot, and -17.9 dB at code 15); ``doc/notes/core-input-l-match-noise.md``.
+     - The rf bench prints S11 and Re{Zin} at codes 0, 15 and trimmed at every corner (worst in-band S11 at the trimmed code -19.4 dB at ff_hot, and -18.4 dB at code 15); ``doc/notes/core-input-l-match-noise.md``.
    * - 26
      - In low-power mode the earlier core had K of 0.236 at ss_hot and -0.141 at ff_hot at 10 GHz, code 0, because the drain snubber no longer outweighed the output's negative conductance at half current.
      - medium-high
-     - The low-power S-parameters were run at every corner before the mode's rows were written. The cascode gate resistor of row 21 treats that negative conductance at its cause, so low-power K held at every corner with no further change. The same runs showed the low-power noise figure at 5.01 dB at ss_hot, and a series 2 nH and 2.1 pF across the gate resistor, resonant at 2.44 GHz, now shorts its noise in the band (4.52 dB at ss_hot).
-     - The rf bench runs the low-power mode in the same ngspice calls and prints K at codes 0, 15 and trimmed, mu and the largest abs(S22) from 0.1 to 10 GHz and from 10 to 30 GHz (low-power K 4.68 or more, mu 1.0036 or more, abs(S22) 0.9963 or less); ``doc/notes/core-low-power-noise-and-stability.md``.
+     - The low-power S-parameters were run at every corner before the mode's rows were written. The cascode gate resistor of row 21 treats that negative conductance at its cause, so low-power K held at every corner with no further change. The same runs showed the low-power noise figure at 5.01 dB at ss_hot, and a series 2 nH and 2.1 pF across the gate resistor, resonant at 2.44 GHz, now shorts its noise in the band (4.52 dB at ss_hot, and 4.70 dB with the 0.4 um input length of row 2).
+     - The rf bench runs the low-power mode in the same ngspice calls and prints K at codes 0, 15 and trimmed, mu and the largest abs(S22) from 0.1 to 10 GHz and from 10 to 30 GHz (low-power K 4.93 or more, mu 1.0037 or more, abs(S22) 0.9963 or less); ``doc/notes/core-low-power-noise-and-stability.md``.
    * - 27
      - A wake-up read from the whole bench's RF transient costs about 7 ms a point at 10 ps steps on the extracted blocks, so 2 us with a settled reference is near 35 minutes a corner, and a coarser step moves the gain by -0.5 to +0.7 dB.
      - high
      - The whole bench runs a transient without RF at 1 ns steps in the same ngspice call as its CW tone: power-down with TEST forced to 0 V and to VDDA, wake-up, sleep, and a second wake-up in low-power mode. The wake-up ends when the core current is within 2 % and VB and VCAS within 1 % of settled, and S21 at that time comes from a copy of the top level whose slow bias nets are held at their transient values through 1 H. The method was checked once against a 10 ps RF transient to 4 us at tt (the held S21 followed the RF gain within 0.06 dB from 250 ns on), and 1 ns against 0.1 ns steps.
-     - The project's rows power_down (0.572 uA at worst, ff_hot) and wake_up (1.04 us at worst, tt) at every corner, with the gain error at the wake-up time (0.034 dB or less); ``doc/notes/benches-wake-up-method.md`` and ``doc/notes/benches-bias-only-time-step.md``.
+     - The project's rows power_down (0.572 uA at worst, ff_hot) and wake_up (1.06 us at worst, tt) at every corner, with the gain error at the wake-up time (0.033 dB or less); ``doc/notes/benches-wake-up-method.md`` and ``doc/notes/benches-bias-only-time-step.md``.
    * - 28
      - K above 10 GHz is ill-conditioned, because abs(S21 S12) falls below -160 dB, and mu was not above 1 to 30 GHz.
      - medium
@@ -155,7 +155,7 @@ The plan of the amplifier was reviewed before design work by reviewers who had n
    * - 29
      - The stretch rows were missed at every corner on the resonant design: 17 nH put about 730 ohm on M1's drain at the carrier, which swung into triode at -18 dBm (1.82 dB of compression at tt, 2.44 dB at ff_hot).
      - high
-     - The tank is split between LM of 10 nH and an 8.5 um MIM (0.16 pF) from M1's drain to ground: the measured resonance stays at 2.50 GHz at tt and the drain sits at 429 ohm. The slice and replica copies of 25 R_LM follow to 383 ohm, and VCAS and the start-up kick go back to 68 um with LM's smaller drop. Below about 10 nH the compression is set by M2's bias current, which the tank's transfer drives to cut-off; three recorded attempts with smaller LM and more Ls reach the stretch limits at ff_cold only with NF 0.09 dB inside the binding 5 dB row, so the stretch rows stay pending with the best figures.
+     - The tank is split between LM of 10 nH and an 8.5 um MIM (0.16 pF) from M1's drain to ground: the measured resonance stays at 2.50 GHz at tt and the drain sits at 449 ohm. The slice and replica copies of 25 R_LM follow to 383 ohm, and VCAS and the start-up kick go back to 68 um with LM's smaller drop (72 um since the input devices went to L = 0.4 um, row 2). Below about 10 nH the compression is set by M2's bias current, which the tank's transfer drives to cut-off; three recorded attempts with smaller LM and more Ls reach the stretch limits at ff_cold only with NF 0.09 dB inside the binding 5 dB row, so the stretch rows stay pending with the best figures.
      - The rf bench prints ``z_d1_ohm`` and ``lm_resonance_ghz`` at every corner; the model bench prints P1dB and IIP3 at every corner; ``make linearity`` compares the model with the transistors at tt, ff_hot and ss_cold; ``make middle-inductor`` tables the split; ``doc/notes/core-tank-split-compression.md`` holds the attempts.
    * - 30
      - On a distribution's own Python, ``python3 -m pip install -r requirements.txt`` stops with "externally-managed-environment", so CI failed in its first step.
@@ -171,7 +171,7 @@ The plan of the amplifier was reviewed before design work by reviewers who had n
      - With one calibration at typical, the detector's gain error spread from -1.74 to +1.58 dB over the crossings (1.82 dB at sf, 85 C, 1.62 V, low passives), and no run drew the detector's own mismatch.
      - medium
      - The detector's sink runs at a set overdrive: DETB flows through a resistor ladder into a diode, and the sink, with the follower's W/L, has its gate on a drop above that diode, so the follower's overdrive stays near 0.15 V and its square-law conversion tracks process and temperature. The detector is drawn, with its diode, sink and follower on one centroid.
-     - The detector bench at every corner (0.25 dB at worst, ff_cold); the project's row detector_conversion, the detector alone with 30 mismatch samples at every corner (0.61 dB at worst, ff_cold); ``make crossings``; ``doc/notes/detector-overdrive-tracking.md``.
+     - The detector bench at every corner (0.28 dB at worst, ff_cold); the project's row detector_conversion, the detector alone with 30 mismatch samples at every corner (0.61 dB at worst, ff_cold); ``make crossings``; ``doc/notes/detector-overdrive-tracking.md``.
    * - 33
      - The planted exchange of Lg and Ls was caught by 0.35 dB of S11 at one corner only.
      - medium

@@ -15,3 +15,7 @@ The cascode-bias resistor is 68 um, drawn and written as four bars of 17 um whos
 ## Command
 
     signoff sim signoff/lna.toml bias --corner ff_hot
+
+## Later
+
+With M1, MS and MR at L = 0.4 um the bars are 18 um again (72 um in all, 24.9 kohm); see "Core: slice matching and the channel length of M1, MS and MR".

@@ -31,7 +31,7 @@ Each was run on a copy with `signoff sim signoff/lna.toml bias --corner ss_cold`
 
 ## Fix
 
-M1, MS and MR are at L = 0.4 um. `make sizing` still reports its first cut of 0.35 um, chosen against a 2.5% sigma estimate from the kit's A_VT, which the mismatch runs at the corners showed to be optimistic at the cold corners.
+M1, MS and MR are at L = 0.4 um. The longer channel raised their Vdsat and took MS in slice mode to 95.5 mV over Vdsat at ff_hot and code 15 (sample 13), under the 100 mV that the core keeps, so the cascode-bias resistor and its kick copy went from 68 to 72 um (23.6 to 24.9 kohm), which raises VCAS by about 26 mV. In the sign-off run that followed (`make signoff`, extracted blocks, 150 samples) the core current after trim spans 2.309 to 2.704 mA, the low-power core current 1.137 to 1.333 mA, the least headroom is 125.4 mV (MR, ff_hot) at full power and 128.0 mV (MSC in slice mode, ss_cold) in low-power mode, and the noise figure is 3.75 dB at full power and 4.70 dB in low-power mode at ss_hot. `make sizing` still reports its first cut of 0.35 um, chosen against a 2.5% sigma estimate from the kit's A_VT, which the mismatch runs at the corners showed to be optimistic at the cold corners.
 
 ## Command
 
