@@ -59,19 +59,13 @@ def test_code_histogram():
 
 # results table
 
-def run_folder(cases, tmp_path):
-    folder = tmp_path / "run"
-    shutil.copytree(cases / "results_run", folder)
-    return folder
-
-
 def table(folder):
     return results.rows(folder, folder / "limits.toml", folder / "config.toml")
 
 
-def test_results_table_from_a_small_report(cases, tmp_path):
+def test_results_table_from_a_small_report(results_run):
     print("results: table of the small report")
-    lines = table(run_folder(cases, tmp_path))
+    lines = table(results_run)
     assert "verdict OPEN" in lines[0] and "extracted lna_core" in lines[0]
     s21 = next(line for line in lines if line.startswith("| S21"))
     cells = [cell.strip() for cell in s21.split("|")[1:-1]]
@@ -86,9 +80,9 @@ def test_results_table_from_a_small_report(cases, tmp_path):
     assert "| |" not in "\n".join(lines)
 
 
-def test_results_table_adds_the_project_rows(cases, tmp_path):
+def test_results_table_adds_the_project_rows(results_run):
     print("results: a row of the configuration after the locked rows")
-    folder = run_folder(cases, tmp_path)
+    folder = results_run
     config = folder / "config.toml"
     config.write_text(config.read_text() + '\n[[spec]]\nname = "s21"\nfigure = "rf.s21_db"\n'
                       'min = 10\nunit = "dB"\nabout = "S21 again"\n')
@@ -100,8 +94,8 @@ def test_results_table_adds_the_project_rows(cases, tmp_path):
         in own[0]
 
 
-def test_results_table_fails_on_a_missing_tt_value(cases, tmp_path):
-    folder = run_folder(cases, tmp_path)
+def test_results_table_fails_on_a_missing_tt_value(results_run):
+    folder = results_run
     values = folder / "spec" / "values.csv"
     values.write_text("\n".join(line for line in values.read_text().splitlines()
                                 if not line.startswith("s21,tt,")) + "\n")
@@ -109,8 +103,8 @@ def test_results_table_fails_on_a_missing_tt_value(cases, tmp_path):
         table(folder)
 
 
-def test_results_table_fails_on_a_missing_figure(cases, tmp_path):
-    folder = run_folder(cases, tmp_path)
+def test_results_table_fails_on_a_missing_figure(results_run):
+    folder = results_run
     report = json.loads((folder / "report.json").read_text())
     del report["figures"]["spec.s21"]
     (folder / "report.json").write_text(json.dumps(report))
@@ -118,8 +112,8 @@ def test_results_table_fails_on_a_missing_figure(cases, tmp_path):
         table(folder)
 
 
-def test_results_table_fails_on_a_row_missing_from_the_report(cases, tmp_path):
-    folder = run_folder(cases, tmp_path)
+def test_results_table_fails_on_a_row_missing_from_the_report(results_run):
+    folder = results_run
     report = json.loads((folder / "report.json").read_text())
     report["checks"]["spec"]["notes"] = []
     (folder / "report.json").write_text(json.dumps(report))
@@ -127,15 +121,15 @@ def test_results_table_fails_on_a_row_missing_from_the_report(cases, tmp_path):
         table(folder)
 
 
-def test_results_table_fails_without_a_report(cases, tmp_path):
-    folder = run_folder(cases, tmp_path)
+def test_results_table_fails_without_a_report(results_run):
+    folder = results_run
     (folder / "report.json").unlink()
     with pytest.raises(results.ResultsError, match="report.json"):
         table(folder)
 
 
-def test_results_table_fails_on_a_schematic_netlist(cases, tmp_path):
-    folder = run_folder(cases, tmp_path)
+def test_results_table_fails_on_a_schematic_netlist(results_run):
+    folder = results_run
     (folder / "netlists" / "lna_core.spice").write_text("* lna_core\n")
     with pytest.raises(results.ResultsError, match="not an extracted netlist"):
         table(folder)

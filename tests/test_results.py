@@ -9,10 +9,8 @@ from lna.results import ResultsError
 
 
 @pytest.fixture
-def run(cases, tmp_path):
-    folder = tmp_path / "run"
-    shutil.copytree(cases / "results_run", folder)
-    return folder
+def run(results_run):
+    return results_run
 
 
 def figures(folder):

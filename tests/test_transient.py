@@ -137,20 +137,16 @@ def test_bad_settling_input_fails(bad):
         transient.settle_time(t, i, start, stop, target, tolerance)
 
 
-def test_edges_of_a_pulse():
+@pytest.mark.parametrize("levels, first, second", [
+    ([0, 0, 1.8, 1.8, 0, 0], 2.0005e-6, 5.0005e-6),
+    ([1.8, 1.8, 0, 0, 1.8, 1.8], 5.0005e-6, 2.0005e-6),
+], ids=["pulse", "inverted pulse"])
+def test_edges_of_a_pulse_in_either_sense(levels, first, second):
     t = np.linspace(0, 10e-6, 10001)
-    v = np.interp(t, [0, 2e-6, 2.001e-6, 5e-6, 5.001e-6, 10e-6], [0, 0, 1.8, 1.8, 0, 0])
+    v = np.interp(t, [0, 2e-6, 2.001e-6, 5e-6, 5.001e-6, 10e-6], levels)
     rising, falling = transient.edges(t, v, 0.9)
-    assert rising == pytest.approx([2.0005e-6], abs=1e-12)
-    assert falling == pytest.approx([5.0005e-6], abs=1e-12)
-
-
-def test_edges_of_an_inverted_pulse_swap():
-    t = np.linspace(0, 10e-6, 10001)
-    v = np.interp(t, [0, 2e-6, 2.001e-6, 5e-6, 5.001e-6, 10e-6], [1.8, 1.8, 0, 0, 1.8, 1.8])
-    rising, falling = transient.edges(t, v, 0.9)
-    assert rising == pytest.approx([5.0005e-6], abs=1e-12)
-    assert falling == pytest.approx([2.0005e-6], abs=1e-12)
+    assert rising == pytest.approx([first], abs=1e-12)
+    assert falling == pytest.approx([second], abs=1e-12)
 
 
 def test_edges_of_a_garbled_record_fail():
