@@ -17,26 +17,26 @@ The sign-off corners put slow devices at low supply with high resistors and capa
 
 | Block | Bench | Case | Figures | Rows (signoff's verdict, figure, limit) | Outcome |
 |---|---|---|---|---|---|
-| lna_core (drawn) | ratio | slow_cold | ratio_error_pct = 0.2532<br>core_ma = 2.495<br>slice_ua = 100 | slice_ratio: met (0.2532 %, layout, limit at most 2 %) | pass |
-| lna_core (drawn) | ratio | fast_hot_low_supply | ratio_error_pct = 0.2795<br>core_ma = 2.51<br>slice_ua = 100.1 | slice_ratio: met (0.27948 %, layout, limit at most 2 %) | pass |
-| lna_core (drawn) | ratio | slow_devices_fast_passives | ratio_error_pct = 1.271<br>core_ma = 2.47<br>slice_ua = 100.1 | slice_ratio: met (1.2713 %, layout, limit at most 2 %) | pass |
-| lna_core (drawn) | ratio | fast_devices_slow_passives | ratio_error_pct = 1.732<br>core_ma = 2.545<br>slice_ua = 100.1 | slice_ratio: met (1.7323 %, layout, limit at most 2 %) | pass |
+| lna_core (drawn) | ratio | slow_cold | ratio_error_pct = 0.2615<br>core_ma = 2.494<br>slice_ua = 100 | slice_ratio: met (0.26147 %, layout, limit at most 2 %) | pass |
+| lna_core (drawn) | ratio | fast_hot_low_supply | ratio_error_pct = 0.2433<br>core_ma = 2.509<br>slice_ua = 100.1 | slice_ratio: met (0.2433 %, layout, limit at most 2 %) | pass |
+| lna_core (drawn) | ratio | slow_devices_fast_passives | ratio_error_pct = 1.206<br>core_ma = 2.472<br>slice_ua = 100.1 | slice_ratio: met (1.2063 %, layout, limit at most 2 %) | pass |
+| lna_core (drawn) | ratio | fast_devices_slow_passives | ratio_error_pct = 1.592<br>core_ma = 2.542<br>slice_ua = 100.1 | slice_ratio: met (1.5916 %, layout, limit at most 2 %) | pass |
 | bias_dac (drawn) | codes | slow_cold | ib_code0_ua = 69.98<br>ib_code8_ua = 102<br>ib_code15_ua = 130 | ib_code0: met (69.978 uA, layout, limit at least 66.5, at most 73.5 uA)<br>ib_code15: met (129.96 uA, layout, limit at least 123.5, at most 136.5 uA)<br>lp_ratio_code0: met (0.50073, layout, limit at least 0.475, at most 0.525)<br>lp_ratio_code15: met (0.50073, layout, limit at least 0.475, at most 0.525) | pass |
 | bias_dac (drawn) | codes | fast_hot_low_supply | ib_code0_ua = 70.34<br>ib_code8_ua = 102.4<br>ib_code15_ua = 130.5 | ib_code0: met (70.337 uA, layout, limit at least 66.5, at most 73.5 uA)<br>ib_code15: met (130.53 uA, layout, limit at least 123.5, at most 136.5 uA)<br>lp_ratio_code0: met (0.50199, layout, limit at least 0.475, at most 0.525)<br>lp_ratio_code15: met (0.5017, layout, limit at least 0.475, at most 0.525) | pass |
 | bias_dac (drawn) | codes | slow_devices_fast_passives | ib_code0_ua = 70.33<br>ib_code8_ua = 102.5<br>ib_code15_ua = 130.6 | ib_code0: met (70.334 uA, layout, limit at least 66.5, at most 73.5 uA)<br>ib_code15: met (130.61 uA, layout, limit at least 123.5, at most 136.5 uA)<br>lp_ratio_code0: met (0.50124, layout, limit at least 0.475, at most 0.525)<br>lp_ratio_code15: met (0.50122, layout, limit at least 0.475, at most 0.525) | pass |
 | bias_dac (drawn) | codes | fast_devices_slow_passives | ib_code0_ua = 70.92<br>ib_code8_ua = 103.3<br>ib_code15_ua = 131.7 | ib_code0: met (70.924 uA, layout, limit at least 66.5, at most 73.5 uA)<br>ib_code15: met (131.72 uA, layout, limit at least 123.5, at most 136.5 uA)<br>lp_ratio_code0: met (0.50121, layout, limit at least 0.475, at most 0.525)<br>lp_ratio_code15: met (0.50121, layout, limit at least 0.475, at most 0.525) | pass |
-| amplifier core, matches and top level | rf | slow_cold | code = 8<br>s21_db = 16.16<br>nf_max_db = 2.411<br>s11_max_db = -24.06<br>k_min = 4.581 | s21: met (16.157 dB, configured, limit at least 10 dB)<br>nf: met (2.411 dB, configured, limit at most 5 dB)<br>s11: met (-24.059 dB, configured, limit at most -8 dB)<br>k: met (4.5813, configured, limit at least 1)<br>lp_s21: met (14.204 dB, configured, limit at least 10 dB)<br>lp_nf: met (3.0569 dB, configured, limit at most 5 dB)<br>lp_s11: met (-16.507 dB, configured, limit at most -8 dB)<br>lp_k: met (5.6821, configured, limit at least 1) | pass |
-| amplifier core, matches and top level | rf | fast_hot_low_supply | code = 7<br>s21_db = 15.39<br>nf_max_db = 3.501<br>s11_max_db = -20.51<br>k_min = 4.595 | s21: met (15.392 dB, configured, limit at least 10 dB)<br>nf: met (3.5006 dB, configured, limit at most 5 dB)<br>s11: met (-20.51 dB, configured, limit at most -8 dB)<br>k: met (4.5949, configured, limit at least 1)<br>lp_s21: met (13.055 dB, configured, limit at least 10 dB)<br>lp_nf: met (4.4537 dB, configured, limit at most 5 dB)<br>lp_s11: met (-14.986 dB, configured, limit at most -8 dB)<br>lp_k: met (5.7175, configured, limit at least 1) | pass |
-| amplifier core, matches and top level | rf | slow_devices_fast_passives | code = 7<br>s21_db = 15.02<br>nf_max_db = 3.705<br>s11_max_db = -20.13<br>k_min = 4.696 | s21: met (15.022 dB, configured, limit at least 10 dB)<br>nf: met (3.7053 dB, configured, limit at most 5 dB)<br>s11: met (-20.13 dB, configured, limit at most -8 dB)<br>k: met (4.6963, configured, limit at least 1)<br>lp_s21: met (12.873 dB, configured, limit at least 10 dB)<br>lp_nf: met (4.7058 dB, configured, limit at most 5 dB)<br>lp_s11: met (-13.873 dB, configured, limit at most -8 dB)<br>lp_k: met (5.7763, configured, limit at least 1) | pass |
-| amplifier core, matches and top level | rf | fast_devices_slow_passives | code = 7<br>s21_db = 16.07<br>nf_max_db = 2.298<br>s11_max_db = -27.36<br>k_min = 4.495 | s21: met (16.075 dB, configured, limit at least 10 dB)<br>nf: met (2.2976 dB, configured, limit at most 5 dB)<br>s11: met (-27.356 dB, configured, limit at most -8 dB)<br>k: met (4.4952, configured, limit at least 1)<br>lp_s21: met (13.97 dB, configured, limit at least 10 dB)<br>lp_nf: met (2.9137 dB, configured, limit at most 5 dB)<br>lp_s11: met (-18.489 dB, configured, limit at most -8 dB)<br>lp_k: met (5.5979, configured, limit at least 1) | pass |
-| bias, trim and slice path through test_mux | bias | slow_cold | code = 8<br>core_ma = 2.524<br>untrimmed_ma = 2.524<br>slice_ua = 101.3<br>margin_min_mv = 216.8 | core_current: met (2.5237 mA, configured, limit at least 2.2, at most 2.8 mA)<br>core_untrimmed: met (stretch) (2.5237 mA, configured, limit at least 2.2, at most 2.8 mA)<br>lp_core_current: met (1.2687 mA, configured, limit at least 1.1, at most 1.4 mA) | pass |
-| bias, trim and slice path through test_mux | bias | fast_hot_low_supply | code = 7<br>core_ma = 2.458<br>untrimmed_ma = 2.558<br>slice_ua = 98.12<br>margin_min_mv = 193.4 | core_current: met (2.4583 mA, configured, limit at least 2.2, at most 2.8 mA)<br>core_untrimmed: met (stretch) (2.5581 mA, configured, limit at least 2.2, at most 2.8 mA)<br>lp_core_current: met (1.2371 mA, configured, limit at least 1.1, at most 1.4 mA) | pass |
-| bias, trim and slice path through test_mux | bias | slow_devices_fast_passives | code = 7<br>core_ma = 2.419<br>untrimmed_ma = 2.516<br>slice_ua = 98.01<br>margin_min_mv = 136.3 | core_current: met (2.4186 mA, configured, limit at least 2.2, at most 2.8 mA)<br>core_untrimmed: met (stretch) (2.5162 mA, configured, limit at least 2.2, at most 2.8 mA)<br>lp_core_current: met (1.2209 mA, configured, limit at least 1.1, at most 1.4 mA) | pass |
-| bias, trim and slice path through test_mux | bias | fast_devices_slow_passives | code = 7<br>core_ma = 2.512<br>untrimmed_ma = 2.614<br>slice_ua = 98.97<br>margin_min_mv = 285.1 | core_current: met (2.5116 mA, configured, limit at least 2.2, at most 2.8 mA)<br>core_untrimmed: met (stretch) (2.6143 mA, configured, limit at least 2.2, at most 2.8 mA)<br>lp_core_current: met (1.2576 mA, configured, limit at least 1.1, at most 1.4 mA) | pass |
-| detector and its TEST gate | detector | slow_cold | code = 8<br>gain_error_db = 0.2432<br>delta_mv = 13.36<br>s21_db = 16.16 | detector_gain: met (0.2432 dB, configured, limit at most 2 dB) | pass |
-| detector and its TEST gate | detector | fast_hot_low_supply | code = 7<br>gain_error_db = 0.0847<br>delta_mv = 10.39<br>s21_db = 15.39 | detector_gain: met (0.0847 dB, configured, limit at most 2 dB) | pass |
-| detector and its TEST gate | detector | slow_devices_fast_passives | code = 7<br>gain_error_db = 0.1775<br>delta_mv = 9.335<br>s21_db = 15.02 | detector_gain: met (0.1775 dB, configured, limit at most 2 dB) | pass |
-| detector and its TEST gate | detector | fast_devices_slow_passives | code = 7<br>gain_error_db = 0.043<br>delta_mv = 12.52<br>s21_db = 16.07 | detector_gain: met (0.043 dB, configured, limit at most 2 dB) | pass |
+| amplifier core, matches and top level | rf | slow_cold | code = 8<br>s21_db = 15.89<br>nf_max_db = 2.538<br>s11_max_db = -24.16<br>k_min = 4.783 | s21: met (15.894 dB, configured, limit at least 10 dB)<br>nf: met (2.5383 dB, configured, limit at most 5 dB)<br>s11: met (-24.161 dB, configured, limit at most -8 dB)<br>k: met (4.7831, configured, limit at least 1)<br>lp_s21: met (13.923 dB, configured, limit at least 10 dB)<br>lp_nf: met (3.1954 dB, configured, limit at most 5 dB)<br>lp_s11: met (-20.386 dB, configured, limit at most -8 dB)<br>lp_k: met (6.0245, configured, limit at least 1) | pass |
+| amplifier core, matches and top level | rf | fast_hot_low_supply | code = 7<br>s21_db = 15.08<br>nf_max_db = 3.682<br>s11_max_db = -23.8<br>k_min = 4.829 | s21: met (15.083 dB, configured, limit at least 10 dB)<br>nf: met (3.682 dB, configured, limit at most 5 dB)<br>s11: met (-23.796 dB, configured, limit at most -8 dB)<br>k: met (4.8295, configured, limit at least 1)<br>lp_s21: met (12.743 dB, configured, limit at least 10 dB)<br>lp_nf: met (4.6316 dB, configured, limit at most 5 dB)<br>lp_s11: met (-17.85 dB, configured, limit at most -8 dB)<br>lp_k: met (6.0997, configured, limit at least 1) | pass |
+| amplifier core, matches and top level | rf | slow_devices_fast_passives | code = 8<br>s21_db = 14.79<br>nf_max_db = 3.832<br>s11_max_db = -25.46<br>k_min = 4.916 | s21: met (14.787 dB, configured, limit at least 10 dB)<br>nf: met (3.8318 dB, configured, limit at most 5 dB)<br>s11: met (-25.459 dB, configured, limit at most -8 dB)<br>k: met (4.916, configured, limit at least 1)<br>lp_s21: met (12.763 dB, configured, limit at least 10 dB)<br>lp_nf: met (4.7996 dB, configured, limit at most 5 dB)<br>lp_s11: met (-16.898 dB, configured, limit at most -8 dB)<br>lp_k: met (6.157, configured, limit at least 1) | pass |
+| amplifier core, matches and top level | rf | fast_devices_slow_passives | code = 7<br>s21_db = 15.8<br>nf_max_db = 2.434<br>s11_max_db = -22.37<br>k_min = 4.707 | s21: met (15.8 dB, configured, limit at least 10 dB)<br>nf: met (2.4343 dB, configured, limit at most 5 dB)<br>s11: met (-22.369 dB, configured, limit at most -8 dB)<br>k: met (4.7069, configured, limit at least 1)<br>lp_s21: met (13.667 dB, configured, limit at least 10 dB)<br>lp_nf: met (3.0604 dB, configured, limit at most 5 dB)<br>lp_s11: met (-23.22 dB, configured, limit at most -8 dB)<br>lp_k: met (5.9432, configured, limit at least 1) | pass |
+| bias, trim and slice path through test_mux | bias | slow_cold | code = 8<br>core_ma = 2.523<br>untrimmed_ma = 2.523<br>slice_ua = 101.3<br>margin_min_mv = 196.2 | core_current: met (2.5226 mA, configured, limit at least 2.2, at most 2.8 mA)<br>core_untrimmed: met (stretch) (2.5226 mA, configured, limit at least 2.2, at most 2.8 mA)<br>lp_core_current: met (1.268 mA, configured, limit at least 1.1, at most 1.4 mA) | pass |
+| bias, trim and slice path through test_mux | bias | fast_hot_low_supply | code = 7<br>core_ma = 2.456<br>untrimmed_ma = 2.556<br>slice_ua = 98.08<br>margin_min_mv = 203.5 | core_current: met (2.4559 mA, configured, limit at least 2.2, at most 2.8 mA)<br>core_untrimmed: met (stretch) (2.5556 mA, configured, limit at least 2.2, at most 2.8 mA)<br>lp_core_current: met (1.236 mA, configured, limit at least 1.1, at most 1.4 mA) | pass |
+| bias, trim and slice path through test_mux | bias | slow_devices_fast_passives | code = 8<br>core_ma = 2.516<br>untrimmed_ma = 2.516<br>slice_ua = 102<br>margin_min_mv = 142.9 | core_current: met (2.5164 mA, configured, limit at least 2.2, at most 2.8 mA)<br>core_untrimmed: met (stretch) (2.5164 mA, configured, limit at least 2.2, at most 2.8 mA)<br>lp_core_current: met (1.2699 mA, configured, limit at least 1.1, at most 1.4 mA) | pass |
+| bias, trim and slice path through test_mux | bias | fast_devices_slow_passives | code = 7<br>core_ma = 2.507<br>untrimmed_ma = 2.61<br>slice_ua = 98.95<br>margin_min_mv = 258 | core_current: met (2.5071 mA, configured, limit at least 2.2, at most 2.8 mA)<br>core_untrimmed: met (stretch) (2.6095 mA, configured, limit at least 2.2, at most 2.8 mA)<br>lp_core_current: met (1.2555 mA, configured, limit at least 1.1, at most 1.4 mA) | pass |
+| detector and its TEST gate | detector | slow_cold | code = 8<br>gain_error_db = 0.2591<br>delta_mv = 12.62<br>s21_db = 15.89 | detector_gain: met (0.2591 dB, configured, limit at most 2 dB) | pass |
+| detector and its TEST gate | detector | fast_hot_low_supply | code = 7<br>gain_error_db = 0.0578<br>delta_mv = 9.733<br>s21_db = 15.08 | detector_gain: met (0.0578 dB, configured, limit at most 2 dB) | pass |
+| detector and its TEST gate | detector | slow_devices_fast_passives | code = 8<br>gain_error_db = 0.1526<br>delta_mv = 8.896<br>s21_db = 14.79 | detector_gain: met (0.1526 dB, configured, limit at most 2 dB) | pass |
+| detector and its TEST gate | detector | fast_devices_slow_passives | code = 7<br>gain_error_db = 0.0491<br>delta_mv = 11.77<br>s21_db = 15.8 | detector_gain: met (0.0491 dB, configured, limit at most 2 dB) | pass |
 | detector and multiplexer alone | detector_block | slow_cold | gain_error_db = 0.163<br>signed_error_db = 0.163<br>delta_mv = 10.65 | detector_conversion: met (0.163 dB, configured, limit at most 1 dB) | pass |
 | detector and multiplexer alone | detector_block | fast_hot_low_supply | gain_error_db = 0.1479<br>signed_error_db = -0.1479<br>delta_mv = 9.917 | detector_conversion: met (0.1479 dB, configured, limit at most 1 dB) | pass |
 | detector and multiplexer alone | detector_block | slow_devices_fast_passives | gain_error_db = 0.1322<br>signed_error_db = -0.1322<br>delta_mv = 9.953 | detector_conversion: met (0.1322 dB, configured, limit at most 1 dB) | pass |
@@ -54,4 +54,6 @@ Every one of the 24 runs met its rows.
 | signoff/bias_dac.toml | build/crossings/bias_dac.toml | valid | tt (signoff requires a typical corner) | none |
 | signoff/lna.toml | build/crossings/lna.toml | valid | none | power (judged at tt only)<br>function_tt (judged at tt only)<br>lp_power (judged at tt only) |
 
-The 24 runs took 5.9 minutes, two at a time. The logs are in `build/crossings/out/`.
+These inputs of the benches changed while the runs were going, so the table can mix two states of the design, and `make crossings` must be run again: `signoff/pending`.
+
+The 24 runs took 6.0 minutes, two at a time. The logs are in `build/crossings/out/`.

@@ -6,27 +6,27 @@ The transistor figures come from ngspice transients of the extracted lna_core, b
 
 | Corner | Code | Figure | Transistors | Model | Model minus transistors | Specification |
 |---|---|---|---|---|---|---|
-| tt | 7 | S21 at 2.44 GHz (ac) | 15.81 dB | 15.81 dB | -0.00 dB | at least 10 dB |
-| tt | 7 | Input P1dB | -18.34 dBm | -18.20 dBm | +0.14 dB | at least -18 dBm (stretch, model) |
-| tt | 7 | IIP3 | -7.64 dBm | -7.31 dBm | +0.34 dB | at least -8 dBm (stretch, model) |
-| ff_hot | 7 | S21 at 2.44 GHz (ac) | 15.11 dB | 15.10 dB | -0.01 dB | at least 10 dB |
-| ff_hot | 7 | Input P1dB | -19.64 dBm | -19.62 dBm | +0.03 dB | at least -18 dBm (stretch, model) |
-| ff_hot | 7 | IIP3 | -9.84 dBm | -9.35 dBm | +0.50 dB | at least -8 dBm (stretch, model) |
-| ss_cold | 8 | S21 at 2.44 GHz (ac) | 15.82 dB | 15.82 dB | -0.00 dB | at least 10 dB |
-| ss_cold | 8 | Input P1dB | -18.15 dBm | -17.93 dBm | +0.22 dB | at least -18 dBm (stretch, model) |
-| ss_cold | 8 | IIP3 | -7.20 dBm | -6.85 dBm | +0.35 dB | at least -8 dBm (stretch, model) |
+| tt | 7 | S21 at 2.44 GHz (ac) | 15.52 dB | 15.52 dB | -0.00 dB | at least 10 dB |
+| tt | 7 | Input P1dB | -17.86 dBm | -17.64 dBm | +0.22 dB | at least -18 dBm (stretch, model) |
+| tt | 7 | IIP3 | -7.21 dBm | -7.07 dBm | +0.14 dB | at least -8 dBm (stretch, model) |
+| ff_hot | 7 | S21 at 2.44 GHz (ac) | 14.81 dB | 14.80 dB | -0.01 dB | at least 10 dB |
+| ff_hot | 7 | Input P1dB | -19.09 dBm | -19.08 dBm | +0.01 dB | at least -18 dBm (stretch, model) |
+| ff_hot | 7 | IIP3 | -9.36 dBm | -8.62 dBm | +0.74 dB | at least -8 dBm (stretch, model) |
+| ss_cold | 8 | S21 at 2.44 GHz (ac) | 15.55 dB | 15.55 dB | -0.00 dB | at least 10 dB |
+| ss_cold | 8 | Input P1dB | -17.82 dBm | -17.64 dBm | +0.17 dB | at least -18 dBm (stretch, model) |
+| ss_cold | 8 | IIP3 | -6.91 dBm | -6.39 dBm | +0.52 dB | at least -8 dBm (stretch, model) |
 
 The model's compression law, fitted at each corner at the code above and at code 15:
 
 | Corner | a3 at the code (1/V^2) | knee at the code | a3 at code 15 (1/V^2) | knee at code 15 | a3_exp | knee_slope |
 |---|---|---|---|---|---|---|
-| tt | 69.05 | 44.77 | 86.34 | 48.88 | 0.791 | 12.85 |
-| ff_hot | 128.55 | 26.90 | 246.23 | 8.13 | 2.300 | -58.67 |
-| ss_cold | 55.46 | 51.49 | 53.74 | 84.32 | -0.130 | 117.22 |
+| tt | 66.44 | 34.10 | 83.59 | 36.22 | 0.813 | 6.60 |
+| ff_hot | 108.20 | 31.91 | 198.57 | 13.03 | 2.149 | -58.99 |
+| ss_cold | 50.00 | 58.88 | 56.00 | 59.42 | 0.468 | 1.90 |
 
 ## Method
 
-The compression sweep steps a CW tone at 2.44 GHz from -50 dBm, the small-signal reference, through -34 to -16 dBm in 2 dB steps and on to -4 dBm in 5 dB steps, then in 0.25 dB steps across the 1 dB point, which is interpolated linearly between the two levels around it. Each level is a transient from the operating point with at most 5 ps steps, and the fundamental is fitted over whole cycles from 8 to 12 ns. Gain is the output amplitude over half the source EMF, taken against the reference run with the same step, so most of the step's own error cancels. The transistor runs took 7 minutes at tt, 7 minutes at ff_hot, 7 minutes at ss_cold, 12 minutes in all with the model fits on 2 workers, each ngspice process on one core.
+The compression sweep steps a CW tone at 2.44 GHz from -50 dBm, the small-signal reference, through -34 to -16 dBm in 2 dB steps and on to -4 dBm in 5 dB steps, then in 0.25 dB steps across the 1 dB point, which is interpolated linearly between the two levels around it. Each level is a transient from the operating point with at most 5 ps steps, and the fundamental is fitted over whole cycles from 8 to 12 ns. Gain is the output amplitude over half the source EMF, taken against the reference run with the same step, so most of the step's own error cancels. The transistor runs took 16 minutes at tt, 16 minutes at ff_hot, 6 minutes at ss_cold, 20 minutes in all with the model fits on 2 workers, each ngspice process on one core.
 
 The two-tone runs put tones at 2.43 and 2.45 GHz, each at the level below, and fit every tone, IM3 and IM5 frequency over one period of the tone spacing (100 ns) after 10 ns. Each IM3 product is referred to the input with the small-signal gain at its own frequency (ac run in the same deck), and IIP3 is the tone level plus half its distance to that product. The lower of the two sides is reported, at the lower level.
 
@@ -34,98 +34,99 @@ The model's figures come from the model bench's own runs of the compiled model: 
 
 ## Transistors at tt, code 7
 
-The reference read 15.804 dB against 15.808 dB from the ac run of the same deck.
+The reference read 15.521 dB against 15.524 dB from the ac run of the same deck.
 
 | Level per tone | Tone out (low, high) | IM3 out (low, high) | Gain at IM3 (low, high) | IIP3 (low, high) |
 |---|---|---|---|---|
-| -38 dBm | -22.20, -22.24 dBm | -83.32, -82.99 dBm | 15.84, 15.72 dB | -7.42, -7.64 dBm |
-| -33 dBm | -17.24, -17.28 dBm | -67.74, -67.65 dBm | 15.84, 15.72 dB | -7.71, -7.81 dBm |
+| -38 dBm | -22.48, -22.52 dBm | -84.24, -84.14 dBm | 15.56, 15.44 dB | -7.10, -7.21 dBm |
+| -33 dBm | -17.52, -17.56 dBm | -68.71, -68.57 dBm | 15.56, 15.44 dB | -7.36, -7.50 dBm |
 
-The lower IM3 product grows 3.12 dB for each dB of tone level between the two levels (3 for a clean third-order product).
+The lower IM3 product grows 3.11 dB for each dB of tone level between the two levels (3 for a clean third-order product).
 
 | Input (dBm) | Output (dBm) | Gain (dB) | Against the reference (dB) |
 |---|---|---|---|
-| -50.00 | -34.20 | 15.804 | +0.000 |
-| -34.00 | -18.21 | 15.787 | -0.017 |
-| -32.00 | -16.22 | 15.777 | -0.028 |
-| -30.00 | -14.24 | 15.759 | -0.045 |
-| -28.00 | -12.27 | 15.730 | -0.074 |
-| -26.00 | -10.32 | 15.683 | -0.121 |
-| -24.00 | -8.40 | 15.600 | -0.205 |
-| -22.00 | -6.56 | 15.444 | -0.360 |
-| -20.00 | -4.83 | 15.171 | -0.633 |
-| -19.00 | -4.03 | 14.970 | -0.834 |
-| -18.75 | -3.84 | 14.911 | -0.893 |
-| -18.50 | -3.65 | 14.848 | -0.956 |
-| -18.25 | -3.47 | 14.781 | -1.023 |
-| -18.00 | -3.29 | 14.711 | -1.094 |
-| -16.00 | -2.02 | 13.980 | -1.824 |
-| -14.00 | -1.04 | 12.958 | -2.846 |
-| -9.00 | 0.92 | 9.919 | -5.886 |
-| -4.00 | 2.89 | 6.889 | -8.915 |
+| -50.00 | -34.48 | 15.521 | +0.000 |
+| -34.00 | -18.49 | 15.505 | -0.015 |
+| -32.00 | -16.50 | 15.496 | -0.025 |
+| -30.00 | -14.52 | 15.480 | -0.041 |
+| -28.00 | -12.55 | 15.454 | -0.067 |
+| -26.00 | -10.59 | 15.413 | -0.108 |
+| -24.00 | -8.66 | 15.340 | -0.181 |
+| -22.00 | -6.79 | 15.210 | -0.311 |
+| -20.00 | -5.03 | 14.967 | -0.554 |
+| -18.50 | -3.82 | 14.683 | -0.838 |
+| -18.25 | -3.63 | 14.623 | -0.898 |
+| -18.00 | -3.44 | 14.560 | -0.961 |
+| -17.75 | -3.26 | 14.492 | -1.029 |
+| -17.50 | -3.08 | 14.420 | -1.101 |
+| -16.00 | -2.11 | 13.892 | -1.629 |
+| -14.00 | -1.08 | 12.917 | -2.603 |
+| -9.00 | 0.84 | 9.840 | -5.681 |
+| -4.00 | 2.81 | 6.808 | -8.713 |
 
 ## Transistors at ff_hot, code 7
 
-The reference read 15.111 dB against 15.107 dB from the ac run of the same deck.
+The reference read 14.818 dB against 14.814 dB from the ac run of the same deck.
 
 | Level per tone | Tone out (low, high) | IM3 out (low, high) | Gain at IM3 (low, high) | IIP3 (low, high) |
 |---|---|---|---|---|
-| -40 dBm | -24.95, -24.86 dBm | -85.91, -85.10 dBm | 14.94, 15.22 dB | -9.58, -9.84 dBm |
-| -35 dBm | -20.00, -19.90 dBm | -70.43, -69.52 dBm | 14.94, 15.22 dB | -9.82, -10.13 dBm |
+| -39 dBm | -24.25, -24.16 dBm | -84.20, -83.35 dBm | 14.65, 14.92 dB | -9.07, -9.36 dBm |
+| -34 dBm | -19.29, -19.21 dBm | -68.53, -67.72 dBm | 14.65, 14.92 dB | -9.41, -9.68 dBm |
 
-The lower IM3 product grows 3.10 dB for each dB of tone level between the two levels (3 for a clean third-order product).
+The lower IM3 product grows 3.13 dB for each dB of tone level between the two levels (3 for a clean third-order product).
 
 | Input (dBm) | Output (dBm) | Gain (dB) | Against the reference (dB) |
 |---|---|---|---|
-| -50.00 | -34.89 | 15.111 | +0.000 |
-| -34.00 | -18.91 | 15.087 | -0.025 |
-| -32.00 | -16.93 | 15.071 | -0.040 |
-| -30.00 | -14.95 | 15.045 | -0.066 |
-| -28.00 | -13.00 | 15.003 | -0.108 |
-| -26.00 | -11.07 | 14.928 | -0.183 |
-| -24.00 | -9.21 | 14.787 | -0.324 |
-| -22.00 | -7.44 | 14.557 | -0.554 |
-| -20.25 | -6.00 | 14.248 | -0.863 |
-| -20.00 | -5.81 | 14.194 | -0.917 |
-| -19.75 | -5.61 | 14.137 | -0.974 |
-| -19.50 | -5.42 | 14.078 | -1.033 |
-| -19.25 | -5.23 | 14.016 | -1.095 |
-| -18.00 | -4.34 | 13.665 | -1.447 |
-| -16.00 | -3.05 | 12.952 | -2.159 |
-| -14.00 | -1.96 | 12.038 | -3.073 |
-| -9.00 | 0.30 | 9.302 | -5.809 |
-| -4.00 | 2.49 | 6.491 | -8.620 |
+| -50.00 | -35.18 | 14.818 | +0.000 |
+| -34.00 | -19.20 | 14.797 | -0.022 |
+| -32.00 | -17.22 | 14.783 | -0.036 |
+| -30.00 | -15.24 | 14.760 | -0.058 |
+| -28.00 | -13.28 | 14.723 | -0.095 |
+| -26.00 | -11.34 | 14.660 | -0.158 |
+| -24.00 | -9.46 | 14.543 | -0.275 |
+| -22.00 | -7.66 | 14.340 | -0.479 |
+| -20.00 | -5.98 | 14.017 | -0.802 |
+| -19.75 | -5.78 | 13.966 | -0.853 |
+| -19.50 | -5.59 | 13.912 | -0.906 |
+| -19.25 | -5.39 | 13.856 | -0.963 |
+| -19.00 | -5.20 | 13.796 | -1.022 |
+| -18.75 | -5.02 | 13.735 | -1.084 |
+| -18.00 | -4.47 | 13.532 | -1.286 |
+| -16.00 | -3.14 | 12.864 | -1.954 |
+| -14.00 | -2.00 | 11.996 | -2.822 |
+| -9.00 | 0.27 | 9.266 | -5.552 |
+| -4.00 | 2.46 | 6.462 | -8.356 |
 
 ## Transistors at ss_cold, code 8
 
-The reference read 15.815 dB against 15.825 dB from the ac run of the same deck.
+The reference read 15.541 dB against 15.551 dB from the ac run of the same deck.
 
 | Level per tone | Tone out (low, high) | IM3 out (low, high) | Gain at IM3 (low, high) | IIP3 (low, high) |
 |---|---|---|---|---|
-| -38 dBm | -22.13, -22.28 dBm | -83.63, -84.02 dBm | 16.02, 15.58 dB | -7.18, -7.20 dBm |
-| -33 dBm | -17.18, -17.32 dBm | -68.42, -68.82 dBm | 16.02, 15.58 dB | -7.28, -7.30 dBm |
+| -38 dBm | -22.40, -22.55 dBm | -84.44, -84.94 dBm | 15.75, 15.31 dB | -6.91, -6.87 dBm |
+| -33 dBm | -17.44, -17.59 dBm | -69.28, -69.59 dBm | 15.75, 15.31 dB | -6.99, -7.05 dBm |
 
-The lower IM3 product grows 3.04 dB for each dB of tone level between the two levels (3 for a clean third-order product).
+The lower IM3 product grows 3.03 dB for each dB of tone level between the two levels (3 for a clean third-order product).
 
 | Input (dBm) | Output (dBm) | Gain (dB) | Against the reference (dB) |
 |---|---|---|---|
-| -50.00 | -34.18 | 15.815 | +0.000 |
-| -34.00 | -18.20 | 15.799 | -0.017 |
-| -32.00 | -16.21 | 15.788 | -0.027 |
-| -30.00 | -14.23 | 15.772 | -0.043 |
-| -28.00 | -12.25 | 15.746 | -0.070 |
-| -26.00 | -10.30 | 15.703 | -0.112 |
-| -24.00 | -8.37 | 15.629 | -0.186 |
-| -22.00 | -6.51 | 15.488 | -0.327 |
-| -20.00 | -4.77 | 15.228 | -0.588 |
-| -18.75 | -3.78 | 14.974 | -0.841 |
-| -18.50 | -3.59 | 14.912 | -0.904 |
-| -18.25 | -3.41 | 14.844 | -0.971 |
-| -18.00 | -3.23 | 14.772 | -1.043 |
-| -17.75 | -3.06 | 14.695 | -1.121 |
-| -16.00 | -2.00 | 13.996 | -1.819 |
-| -14.00 | -1.12 | 12.879 | -2.936 |
-| -9.00 | 0.63 | 9.634 | -6.181 |
-| -4.00 | 2.62 | 6.622 | -9.193 |
+| -50.00 | -34.46 | 15.541 | +0.000 |
+| -34.00 | -18.47 | 15.526 | -0.016 |
+| -32.00 | -16.48 | 15.516 | -0.025 |
+| -30.00 | -14.50 | 15.501 | -0.040 |
+| -28.00 | -12.52 | 15.476 | -0.065 |
+| -26.00 | -10.56 | 15.437 | -0.105 |
+| -24.00 | -8.63 | 15.370 | -0.172 |
+| -22.00 | -6.75 | 15.246 | -0.296 |
+| -20.00 | -4.99 | 15.006 | -0.536 |
+| -18.25 | -3.59 | 14.659 | -0.882 |
+| -18.00 | -3.41 | 14.593 | -0.948 |
+| -17.75 | -3.23 | 14.523 | -1.018 |
+| -17.50 | -3.05 | 14.447 | -1.094 |
+| -17.25 | -2.88 | 14.367 | -1.175 |
+| -16.00 | -2.12 | 13.877 | -1.665 |
+| -14.00 | -1.20 | 12.800 | -2.742 |
+| -9.00 | 0.52 | 9.523 | -6.018 |
+| -4.00 | 2.50 | 6.499 | -9.042 |
 
 ![Output power and gain against input power](img/compression.png)
