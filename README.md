@@ -166,11 +166,11 @@ M2's drain sees a negative conductance above the band, from the 43 fF that the e
 - It costs noise figure as the split goes further, because the cascode weighs more behind a lower transfer (NF 2.99 dB with the design's pair against 3.14 dB with 7 nH and a 12 um MIM), and the MIM's corners spread the resonance wider. Before the gate resistor's in-band bypass, that resistor's share of the output noise at tt was 2.5 % with 17 nH alone, 5.0 % with the design and 9.4 % with 7 nH and Ls of 3 nH (`doc/notes/core-tank-split-compression.md`); the bypass now shorts it in the band.
 - Below about 10 nH the compression falls only slowly, because it is then set by M2: the tank passes about 2.7 times M1's signal current into M2's source, and near the 1 dB point that current swings down to M2's own bias current (`doc/notes/core-tank-split-compression.md`).
 
-The transistors' input P1dB at the trimmed code is -18.33 dBm at tt, -17.43 dBm at ss_cold (1.62 V, -20 C) and -20.48 dBm at ff_hot, and their IIP3 -7.26, -6.10 and -10.38 dBm (`make linearity`, `doc/linearity.md`). The Verilog-A model follows them within 0.54 dB. The stretch rows, judged on the model, are missed at the fast corners, and P1dB at tt by 0.06 dB.
+The transistors' input P1dB at the trimmed code is -17.86 dBm at tt, -17.82 dBm at ss_cold (1.62 V, -20 C) and -19.09 dBm at ff_hot, and their IIP3 -7.21, -6.91 and -9.36 dBm (`make linearity`, `doc/linearity.md`). The Verilog-A model follows them within 0.22 dB in P1dB and 0.74 dB in IIP3, on the optimistic side. The stretch rows, judged on the model, are met at tt and the slow corners and missed at the fast ones.
 
 ## Open items
 
-`signoff/pending` lists what is not met, and CI prints it with every run. Every binding row of the specification is met. The two stretch rows, input P1dB of at least -18 dBm and IIP3 of at least -8 dBm on the model, are missed: the model gives -20.33 to -16.35 dBm and -10.15 to -6.41 dBm over the corners, worst at the fast corners (P1dB -20.33 dBm at ff_cold and ff_hot, IIP3 -9.57 dBm at ff_cold and -10.15 dBm at ff_hot). Three attempts, each run at every corner on the transistors, are recorded in `doc/notes/core-tank-split-compression.md`. The best of them (LM 7 nH with a 12 um MIM and Ls of 3 nH) reaches -18.00 dBm and -7.91 dBm at ff_cold, on the limits, but only with a noise figure of 4.91 dB at ss_hot, 0.09 dB inside the binding 5 dB row, and S11 of -9.2 dB at the slow corners. The design keeps the margin on the binding rows, so both stretch rows stay open with these figures.
+`signoff/pending` lists what is not met, and CI prints it with every run. Every binding row of the specification and every row of the project's own is met. The two stretch rows, input P1dB of at least -18 dBm and IIP3 of at least -8 dBm on the model, are missed at the fast corners: the model gives -19.05 and -19.08 dBm of P1dB at ff_cold and ff_hot and -8.27 and -8.62 dBm of IIP3, and meets both at tt, ss_cold and ss_hot. Three attempts, each run at every corner on the transistors of the design before the gate resistor's bypass and the 0.4 um input length, are recorded in `doc/notes/core-tank-split-compression.md`. The best of them (LM 7 nH with a 12 um MIM and Ls of 3 nH) reached -18.00 dBm and -7.91 dBm at ff_cold, on the limits, but only with a noise figure of 4.91 dB at ss_hot, 0.09 dB inside the binding 5 dB row, and S11 of -9.2 dB at the slow corners. The design keeps the margin on the binding rows and on the low-power noise figure (4.70 dB at ss_hot), so both stretch rows stay open with these figures.
 
 Every planted fault is caught:
 

@@ -64,7 +64,7 @@ In the amplifier mode at full power the core runs at the current that the produc
 
 LOW_POWER halves the current of the DAC's core legs, so the core runs at half its current from the same trim code, with less gain and more noise. The cascode bias and the start-up kick keep their full current, so VCAS does not move and the core keeps its headroom. The tester trims once, at full power, and that code serves both modes. The table "By mode" under Electrical characteristics gives both modes side by side.
 
-With EN low the amplifier is powered down and draws at most 1 uA from VDD and VDDA together, apart from what flows out through IREF and TEST. LOW_POWER and the trim pins may stay at any level. The table "Power-down and wake-up" under Electrical characteristics gives the measured current and the leakage of TEST.
+With EN low the amplifier is powered down and draws at most 1 uA from VDD and VDDA together, apart from what flows out through IREF and TEST. LOW_POWER and the trim pins may stay at any level. Leave TEST open or on a high-impedance meter in power-down: the test multiplexer leaks from VDDA into a grounded TEST, up to about 1.3 uA at ff_hot, on top of the supply current that the table gives. The table "Power-down and wake-up" under Electrical characteristics gives the measured current and the leakage of TEST.
 
 After EN rises, the core current settles within 2 % and the gain within 1 dB of their final values in at most 2 us. Raise EN at least that long before the receive window opens. The same table gives the measured wake-up time at every corner.
 
@@ -150,10 +150,10 @@ Compression and intermodulation are recorded at tt, ff_hot and ss_cold, each at 
 
 | Figure | tt, transistors | tt, model | ff_hot, transistors | ff_hot, model | ss_cold, transistors | ss_cold, model |
 |---|---|---|---|---|---|---|
-| Input P1dB | -18.33 dBm | -18.06 dBm | -20.48 dBm | -20.32 dBm | -17.43 dBm | -16.89 dBm |
-| IIP3 (tones at 2.43 and 2.45 GHz) | -7.26 dBm | -7.27 dBm | -10.38 dBm | -10.14 dBm | -6.10 dBm | -6.51 dBm |
+| Input P1dB | -17.86 dBm | -17.64 dBm | -19.09 dBm | -19.08 dBm | -17.82 dBm | -17.64 dBm |
+| IIP3 (tones at 2.43 and 2.45 GHz) | -7.21 dBm | -7.07 dBm | -9.36 dBm | -8.62 dBm | -6.91 dBm | -6.39 dBm |
 
-The tank split gains 2.5 dB of P1dB at ff_hot over 17 nH alone (-22.97 dBm), but the specification's stretch rows of P1dB (-18 dBm) and IIP3 (-8 dBm) are still missed at the fast corners, and P1dB at tt by 0.06 dB on the model. Near the 1 dB point the tank drives M2's signal current down to its bias current, and the three attempts recorded in `doc/notes/core-tank-split-compression.md` reach the limits only when the noise figure at ss_hot comes within 0.1 dB of the binding 5 dB row.
+The tank split gains 3.9 dB of P1dB at ff_hot over 17 nH alone (-22.97 dBm on the earlier 17 nH design), but the specification's stretch rows of P1dB (-18 dBm) and IIP3 (-8 dBm) are still missed at the fast corners on the model (P1dB -19.08 dBm and IIP3 -8.62 dBm at ff_hot), and met at tt and the slow corners. Near the 1 dB point the tank drives M2's signal current down to its bias current, and the three attempts recorded in `doc/notes/core-tank-split-compression.md`, run on the design before the gate resistor's bypass, reached the limits only when the noise figure at ss_hot came within 0.1 dB of the binding 5 dB row.
 
 ## Average current in a BLE connection
 
@@ -194,6 +194,8 @@ Every curve below comes from ngspice on the extracted core, bias DAC, detector a
 ![S21 and core current against trim code](img/trim_codes.png)
 
 ![Detector TEST difference against input power at tt](img/detector.png)
+
+![Wake-up at tt: S21 at the bias held at each time after EN rises, and the core current, from the whole bench's run without RF](img/wake_tt.png)
 
 ![Output power and gain against input power at tt and ff_hot (make linearity)](img/compression.png)
 
@@ -286,7 +288,7 @@ Note the model's limits before you rely on it:
 
 - The gm law is drawn through codes 0, 4 and 15 at full power. A plain power law through codes 0 and 15 missed the transistors in low-power mode by up to 0.75 dB in runs on the schematics of every block, because the gain's exponent against the current rises as the current falls (`doc/notes/model-low-power-gain.md`). The bend follows that trend, and the low-power comparison above checks it at half current. Below half of the nominal current the model is an extrapolation.
 - In low-power mode a3 and knee follow their laws to half current, outside the codes where they were fitted. The model's P1dB and IIP3 in that mode were not compared with the transistors.
-- The compression law is fitted at the trimmed code and code 15 only. The transistors' a3 is not a power law of the current (on the 17 nH design at tt, a3 at code 7 lay 26 % below the power law through codes 0 and 15), so away from the fitted codes the model's IIP3 can be more than 1 dB off (`doc/notes/model-compression-law.md`). At the trimmed code `make linearity` gives the model's P1dB 0.16 to 0.54 dB above the transistors' and its IIP3 within 0.41 dB of theirs at tt, ff_hot and ss_cold (`doc/linearity.md`), so the model is slightly optimistic about the 1 dB point. About 0.1 to 0.2 dB of that comes from the fit's 20 ps time step (`doc/notes/model-compression-step.md`).
+- The compression law is fitted at the trimmed code and code 15 only. The transistors' a3 is not a power law of the current (on the 17 nH design at tt, a3 at code 7 lay 26 % below the power law through codes 0 and 15), so away from the fitted codes the model's IIP3 can be more than 1 dB off (`doc/notes/model-compression-law.md`). At the trimmed code `make linearity` gives the model's P1dB 0.01 to 0.22 dB above the transistors' and its IIP3 0.14 to 0.74 dB above theirs at tt, ff_hot and ss_cold (`doc/linearity.md`), so the model is optimistic, most of all about IIP3 at ff_hot. About 0.1 to 0.2 dB of that comes from the fit's 20 ps time step (`doc/notes/model-compression-step.md`).
 - The tank's inductance is held at 6 nH and its capacitance and resistance are fitted, so the tank matches S21 and S22 near the band only. Outside 2.04 to 2.84 GHz use the Touchstone files of `make touchstone` instead.
 - The detector fit runs with 2 pF on TEST instead of the tester's 20 pF, which reads the TEST step about 1 % high at tt (`doc/notes/model-detector-load.md`).
 - The model has no noise and no supply pins, and it carries no stability information.
