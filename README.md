@@ -155,15 +155,15 @@ The DAC gives 70 % + 4 % x code of the nominal bias, so code 0 is 70 % and code 
 
 LM sits between M1's drain and M2's source. Because M2's source is held near 1/gm2 by the cascode, LM and the capacitance at M1's drain form a pi network whose current transfer into M2 peaks at resonance. The rf bench measures that transfer with 1 A injected at M1's drain and M1's gate and source and M2's drain at AC ground (`benches/rf_node.spice`), and prints the frequency of its peak, its value at 2.44 GHz and the impedance at M1's drain at 2.44 GHz. A sum of the two node capacitances gives the wrong resonance for a series inductor: a 7 nH LM reads 2.44 GHz that way but peaks at 3.75 GHz.
 
-The tank is split between LM (10 nH) and a 0.16 pF MIM (Cmid, 8.5 um) from M1's drain to ground. The peak lies at 2.503 GHz at tt and 2.409 to 2.598 GHz at the other corners, 2.59 to 2.96 times M1's signal current reaches M2's drain at 2.44 GHz, against 0.96 with LM shorted, and M1's drain sits at 449 ohm at the carrier (407 to 464 ohm over the corners). LM alone would need 17 nH to resonate there, and then put 710 ohm on M1's drain, which swings it into triode near -20 dBm (`doc/img/middle_inductor_transfer.png`). With the drain near 450 ohm, the Miller capacitance of Cgd1 no longer holds the gate branch near 30 ohm, so Lg (4.5 nH) and Ls (2.5 nH) match the input without a shunt arm. The slice and the replica carry res_high_po copies of 25 times LM's 15.3 ohm (383 ohm), and the cascode-bias resistor is 72 um, following LM's smaller DC drop and the 0.4 um input length; M1, MS, MR and MSC keep 125 mV or more over Vdsat at code 15 in both modes over every corner and sample, and 128 mV or more in low-power mode.
+The tank is split between LM (10 nH) and a 0.16 pF MIM (Cmid, 8.5 um) from M1's drain to ground. The peak lies at 2.503 GHz at tt and 2.409 to 2.598 GHz at the other corners, 2.59 to 2.96 times M1's signal current reaches M2's drain at 2.44 GHz, against 0.96 with LM shorted, and M1's drain sits at 449 ohm at the carrier (407 to 464 ohm over the corners). LM alone would need 17 nH to resonate there, and then put 771 ohm on M1's drain, which swings it into triode near -20 dBm (`doc/img/middle_inductor_transfer.png`). With the drain near 450 ohm, the Miller capacitance of Cgd1 no longer holds the gate branch near 30 ohm, so Lg (4.5 nH) and Ls (2.5 nH) match the input without a shunt arm. The slice and the replica carry res_high_po copies of 25 times LM's 15.3 ohm (383 ohm), and the cascode-bias resistor is 72 um, following LM's smaller DC drop and the 0.4 um input length; M1, MS, MR and MSC keep 125 mV or more over Vdsat at code 15 in both modes over every corner and sample, and 128 mV or more in low-power mode.
 
 M2's drain sees a negative conductance above the band, from the 43 fF that the extraction puts between its drain and source with a capacitive source load, mostly Cgs2. A 45 ohm res_generic_po in series with the cascode gate makes that source load lossy above the band (`doc/notes/core-cascode-gate-resistor.md`). In the band its noise would reach the output through M2, whose source the tank holds at a high impedance, so a series 2 nH coil and 2.1 pF MIM across it resonate at 2.44 GHz and short it there; from 10 to 30 GHz the branch is over 100 ohm and the resistor still damps (`doc/notes/core-low-power-noise-and-stability.md`). The inductor models are lumped with a fixed series resistance, which is optimistic above the band.
 
 `make middle-inductor` compares LM alone from a short to 17 nH, and the tank split at a fixed resonance from 17 nH alone down to 7 nH with a 12 um MIM, at the same core current and each with the input and output matched again (`doc/middle_inductor.md`, extracted core at tt). What the resonant node and its split buy and cost there:
 
-- Against LM shorted, with Ls held at 2.5 nH, the design adds 4.4 dB of S21 and takes 1.2 dB off the worst in-band NF, and the least K at ff_cold rises from -0.13 to 3.86.
-- Against 17 nH alone, the split lowers the drain impedance from 710 to 429 ohm, cuts the gain compression at -18 dBm from 2.09 to 1.09 dB at tt, adds 0.65 dB of S21, and gives M1 31 mV more headroom at ff_hot. The current transfer stays at 2.73 against 2.68.
-- It costs noise figure as the split goes further, because the cascode weighs more behind a lower transfer (NF 2.99 dB with the design's pair against 3.14 dB with 7 nH and a 12 um MIM), and the MIM's corners spread the resonance wider. Before the gate resistor's in-band bypass, that resistor's share of the output noise at tt was 2.5 % with 17 nH alone, 5.0 % with the design and 9.4 % with 7 nH and Ls of 3 nH (`doc/notes/core-tank-split-compression.md`); the bypass now shorts it in the band.
+- Against LM shorted, with Ls held at 2.5 nH, the design adds 4.6 dB of S21 and takes 1.2 dB off the worst in-band NF, and the least K at ff_cold rises from -0.08 to 4.01.
+- Against 17 nH alone, the split lowers the drain impedance from 771 to 449 ohm, cuts the gain compression at -18 dBm from 1.94 to 0.96 dB at tt, adds 0.54 dB of S21, and gives M1 32 mV more headroom at ff_hot. The current transfer stays at 2.86 against 2.91.
+- It costs noise figure as the split goes further, because the cascode weighs more behind a lower transfer (NF 3.12 dB with the design's pair against 3.37 dB with 7 nH and a 12 um MIM), and the MIM's corners spread the resonance wider. Before the gate resistor's in-band bypass, that resistor's share of the output noise at tt was 2.5 % with 17 nH alone, 5.0 % with the design and 9.4 % with 7 nH and Ls of 3 nH (`doc/notes/core-tank-split-compression.md`); the bypass now shorts it in the band.
 - Below about 10 nH the compression falls only slowly, because it is then set by M2: the tank passes about 2.7 times M1's signal current into M2's source, and near the 1 dB point that current swings down to M2's own bias current (`doc/notes/core-tank-split-compression.md`).
 
 The transistors' input P1dB at the trimmed code is -17.86 dBm at tt, -17.82 dBm at ss_cold (1.62 V, -20 C) and -19.09 dBm at ff_hot, and their IIP3 -7.21, -6.91 and -9.36 dBm (`make linearity`, `doc/linearity.md`). The Verilog-A model follows them within 0.22 dB in P1dB and 0.74 dB in IIP3, on the optimistic side. The stretch rows, judged on the model, are met at tt and the slow corners and missed at the fast ones.

@@ -22,7 +22,7 @@ The core (M1, M2, the 1:25 slice and the replica), the bias DAC, the detector an
                     Ls --- VSS
 ```
 
-The cascode node's tank is split between the middle inductor (10 nH) and a 0.16 pF MIM (Cmid) from M1's drain to ground. With M2's source held near 1/gm2 by the cascode, LM resonates mainly with the capacitance at M1's drain, and the current transfer from M1's drain to M2's drain peaks at 2.503 GHz at tt and at 2.409 to 2.598 GHz at the other corners, where 2.59 to 2.96 times M1's signal current reaches M2 and M1's drain sits at 407 to 464 ohm at the carrier (rf bench in the sign-off run, extracted core). LM alone would need 17 nH and would put about 710 ohm on M1's drain, enough to swing it into triode near -20 dBm, so the split was chosen for linearity as well as for the resonance. Lg (4.5 nH) and Ls (2.5 nH) match the input. A 45 ohm resistor (Rg) in series with the cascode gate keeps the output stable from 10 to 30 GHz, where M2's capacitive source would otherwise give its drain a negative conductance. A series 2 nH coil and 2.1 pF MIM (Lb, Cb) across Rg resonate at 2.44 GHz and short it in the band, so its noise does not reach the output through M2, while from 10 to 30 GHz the branch is over 100 ohm and Rg still damps. The bypass took 0.36 dB off the noise figure at ss_hot at full power and 0.42 dB in low-power mode (code 7, extracted core, scratch runs recorded in the note "Core: noise and stability in low-power mode").
+The cascode node's tank is split between the middle inductor (10 nH) and a 0.16 pF MIM (Cmid) from M1's drain to ground. With M2's source held near 1/gm2 by the cascode, LM resonates mainly with the capacitance at M1's drain, and the current transfer from M1's drain to M2's drain peaks at 2.503 GHz at tt and at 2.409 to 2.598 GHz at the other corners, where 2.59 to 2.96 times M1's signal current reaches M2 and M1's drain sits at 407 to 464 ohm at the carrier (rf bench in the sign-off run, extracted core). LM alone would need 17 nH and would put about 770 ohm on M1's drain, enough to swing it into triode near -20 dBm, so the split was chosen for linearity as well as for the resonance. Lg (4.5 nH) and Ls (2.5 nH) match the input. A 45 ohm resistor (Rg) in series with the cascode gate keeps the output stable from 10 to 30 GHz, where M2's capacitive source would otherwise give its drain a negative conductance. A series 2 nH coil and 2.1 pF MIM (Lb, Cb) across Rg resonate at 2.44 GHz and short it in the band, so its noise does not reach the output through M2, while from 10 to 30 GHz the branch is over 100 ohm and Rg still damps. The bypass took 0.36 dB off the noise figure at ss_hot at full power and 0.42 dB in low-power mode (code 7, extracted core, scratch runs recorded in the note "Core: noise and stability in low-power mode").
 
 The replica MR copies M1's bias conditions at 1:25 and sets M1's gate through Rfeed. The slice MS with its cascode MSC carries 1/25 of the core current, and in slice test mode that current leaves through TEST.
 

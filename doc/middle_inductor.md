@@ -8,7 +8,7 @@ the sign-off runs, except K at ff_cold and the M1 headroom at ff_hot, which are 
 
 For each tank, the input is matched again on a grid of
 Lg (3 to 9 nH), Ls (1.5, 2.5, 3.5 nH) and the L-match MIM (0, 6, 8, 10, 12, 14 um sides, 0 for none).
-A point is matched when its worst S11 in band is -15 dB or less, and the match takes the matched point with the most S21 at the carrier (the least S11 while none is matched) whose least K from 0.1 to 10 GHz at codes 0, 15 and the trimmed code is 1.5 or more at ff_cold, where the margin is least. Only the best point of each Ls is checked for K, because Lg and the MIM hardly move it; where none reaches the aim, the most stable is taken. The output is then matched again by the C1 side (12.5 to 15.5 um) with the most S21 at the carrier. The slice and the replica keep the design's copies of Ls and LM, and LM = 0 replaces the inductor with a short. The trim code is the same in every case, and the reference current drawn out of IREF is set in each copy so that the core draws the design's 2.461 mA at that code. The resonance is the peak of the current transfer from M1's drain to M2's drain, with M1's gate and source and M2's drain at AC ground (the rf bench's `rf_node` deck), and the drain impedance is M1's drain voltage in the same sweep. The compression is the gain lost at a -18 dBm CW input against -50 dBm, from two short transients of `benches/linearity_cw.spice`. The last column is the design itself, whose match was chosen for the five corners rather than by this rule at tt.
+A point is matched when its worst S11 in band is -15 dB or less, and the match takes the matched point with the most S21 at the carrier (the least S11 while none is matched) whose least K from 0.1 to 10 GHz at codes 0, 15 and the trimmed code is 1.5 or more at ff_cold, where the margin is least. Only the best point of each Ls is checked for K, because Lg and the MIM hardly move it; where none reaches the aim, the most stable is taken. The output is then matched again by the C1 side (12.5 to 15.5 um) with the most S21 at the carrier. The slice and the replica keep the design's copies of Ls and LM, and LM = 0 replaces the inductor with a short. The trim code is the same in every case, and the reference current drawn out of IREF is set in each copy so that the core draws the design's 2.459 mA at that code. The resonance is the peak of the current transfer from M1's drain to M2's drain, with M1's gate and source and M2's drain at AC ground (the rf bench's `rf_node` deck), and the drain impedance is M1's drain voltage in the same sweep. The compression is the gain lost at a -18 dBm CW input against -50 dBm, from two short transients of `benches/linearity_cw.spice`. The last column is the design itself, whose match was chosen for the five corners rather than by this rule at tt.
 
 ## LM alone, Ls held at the design's 2.5 nH
 
@@ -17,28 +17,28 @@ There is no MIM at M1's drain, and Lg, the L-match MIM and C1 are matched again;
 | Figure | shorted | 3.5 nH | 7 nH | 10.5 nH | 14 nH | 17 nH | design |
 |---|---|---|---|---|---|---|---|
 | MIM at M1's drain, side (um) | 0 | 0 | 0 | 0 | 0 | 0 | 8.5 |
-| Lg (nH) | 9 | 8 | 7 | 6 | 5 | 4 | 4.5 |
+| Lg (nH) | 8 | 7 | 7 | 6 | 5 | 4 | 4.5 |
 | Ls (nH) | 2.5 | 2.5 | 2.5 | 2.5 | 2.5 | 2.5 | 2.5 |
-| L-match MIM side (um, 0 = none) | 0 | 0 | 0 | 12 | 14 | 14 | 0 |
+| L-match MIM side (um, 0 = none) | 0 | 0 | 6 | 14 | 14 | 14 | 0 |
 | C1 side (um) | 14 | 14 | 14 | 14 | 14 | 14 | 14 |
-| Measured resonance (GHz) | none | 5.324 | 3.797 | 3.094 | 2.668 | 2.410 | 2.499 |
-| Transfer at 2.44 GHz | 0.96 | 1.18 | 1.51 | 2.00 | 2.58 | 2.68 | 2.73 |
-| Impedance at M1's drain at 2.44 GHz (ohm) | 26 | 71 | 168 | 330 | 564 | 710 | 429 |
-| S21 at 2.44 GHz (dB) | 11.43 | 13.20 | 14.72 | 15.69 | 15.81 | 15.15 | 15.81 |
-| Gain compression at -18 dBm (dB) | 0.08 | 0.15 | 0.41 | 1.00 | 1.73 | 2.09 | 1.09 |
-| NF, worst in band (dB) | 4.09 | 3.53 | 3.08 | 2.88 | 2.95 | 3.15 | 2.91 |
-| S11, worst in band (dB) | -11.37 | -16.45 | -19.32 | -15.60 | -16.66 | -16.95 | -22.43 |
-| S22, worst in band (dB) | -16.04 | -16.37 | -17.31 | -18.55 | -19.45 | -17.39 | -17.91 |
-| K, least from 0.1 to 10 GHz | -0.31 | 0.51 | 1.66 | 3.74 | 4.76 | 4.80 | 4.53 |
-| K, least from 0.1 to 10 GHz at ff_cold (input's C1) | -0.13 | 0.55 | 1.49 | 3.14 | 4.25 | 4.45 | 3.86 |
+| Measured resonance (GHz) | none | 5.334 | 3.805 | 3.102 | 2.676 | 2.419 | 2.503 |
+| Transfer at 2.44 GHz | 0.96 | 1.19 | 1.52 | 2.05 | 2.73 | 2.91 | 2.86 |
+| Impedance at M1's drain at 2.44 GHz (ohm) | 26 | 71 | 170 | 338 | 596 | 771 | 449 |
+| S21 at 2.44 GHz (dB) | 10.88 | 12.62 | 14.11 | 15.27 | 15.53 | 14.99 | 15.52 |
+| Gain compression at -18 dBm (dB) | 0.06 | 0.11 | 0.32 | 0.82 | 1.54 | 1.94 | 0.96 |
+| NF, worst in band (dB) | 4.28 | 3.69 | 3.54 | 3.19 | 3.02 | 3.16 | 3.06 |
+| S11, worst in band (dB) | -12.60 | -16.10 | -28.19 | -20.88 | -19.18 | -18.82 | -28.39 |
+| S22, worst in band (dB) | -15.99 | -16.19 | -17.25 | -18.38 | -19.41 | -17.34 | -17.94 |
+| K, least from 0.1 to 10 GHz | -0.25 | 0.44 | 1.62 | 3.74 | 4.99 | 5.10 | 4.74 |
+| K, least from 0.1 to 10 GHz at ff_cold (input's C1) | -0.08 | 0.49 | 1.45 | 3.13 | 4.40 | 4.64 | 4.01 |
 | Some Ls of the grid reaches K of 1.5 at ff_cold | no, most stable taken | no, most stable taken | no, most stable taken | yes | yes | yes | yes |
-| mu, least from 0.1 to 10 GHz | 0.9883 | 0.9808 | 1.0049 | 1.0045 | 1.0040 | 1.0038 | 1.0045 |
-| mu, least from 10 to 30 GHz | 0.9935 | 1.0042 | 1.0036 | 1.0033 | 1.0031 | 1.0030 | 1.0033 |
-| Re{Zin} at 2.44 GHz (ohm) | 79.6 | 59.9 | 44.9 | 39.9 | 41.3 | 42.0 | 49.9 |
-| Core current (mA) | 2.462 | 2.462 | 2.462 | 2.460 | 2.461 | 2.461 | 2.461 |
-| Reference current (uA) | 9.92 | 9.95 | 9.98 | 10.00 | 10.03 | 10.06 | 10.00 |
-| M1 over Vdsat, tt, code 15 (mV) | 293 | 277 | 261 | 245 | 229 | 215 | 247 |
-| M1 over Vdsat, ff_hot, code 15 (mV) | 217 | 200 | 184 | 168 | 152 | 139 | 170 |
+| mu, least from 0.1 to 10 GHz | 0.9878 | 0.9773 | 1.0049 | 1.0045 | 1.0041 | 1.0039 | 1.0046 |
+| mu, least from 10 to 30 GHz | 0.9935 | 1.0043 | 1.0036 | 1.0033 | 1.0031 | 1.0030 | 1.0033 |
+| Re{Zin} at 2.44 GHz (ohm) | 74.2 | 55.4 | 49.8 | 46.3 | 45.0 | 44.4 | 49.7 |
+| Core current (mA) | 2.460 | 2.460 | 2.459 | 2.459 | 2.459 | 2.459 | 2.459 |
+| Reference current (uA) | 9.94 | 9.96 | 9.98 | 10.00 | 10.03 | 10.05 | 10.00 |
+| M1 over Vdsat, tt, code 15 (mV) | 307 | 291 | 274 | 258 | 242 | 228 | 260 |
+| M1 over Vdsat, ff_hot, code 15 (mV) | 226 | 209 | 193 | 177 | 161 | 147 | 179 |
 
 ## LM alone, Ls chosen with the match
 
@@ -47,26 +47,26 @@ There is no MIM at M1's drain, and Lg, the L-match MIM and C1 are matched again;
 | MIM at M1's drain, side (um) | 0 | 0 | 0 | 0 | 0 | 0 | 8.5 |
 | Lg (nH) | 7 | 7 | 7 | 6 | 5 | 4 | 4.5 |
 | Ls (nH) | 1.5 | 1.5 | 1.5 | 2.5 | 2.5 | 2.5 | 2.5 |
-| L-match MIM side (um, 0 = none) | 0 | 0 | 14 | 12 | 14 | 14 | 0 |
+| L-match MIM side (um, 0 = none) | 0 | 10 | 14 | 14 | 14 | 14 | 0 |
 | C1 side (um) | 14 | 14 | 14 | 14 | 14 | 14 | 14 |
-| Measured resonance (GHz) | none | 5.311 | 3.787 | 3.094 | 2.668 | 2.410 | 2.499 |
-| Transfer at 2.44 GHz | 0.96 | 1.18 | 1.51 | 2.00 | 2.58 | 2.68 | 2.73 |
-| Impedance at M1's drain at 2.44 GHz (ohm) | 26 | 71 | 168 | 330 | 564 | 710 | 429 |
-| S21 at 2.44 GHz (dB) | 13.61 | 15.47 | 17.06 | 15.69 | 15.81 | 15.15 | 15.81 |
-| Gain compression at -18 dBm (dB) | 0.13 | 0.33 | 1.12 | 1.00 | 1.73 | 2.09 | 1.09 |
-| NF, worst in band (dB) | 3.15 | 3.01 | 3.00 | 2.88 | 2.95 | 3.15 | 2.91 |
-| S11, worst in band (dB) | -15.86 | -18.56 | -19.06 | -15.60 | -16.66 | -16.95 | -22.43 |
-| S22, worst in band (dB) | -15.64 | -16.20 | -17.27 | -18.55 | -19.45 | -17.39 | -17.91 |
-| K, least from 0.1 to 10 GHz | -0.18 | 0.83 | 2.80 | 3.74 | 4.76 | 4.80 | 4.53 |
-| K, least from 0.1 to 10 GHz at ff_cold (input's C1) | 0.06 | 0.84 | 2.45 | 3.14 | 4.25 | 4.45 | 3.86 |
+| Measured resonance (GHz) | none | 5.322 | 3.796 | 3.102 | 2.676 | 2.419 | 2.503 |
+| Transfer at 2.44 GHz | 0.96 | 1.19 | 1.52 | 2.05 | 2.73 | 2.91 | 2.86 |
+| Impedance at M1's drain at 2.44 GHz (ohm) | 26 | 71 | 170 | 338 | 596 | 771 | 449 |
+| S21 at 2.44 GHz (dB) | 12.92 | 14.72 | 16.25 | 15.27 | 15.53 | 14.99 | 15.52 |
+| Gain compression at -18 dBm (dB) | 0.11 | 0.25 | 0.81 | 0.82 | 1.54 | 1.94 | 0.96 |
+| NF, worst in band (dB) | 3.57 | 3.41 | 3.33 | 3.19 | 3.02 | 3.16 | 3.06 |
+| S11, worst in band (dB) | -24.65 | -27.47 | -14.13 | -20.88 | -19.18 | -18.82 | -28.39 |
+| S22, worst in band (dB) | -15.81 | -16.09 | -17.58 | -18.38 | -19.41 | -17.34 | -17.94 |
+| K, least from 0.1 to 10 GHz | -0.27 | 0.76 | 2.82 | 3.74 | 4.99 | 5.10 | 4.74 |
+| K, least from 0.1 to 10 GHz at ff_cold (input's C1) | -0.02 | 0.78 | 2.46 | 3.13 | 4.40 | 4.64 | 4.01 |
 | Some Ls of the grid reaches K of 1.5 at ff_cold | no, most stable taken | no, most stable taken | yes | yes | yes | yes | yes |
-| mu, least from 0.1 to 10 GHz | 0.9891 | 0.9950 | 1.0049 | 1.0045 | 1.0040 | 1.0038 | 1.0045 |
-| mu, least from 10 to 30 GHz | 0.9934 | 1.0042 | 1.0035 | 1.0033 | 1.0031 | 1.0030 | 1.0033 |
-| Re{Zin} at 2.44 GHz (ohm) | 53.1 | 42.1 | 47.0 | 39.9 | 41.3 | 42.0 | 49.9 |
-| Core current (mA) | 2.461 | 2.461 | 2.461 | 2.460 | 2.461 | 2.461 | 2.461 |
-| Reference current (uA) | 9.47 | 9.50 | 9.53 | 10.00 | 10.03 | 10.06 | 10.00 |
-| M1 over Vdsat, tt, code 15 (mV) | 275 | 258 | 242 | 245 | 229 | 215 | 247 |
-| M1 over Vdsat, ff_hot, code 15 (mV) | 200 | 184 | 167 | 168 | 152 | 139 | 170 |
+| mu, least from 0.1 to 10 GHz | 0.9889 | 0.9930 | 1.0049 | 1.0045 | 1.0041 | 1.0039 | 1.0046 |
+| mu, least from 10 to 30 GHz | 0.9933 | 1.0042 | 1.0036 | 1.0033 | 1.0031 | 1.0030 | 1.0033 |
+| Re{Zin} at 2.44 GHz (ohm) | 54.2 | 49.2 | 55.7 | 46.3 | 45.0 | 44.4 | 49.7 |
+| Core current (mA) | 2.459 | 2.459 | 2.459 | 2.459 | 2.459 | 2.459 | 2.459 |
+| Reference current (uA) | 9.51 | 9.53 | 9.56 | 10.00 | 10.03 | 10.05 | 10.00 |
+| M1 over Vdsat, tt, code 15 (mV) | 289 | 272 | 256 | 258 | 242 | 228 | 260 |
+| M1 over Vdsat, ff_hot, code 15 (mV) | 209 | 193 | 177 | 177 | 161 | 147 | 179 |
 
 ## The tank split between LM and a MIM at M1's drain, Ls held at 2.5 nH
 
@@ -75,37 +75,37 @@ Each pair keeps the measured resonance near the carrier, and the input and outpu
 | Figure | 17 nH | 14 nH + 4.5 um | 10 nH + 8.5 um | 8.5 nH + 10 um | 7 nH + 12 um | design |
 |---|---|---|---|---|---|---|
 | MIM at M1's drain, side (um) | 0 | 4.5 | 8.5 | 10 | 12 | 8.5 |
-| Lg (nH) | 4 | 4 | 4 | 4.5 | 5 | 4.5 |
+| Lg (nH) | 4 | 4 | 4 | 4 | 4.5 | 4.5 |
 | Ls (nH) | 2.5 | 2.5 | 2.5 | 2.5 | 2.5 | 2.5 |
-| L-match MIM side (um, 0 = none) | 14 | 10 | 0 | 0 | 0 | 0 |
+| L-match MIM side (um, 0 = none) | 14 | 12 | 0 | 0 | 0 | 0 |
 | C1 side (um) | 14 | 14 | 14 | 14 | 14 | 14 |
-| Measured resonance (GHz) | 2.410 | 2.461 | 2.499 | 2.537 | 2.551 | 2.499 |
-| Transfer at 2.44 GHz | 2.68 | 2.78 | 2.73 | 2.63 | 2.46 | 2.73 |
-| Impedance at M1's drain at 2.44 GHz (ohm) | 710 | 607 | 429 | 353 | 275 | 429 |
-| S21 at 2.44 GHz (dB) | 15.15 | 15.58 | 15.82 | 15.76 | 15.44 | 15.81 |
-| Gain compression at -18 dBm (dB) | 2.09 | 1.67 | 1.09 | 0.93 | 0.77 | 1.09 |
-| NF, worst in band (dB) | 3.15 | 3.02 | 2.99 | 3.02 | 3.14 | 2.91 |
-| S11, worst in band (dB) | -16.95 | -15.68 | -16.18 | -17.07 | -15.23 | -22.43 |
-| S22, worst in band (dB) | -17.39 | -18.10 | -18.43 | -17.55 | -15.94 | -17.91 |
-| K, least from 0.1 to 10 GHz | 4.80 | 4.62 | 4.44 | 4.49 | 4.66 | 4.53 |
-| K, least from 0.1 to 10 GHz at ff_cold (input's C1) | 4.45 | 4.12 | 3.79 | 3.77 | 3.82 | 3.86 |
+| Measured resonance (GHz) | 2.419 | 2.468 | 2.503 | 2.540 | 2.553 | 2.503 |
+| Transfer at 2.44 GHz | 2.91 | 2.97 | 2.86 | 2.72 | 2.53 | 2.86 |
+| Impedance at M1's drain at 2.44 GHz (ohm) | 771 | 650 | 449 | 366 | 282 | 449 |
+| S21 at 2.44 GHz (dB) | 14.99 | 15.39 | 15.57 | 15.48 | 15.13 | 15.52 |
+| Gain compression at -18 dBm (dB) | 1.94 | 1.51 | 0.97 | 0.82 | 0.69 | 0.96 |
+| NF, worst in band (dB) | 3.16 | 3.14 | 3.12 | 3.23 | 3.37 | 3.06 |
+| S11, worst in band (dB) | -18.82 | -17.64 | -18.63 | -15.80 | -15.61 | -28.39 |
+| S22, worst in band (dB) | -17.34 | -18.20 | -18.42 | -17.10 | -15.60 | -17.94 |
+| K, least from 0.1 to 10 GHz | 5.10 | 4.85 | 4.66 | 4.65 | 4.88 | 4.74 |
+| K, least from 0.1 to 10 GHz at ff_cold (input's C1) | 4.64 | 4.27 | 3.93 | 3.85 | 3.95 | 4.01 |
 | Some Ls of the grid reaches K of 1.5 at ff_cold | yes | yes | yes | yes | yes | yes |
-| mu, least from 0.1 to 10 GHz | 1.0038 | 1.0040 | 1.0045 | 1.0048 | 1.0049 | 1.0045 |
+| mu, least from 0.1 to 10 GHz | 1.0039 | 1.0041 | 1.0046 | 1.0049 | 1.0049 | 1.0046 |
 | mu, least from 10 to 30 GHz | 1.0030 | 1.0031 | 1.0033 | 1.0034 | 1.0036 | 1.0033 |
-| Re{Zin} at 2.44 GHz (ohm) | 42.0 | 40.1 | 46.1 | 52.2 | 60.0 | 49.9 |
-| Core current (mA) | 2.461 | 2.461 | 2.461 | 2.461 | 2.462 | 2.461 |
-| Reference current (uA) | 10.06 | 10.03 | 10.00 | 9.99 | 9.98 | 10.00 |
-| M1 over Vdsat, tt, code 15 (mV) | 215 | 229 | 247 | 254 | 261 | 247 |
-| M1 over Vdsat, ff_hot, code 15 (mV) | 139 | 152 | 170 | 177 | 184 | 170 |
+| Re{Zin} at 2.44 GHz (ohm) | 44.4 | 42.6 | 45.7 | 48.0 | 55.4 | 49.7 |
+| Core current (mA) | 2.459 | 2.459 | 2.459 | 2.459 | 2.459 | 2.459 |
+| Reference current (uA) | 10.05 | 10.03 | 10.00 | 9.99 | 9.98 | 10.00 |
+| M1 over Vdsat, tt, code 15 (mV) | 228 | 242 | 260 | 267 | 274 | 260 |
+| M1 over Vdsat, ff_hot, code 15 (mV) | 147 | 161 | 179 | 186 | 193 | 179 |
 
 ## What the resonant middle inductor buys and costs
 
-Alone, LM must be about 17 nH to resonate the cascode node in the band (2.41 GHz); 7 nH peaks at 3.80 GHz. At the design's resonance of 2.50 GHz, the current reaching M2's drain at 2.44 GHz is 2.73 times the current that M1 delivers, against 0.96 with a short: the loss of signal current into the node's capacitance is gone. With Ls held and the rest matched again at the same current, the design adds 4.37 dB of S21 against a short and changes the worst in-band noise figure by -1.18 dB. The least K at ff_cold is -0.13 with LM shorted and 3.86 for the design. With a short, M1's drain capacitance sits on M2's source, and that capacitive source gives M2's drain a negative conductance a few GHz above the band; above its resonance the middle inductor parts the two nodes.
+Alone, LM must be about 17 nH to resonate the cascode node in the band (2.42 GHz); 7 nH peaks at 3.81 GHz. At the design's resonance of 2.50 GHz, the current reaching M2's drain at 2.44 GHz is 2.86 times the current that M1 delivers, against 0.96 with a short: the loss of signal current into the node's capacitance is gone. With Ls held and the rest matched again at the same current, the design adds 4.64 dB of S21 against a short and changes the worst in-band noise figure by -1.22 dB. The least K at ff_cold is -0.08 with LM shorted and 4.01 for the design. With a short, M1's drain capacitance sits on M2's source, and that capacitive source gives M2's drain a negative conductance a few GHz above the band; above its resonance the middle inductor parts the two nodes.
 
-When Ls may change as well, the most S21 at tt among the stable matches of LM alone comes from 7 nH with Ls 1.5 nH: 17.06 dB. The Ls that each LM takes is in the second table; the rows of the specification at the other corners are not checked in this study.
+When Ls may change as well, the most S21 at tt among the stable matches of LM alone comes from 7 nH with Ls 1.5 nH: 16.25 dB. The Ls that each LM takes is in the second table; the rows of the specification at the other corners are not checked in this study.
 
 ## What the tank's split buys and costs
 
-17 nH alone puts 710 ohm on M1's drain at the carrier, and at -18 dBm the gain is compressed by 2.09 dB, because the drain's swing takes M1 into triode. The design's 10 nH with a MIM of 8.5 um puts 429 ohm there and compresses by 1.09 dB, while its transfer at the carrier stays at 2.73 against 2.68. Against 17 nH alone, it adds 0.65 dB of S21 and changes the worst in-band NF by -0.24 dB. The least compression of the pairs, 0.77 dB, comes with 7 nH + 12 um (275 ohm, NF 3.14 dB). Below about 10 nH the compression falls only slowly, because it is then set by M2: the tank passes more than twice M1's signal current into M2's source, and near the 1 dB point that current swings down to M2's own bias current (doc/notes/core-tank-split-compression.md). A smaller LM also takes noise figure, since the cascode and its gate resistor weigh more behind a lower transfer, and it spreads the resonance wider over the MIM corners.
+17 nH alone puts 771 ohm on M1's drain at the carrier, and at -18 dBm the gain is compressed by 1.94 dB, because the drain's swing takes M1 into triode. The design's 10 nH with a MIM of 8.5 um puts 449 ohm there and compresses by 0.96 dB, while its transfer at the carrier stays at 2.86 against 2.91. Against 17 nH alone, it adds 0.54 dB of S21 and changes the worst in-band NF by -0.09 dB. The least compression of the pairs, 0.69 dB, comes with 7 nH + 12 um (282 ohm, NF 3.37 dB). Below about 10 nH the compression falls only slowly, because it is then set by M2: the tank passes more than twice M1's signal current into M2's source, and near the 1 dB point that current swings down to M2's own bias current (doc/notes/core-tank-split-compression.md). A smaller LM also takes noise figure, since the cascode and its gate resistor weigh more behind a lower transfer, and it spreads the resonance wider over the MIM corners.
 
 The split gives M1 32 mV of headroom at ff_hot and code 15 against 17 nH alone; the smaller LM's 15.3 ohm series resistance (Q of 10 at the carrier) drops less than 17 nH's, and the cascode bias follows it down. The slice and replica copies of that resistance shrink with it.
