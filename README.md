@@ -94,7 +94,7 @@ The drawn blocks pass their own sign-off (`signoff run` on `signoff/lna_core.tom
 Set up the Python packages once in a virtual environment inside the clone, because a distribution's own python3 refuses `pip install` ("externally-managed-environment"): `python3 -m venv .venv`, then `. .venv/bin/activate` and `python3 -m pip install -r requirements.txt`. Keep the environment active in every shell that runs `make` or `signoff`, since the benches call `python3`. Then use these two commands:
 
 - `make sim` draws the four blocks, builds the Verilog-A model, then runs every bench at tt and prints the results table.
-- `make check` draws the four blocks, compares the core's drawn and extracted junctions, runs `signoff run` on the configuration of each drawn block and on `signoff/lna.toml` on every corner, sample and planted fault, and then the pytest cases of the measurement code. It took 672 s for `.ci/run` on a clean clone on an otherwise idle 8-core machine, and about 22 minutes while other runs shared the cores.
+- `make check` draws the four blocks, compares the core's drawn and extracted junctions, runs `signoff run` on the configuration of each drawn block and on `signoff/lna.toml` on every corner, sample and planted fault, and then the pytest cases of the measurement code. It took 677 s for `.ci/run` on a clean clone on an otherwise idle 8-core machine (73 CPU-minutes), and about 22 minutes while other runs shared the cores.
 
 Other targets: `make layout` (the GDS of the four drawn blocks in `build/gds/`), `make model` (the Verilog-A model in `build/lna.osdi`), `make results` (the results tables of this README and the datasheet, from the last `signoff run signoff/lna.toml`), `make touchstone` (one Touchstone file a corner at the trimmed code in `build/touchstone/`), `make mismatch` (300 mismatch samples at tt and ss_cold, `doc/mismatch.md`, about an hour; the committed record is of the former 17 nH design and was not run again after the tank split), `make linearity` (P1dB and IIP3 of the transistors against the model at tt, ff_hot and ss_cold, `doc/linearity.md`, about 10 minutes on two workers), `make sizing` (gm/ID tables from ngspice and the first-cut sizes), `make calibrate` (the detector constant in `lna/calibration.json`), `make middle-inductor` (the study in `doc/middle_inductor.md`), `make crossings` (the runs in `doc/crossings.md`), `make junctions` (the source and drain diffusion of each net of the core, drawn against extracted), `make plots` and `make layout-plots`. Run these one at a time, because each one draws the layouts again in `build/`.
 
