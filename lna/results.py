@@ -131,13 +131,10 @@ def typical(name, values, unit, corners):
     """The value at tt, or the span of its mismatch samples."""
     if "tt" not in corners:
         return "not a tt row"
-    at_tt = [value for where, value in values.get(name, [])
-             if where == "tt" or where.startswith("tt sample")]
-    if not at_tt:
-        raise ResultsError(f"row {name} has no value at tt in the run's values")
-    if len(at_tt) == 1:
-        return number(at_tt[0], unit)
-    return f"{min(at_tt):.4g} to {max(at_tt):.4g} {unit} ({len(at_tt)} samples)".strip()
+    try:
+        return at_typical(values.get(name, []), unit)
+    except ResultsError:
+        raise ResultsError(f"row {name} has no value at tt in the run's values") from None
 
 
 def rows(run=RUN, limits=LIMITS, config=CONFIG):
@@ -195,15 +192,13 @@ def rows(run=RUN, limits=LIMITS, config=CONFIG):
 
 def model_rows(run=RUN, limits=LIMITS):
     """The fitted parameters of the model bench at every corner, from its printed figures."""
-    from .ngspice import parse_figures
-
     corners = [corner["name"] for corner in tomllib.loads(Path(limits).read_text())["corner"]]
+    runs = bench_figures(run, "model")
     fitted = {}
     for corner in corners:
-        log = Path(run) / "spec" / "model" / corner / "command.log"
-        if not log.is_file():
-            raise ResultsError(f"no {log}: the model bench did not run at {corner}")
-        fitted[corner] = parse_figures(log.read_text())
+        if corner not in runs:
+            raise ResultsError(f"the model bench did not run at {corner} in {run}")
+        fitted[corner] = runs[corner][1]
     lines = ["| Parameter | Unit | Meaning | " + " | ".join(corners) + " |",
              "|---|---|---|" + "---|" * len(corners)]
     for name, unit, meaning in MODEL_PARAMETERS:
