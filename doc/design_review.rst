@@ -177,3 +177,8 @@ The plan of the amplifier was reviewed before design work by reviewers who had n
      - medium
      - After the split, each candidate slip was run on a copy at all five corners. The exchange of Lg and Ls now gives the input a negative resistance from about 7 to 10 GHz, and K falls to -5.9 at tt, -18.3 at ss_cold and -15.6 at ss_hot, so the fault is aimed at the k row. The other candidates missed their rows by less than 1 dB or stopped the bench.
      - The sign-off's fault check at every corner; ``doc/notes/fault-input-after-tank-split.md`` holds every candidate's figures.
+   * - 34
+     - The datasheet claimed the model's S22, gave stale stretch figures, and omitted ground return and power-down IREF.
+     - low
+     - Claim withdrawn, figures from the last sign-off run, both conditions stated.
+     - Datasheet read against the model cards and that run.

@@ -157,8 +157,11 @@ def fit_tank(frequency, magnitudes, f0, s22, lt=TANK_INDUCTANCE, rdc=DC_PATH_OHM
     magnitudes maps each code to |S21| at the frequencies given. The shape
     over frequency is fitted in dB with one gain for each code, so that only
     the tank and tap set it; the gains are set again at the carrier later.
-    |S21| leaves the elements free along one line, and S22 at f0 (complex,
-    one value) fixes the tap on it without moving the fit of |S21|.
+    |S21| leaves the elements free along one line. S22 at f0 (complex, one
+    value) enters the residual beside it, but the fit does not hold S22: the
+    elements may end on their bounds with the model's S22 far from the
+    transistors' (near a short at the slow corners), so the model's output
+    match is not to be used.
     Returns the elements and the worst misfit of |S21| in dB.
     """
     from scipy.optimize import least_squares
