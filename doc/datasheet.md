@@ -38,7 +38,7 @@ The test multiplexer's transmission gates put the detector or the slice on TEST.
 | RFOUT | RF output | 50 ohm through the tapped-capacitor match |
 | VDD | supply | core supply, 1.62 to 1.98 V |
 | VDDA | supply | bias, detector and test supply, same range as VDD |
-| VSS | ground | every figure is for an ideal ground; see the limits of what was simulated |
+| VSS | ground | ground return: see the limits of what was simulated |
 | IREF | reference | 10 uA drawn out of the pin |
 | TRIM0 to TRIM3 | digital input | trim code, binary, TRIM0 is the least significant bit |
 | EN | digital input | enable, low for power-down |
